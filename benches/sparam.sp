@@ -1,0 +1,38 @@
+* sparam: S-parameters of the whole amplifier
+.include $ROOT/benches/fixture.spice
+.include $ROOT/circuit/nipdrive_core.spice
+.include $ROOT/circuit/nipdrive.spice
+
+* Amplifier with bench supply and reference
+xdut rf_in rf_out iref vdd 0 nipdrive
+xsupply sup vdd 0 bench_supply
+vsup sup 0 dc {vdd}
+xiref iref gd vdd iref_mirror
+iset gd 0 dc 500u
+
+* 50 ohm ports
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+set num_threads=1
+
+* Sweep the band for gain and match
+sp lin 85 2.4e9 2.484e9 
+let s11db = db(S_1_1)
+let s21db = db(S_2_1)
+meas sp gain_db find s21db at=2.42e9
+let s11_max_db = vecmax(s11db)
+echo "s11_max_db = $&s11_max_db"
+
+* Sweep 10 MHz to 10 GHz for stability
+sp lin 1000 10e6 10e9
+let delta = S_1_1*S_2_2 - S_1_2*S_2_1
+let kf = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2*mag(S_1_2*S_2_1))
+let muf = (1 - mag(S_1_1)^2) / (mag(S_2_2 - delta*conj(S_1_1)) + mag(S_1_2*S_2_1))
+let k_min = vecmin(kf)
+let mu_min = vecmin(muf)
+echo "k_min = $&k_min"
+echo "mu_min = $&mu_min"
+.endc
+.end

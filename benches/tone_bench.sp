@@ -1,0 +1,24 @@
+* Tone bench: nipdrive between a 50 ohm source and a 50 ohm load
+.include "$HEADER"
+.include "$NETLIST"
+.include "$ROOT/benches/fixture.spice"
+.include "$ROOT/circuit/nipdrive_core.spice"
+.include "$ROOT/circuit/nipdrive.spice"
+
+* Amplifier with its supply and reference current
+xdut rf_in rf_out iref vdd 0 nipdrive
+xsupply sup vdd 0 bench_supply
+vsup sup 0 dc {vdd}
+xiref iref gd vdd iref_mirror
+iset gd 0 dc 500u
+
+* Two tones in series behind the source resistance
+* Both start at zero amplitude; the measurement sets each with alter.
+vtone1 src mid dc 0 ac 1 sin(0 0 $F1)
+vtone2 mid 0 dc 0 sin(0 0 $F2)
+rsource src rf_in 50
+rload rf_out 0 50
+
+* Tighten the Newton tolerance because IMD3 sits 30 to 50 dB under the tones
+.options reltol=1e-4
+.end

@@ -1,0 +1,44 @@
+* mirror: cascode replica bias for the CS gates
+
+.subckt mirror iref cs_bias cg_ref vdd vss
+
+* Replica of one side at 1:11, two 7.5 um CS fingers against the core's 22
+* The replica CG has four fingers against the core's 32, one more than 1:11. Its drain
+* sits 0.4 V below the core CG drains, and the lower current density offsets
+* the drain-induced barrier lowering that would pull rep_source 15 to 33 mV low.
+xrep_cs rep_source follow vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+xrep_cg iref cg_ref rep_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+
+* Follower from the replica drain, 10 to 200 uA
+* A native 5 V device follows with 0.45 to 0.75 V of V_GS despite its body
+* effect. An lvt follower needs about 0.8 V at ss_cold, which leaves the
+* iref source only 70 mV there.
+xfollow vdd iref follow vss sky130_fd_pr__nfet_05v0_nvt l=1.2 w=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* Follower load that tracks vdd
+* The sink's gate sits one CG V_GS below vdd, so it draws more at high supply
+* and in fast or hot silicon, just where the CS gate voltage drops. The
+* follower's V_GS then rises with it and holds iref 0.32 to 0.40 V below vdd.
+* A resistor alone lets this spread from 0.32 to 0.84 V, which leaves the
+* replica CG in triode at ff, 125 C, 1.89 V. The gate comes from its own CG
+* copy because one on rep_source closes a positive loop with a gain of 0.86.
+xtrack follow track vss vss sky130_fd_pr__nfet_01v8 l=1.2 w=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+xsink follow vss vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcopy vdd cg_ref track vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+xcopy_load track vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+* Feed cs_bias through 1.5 kohm and keep the replica gate on the follower,
+* so that the large bypass at the balun_in centre tap stays outside the loop.
+* With the replica gate on cs_bias, a 10% step of iref overshoots by 35 to 40%.
+xisolate follow cs_bias vss sky130_fd_pr__res_high_po w=0.69 l=2
+
+* Compensation, 3.2 pF
+* Puts the loop's unity gain near 100 MHz, far below the carrier.
+xcomp iref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* Estimated wire loads
+cw_iref iref vss 20f
+cw_rep_source rep_source vss 10f
+cw_follow follow vss 10f
+cw_track track vss 5f
+.ends mirror

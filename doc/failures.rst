@@ -1,0 +1,89 @@
+Design failures
+===============
+
+Each entry is a failure met while the circuit was designed, with its cause and the fix that now stands.
+
+Cascode finger count against the replica
+----------------------------------------
+
+The first CG pair had 24 fingers a side against 22 in the CS pair, so the two-finger replica could not copy both at the same current density. The CG pair now has 22 fingers, which is even, so its sources stay outermost.
+
+Unrealistic transformer values
+------------------------------
+
+An unbounded fit of the balun values to gain, match and stability reached 27 dB of gain with 27 nH and 49 nH windings and a 33 kohm R_f. Such windings do not fit beside the core and the gain would not survive the corners. The fit now keeps each winding between 0.5 and 8 nH, keeps R_f between 1 and 3 kohm, and caps the gain it rewards at 14 dB while it asks for S11 below -16 dB from 2.35 to 2.53 GHz.
+
+Winding capacitance underestimated
+----------------------------------
+
+The first balun gave each winding end 40 fF into the substrate. The kit's 10 nH centre-tapped inductor has 224 fF at each end, so the tuning was off once real windings were assumed. The oxide capacitance and substrate resistance now scale with inductance from that kit model, and the tuning capacitors were fitted again with them in place.
+
+R_CG bench without the supply
+-----------------------------
+
+The first rcg deck biased R_CG at 0.1 V, and `signoff` refused it because the deck never used the corner's supply. R_CG sits between cg_ref at vdd and the CG gates, so the deck now holds both ends near vdd with 50 mV across.
+
+iref headroom at ss_cold
+------------------------
+
+The first follower was an nfet_01v8_lvt. With body effect its V_GS was about 0.8 V at ss_cold, which left the pfet source of iref only 70 mV, and the replica carried 224 uA instead of 500 uA. The follower is now a native nfet_05v0_nvt with 0.45 to 0.75 V of V_GS.
+
+Follower load of a resistor alone
+---------------------------------
+
+With a resistor as the follower's load, the iref headroom spread from 0.32 to 0.84 V over the corners, and at ff, 125 C and 1.89 V the replica CG fell into triode with the current ratio 6.7% high. The CS gate voltage and the follower's V_GS both fall in fast and hot silicon while vdd rises. A sink whose gate sits one CG V_GS below vdd now draws more current exactly there, and holds the headroom between 0.32 and 0.40 V.
+
+Tracking sink fed from the replica
+----------------------------------
+
+The tracking sink first took its gate from rep_source, which closed a positive local loop with a gain of 0.86. Its gate now comes from a small CG copy of its own.
+
+Centre-tap bypass inside the replica loop
+-----------------------------------------
+
+With the replica CS gate on cs_bias, the balun_in centre-tap bypass sat inside the loop, and a 10% step of iref overshot by 35 to 40%. The follower now drives cs_bias through 1.5 kohm and the replica gate stays on the follower's own node.
+
+MIM copies made with mult
+-------------------------
+
+The kit's MIM model ignores `mult`, so the cg_bias decoupling was 1.8 pF instead of 18 pF and the centre-tap bypass 1.8 pF instead of 7.3 pF. Both now use `m`.
+
+Bench reference mirror too short
+--------------------------------
+
+The first bench pfet mirror (L 0.5 um) had lost 5% of its current at 0.6 V across it, so it was no 0.3 V source. It is now L 1.2 um and W 200 um. L 1.0 um was also avoided, because it sits on a model bin edge for the pfet and the native device.
+
+Floating substrate of R_f
+-------------------------
+
+The substrate terminal of R_f was first tied to its own middle node and then to a vss that was not a port of `feedback`. The floating node made ngspice fall back to a transient operating point, which `signoff` only notes, and the benches read a wrong bias. `feedback` now has a vss port.
+
+Operating point after a transient
+---------------------------------
+
+In one ngspice session, an operating point that follows a transient is wrong once the balun's coupled inductors are present (drains near 0 V and 0.17 mA). The command benches now reset the circuit before each analysis, which keeps the mismatch sample, and they send the save list again after each reset because a reset drops it.
+
+Two-point AC sweep
+------------------
+
+`ac lin 2 f1 f2` does not return f2, so the two-tone bench sweeps three points for its first drive.
+
+Compression search too long
+---------------------------
+
+The first compression search started too low and took 13 transients. It now starts at the drive for +4 dBm of linear output and takes about ten.
+
+Peak V_DS above 1.98 V
+----------------------
+
+With 450 ohm of differential drain load, the drains swung far before compression, and the CG saw 2.04 to 2.09 V at P1dB. The output balun was refitted for about 220 ohm, which drops the gain by about 1.5 dB and the CG's peak to 1.65 to 1.86 V.
+
+S11 at the slow corners
+-----------------------
+
+A balun fitted at tt alone gave -17.6 dB of S11 at tt but -7.9 dB at ss_hot, because the MIM capacitors are 11.5% high there and the match moved down in frequency. The balun values are now fitted to the core's two-port at all four corners at once, which gives -10.9 dB at ss_hot.
+
+Replica V_DS error
+------------------
+
+A replica CG with two fingers copied the core's CS V_DS 25 mV low at tt and 33 mV low at ff_cold, because its drain sits 0.4 V below the core CG drains. Three fingers against 22 overshot to +24 mV at ss_hot. With the CG pair widened to 32 fingers for the envelope termination, four replica fingers keep the error between -15 and +11 mV.

@@ -1,0 +1,1 @@
+"""nipdrive measurement package"""

@@ -1,0 +1,146 @@
+"""Tone bench around the whole amplifier"""
+
+import math
+import sys
+from string import Template
+
+import numpy as np
+
+from . import netlist, rawfile, tones
+from .ngspice import Session
+
+CENTRE_HZ = 2.42e9
+STEP_S = 1e-12
+SETTLE_S = 20e-9
+TEMPLATE = "benches/tone_bench.sp"
+AMPLIFIER = """* Amplifier with its supply and reference current
+xdut rf_in rf_out iref vdd 0 nipdrive
+xsupply sup vdd 0 bench_supply
+vsup sup 0 dc {vdd}
+xiref iref gd vdd iref_mirror
+iset gd 0 dc 500u
+"""
+
+
+class MeasurementError(RuntimeError):
+    """A figure that can't be made from the runs."""
+
+
+def say(text):
+    """Progress for the log; never in the form name = number, which signoff would read as a figure."""
+    print(text, flush=True)
+
+
+def fail(text):
+    print(f"nipdrive: {text}", file=sys.stderr, flush=True)
+    raise SystemExit(1)
+
+
+def deck_text(setup, f1, f2):
+    template = Template((setup.root / TEMPLATE).read_text())
+    return template.substitute(HEADER=setup.header, NETLIST=setup.netlist, ROOT=setup.root, F1=repr(f1), F2=repr(f2))
+
+
+def transistors(setup, deck):
+    """Every MOS of the simulated netlist below the deck's top level, bench mirror and dummies included."""
+    texts = [setup.netlist.read_text(), *(path.read_text() for path in setup.upper_levels), deck]
+    found = netlist.transistors(texts)
+    if not found:
+        raise MeasurementError(f"no transistor found in {setup.netlist} and the upper levels")
+    return found
+
+
+class ToneBench:
+    """One ngspice session on the tone deck; each transient alters the tone amplitudes and runs again.
+
+    Every analysis starts with reset. Without it, an operating point that
+    follows a transient in the same session is wrong once coupled inductors
+    are in the circuit (the baluns): the drains fall to 0 V. A reset keeps
+    the mismatch sample but drops the save list and every alter, so both are
+    given again after it.
+    """
+
+    def __init__(self, setup, name, f1, f2, saves=()):
+        self.setup, self.name, self.frequencies = setup, name, (f1, f2)
+        deck = setup.folder / f"{name}.sp"
+        self.text = deck_text(setup, f1, f2)
+        deck.write_text(self.text)
+        self.session = Session(deck, setup.folder, setup.environment)
+        self.session.command("set num_threads=1")
+        self.saves = "save " + " ".join(["v(rf_out)", "v(src)", "i(vsup)", *saves])
+        self.count = 0
+        self.cpu_seconds = []
+
+    def restart(self):
+        """Reset the circuit, which also forgets the save list, and ask for the vectors again."""
+        self.session.command("reset")
+        self.session.command(self.saves)
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
+
+    def ac_gain_db(self, frequencies):
+        """Transducer gain at each frequency from an AC run with 1 V of EMF on vtone1."""
+        low, high = min(frequencies), max(frequencies)
+        self.restart()
+        # ngspice's lin sweep of two points leaves out the stop frequency, so sweep three
+        self.session.command(f"ac lin 3 {low!r} {high!r}")
+        path = self.setup.folder / f"{self.name}_ac.raw"
+        self.session.command(f"write {path.name}")
+        self.session.command("destroy all")
+        plot = rawfile.read_plot(path, "ac")
+        found = []
+        for frequency in frequencies:
+            index = int(np.argmin(np.abs(plot.scale.real - frequency)))
+            if abs(plot.scale[index].real - frequency) > 1.0:
+                raise MeasurementError(f"the AC run has no point at {frequency:.6g} Hz")
+            found.append(20 * math.log10(2 * abs(plot["rf_out"][index])))
+        return found
+
+    def transient(self, emf, duration):
+        """Run with these peak EMFs on the two tones and return the plot of the settled record."""
+        self.count += 1
+        self.restart()
+        for source, amplitude, frequency in zip(("vtone1", "vtone2"), emf, self.frequencies):
+            self.session.command(f"alter {source} sin = [ 0 {amplitude!r} {frequency!r} ]")
+        stop = SETTLE_S + duration
+        _, cpu, _ = self.session.timed(f"tran {STEP_S!r} {stop!r} {SETTLE_S - 0.5e-9!r} {STEP_S!r}")
+        self.cpu_seconds.append(cpu)
+        path = self.setup.folder / f"{self.name}_{self.count}.raw"
+        self.session.command(f"write {path.name}")
+        self.session.command("destroy all")
+        return rawfile.read_plot(path, "transient"), stop
+
+
+def record(plot, stop, duration, frequencies):
+    """Phasors of the output and the source EMF, and the mean supply current, over the record."""
+    time = plot.scale
+    output = tones.phasors(time, plot["rf_out"], stop, duration, frequencies)
+    source = tones.phasors(time, plot["src"], stop, duration, frequencies)
+    supply = -float(np.mean(tones.uniform(time, plot["i(vsup)"], stop - duration, stop, 8192)))
+    return output, source, supply
+
+
+def peak_vds(plot, stop, duration, devices):
+    """Largest |V_DS| over the record, and the device that has it."""
+    time = plot.scale
+    window = (time >= stop - duration) & (time <= stop)
+    if not window.any():
+        raise MeasurementError("the record holds no time point")
+
+    def voltage(node):
+        return np.zeros(window.sum()) if node in netlist.GROUND else plot[node][window]
+
+    worst = max(devices, key=lambda device: np.max(np.abs(voltage(device.drain) - voltage(device.source))))
+    return float(np.max(np.abs(voltage(worst.drain) - voltage(worst.source)))), worst.path
+
+
+def node_saves(devices):
+    nodes = sorted({node for device in devices for node in (device.drain, device.source)} - netlist.GROUND)
+    return [f"v({node})" for node in nodes]

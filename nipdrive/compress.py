@@ -1,0 +1,127 @@
+"""Output 1 dB compression point"""
+
+import argparse
+import math
+import time
+from dataclasses import dataclass
+
+from . import kit, tones
+from .bench import CENTRE_HZ, MeasurementError, ToneBench, deck_text, fail, node_saves, peak_vds, record, say, transistors
+from .ngspice import SimulationError
+
+DURATION_S = 121 / CENTRE_HZ
+SMALL_SIGNAL_DBM = -30.0
+FIRST_OUTPUT_DBM = 4.0
+STEP_DB = 2.0
+MOST_STEPS = 8
+BISECTIONS = 3
+
+
+@dataclass
+class Point:
+    available_dbm: float
+    output_dbm: float
+    supply_a: float
+    plot: object
+    stop: float
+
+    @property
+    def gain_db(self):
+        return self.output_dbm - self.available_dbm
+
+
+class Search:
+    def __init__(self, bench, vdd):
+        self.bench, self.vdd = bench, vdd
+        self.small = None
+
+    def measure(self, available_dbm):
+        emf = tones.emf_for_dbm(available_dbm)
+        plot, stop = self.bench.transient((emf, 0.0), DURATION_S)
+        output, source, supply = record(plot, stop, DURATION_S, [CENTRE_HZ])
+        point = Point(float(tones.available_dbm(source[0])), float(tones.dbm(output[0])), supply, plot, stop)
+        compression = f", compression {self.compression(point):.3f} dB" if self.small else ""
+        say(f"compress: transient {self.bench.count}, available {point.available_dbm:.3f} dBm, output {point.output_dbm:.3f} dBm, "
+            f"gain {point.gain_db:.3f} dB{compression}, supply {1e3 * supply:.3f} mA, {self.bench.cpu_seconds[-1]:.1f} s CPU")
+        return point
+
+    def compression(self, point):
+        return self.small.gain_db - point.gain_db
+
+    def run(self):
+        """Small-signal gain, 2 dB steps to bracket 1 dB of compression, bisection, then the interpolated drive."""
+        self.small = self.measure(SMALL_SIGNAL_DBM)
+
+        # Take the first step where the linear output would be +4 dBm
+        level = STEP_DB * math.floor((FIRST_OUTPUT_DBM - self.small.gain_db) / STEP_DB)
+        below = above = None
+
+        # Step until 1 dB of compression is bracketed
+        for _ in range(MOST_STEPS):
+            point = self.measure(level)
+            if self.compression(point) >= 1.0:
+                above = point
+                if below:
+                    break
+                level -= STEP_DB
+            else:
+                below = point
+                if above:
+                    break
+                level += STEP_DB
+        if not (below and above):
+            raise MeasurementError(f"{MOST_STEPS} steps of {STEP_DB} dB did not bracket 1 dB of compression")
+
+        # Halve the bracket
+        for _ in range(BISECTIONS):
+            point = self.measure((below.available_dbm + above.available_dbm) / 2)
+            if self.compression(point) >= 1.0:
+                above = point
+            else:
+                below = point
+
+        # Run at the drive where the bracket puts 1 dB
+        low, high = self.compression(below), self.compression(above)
+        share = (1.0 - low) / (high - low)
+        return self.measure(below.available_dbm + share * (above.available_dbm - below.available_dbm))
+
+
+def measure(setup):
+    """Run the search in one ngspice session and print the figures."""
+    started = time.process_time()
+    devices = transistors(setup, deck_text(setup, CENTRE_HZ, CENTRE_HZ))
+    say(f"compress: corner {setup.corner}, {setup.vdd:g} V, {setup.temp:g} C, seed {setup.seed or 'none'}, "
+        f"{len(devices)} transistors watched for V_DS")
+    with ToneBench(setup, "compress", CENTRE_HZ, CENTRE_HZ, node_saves(devices)) as bench:
+        search = Search(bench, setup.vdd)
+        final = search.run()
+        ngspice_cpu = bench.session.cpu_seconds()
+    vds, where = peak_vds(final.plot, final.stop, DURATION_S, devices)
+    pdc = setup.vdd * final.supply_a
+    pae = 100 * (10 ** (final.output_dbm / 10) - 10 ** (final.available_dbm / 10)) * 1e-3 / pdc
+    say(f"compress: 1 dB point at {search.compression(final):.3f} dB of compression, largest V_DS on {where}")
+    cpu = ngspice_cpu + time.process_time() - started
+    print(f"op1db_dbm = {final.output_dbm:.4f}")
+    print(f"ip1db_dbm = {final.available_dbm:.4f}")
+    print(f"gain_small_db = {search.small.gain_db:.4f}")
+    print(f"vds_peak_v = {vds:.4f}")
+    print(f"pdc_mw = {1e3 * pdc:.4f}")
+    print(f"pae_pct = {pae:.4f}")
+    print(f"transients = {bench.count}")
+    print(f"cpu_transient_max_s = {max(bench.cpu_seconds):.2f}")
+    print(f"cpu_s = {cpu:.2f}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nipdrive.compress", description="Output P1dB, peak V_DS and PAE at 2.42 GHz.")
+    parser.add_argument("--corner", help="run outside signoff at this corner, in build/nipdrive/compress/CORNER")
+    options = parser.parse_args(argv)
+    try:
+        setup = kit.standalone("compress", options.corner) if options.corner else kit.from_signoff()
+        measure(setup)
+    except (kit.SetupError, SimulationError, MeasurementError, ValueError, KeyError) as error:
+        fail(str(error))
+
+
+if __name__ == "__main__":
+    main()
