@@ -10,5 +10,6 @@ set num_threads=1
 op
 let r_ohm = 0.05 / abs(i(vgate))
 echo "r_ohm = $&r_ohm"
+rusage time
 .endc
 .end

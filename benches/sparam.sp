@@ -34,5 +34,6 @@ let k_min = vecmin(kf)
 let mu_min = vecmin(muf)
 echo "k_min = $&k_min"
 echo "mu_min = $&mu_min"
+rusage time
 .endc
 .end

@@ -18,6 +18,34 @@ The IP uses envelope-signal termination. Both CG gates share one node, which is 
           gate_p/gate_n <--[feedback: R_f + C_f, one per side]-- drain_p/drain_n
 ```
 
+## Results
+
+The table gives the worst figure of each row over the corners of the latest whole `signoff run signoff/nipdrive.toml` (2026-12-20, every row on schematic transistors; the core is not drawn yet). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low).
+
+| Row | Limit | Worst | Corner | View |
+|---|---|---|---|---|
+| Power gain at 2.42 GHz | at least 8 dB | 14.34 dB | ss_hot | schematic (extracted core still to come) |
+| S11, 2.4 to 2.484 GHz | at most -7 dB | -10.93 dB | ss_hot | schematic (extracted core still to come) |
+| Rollett K, 10 MHz to 10 GHz | above 1 | 1.262 | ff_cold | schematic |
+| mu, 10 MHz to 10 GHz | above 1 | 1.074 | ss_hot | schematic |
+| Large-signal gain, -14 dBm available, tt | at least 8 dB | 15.12 dB | tt | schematic |
+| Large-signal gain, -14 dBm available | at least 8 dB | 14.17 dB | ss_hot | schematic |
+| Output P1dB | at least +3 dBm | 7.79 dBm | ss_hot | schematic |
+| Peak V_DS of any device at P1dB | at most 1.98 V | 1.86 V | ss_cold | schematic |
+| IMD3 at -6 dBm per tone, 20 MHz apart | at most -30 dBc | -46.13 dBc | ss_hot | schematic |
+| IMD3 asymmetry, tt with 20 mismatch samples | at most 1.5 dB | 0.17 dB | tt, sample 5 | schematic |
+| DC power, tt | at most 25 mW | 20.24 mW | tt | schematic |
+| R_CG with 20 mismatch samples | at least 140 ohm | 157.7 ohm | ff_cold, sample 9 | schematic |
+| Replica loop overshoot, 10% iref step | at most 10% | 0% | every corner | schematic |
+| Ring after power-up, no RF | at most 1 mV | 1.2e-10 mV | tt | schematic |
+| PAE at P1dB, tt (stretch) | at least 15% | 28.4% | tt | schematic |
+| IMD3 of the model against transistors | at most 2 dB | not built | | model |
+| IMD3 at -3 dBm per tone, tt (stretch) | at most -30 dBc | not built | | model |
+
+Every figure of every corner is in build/signoff/nipdrive/spec/values.csv after a run. signoff/pending lists what is not met or not built yet.
+
+## Blocks
+
 The drawn core, `nipdrive_core`, holds `cascode_pair`, `rcg` and `mirror`. The baluns, `feedback` and `cg_bias` stay schematic.
 
 | Block | File | Contents |
@@ -45,35 +73,9 @@ The kit has centre-tapped inductors but no transformer, so the balun windings ar
 
 The iref node sits 0.33 to 0.40 V below vdd at every corner, so a pfet mirror on vdd that needs 0.3 V stays saturated. Every testbench feeds iref through such a mirror of kit pfets (`iref_mirror` in benches/fixture.spice), which delivers 481 to 485 uA.
 
-## Results
-
-The table gives the worst figure of each row over the corners of the latest whole `signoff run signoff/nipdrive.toml` (2026-12-20, every row on schematic transistors; the core is not drawn yet). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low).
-
-| Row | Limit | Worst | Corner | View |
-|---|---|---|---|---|
-| Power gain at 2.42 GHz | at least 8 dB | 14.34 dB | ss_hot | schematic (extracted core still to come) |
-| S11, 2.4 to 2.484 GHz | at most -7 dB | -10.93 dB | ss_hot | schematic (extracted core still to come) |
-| Rollett K, 10 MHz to 10 GHz | above 1 | 1.262 | ff_cold | schematic |
-| mu, 10 MHz to 10 GHz | above 1 | 1.074 | ss_hot | schematic |
-| Large-signal gain, -14 dBm available, tt | at least 8 dB | 15.12 dB | tt | schematic |
-| Large-signal gain, -14 dBm available | at least 8 dB | 14.17 dB | ss_hot | schematic |
-| Output P1dB | at least +3 dBm | 7.79 dBm | ss_hot | schematic |
-| Peak V_DS of any device at P1dB | at most 1.98 V | 1.86 V | ss_cold | schematic |
-| IMD3 at -6 dBm per tone, 20 MHz apart | at most -30 dBc | -46.13 dBc | ss_hot | schematic |
-| IMD3 asymmetry, tt with 20 mismatch samples | at most 1.5 dB | 0.17 dB | tt, sample 5 | schematic |
-| DC power, tt | at most 25 mW | 20.24 mW | tt | schematic |
-| R_CG with 20 mismatch samples | at least 140 ohm | 157.7 ohm | ff_cold, sample 9 | schematic |
-| Replica loop overshoot, 10% iref step | at most 10% | 0% | every corner | schematic |
-| Ring after power-up, no RF | at most 1 mV | 1.2e-10 mV | tt | schematic |
-| PAE at P1dB, tt (stretch) | at least 15% | 28.4% | tt | schematic |
-| IMD3 of the model against transistors | at most 2 dB | not built | | model |
-| IMD3 at -3 dBm per tone, tt (stretch) | at most -30 dBc | not built | | model |
-
-Every figure of every corner is in build/signoff/nipdrive/spec/values.csv after a run. signoff/pending lists what is not met or not built yet.
-
 ## The envelope termination on this process
 
-The sweep below was made by `make rcg-sweep` at tt on schematic transistors and is kept in doc/data/rcg_sweep.csv. From 200 ohm to 2 kohm, |Z_env| at 20 MHz moves from 15.02 to 15.55 ohm (3.5%) and the worse IMD3 sideband by 0.01 dB, from -50.55 to -50.54 dBc. The published design had a 3.69 pF CG device, while the CG here has about a tenth of that gate capacitance. The envelope current that R_CG can steer scales with that capacitance, so the technique is kept but its effect is small at this device size. Design review finding R6 asks for a 6% change of |Z_env|, which is not reached (see doc/design_review.rst).
+The R_CG sweep was made by `make rcg-sweep` at tt on schematic transistors and is kept in doc/data/rcg_sweep.csv. From 200 ohm to 2 kohm, |Z_env| at 20 MHz moves from 15.02 to 15.55 ohm (3.5%) and the worse IMD3 sideband by 0.01 dB, from -50.55 to -50.54 dBc. The published design had a 3.69 pF CG device, while the CG here has about a tenth of that gate capacitance. The envelope current that R_CG can steer scales with that capacitance, so the technique is kept but its effect is small at this device size. Design review finding R6 asks for a 6% change of |Z_env|, which is not reached (see doc/design_review.rst).
 
 ## Changes from the published 3.3 V design
 
@@ -108,7 +110,7 @@ CI runs `.ci/run`, which installs the packages and calls `make test`, then print
 
 ## Measurement package
 
-The Python package `nipdrive` reads ngspice raw files, measures tones by a coherent DFT, and runs the tone benches and the sweeps. It uses these packages from PyPI.
+The Python package `nipdrive` reads ngspice raw files, measures tones by a coherent DFT, and runs the tone benches and the sweeps. doc/measurement.md describes it in full. It uses these packages from PyPI.
 
 | Package | Used for |
 |---|---|
@@ -118,11 +120,7 @@ The Python package `nipdrive` reads ngspice raw files, measures tones by a coher
 | scikit-rf | the two-port of `make kfactor`, its Rollett K and the Touchstone file |
 | pytest | the test suite |
 
-A raw file that is cut short or garbled, a missing file and a missing vector raise an error, and no partial data is returned.
-
-IMD3 is defined as follows. The lower sideband is the power at 2 f1 - f2 and the upper one the power at 2 f2 - f1, each in dBc against the mean of the two tone powers. The IMD3 figure is the worse of the two, and the asymmetry is |lower - upper|. Powers are into 50 ohm, and gain is output power against the available input power of the 50 ohm source.
-
-Records are coherent. One tone at 2.42 GHz is measured over 121 cycles (50 ns) and two tones at 2.41 and 2.43 GHz over 100 ns, each after 20 ns of settling. The transient runs with a 1 ps step, and the record is resampled onto a uniform grid by a cubic spline before the FFT.
+The raw-file reader is the package's own, because it must refuse a file that is cut short or garbled and a missing vector, rather than return partial data. The lower IMD3 sideband is the power at 2 f1 - f2 and the upper one the power at 2 f2 - f1, each in dBc against the mean of the two tone powers. The IMD3 figure is the worse of the two, and the asymmetry is |lower - upper|.
 
 | Bench | Kind | Figures |
 |---|---|---|
@@ -143,13 +141,12 @@ Each bench prints its CPU time. A two-tone transient takes 11 to 20 s and a comp
 | `make kfactor` | Rollett K and mu from 10 MHz to 10 GHz, with a plot under build/nipdrive/kfactor |
 | `make rcg-sweep` | Z_env at 20 MHz and both IMD3 sidebands at tt for R_CG from 140 ohm to 2 kohm, into doc/data/rcg_sweep.csv |
 
-These targets run ngspice outside `signoff`. They build the model header from the kit's `sky130.lib.spice` for the corner in the same way as `signoff`, and use the leaf cells that signoff/nipdrive.toml lists. With `RCG`, a copy of the netlist gets a longer or shorter R_CG, never the product.
-
 ## Documents
 
 | File | Contents |
 |---|---|
 | doc/design_review.rst | the review findings, each with its fix and the test or run that covers it |
 | doc/failures.rst | design failures met, with cause and fix |
+| doc/measurement.md | the measurement package, its benches and make targets |
 | doc/data/rcg_sweep.csv | the recorded R_CG sweep |
 | signoff/pending | what is not met or not built yet |

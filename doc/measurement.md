@@ -1,4 +1,4 @@
-## Measurement package
+# Measurement package
 
 The Python package `nipdrive` reads ngspice raw files, measures tones by a coherent DFT, and runs the tone benches and the sweeps around the amplifier. It needs Python 3.11 and these packages from PyPI.
 
@@ -12,7 +12,7 @@ The Python package `nipdrive` reads ngspice raw files, measures tones by a coher
 
 The raw-file reader is part of the package. It reads binary and ASCII files, with real or complex data and several plots in one file. A file that is cut short, has a garbled header or data, or holds a value that is not finite raises `RawFileError`, and a vector that the plot lacks raises `MissingVector`. No partial data is ever returned.
 
-### Tone measurement
+## Tone measurement
 
 Every record is coherent. One tone at 2.42 GHz is measured over 121 cycles (50 ns), and two tones at 2.41 and 2.43 GHz over 100 ns, so that each tone and each IMD3 product falls on its own 10 MHz bin. Each record starts after 20 ns of settling, which is enough for the tone powers to settle within 0.002 dB at tt. The transient runs with a fixed 1 ps step (TMAX) and `reltol=1e-4`, and the record is resampled onto a uniform grid by a cubic spline through the simulator's own points before the FFT. No window is applied. Halving or doubling the step moves an IMD3 product near -52 dBc by less than 0.1 dB.
 
@@ -20,7 +20,7 @@ Powers are those of a sine into 50 ohm, |V|^2 / 100 in watts for a peak amplitud
 
 IMD3 is defined as follows. The lower sideband is the power at 2 f1 - f2 and the upper sideband the power at 2 f2 - f1, each in dBc against the mean of the two tone powers in dBm. The IMD3 figure is the worse of the two, and the asymmetry is |lower - upper| in dB. Because both sidebands share one reference, the asymmetry is the plain difference of the two products.
 
-### Benches run by signoff
+## Benches run by signoff
 
 | Bench | How it runs | Figures |
 |---|---|---|
@@ -38,7 +38,7 @@ The twotone bench takes the first drive from an AC gain at both tones and then r
 
 You can run either bench outside signoff with `--corner`, in build/nipdrive/BENCH/CORNER. Both benches print their CPU time (`cpu_s`, and `cpu_transient_max_s` for the longest transient) and exit non-zero when a simulation fails or a figure can't be made.
 
-### Make targets
+## Make targets
 
 | Target | What it does | Output |
 |---|---|---|
