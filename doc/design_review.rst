@@ -31,7 +31,7 @@ The plan was reviewed before any design work by reading and hand calculation aga
      - A 1:50 diode replica mismatches the core by -15% to +20% across corners.
      - serious
      - A 1:11 cascode replica with the core's finger width, its CG gate on cg_ref, and a native follower from its drain to cs_bias. The replica CG has four fingers against 32 in the core, which offsets the drain-induced barrier lowering of its lower drain voltage.
-     - Rows dc_power (20.24 mW at tt) and bias_loop (0% overshoot at every corner). The idle bench prints each side's current over iref (11.01 to 11.04) and the replica's V_DS error (-15.0 to +10.5 mV) at every corner. Quiescent current over the mismatch seeds is not recorded yet (signoff/pending).
+     - Rows dc_power (20.24 mW at tt) and bias_loop (0% overshoot at every corner). The idle bench prints each side's current over iref (11.01 to 11.04) and the replica's V_DS error (-15.0 to +10.5 mV) at every corner, and rows replica_ratio_p, replica_ratio_n and replica_vds hold them to 5% and 20 mV. Quiescent current over the mismatch seeds is not recorded yet (signoff/pending).
    * - R5
      - At the g_m3 zero a derivative fit of the cubic term vanishes, and a six-coefficient model misses by 6 to 8 dB.
      - serious
@@ -46,12 +46,12 @@ The plan was reviewed before any design work by reading and hand calculation aga
      - Two-tone runs of 60 s, three per search, over every corner and 20 samples, exceed 30 minutes of CI.
      - serious
      - First drive from an AC gain, at most three transients each under 30 s, P1dB by 2 dB steps and bisection in ten transients.
-     - Each bench prints its CPU time: 11 to 20 s a two-tone transient, one to two transients a search, about 100 s a compression run. A whole ``signoff run`` took 2 minutes on 8 cores (15 minutes of CPU).
+     - Each bench prints its CPU time: 11 to 20 s a two-tone transient, one to two transients a search, about 100 s a compression run. The whole of ``.ci/run`` took 2 minutes on 8 cores (14.5 minutes of CPU).
    * - R8
      - R_f loads each drain and leaves OP1dB 0.9 dB above its limit.
      - minor
      - 5.3 mA a side from the 484 uA that the bench mirror delivers, R_f of 1.9 kohm.
-     - Row p1db at every corner: 7.79 to 9.62 dBm.
+     - Row p1db at every corner: 7.78 to 9.62 dBm.
    * - R9
      - R_CG drawn 1 x 4 um falls to 132 ohm at ff_cold with 3 sigma of its own mismatch.
      - minor
@@ -61,12 +61,12 @@ The plan was reviewed before any design work by reading and hand calculation aga
      - R_f and the gain move the input resistance from 170 to 380 ohm across corners, and the S11 margin falls to 1.4 dB.
      - minor
      - The balun values were fitted to the core's two-port at all four corners at once, with the MIM and resistor corners applied.
-     - Row s11 at every corner: -22.3 dB at tt to -10.9 dB at ss_hot. The run on the extracted core comes with the layout (signoff/pending).
+     - Row s11 at every corner: -21.0 dB at tt to -10.5 dB at ss_hot. The run on the extracted core comes with the layout (signoff/pending).
    * - C1
      - The iref node sits one CS V_GS plus one follower V_GS above ground, near 1.6 V at ss_cold, so a real pfet source at vdd drops out, while an ideal bench source hides it.
      - serious
      - Every testbench feeds iref through a mirror of kit pfets on vdd that needs 0.3 V. The follower is a native nfet_05v0_nvt, and its load tracks vdd, so the iref node stays 0.33 to 0.40 V below vdd.
-     - The idle bench prints iref_headroom_v at every corner: 0.33 V least, at ss_cold. Fixed.
+     - Row iref_headroom of the project's configuration holds the idle bench's iref_headroom_v to 0.3 V at every corner: 0.33 V least, at ss_cold. Fixed.
    * - C2
      - The drawn core has no configuration that checks its layout, and one sparam deck on the schematic would pass gain and S11 without the layout ever being simulated.
      - serious

@@ -11,7 +11,7 @@ The first CG pair had 24 fingers a side against 22 in the CS pair, so the two-fi
 Unrealistic transformer values
 ------------------------------
 
-An unbounded fit of the balun values to gain, match and stability reached 27 dB of gain with 27 nH and 49 nH windings and a 33 kohm R_f. Such windings do not fit beside the core and the gain would not survive the corners. The fit now keeps each winding between 0.5 and 8 nH, keeps R_f between 1 and 3 kohm, and caps the gain it rewards at 14 dB while it asks for S11 below -16 dB from 2.35 to 2.53 GHz.
+An unbounded fit of the balun values to gain, match and stability reached 27 dB of gain with 27 nH and 49 nH windings and a 33 kohm R_f. Such windings do not fit beside the core and the gain would not survive the corners. The fit now keeps each winding between 0.5 and 8 nH, keeps R_f between 1 and 3 kohm, and caps the gain it rewards at 14 dB while it asks for S11 below -16 dB from 2.35 to 2.53 GHz. The fit was a scratch script over the core's two-port from ngspice and is not kept in the project. The sparam bench checks the resulting values of circuit/balun.spice at every corner.
 
 Winding capacitance underestimated
 ----------------------------------
@@ -81,7 +81,7 @@ With 450 ohm of differential drain load, the drains swung far before compression
 S11 at the slow corners
 -----------------------
 
-A balun fitted at tt alone gave -17.6 dB of S11 at tt but -7.9 dB at ss_hot, because the MIM capacitors are 11.5% high there and the match moved down in frequency. The balun values are now fitted to the core's two-port at all four corners at once, which gives -10.9 dB at ss_hot.
+A balun fitted at tt alone gave -17.6 dB of S11 at tt but -7.9 dB at ss_hot, because the MIM capacitors are 11.5% high there and the match moved down in frequency. The balun values are now fitted to the core's two-port at all four corners at once, which gives -10.5 dB at ss_hot.
 
 Replica V_DS error
 ------------------

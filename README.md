@@ -20,29 +20,37 @@ The IP uses envelope-signal termination. Both CG gates share one node, which is 
 
 ## Results
 
-The table gives the worst figure of each row over the corners of the latest whole `signoff run signoff/nipdrive.toml` (2026-12-20, every row on schematic transistors; the core is not drawn yet). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low).
+The table gives the worst figure of each row over the corners, from the `signoff run signoff/nipdrive.toml` that `.ci/run` made on a clean clone of commit e790391 (2026-12-20). Every figure comes from schematic transistors, because the core is not drawn yet. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low).
 
 | Row | Limit | Worst | Corner | View |
 |---|---|---|---|---|
-| Power gain at 2.42 GHz | at least 8 dB | 14.34 dB | ss_hot | schematic (extracted core still to come) |
-| S11, 2.4 to 2.484 GHz | at most -7 dB | -10.93 dB | ss_hot | schematic (extracted core still to come) |
-| Rollett K, 10 MHz to 10 GHz | above 1 | 1.262 | ff_cold | schematic |
+| Power gain at 2.42 GHz | at least 8 dB | 14.31 dB | ss_hot | schematic (extracted core still to come) |
+| S11, 2.4 to 2.484 GHz | at most -7 dB | -10.53 dB | ss_hot | schematic (extracted core still to come) |
+| Rollett K, 10 MHz to 10 GHz | above 1 | 1.263 | ff_cold | schematic |
 | mu, 10 MHz to 10 GHz | above 1 | 1.074 | ss_hot | schematic |
-| Large-signal gain, -14 dBm available, tt | at least 8 dB | 15.12 dB | tt | schematic |
-| Large-signal gain, -14 dBm available | at least 8 dB | 14.17 dB | ss_hot | schematic |
-| Output P1dB | at least +3 dBm | 7.79 dBm | ss_hot | schematic |
+| Large-signal gain, -14 dBm available, tt | at least 8 dB | 15.14 dB | tt | schematic |
+| Large-signal gain, -14 dBm available | at least 8 dB | 14.15 dB | ss_hot | schematic |
+| Output P1dB | at least +3 dBm | 7.78 dBm | ss_hot | schematic |
 | Peak V_DS of any device at P1dB | at most 1.98 V | 1.86 V | ss_cold | schematic |
-| IMD3 at -6 dBm per tone, 20 MHz apart | at most -30 dBc | -46.13 dBc | ss_hot | schematic |
-| IMD3 asymmetry, tt with 20 mismatch samples | at most 1.5 dB | 0.17 dB | tt, sample 5 | schematic |
+| IMD3 at -6 dBm per tone, 20 MHz apart | at most -30 dBc | -46.09 dBc | ss_hot | schematic |
+| IMD3 asymmetry, tt with 20 mismatch samples | at most 1.5 dB | 0.19 dB | tt, sample 5 | schematic |
 | DC power, tt | at most 25 mW | 20.24 mW | tt | schematic |
 | R_CG with 20 mismatch samples | at least 140 ohm | 157.7 ohm | ff_cold, sample 9 | schematic |
 | Replica loop overshoot, 10% iref step | at most 10% | 0% | every corner | schematic |
-| Ring after power-up, no RF | at most 1 mV | 1.2e-10 mV | tt | schematic |
+| Ring after power-up, no RF | at most 1 mV | 1.9e-10 mV | ff_cold | schematic |
 | PAE at P1dB, tt (stretch) | at least 15% | 28.4% | tt | schematic |
 | IMD3 of the model against transistors | at most 2 dB | not built | | model |
 | IMD3 at -3 dBm per tone, tt (stretch) | at most -30 dBc | not built | | model |
 
-Every figure of every corner is in build/signoff/nipdrive/spec/values.csv after a run. signoff/pending lists what is not met or not built yet.
+The project adds rows of its own from the design review, all met on the schematic at every corner.
+
+| Row | Limit | Worst | Corner |
+|---|---|---|---|
+| iref headroom to vdd | at least 0.3 V | 0.332 V | ss_cold |
+| Current of each side over iref | 10.45 to 11.55 | 11.04 | ss_cold |
+| Replica CS V_DS less the core's | -20 to +20 mV | -15.0 mV | ff_cold |
+
+A run leaves every figure of every corner in build/signoff/nipdrive/spec/values.csv. signoff/pending lists what is not met or not built yet.
 
 ## Blocks
 
