@@ -14,7 +14,7 @@ The raw-file reader is part of the package. It reads binary and ASCII files, wit
 
 ## Tone measurement
 
-Every record is coherent. One tone at 2.42 GHz is measured over 121 cycles (50 ns), and two tones at 2.41 and 2.43 GHz over 100 ns, so that each tone and each IMD3 product falls on its own 10 MHz bin. Each record starts after 20 ns of settling, which is enough for the tone powers to settle within 0.002 dB at tt. The transient runs with a fixed 1 ps step (TMAX) and `reltol=1e-4`, and the record is resampled onto a uniform grid by a cubic spline through the simulator's own points before the FFT. No window is applied. Halving or doubling the step moves an IMD3 product near -52 dBc by less than 0.1 dB.
+Every record is coherent. One tone at 2.42 GHz is measured over 121 cycles (50 ns), and two tones at 2.41 and 2.43 GHz over 100 ns, so that each tone and each IMD3 product falls on its own 10 MHz bin. Each record starts after 20 ns of settling, which let the tone powers settle within 0.002 dB in a check at tt on the schematic with an earlier tuning of the baluns. The transient runs with a fixed 1 ps step (TMAX) and `reltol=1e-4`, and the record is resampled onto a uniform grid by a cubic spline through the simulator's own points before the FFT. No window is applied. In the same check, halving or doubling the step moved an IMD3 product near -52 dBc by less than 0.1 dB.
 
 Powers are those of a sine into 50 ohm, |V|^2 / 100 in watts for a peak amplitude V. The input power is the available power of the source, |E|^2 / 400 for a peak EMF E behind 50 ohm, and it is measured from the EMF node of each run. Gain is output power against available input power.
 
@@ -32,7 +32,7 @@ The carrier deck runs in its own run folder and writes `carrier.raw` there with 
 
 The compress and twotone benches write their deck from `benches/tone_bench.sp`, which includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the upper levels from the project root. Each bench drives one ngspice process in pipe mode, so every analysis of a mismatch sample sees the same draw. Before each analysis the circuit is reset, because an operating point that follows a transient in the same ngspice session is wrong when coupled inductors are present (the drains fall to 0 V). A reset keeps the mismatch sample. The tone amplitudes are then set with `alter`.
 
-The compress bench measures the small-signal gain at -30 dBm available, steps the drive by 2 dB from the level that gives +4 dBm of linear output until 1 dB of compression is bracketed, halves the bracket three times, and runs once more at the drive that linear interpolation puts at 1 dB. It reports the output power of that last run as `op1db_dbm`. The same run gives `vds_peak_v`, the largest |V_D - V_S| over the record of every MOS in the simulated netlist (dummies, the mirror and the bench's reference mirror included), and `pae_pct`, which is 100 (P_out - P_av) / P_dc with P_dc the supply voltage times the mean current of the bench source. Expect about nine transients.
+The compress bench measures the small-signal gain at -30 dBm available, steps the drive by 2 dB from the level that gives +4 dBm of linear output until 1 dB of compression is bracketed, halves the bracket three times, and runs once more at the drive that linear interpolation puts at 1 dB. It reports the output power of that last run as `op1db_dbm`. The same run gives `vds_peak_v`, the largest |V_D - V_S| over the record of every MOS in the simulated netlist (dummies, the mirror and the bench's reference mirror included), and `pae_pct`, which is 100 (P_out - P_av) / P_dc with P_dc the supply voltage times the mean current of the bench source. Expect about ten transients.
 
 The twotone bench takes the first drive from an AC gain at both tones and then runs at most three transients until the mean output per tone is within 0.1 dB of -6 dBm. Each later drive is corrected on the measured slope of output against drive.
 
