@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the circuit was designed, with its cause and the fix that now stands.
+Each entry is a failure met while the circuit was designed, with its cause and the fix that now stands. Every figure here comes from schematic transistors, in `signoff sim` runs of one bench at one corner, `make zenv` or scratch ngspice decks of the same netlists, made on 2026-12-20 while the design was in progress.
 
 Cascode finger count against the replica
 ----------------------------------------
