@@ -1,7 +1,6 @@
 * biasstep: replica loop response to a 10% step of iref
 .include $ROOT/benches/fixture.spice
-.include $ROOT/circuit/nipdrive_core.spice
-.include $ROOT/circuit/nipdrive.spice
+.include $ROOT/benches/amplifier.spice
 
 * Load both RF ports with 50 ohm
 xdut rf_in rf_out iref_pin vdd 0 nipdrive

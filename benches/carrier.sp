@@ -1,7 +1,6 @@
 * carrier: large-signal gain of one 2.42 GHz tone at -14 dBm available
 .include $ROOT/benches/fixture.spice
-.include $ROOT/circuit/nipdrive_core.spice
-.include $ROOT/circuit/nipdrive.spice
+.include $ROOT/benches/amplifier.spice
 
 * Amplifier with its supply and reference current
 xdut rf_in rf_out iref vdd 0 nipdrive

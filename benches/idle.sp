@@ -1,7 +1,6 @@
 * idle: power-up with no RF input
 .include $ROOT/benches/fixture.spice
-.include $ROOT/circuit/nipdrive_core.spice
-.include $ROOT/circuit/nipdrive.spice
+.include $ROOT/benches/amplifier.spice
 
 * Load both RF ports with 50 ohm
 xdut rf_in rf_out iref_pin vdd_pin 0 nipdrive
@@ -23,7 +22,7 @@ vmeas_iref iref_out iref_pin dc 0
 .control
 set num_threads=1
 save vdd sup rf_out iref_pin vmeas_vdd#branch vmeas_iref#branch xdut.drain_p xdut.drain_n
-+ xdut.xcore.xpair.source_p xdut.xcore.xpair.source_n xdut.xcore.xmirror.rep_source
++ xdut.source_p xdut.source_n xdut.rep_source
 + l.xdut.xbalun_out.lpri_p#branch l.xdut.xbalun_out.lpri_n#branch
 echo "idle: power-up transient to 2.5 us, settled from 1.6 us"
 tran 20p 2.5u 0 20p
@@ -34,9 +33,9 @@ meas tran iref avg vmeas_iref#branch from=2.3u to=2.5u
 meas tran vdd_chip avg v(vdd) from=2.3u to=2.5u
 meas tran vsource avg v(sup) from=2.3u to=2.5u
 meas tran iref_node avg v(iref_pin) from=2.3u to=2.5u
-meas tran vds_core_p avg v(xdut.xcore.xpair.source_p) from=2.3u to=2.5u
-meas tran vds_core_n avg v(xdut.xcore.xpair.source_n) from=2.3u to=2.5u
-meas tran vds_replica avg v(xdut.xcore.xmirror.rep_source) from=2.3u to=2.5u
+meas tran vds_core_p avg v(xdut.source_p) from=2.3u to=2.5u
+meas tran vds_core_n avg v(xdut.source_n) from=2.3u to=2.5u
+meas tran vds_replica avg v(xdut.rep_source) from=2.3u to=2.5u
 
 * Take each side's current from its balun_out half winding
 let side_p = abs(l.xdut.xbalun_out.lpri_p#branch)

@@ -1,7 +1,6 @@
 * sparam: S-parameters of the whole amplifier
 .include $ROOT/benches/fixture.spice
-.include $ROOT/circuit/nipdrive_core.spice
-.include $ROOT/circuit/nipdrive.spice
+.include $ROOT/benches/amplifier.spice
 
 * Amplifier with bench supply and reference
 xdut rf_in rf_out iref vdd 0 nipdrive
@@ -32,8 +31,16 @@ let kf = (1 - mag(S_1_1)^2 - mag(S_2_2)^2 + mag(delta)^2) / (2*mag(S_1_2*S_2_1))
 let muf = (1 - mag(S_1_1)^2) / (mag(S_2_2 - delta*conj(S_1_1)) + mag(S_1_2*S_2_1))
 let k_min = vecmin(kf)
 let mu_min = vecmin(muf)
+
+* Locate each minimum by a mask on the sweep, not by meas
+let at_k_min = kf le k_min
+let at_mu_min = muf le mu_min
+let k_min_ghz = vecmax(real(frequency) * at_k_min) / 1e9
+let mu_min_ghz = vecmax(real(frequency) * at_mu_min) / 1e9
 echo "k_min = $&k_min"
+echo "k_min_ghz = $&k_min_ghz"
 echo "mu_min = $&mu_min"
+echo "mu_min_ghz = $&mu_min_ghz"
 rusage time
 .endc
 .end

@@ -1,9 +1,7 @@
 * Tone bench: nipdrive between a 50 ohm source and a 50 ohm load
 .include "$HEADER"
 .include "$NETLIST"
-.include "$ROOT/benches/fixture.spice"
-.include "$ROOT/circuit/nipdrive_core.spice"
-.include "$ROOT/circuit/nipdrive.spice"
+$UPPER
 
 * Amplifier with its supply and reference current
 xdut rf_in rf_out iref vdd 0 nipdrive

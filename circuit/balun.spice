@@ -46,7 +46,7 @@ xbypass ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4
 
 * Output: CG drains to 50 ohm single-ended, centre tap to vdd
 .subckt balun_out drain_p drain_n ct rf_out vss
-.param lpri=6.1n lsec=2.14n lhalf={lpri/3.2} qw=12 w0={2*3.14159265*2.42e9}
+.param lpri=6.1n lsec=2.7n lhalf={lpri/3.2} qw=12 w0={2*3.14159265*2.42e9}
 
 * Primary halves around the centre tap
 lpri_p drain_p pri_p_r {lhalf}

@@ -1,11 +1,10 @@
 * cascode_pair: differential CS pair and CG cascodes
 
 * Finger width is 7.5 um everywhere so that the core, its dummies and the
-* replica in mirror sit in the same model bin. Wire loads are estimates until
-* the core is drawn: 30 fF on a gate or CG gate net, 40 fF on a CS drain,
-* 60 fF on an output drain.
+* replica in mirror sit in the same model bin. The block is drawn, so its
+* wiring comes from the extracted layout and the schematic carries none.
 
-.subckt cascode_pair gate_p gate_n drain_p drain_n cg_gate vss
+.subckt cascode_pair gate_p gate_n drain_p drain_n source_p source_n cg_gate vss
 
 * CS pair, ABBA halves of 11 fingers; 165 um per side puts 5.5 mA just past the g_m3 zero
 xcs_p1 source_p gate_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=13.05 as=13.05 pd=93.48 ps=93.48
@@ -27,12 +26,4 @@ xcg_dummy_p2 source_p source_p source_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5
 xcg_dummy_n1 source_n source_n source_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xcg_dummy_n2 source_n source_n source_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
-* Estimated wire loads
-cw_gate_p gate_p vss 30f
-cw_gate_n gate_n vss 30f
-cw_source_p source_p vss 40f
-cw_source_n source_n vss 40f
-cw_drain_p drain_p vss 60f
-cw_drain_n drain_n vss 60f
-cw_cg_gate cg_gate vss 30f
 .ends cascode_pair

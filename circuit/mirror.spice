@@ -1,6 +1,6 @@
 * mirror: cascode replica bias for the CS gates
 
-.subckt mirror iref cs_bias cg_ref vdd vss
+.subckt mirror iref follow_gate rep_source cs_bias cg_ref vdd vss
 
 * Replica of one side at 1:11, two 7.5 um CS fingers against the core's 22
 * The replica CG has four fingers against the core's 32, one more than 1:11. Its drain
@@ -12,8 +12,9 @@ xrep_cg iref cg_ref rep_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=4 ad=4
 * Follower from the replica drain, 10 to 200 uA
 * A native 5 V device follows with 0.45 to 0.75 V of V_GS despite its body
 * effect. An lvt follower needs about 0.8 V at ss_cold, which leaves the
-* iref source only 70 mV there.
-xfollow vdd iref follow vss sky130_fd_pr__nfet_05v0_nvt l=1.2 w=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* iref source only 70 mV there. Its gate is a port of its own, joined to
+* iref one level up, so that the loop bench can break the loop there.
+xfollow vdd follow_gate follow vss sky130_fd_pr__nfet_05v0_nvt l=1.2 w=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Follower load that tracks vdd
 * The sink's gate sits one CG V_GS below vdd, so it draws more at high supply
@@ -32,13 +33,9 @@ xcopy_load track vss vss sky130_fd_pr__res_high_po w=0.35 l=40
 * With the replica gate on cs_bias, a 10% step of iref overshoots by 35 to 40%.
 xisolate follow cs_bias vss sky130_fd_pr__res_high_po w=0.69 l=2
 
-* Compensation, 3.2 pF
-* Puts the loop's unity gain near 100 MHz, far below the carrier.
-xcomp iref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* Compensation, 3.2 pF as four 20 um units
+* Puts the loop's unity gain near 100 MHz, far below the carrier. The kit's
+* MIM generator stops at 30 um a side, so the capacitor is an array.
+xcomp iref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
 
-* Estimated wire loads
-cw_iref iref vss 20f
-cw_rep_source rep_source vss 10f
-cw_follow follow vss 10f
-cw_track track vss 5f
 .ends mirror

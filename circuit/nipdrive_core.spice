@@ -1,7 +1,9 @@
 * nipdrive_core: the drawn core
 
-.subckt nipdrive_core gate_p gate_n drain_p drain_n cg_ref cg_gate cs_bias iref vdd vss
-xpair gate_p gate_n drain_p drain_n cg_gate vss cascode_pair
+* Every net that a bench probes or drives is a port, because the extracted
+* core is flat and renames its inner nets.
+.subckt nipdrive_core gate_p gate_n drain_p drain_n source_p source_n cg_ref cg_gate cs_bias iref follow_gate rep_source vdd vss
+xpair gate_p gate_n drain_p drain_n source_p source_n cg_gate vss cascode_pair
 xrcg cg_ref cg_gate rcg
-xmirror iref cs_bias cg_ref vdd vss mirror
+xmirror iref follow_gate rep_source cs_bias cg_ref vdd vss mirror
 .ends nipdrive_core

@@ -87,3 +87,8 @@ Replica V_DS error
 ------------------
 
 A replica CG with two fingers copied the core's CS V_DS 25 mV low at tt and 33 mV low at ff_cold, because its drain sits 0.4 V below the core CG drains. Three fingers against 22 overshot to +24 mV at ss_hot. With the CG pair widened to 32 fingers for the envelope termination, four replica fingers keep the error between -15 and +11 mV.
+
+Peak V_DS at slow, cold silicon on the high supply
+--------------------------------------------------
+
+At ss with 1.89 V, -40 C and low passives (the corner ss_cold_hv), P1dB is highest (10.05 dBm), and the CG reached 1.983 V at P1dB against the 1.98 V row. None of the four first corners reached this case. The cause is the load line: at 2.14 nH on the output balun's secondary, the drains swung to about 3.05 V before compression. The secondary is now 2.7 nH with the drain tuning MIM unchanged, which gives the drains about 15% less differential load. `signoff sim signoff/nipdrive.toml compress --corner ss_cold_hv` on schematic transistors gave 1.836 V at 9.76 dBm of P1dB with it, and sparam kept 14.24 dB of gain and -10.87 dB of S11 at ss_hot. A CG twice as wide was the other lever, but its source rises by only 20 mV and it costs gain, S11 and replica tracking.

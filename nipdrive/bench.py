@@ -38,11 +38,15 @@ def fail(text):
 
 def deck_text(setup, f1, f2):
     template = Template((setup.root / TEMPLATE).read_text())
-    return template.substitute(HEADER=setup.header, NETLIST=setup.netlist, ROOT=setup.root, F1=repr(f1), F2=repr(f2))
+    upper = "\n".join(f'.include "{path}"' for path in setup.upper_levels)
+    return template.substitute(HEADER=setup.header, NETLIST=setup.netlist, UPPER=upper, F1=repr(f1), F2=repr(f2))
 
 
 def transistors(setup, deck):
-    """Every MOS of the simulated netlist below the deck's top level, bench mirror and dummies included."""
+    """Every MOS of the simulated netlist below the deck's top level, bench mirror and dummies included.
+
+    The netlist comes first, so an extracted cell stands in for its schematic.
+    """
     texts = [setup.netlist.read_text(), *(path.read_text() for path in setup.upper_levels), deck]
     found = netlist.transistors(texts)
     if not found:

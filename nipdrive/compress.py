@@ -115,9 +115,10 @@ def measure(setup):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nipdrive.compress", description="Output P1dB, peak V_DS and PAE at 2.42 GHz.")
     parser.add_argument("--corner", help="run outside signoff at this corner, in build/nipdrive/compress/CORNER")
+    parser.add_argument("--view", choices=kit.VIEWS, default="schematic", help="view of the drawn core outside signoff")
     options = parser.parse_args(argv)
     try:
-        setup = kit.standalone("compress", options.corner) if options.corner else kit.from_signoff()
+        setup = kit.standalone("compress", options.corner, view=options.view) if options.corner else kit.from_signoff()
         measure(setup)
     except (kit.SetupError, SimulationError, MeasurementError, ValueError, KeyError) as error:
         fail(str(error))

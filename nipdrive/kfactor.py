@@ -81,9 +81,10 @@ def write(net, k, stability, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nipdrive.kfactor", description="Rollett K and mu from 10 MHz to 10 GHz.")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--view", choices=kit.VIEWS, default="schematic")
     options = parser.parse_args(argv)
     try:
-        setup = kit.standalone("kfactor", options.corner)
+        setup = kit.standalone("kfactor", options.corner, view=options.view)
         deck = setup.folder / "kfactor.sp"
         deck.write_text(deck_text(setup))
         say(f"kfactor: corner {options.corner}, S-parameters in {setup.folder}")

@@ -7,7 +7,9 @@ from dataclasses import dataclass
 from pathlib import Path
 
 CONFIGURATION = "signoff/nipdrive.toml"
-UPPER_LEVELS = ("benches/fixture.spice", "circuit/nipdrive_core.spice", "circuit/nipdrive.spice")
+FIXTURE = "benches/fixture.spice"
+AMPLIFIER = "benches/amplifier.spice"
+VIEWS = ("schematic", "extracted")
 
 # The same start-up lines that signoff gives ngspice
 SPICEINIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
@@ -30,10 +32,11 @@ class Setup:
     temp: float
     seed: str = ""
     environment: dict = None
+    upper_levels: list = None
 
-    @property
-    def upper_levels(self):
-        return [self.root / name for name in UPPER_LEVELS]
+    def __post_init__(self):
+        if self.upper_levels is None:
+            self.upper_levels = upper_levels(self.root)
 
     def includes(self):
         """The .include lines of a bench deck, models first."""
@@ -83,24 +86,61 @@ def corners(root):
 
 
 def leaf_cells(root):
-    """(name, schematic path) of every leaf cell that signoff lists for the benches."""
-    library = _toml(root / CONFIGURATION).get("library", {})
-    pattern = library.get("schematic", "circuit/{cell}.spice")
-    overrides = {entry["name"]: entry.get("schematic") for entry in _toml(root / CONFIGURATION).get("cell", [])}
-    return [(cell, root / (overrides.get(cell) or pattern.format(cell=cell))) for cell in library.get("cells", [])]
+    """(name, schematic paths, drawn) of every leaf cell that signoff lists for the benches."""
+    configuration = _toml(root / CONFIGURATION)
+    library = configuration.get("library", {})
+    entries = {entry["name"]: entry for entry in configuration.get("cell", [])}
+    found = []
+    for cell in library.get("cells", []):
+        entry = entries.get(cell, {})
+        schematic = entry.get("schematic") or library.get("schematic", "circuit/{cell}.spice")
+        names = [schematic] if isinstance(schematic, str) else list(schematic)
+        drawn = bool(entry.get("layout", library.get("layout", "")))
+        found.append((cell, [root / name.format(cell=cell) for name in names], drawn))
+    return found
 
 
-def netlist_text(root):
-    """The leaf cells, each subcircuit once, as signoff puts them in cells.spice."""
-    parts, seen = ["* The leaf cells of nipdrive"], set()
-    for cell, path in leaf_cells(root):
-        if path in seen:
+def upper_levels(root):
+    """The files that a bench includes above the leaf cells, less the listed cells' own schematics.
+
+    signoff puts the listed cells first and drops a deck's copies of them, so
+    these files are never read again after its netlist.
+    """
+    listed = {path.resolve() for _, paths, _ in leaf_cells(root) for path in paths}
+    text = (root / AMPLIFIER).read_text()
+    names = re.findall(r"^\.include\s+\$ROOT/(\S+)", text, re.M)
+    if not names:
+        raise SetupError(f"{AMPLIFIER} includes no file under $ROOT")
+    return [root / name for name in [FIXTURE, *names] if (root / name).resolve() not in listed]
+
+
+def extracted_path(root, cell):
+    return root / "build" / "extracted" / f"{cell}.spice"
+
+
+def netlist_text(root, view="schematic"):
+    """The leaf cells as signoff puts them in cells.spice: extracted cells first, then schematics, each file once.
+
+    ngspice keeps the first definition of a subcircuit, so an extracted cell
+    stands in for the schematic of the same name that may follow.
+    """
+    if view not in VIEWS:
+        raise SetupError(f"no view {view!r}; there are {', '.join(VIEWS)}")
+    extracted, schematic, seen = [], [], set()
+    for cell, paths, drawn in leaf_cells(root):
+        if view == "extracted" and drawn:
+            path = extracted_path(root, cell)
+            if not path.is_file():
+                raise SetupError(f"{path} does not exist; make extract writes it from the layout")
+            extracted.append(path)
             continue
-        if not path.is_file():
-            raise SetupError(f"the schematic {path} of cell {cell} does not exist")
-        seen.add(path)
-        parts.append(path.read_text())
-    return "\n".join(parts)
+        for path in paths:
+            if not path.is_file():
+                raise SetupError(f"the schematic {path} of cell {cell} does not exist")
+            if path not in seen:
+                seen.add(path)
+                schematic.append(path)
+    return "\n".join([f"* The leaf cells of nipdrive, {view} view", *(path.read_text() for path in extracted + schematic)])
 
 
 def model_lines(corner):
@@ -117,8 +157,8 @@ def model_lines(corner):
     return text.split("\n")
 
 
-def standalone(name, corner_name="tt", netlist=None, root=None):
-    """A setup of its own under build/nipdrive/NAME/CORNER for a make target.
+def standalone(name, corner_name="tt", netlist=None, root=None, view="schematic"):
+    """A setup of its own under build/nipdrive/NAME/CORNER (NAME-extracted for that view) for a make target.
 
     netlist replaces the leaf cells (a copy with a value changed, say).
     """
@@ -127,7 +167,7 @@ def standalone(name, corner_name="tt", netlist=None, root=None):
     if corner_name not in every:
         raise SetupError(f"no corner {corner_name!r}; there are {', '.join(every)}")
     corner = every[corner_name]
-    folder = root / "build" / "nipdrive" / name / corner_name
+    folder = root / "build" / "nipdrive" / (name if view == "schematic" else f"{name}-{view}") / corner_name
     folder.mkdir(parents=True, exist_ok=True)
 
     # Write models, netlist and start-up file
@@ -135,7 +175,7 @@ def standalone(name, corner_name="tt", netlist=None, root=None):
     lines = [f"* {corner_name}", *model_lines(corner), ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     header.write_text("\n".join(lines) + "\n")
     cells = folder / "cells.spice"
-    cells.write_text(netlist if netlist is not None else netlist_text(root))
+    cells.write_text(netlist if netlist is not None else netlist_text(root, view))
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{root}' )"]) + "\n")
 
     environment = dict(os.environ) | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}

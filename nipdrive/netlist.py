@@ -45,7 +45,11 @@ def cards(text):
 
 
 def parse(texts):
-    """Subcircuits by name and the top-level instance lines of several texts read as one netlist."""
+    """Subcircuits by name and the top-level instance lines of several texts read as one netlist.
+
+    A subcircuit defined twice keeps its first definition, as in ngspice, so
+    an extracted cell placed ahead of its schematic is the one that counts.
+    """
     subcircuits, top, current = {}, [], None
     for card in cards("\n".join(texts)):
         words = _words(card)
@@ -57,7 +61,7 @@ def parse(texts):
         elif words[0] == ".ends":
             if not current:
                 raise NetlistError(".ends without .subckt")
-            subcircuits[current.name] = current
+            subcircuits.setdefault(current.name, current)
             current = None
         elif words[0][0] in "xm":
             (current.instances if current else top).append(words)

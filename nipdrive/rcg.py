@@ -20,23 +20,30 @@ def body(text):
     return match
 
 
+# The core with only R_CG between probe_ref and probe_gate, as in benches/rcg.sp
+PROBE = ["xprobe 0 0 probe_vdd probe_vdd probe_vdd probe_vdd probe_ref probe_gate 0 0 0 0 probe_vdd 0 nipdrive_core",
+         "vprobe_vdd probe_vdd 0 dc {vdd}",
+         "vprobe probe_ref 0 dc {vdd}",
+         "vprobe_gate probe_gate 0 dc {vdd - 0.1}"]
+
+
 def resistance(setup, name="rcg_probe"):
-    """R_CG of the setup's netlist at its corner, from 0.1 V across the cell alone."""
+    """R_CG of the setup's netlist at its corner, from 0.1 V across the core's cg_ref and cg_gate ports."""
     deck = setup.folder / f"{name}.sp"
     deck.write_text("\n".join([
-        f"* {name}: R_CG alone",
+        f"* {name}: R_CG through the core",
         f'.include "{setup.header}"',
         f'.include "{setup.netlist}"',
-        "xprobe probe_ref 0 rcg",
-        "vprobe probe_ref 0 dc 0.1",
+        *(f'.include "{path}"' for path in setup.upper_levels if path.name == "nipdrive_core.spice"),
+        *PROBE,
         ".control",
         "op",
-        "print 0.1/abs(i(vprobe))",
+        "print 0.1/abs(i(vprobe_gate))",
         ".endc",
         ".end",
     ]) + "\n")
     log = run_batch(deck, setup.folder, setup.environment)
-    found = re.findall(r"^0\.1/abs\(i\(vprobe\)\)\s*=\s*(\S+)", log, re.M)
+    found = re.findall(r"^0\.1/abs\(i\(vprobe_gate\)\)\s*=\s*(\S+)", log, re.M)
     if not found:
         raise RcgError(f"the probe of R_CG printed no resistance (see {deck.with_suffix('.log')})")
     return float(found[-1])

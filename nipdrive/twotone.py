@@ -96,11 +96,12 @@ def report(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nipdrive.twotone", description="Both IMD3 sidebands at a set output per tone.")
     parser.add_argument("--corner", help="run outside signoff at this corner, in build/nipdrive/twotone/CORNER")
+    parser.add_argument("--view", choices=kit.VIEWS, default="schematic", help="view of the drawn core outside signoff")
     parser.add_argument("--pout", type=float, default=TARGET_DBM, help="output per tone, dBm")
     parser.add_argument("--spacing", type=float, default=SPACING_HZ, help="tone spacing, Hz")
     options = parser.parse_args(argv)
     try:
-        setup = kit.standalone("twotone", options.corner) if options.corner else kit.from_signoff()
+        setup = kit.standalone("twotone", options.corner, view=options.view) if options.corner else kit.from_signoff()
         report(measure(setup, options.pout, options.spacing))
     except (kit.SetupError, SimulationError, MeasurementError, ValueError, KeyError) as error:
         fail(str(error))

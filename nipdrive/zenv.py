@@ -10,8 +10,8 @@ from . import kit, rawfile, rcg
 from .bench import AMPLIFIER, MeasurementError, fail, say
 from .ngspice import SimulationError, run_batch
 
-DRAIN_P = "xdut.xcore.xpair.source_p"
-DRAIN_N = "xdut.xcore.xpair.source_n"
+DRAIN_P = "xdut.source_p"
+DRAIN_N = "xdut.source_n"
 LOW_BAND = (0.0, 200e6, 201)
 HIGH_BAND = (0.5e9, 10e9, 191)
 ENVELOPE_HZ = 20e6
@@ -30,14 +30,13 @@ def deck_text(setup):
         "* One ampere of test current into the p drain; the n drain's answer gives both modes",
         f"iprobe 0 {DRAIN_P} dc 0 ac 1",
         "",
-        "* R_CG of this netlist, measured alone",
-        "xrcg_probe probe_ref 0 rcg",
-        "vrcg_probe probe_ref 0 dc 0.1",
+        "* R_CG of this netlist, through a second core",
+        *rcg.PROBE,
         "",
         ".control",
-        f"save v({DRAIN_P}) v({DRAIN_N}) i(vrcg_probe)",
+        f"save v({DRAIN_P}) v({DRAIN_N}) i(vprobe_gate)",
         "op",
-        "print 0.1/abs(i(vrcg_probe))",
+        "print 0.1/abs(i(vprobe_gate))",
         f"ac lin {LOW_BAND[2]} {LOW_BAND[0]!r} {LOW_BAND[1]!r}",
         "write zenv_low.raw",
         f"ac lin {HIGH_BAND[2]} {HIGH_BAND[0]!r} {HIGH_BAND[1]!r}",
@@ -63,7 +62,7 @@ def measure(setup, label):
     deck = setup.folder / "zenv.sp"
     deck.write_text(deck_text(setup))
     log = run_batch(deck, setup.folder, setup.environment)
-    found = re.findall(r"^0\.1/abs\(i\(vrcg_probe\)\)\s*=\s*(\S+)", log, re.M)
+    found = re.findall(r"^0\.1/abs\(i\(vprobe_gate\)\)\s*=\s*(\S+)", log, re.M)
     if not found:
         raise MeasurementError(f"the R_CG probe printed nothing (see {deck.with_suffix('.log')})")
     bands = [impedances(setup.folder / name) for name in ("zenv_low.raw", "zenv_high.raw")]
@@ -108,10 +107,12 @@ def write(result, folder):
     return stem.with_suffix(".csv"), stem.with_suffix(".png")
 
 
-def setup_for(ohms, corner):
-    """The standalone setup for the product R_CG, or for a copy of the netlist with R_CG redrawn."""
+def setup_for(ohms, corner, view="schematic"):
+    """The standalone setup for the product R_CG, or for a copy of the schematic with R_CG redrawn."""
     if ohms is None:
-        return kit.standalone("zenv/product", corner), "product"
+        return kit.standalone("zenv/product", corner, view=view), "product"
+    if view != "schematic":
+        raise kit.SetupError("R_CG can be redrawn only in the schematic view")
     text, _ = rcg.with_resistance(ohms, corner)
     return kit.standalone(f"zenv/rcg_{ohms:g}", corner, netlist=text), f"rcg{ohms:g}"
 
@@ -120,9 +121,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nipdrive.zenv", description="|Z_env| and |Z_carrier| at the CS drains.")
     parser.add_argument("--rcg", type=float, help="R_CG in ohm for a copy of the netlist (default: the product's)")
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--view", choices=kit.VIEWS, default="schematic")
     options = parser.parse_args(argv)
     try:
-        setup, label = setup_for(options.rcg, options.corner)
+        setup, label = setup_for(options.rcg, options.corner, options.view)
         say(f"zenv: corner {options.corner}, netlist {setup.netlist}")
         result = measure(setup, label)
         paths = write(result, setup.folder)
