@@ -37,8 +37,8 @@ rsub_gp sub_gp vss {53.6e-6/lsec}
 cox_gn gate_n sub_gn {22.5f*lsec/1n}
 rsub_gn sub_gn vss {53.6e-6/lsec}
 
-* Gate tuning, 0.45 pF differential
-xtune_gate gate_p gate_n sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+* Gate tuning, 0.41 pF differential, centred on the extracted core
+xtune_gate gate_p gate_n sky130_fd_pr__cap_mim_m3_1 w=14.3 l=14.3
 
 * Centre-tap bypass, 7.3 pF
 xbypass ct vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=4

@@ -6,15 +6,17 @@
 
 .subckt cascode_pair gate_p gate_n drain_p drain_n source_p source_n cg_gate vss
 
-* CS pair, ABBA halves of 11 fingers; 165 um per side puts 5.5 mA just past the g_m3 zero
+* CS pair, p1 n1 over n2 p2 in 11-finger units; 165 um per side puts 5.5 mA just past the g_m3 zero
 xcs_p1 source_p gate_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=13.05 as=13.05 pd=93.48 ps=93.48
 xcs_n1 source_n gate_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=13.05 as=13.05 pd=93.48 ps=93.48
 xcs_n2 source_n gate_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=13.05 as=13.05 pd=93.48 ps=93.48
 xcs_p2 source_p gate_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=13.05 as=13.05 pd=93.48 ps=93.48
 
-* CS edge dummies, off and tied to vss
+* CS edge dummies, one at each end of both rows, off and tied to vss
 xcs_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xcs_dummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xcs_dummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xcs_dummy4 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * CG pair, 32 fingers per side (1.45 times the CS); the even count puts the sources outermost
 xcg_p drain_p cg_gate source_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=32 ad=34.8 as=36.98 pd=249.3 ps=264.9

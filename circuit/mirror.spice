@@ -24,9 +24,21 @@ xfollow vdd follow_gate follow vss sky130_fd_pr__nfet_05v0_nvt l=1.2 w=12 nf=1 a
 * replica CG in triode at ff, 125 C, 1.89 V. The gate comes from its own CG
 * copy because one on rep_source closes a positive loop with a gain of 0.86.
 xtrack follow track vss vss sky130_fd_pr__nfet_01v8 l=1.2 w=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
-xsink follow vss vss sky130_fd_pr__res_high_po w=0.35 l=200
 xcopy vdd cg_ref track vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xcopy_load track vss vss sky130_fd_pr__res_high_po w=0.35 l=40
+
+* Sink of 200 um and copy load of 40 um, drawn as 20 um segments in series
+xsink1 follow sink1 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsink2 sink1 sink2 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsink3 sink2 sink3 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsink4 sink3 sink4 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsink5 sink4 sink5 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsink6 sink5 sink6 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsink7 sink6 sink7 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsink8 sink7 sink8 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsink9 sink8 sink9 vss sky130_fd_pr__res_high_po w=0.35 l=20
+xsink10 sink9 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcopy_load1 track copy_mid vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcopy_load2 copy_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * Feed cs_bias through 1.5 kohm and keep the replica gate on the follower,
 * so that the large bypass at the balun_in centre tap stays outside the loop.

@@ -92,3 +92,8 @@ Peak V_DS at slow, cold silicon on the high supply
 --------------------------------------------------
 
 At ss with 1.89 V, -40 C and low passives (the corner ss_cold_hv), P1dB is highest (10.05 dBm), and the CG reached 1.983 V at P1dB against the 1.98 V row. None of the four first corners reached this case. The cause is the load line: at 2.14 nH on the output balun's secondary, the drains swung to about 3.05 V before compression. The secondary is now 2.7 nH with the drain tuning MIM unchanged, which gives the drains about 15% less differential load. `signoff sim signoff/nipdrive.toml compress --corner ss_cold_hv` on schematic transistors gave 1.836 V at 9.76 dBm of P1dB with it, and sparam kept 14.24 dB of gain and -10.87 dB of S11 at ss_hot. A CG twice as wide was the other lever, but its source rises by only 20 mV and it costs gain, S11 and replica tracking.
+
+Input match moved by the extracted core
+---------------------------------------
+
+With the core extracted, the gate wiring added capacitance at the CS gates and the match moved down in frequency: S11 fell to -9.84 dB at ss_hot while ff_cold improved to -24.4 dB. The gate tuning MIM of balun_in went from 15 to 14.3 um a side, which `signoff sim signoff/nipdrive.toml sparam` on the extracted core put at -12.75 dB at ss_hot and -13.29 dB at ss_cold_hv, the two worst corners. 14 um gave -11.66 dB at ss_cold_hv and 14.5 um -11.98 dB at ss_hot.
