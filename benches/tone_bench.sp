@@ -4,11 +4,15 @@
 $UPPER
 
 * Amplifier with its supply and reference current
-xdut rf_in rf_out iref vdd 0 nipdrive
+xdut rf_in rf_out iref_pin vdd_pin 0 nipdrive
 xsupply sup vdd 0 bench_supply
 vsup sup 0 dc {vdd}
 xiref iref gd vdd iref_mirror
 iset gd 0 dc 500u
+
+* Measure the current into the vdd and iref pins, as the idle bench does
+vmeas_vdd vdd vdd_pin dc 0
+vmeas_iref iref iref_pin dc 0
 
 * Two tones in series behind the source resistance
 * Both start at zero amplitude; the measurement sets each with alter.

@@ -13,6 +13,13 @@ CENTRE_HZ = 2.42e9
 STEP_S = 1e-12
 SETTLE_S = 20e-9
 TEMPLATE = "benches/tone_bench.sp"
+
+# Zero-volt sources of the tone bench in the amplifier's vdd and iref pins
+PIN_CURRENTS = ("i(vmeas_vdd)", "i(vmeas_iref)")
+
+# A bulk may sit this far past a diffusion, on average, before the device type is in doubt
+BULK_TOLERANCE_V = 0.05
+
 AMPLIFIER = """* Amplifier with its supply and reference current
 xdut rf_in rf_out iref vdd 0 nipdrive
 xsupply sup vdd 0 bench_supply
@@ -71,7 +78,7 @@ class ToneBench:
         deck.write_text(self.text)
         self.session = Session(deck, setup.folder, setup.environment)
         self.session.command("set num_threads=1")
-        self.saves = "save " + " ".join(["v(rf_out)", "v(src)", "i(vsup)", *saves])
+        self.saves = "save " + " ".join(["v(rf_out)", "v(src)", "i(vsup)", *PIN_CURRENTS, *saves])
         self.count = 0
         self.cpu_seconds = []
 
@@ -107,14 +114,18 @@ class ToneBench:
             found.append(20 * math.log10(2 * abs(plot["rf_out"][index])))
         return found
 
-    def transient(self, emf, duration):
-        """Run with these peak EMFs on the two tones and return the plot of the settled record."""
+    def transient(self, emf, duration, whole=False):
+        """Run with these peak EMFs on the two tones and return the plot and the record's end.
+
+        The plot holds the settled record, or the whole run from time 0 with whole.
+        """
         self.count += 1
         self.restart()
         for source, amplitude, frequency in zip(("vtone1", "vtone2"), emf, self.frequencies):
             self.session.command(f"alter {source} sin = [ 0 {amplitude!r} {frequency!r} ]")
         stop = SETTLE_S + duration
-        _, cpu, _ = self.session.timed(f"tran {STEP_S!r} {stop!r} {SETTLE_S - 0.5e-9!r} {STEP_S!r}")
+        start = 0.0 if whole else SETTLE_S - 0.5e-9
+        _, cpu, _ = self.session.timed(f"tran {STEP_S!r} {stop!r} {start!r} {STEP_S!r}")
         self.cpu_seconds.append(cpu)
         path = self.setup.folder / f"{self.name}_{self.count}.raw"
         self.session.command(f"write {path.name}")
@@ -131,20 +142,91 @@ def record(plot, stop, duration, frequencies):
     return output, source, supply
 
 
-def peak_vds(plot, stop, duration, devices):
-    """Largest |V_DS| over the record, and the device that has it."""
-    time = plot.scale
-    window = (time >= stop - duration) & (time <= stop)
+def dc_power(plot, start, stop, volts):
+    """DC power into the amplifier's vdd and iref pins over start to stop, at the bench source voltage.
+
+    The bench mirror's diode runs from the same source and carries the whole
+    reference current, so the bench source current would count it as well.
+    """
+    currents = [float(np.mean(tones.uniform(plot.scale, plot[name], start, stop, 8192))) for name in PIN_CURRENTS]
+    for name, current in zip(PIN_CURRENTS, currents):
+        if not current > 0:
+            raise MeasurementError(f"{name} averages {current:.4g} A, but current must flow into the amplifier")
+    return volts * sum(currents)
+
+
+def voltages(plot, start=None, stop=None):
+    """A function that gives a node's voltage from start to stop, the whole plot by default, and checks it."""
+    time = np.asarray(plot.scale, float)
+    window = np.ones(len(time), bool)
+    if start is not None:
+        window &= time >= start
+    if stop is not None:
+        window &= time <= stop
     if not window.any():
         raise MeasurementError("the record holds no time point")
 
     def voltage(node):
-        return np.zeros(window.sum()) if node in netlist.GROUND else plot[node][window]
+        if node in netlist.GROUND:
+            return np.zeros(window.sum())
+        values = np.asarray(plot[node])
+        if values.shape != time.shape:
+            raise MeasurementError(f"{node} has {values.size} points against {time.size} time points")
+        if np.iscomplexobj(values) or not np.all(np.isfinite(values)):
+            raise MeasurementError(f"{node} holds a complex or non-finite value")
+        return values[window]
 
-    worst = max(devices, key=lambda device: np.max(np.abs(voltage(device.drain) - voltage(device.source))))
-    return float(np.max(np.abs(voltage(worst.drain) - voltage(worst.source)))), worst.path
+    return voltage
+
+
+def peak_voltage(plot, devices, terminals, start=None, stop=None):
+    """Largest |V(first) - V(second)| of any device from start to stop, the whole plot by default, and that device.
+
+    terminals names two Transistor fields, ("drain", "source") for V_DS.
+    """
+    if not devices:
+        raise MeasurementError("no transistor to watch")
+    voltage = voltages(plot, start, stop)
+    first, second = terminals
+    peaks = {device.path: float(np.max(np.abs(voltage(getattr(device, first)) - voltage(getattr(device, second)))))
+             for device in devices}
+    worst = max(peaks, key=peaks.get)
+    return peaks[worst], worst
+
+
+def peak_gate_voltages(plot, devices, start=None, stop=None):
+    """Largest |V_GD| and |V_GS| of any device, each with its device, as {"vgd": (volts, path), "vgs": ...}.
+
+    Magic names the diffusions of an extracted device in no set order, so the
+    source is taken at each time point as the lower diffusion of an n-type
+    device and the higher one of a p-type device. The type follows from the
+    bulk, which sits at or below both diffusions of an n-type device and at or
+    above both of a p-type one.
+    """
+    if not devices:
+        raise MeasurementError("no transistor to watch")
+    voltage = voltages(plot, start, stop)
+    peaks = {"vgd": {}, "vgs": {}}
+    for device in devices:
+        gate, bulk = voltage(device.gate), voltage(device.bulk)
+        first, second = voltage(device.drain), voltage(device.source)
+        low, high = np.minimum(first, second), np.maximum(first, second)
+        if np.mean(bulk) <= np.mean(low) + BULK_TOLERANCE_V:
+            source, drain = low, high
+        elif np.mean(bulk) >= np.mean(high) - BULK_TOLERANCE_V:
+            source, drain = high, low
+        else:
+            raise MeasurementError(f"the bulk of {device.path} lies between its diffusions, so its type is unknown")
+        peaks["vgd"][device.path] = float(np.max(np.abs(gate - drain)))
+        peaks["vgs"][device.path] = float(np.max(np.abs(gate - source)))
+    return {name: (found[max(found, key=found.get)], max(found, key=found.get)) for name, found in peaks.items()}
+
+
+def peak_vds(plot, stop, duration, devices):
+    """Largest |V_DS| over the record that ends at stop, and the device that has it."""
+    return peak_voltage(plot, devices, ("drain", "source"), stop - duration, stop)
 
 
 def node_saves(devices):
-    nodes = sorted({node for device in devices for node in (device.drain, device.source)} - netlist.GROUND)
+    nodes = sorted({node for device in devices for node in (device.drain, device.gate, device.source, device.bulk)} - netlist.GROUND)
     return [f"v({node})" for node in nodes]

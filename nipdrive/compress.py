@@ -6,7 +6,8 @@ import time
 from dataclasses import dataclass
 
 from . import kit, tones
-from .bench import CENTRE_HZ, MeasurementError, ToneBench, deck_text, fail, node_saves, peak_vds, record, say, transistors
+from .bench import (CENTRE_HZ, MeasurementError, ToneBench, dc_power, deck_text, fail, node_saves, peak_gate_voltages, peak_voltage,
+                    record, say, transistors)
 from .ngspice import SimulationError
 
 DURATION_S = 121 / CENTRE_HZ
@@ -15,6 +16,9 @@ FIRST_OUTPUT_DBM = 4.0
 STEP_DB = 2.0
 MOST_STEPS = 8
 BISECTIONS = 3
+
+# Terminal pairs of the peak voltages, as the netlist names them
+PEAKS = {"vds": ("drain", "source"), "vgd": ("gate", "drain"), "vgs": ("gate", "source")}
 
 
 @dataclass
@@ -34,10 +38,11 @@ class Search:
     def __init__(self, bench, vdd):
         self.bench, self.vdd = bench, vdd
         self.small = None
+        self.whole_record = False
 
     def measure(self, available_dbm):
         emf = tones.emf_for_dbm(available_dbm)
-        plot, stop = self.bench.transient((emf, 0.0), DURATION_S)
+        plot, stop = self.bench.transient((emf, 0.0), DURATION_S, whole=self.whole_record)
         output, source, supply = record(plot, stop, DURATION_S, [CENTRE_HZ])
         point = Point(float(tones.available_dbm(source[0])), float(tones.dbm(output[0])), supply, plot, stop)
         compression = f", compression {self.compression(point):.3f} dB" if self.small else ""
@@ -80,9 +85,10 @@ class Search:
             else:
                 below = point
 
-        # Run at the drive where the bracket puts 1 dB
+        # Run at the drive where the bracket puts 1 dB, keeping the whole run for the peak voltages
         low, high = self.compression(below), self.compression(above)
         share = (1.0 - low) / (high - low)
+        self.whole_record = True
         return self.measure(below.available_dbm + share * (above.available_dbm - below.available_dbm))
 
 
@@ -91,20 +97,30 @@ def measure(setup):
     started = time.process_time()
     devices = transistors(setup, deck_text(setup, CENTRE_HZ, CENTRE_HZ))
     say(f"compress: corner {setup.corner}, {setup.vdd:g} V, {setup.temp:g} C, seed {setup.seed or 'none'}, "
-        f"{len(devices)} transistors watched for V_DS")
+        f"{len(devices)} transistors watched for V_DS, V_GD and V_GS")
     with ToneBench(setup, "compress", CENTRE_HZ, CENTRE_HZ, node_saves(devices)) as bench:
         search = Search(bench, setup.vdd)
         final = search.run()
         ngspice_cpu = bench.session.cpu_seconds()
-    vds, where = peak_vds(final.plot, final.stop, DURATION_S, devices)
-    pdc = setup.vdd * final.supply_a
+
+    # Take the peaks over the whole final run and the DC power over its record
+    peaks = {"vds": peak_voltage(final.plot, devices, ("drain", "source"))} | peak_gate_voltages(final.plot, devices)
+    pdc = dc_power(final.plot, final.stop - DURATION_S, final.stop, setup.vdd)
     pae = 100 * (10 ** (final.output_dbm / 10) - 10 ** (final.available_dbm / 10)) * 1e-3 / pdc
-    say(f"compress: 1 dB point at {search.compression(final):.3f} dB of compression, largest V_DS on {where}")
+    say(f"compress: 1 dB point at {search.compression(final):.3f} dB of compression, bench source {1e3 * setup.vdd * final.supply_a:.3f} mW")
+    amplifier = [device for device in devices if device.path.startswith("xdut.")]
+    own = {"vds": peak_voltage(final.plot, amplifier, ("drain", "source"))} | peak_gate_voltages(final.plot, amplifier)
+    for name, (value, where) in peaks.items():
+        own_value, own_where = own[name]
+        say(f"compress: largest V_{name[1:].upper()} over the whole run is {value:.4f} V on {where}, "
+            f"within the amplifier {own_value:.4f} V on {own_where}")
     cpu = ngspice_cpu + time.process_time() - started
+
     print(f"op1db_dbm = {final.output_dbm:.4f}")
     print(f"ip1db_dbm = {final.available_dbm:.4f}")
     print(f"gain_small_db = {search.small.gain_db:.4f}")
-    print(f"vds_peak_v = {vds:.4f}")
+    for name, (value, _) in peaks.items():
+        print(f"{name}_peak_v = {value:.4f}")
     print(f"pdc_mw = {1e3 * pdc:.4f}")
     print(f"pae_pct = {pae:.4f}")
     print(f"transients = {bench.count}")
@@ -113,7 +129,7 @@ def measure(setup):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m nipdrive.compress", description="Output P1dB, peak V_DS and PAE at 2.42 GHz.")
+    parser = argparse.ArgumentParser(prog="python3 -m nipdrive.compress", description="Output P1dB, peak V_DS, V_GD and V_GS, and PAE at 2.42 GHz.")
     parser.add_argument("--corner", help="run outside signoff at this corner, in build/nipdrive/compress/CORNER")
     parser.add_argument("--view", choices=kit.VIEWS, default="schematic", help="view of the drawn core outside signoff")
     options = parser.parse_args(argv)
