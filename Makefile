@@ -9,6 +9,7 @@ VIEW ?= schematic
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test pytest layout extract signoff twotone zenv kfactor rcg-sweep
+.PHONY: vcg-sweep overdrive mismatch iref-sweep passives crossings
 
 test: pytest layout signoff
 
@@ -44,3 +45,22 @@ kfactor: $(if $(filter extracted,$(VIEW)),extract)
 
 rcg-sweep:
 	$(PYTHON) -m nipdrive.rcgsweep --corner $(CORNER)
+
+# Recorded runs outside signoff, each into doc/data
+vcg-sweep:
+	$(PYTHON) -m nipdrive.vcgsweep --corner ff_cold
+
+overdrive:
+	$(PYTHON) -m nipdrive.overdrive --corners ff_cold ss_cold ss_cold_hv
+
+mismatch:
+	$(PYTHON) -m nipdrive.mismatch --corner tt --seeds 20
+
+iref-sweep:
+	$(PYTHON) -m nipdrive.irefsweep --corners tt ff_cold --iref 450 500 550
+
+passives:
+	$(PYTHON) -m nipdrive.passives --corners tt ss_hot
+
+crossings:
+	$(PYTHON) -m nipdrive.crossings

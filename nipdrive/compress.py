@@ -17,9 +17,6 @@ STEP_DB = 2.0
 MOST_STEPS = 8
 BISECTIONS = 3
 
-# Terminal pairs of the peak voltages, as the netlist names them
-PEAKS = {"vds": ("drain", "source"), "vgd": ("gate", "drain"), "vgs": ("gate", "source")}
-
 
 @dataclass
 class Point:

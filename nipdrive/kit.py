@@ -33,6 +33,7 @@ class Setup:
     seed: str = ""
     environment: dict = None
     upper_levels: list = None
+    iref: float = None
 
     def __post_init__(self):
         if self.upper_levels is None:
@@ -143,13 +144,17 @@ def netlist_text(root, view="schematic"):
     return "\n".join([f"* The leaf cells of nipdrive, {view} view", *(path.read_text() for path in extracted + schematic)])
 
 
-def model_lines(corner):
-    """The kit's model cards for a corner, written out from sky130.lib.spice as signoff does."""
+def model_lines(corner, mismatch=False):
+    """The kit's model cards for a corner, written out from sky130.lib.spice as signoff does.
+
+    With mismatch the section is the process's _mm one, which turns on the
+    kit's mismatch draws.
+    """
     folder = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined")
     library = folder / "sky130.lib.spice"
     if not library.is_file():
         raise SetupError(f"{library} not found; is PDK_ROOT set?")
-    text = "\n".join(_section(library, corner["process"]))
+    text = "\n".join(_section(library, corner["process"] + ("_mm" if mismatch else "")))
     res, cap = corner.get("res", "typ"), corner.get("cap", "typ")
     if res != "typ":
         text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
@@ -157,29 +162,44 @@ def model_lines(corner):
     return text.split("\n")
 
 
-def standalone(name, corner_name="tt", netlist=None, root=None, view="schematic"):
+def standalone(name, corner_name="tt", netlist=None, root=None, view="schematic", seed=None, iref=None, corner=None):
     """A setup of its own under build/nipdrive/NAME/CORNER (NAME-extracted for that view) for a make target.
 
-    netlist replaces the leaf cells (a copy with a value changed, say).
+    netlist replaces the leaf cells (a copy with a value changed, say). A seed
+    (1 or more) draws that mismatch sample and gets a folder seed_N of its
+    own. iref (amperes) is the bench reference current for the benches that
+    set it, and corner is a corner table (process, vdd, temp, res, cap) for a
+    case that the limits file does not list, named corner_name.
     """
     root = root or project_root()
-    every = corners(root)
-    if corner_name not in every:
-        raise SetupError(f"no corner {corner_name!r}; there are {', '.join(every)}")
-    corner = every[corner_name]
+    if corner is None:
+        every = corners(root)
+        if corner_name not in every:
+            raise SetupError(f"no corner {corner_name!r}; there are {', '.join(every)}")
+        corner = every[corner_name]
+    elif missing := [key for key in ("process", "vdd", "temp") if key not in corner]:
+        raise SetupError(f"corner {corner_name} has no {', '.join(missing)}")
+    elif {corner.get("res", "typ"), corner.get("cap", "typ")} - {"typ", "low", "high"}:
+        raise SetupError(f"corner {corner_name}: res and cap are each typ, low or high")
+    if seed is not None and (not isinstance(seed, int) or seed < 1):
+        raise SetupError(f"a mismatch seed is a whole number from 1, not {seed!r}")
     folder = root / "build" / "nipdrive" / (name if view == "schematic" else f"{name}-{view}") / corner_name
+    if seed is not None:
+        folder = folder / f"seed_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
 
     # Write models, netlist and start-up file
     header = folder / "header.spice"
-    lines = [f"* {corner_name}", *model_lines(corner), ".option seed=1", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines = [f"* {corner_name}" + (f", mismatch sample {seed}" if seed is not None else ""),
+             *model_lines(corner, seed is not None), f".option seed={seed or 1}", f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     header.write_text("\n".join(lines) + "\n")
     cells = folder / "cells.spice"
     cells.write_text(netlist if netlist is not None else netlist_text(root, view))
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{root}' )"]) + "\n")
 
     environment = dict(os.environ) | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
-    return Setup(root, folder, header, cells, corner_name, float(corner["vdd"]), float(corner["temp"]), "", environment)
+    return Setup(root, folder, header, cells, corner_name, float(corner["vdd"]), float(corner["temp"]),
+                 "" if seed is None else str(seed), environment, iref=iref)
 
 
 def _section(path, name):

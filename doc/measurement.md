@@ -25,18 +25,50 @@ IMD3 is defined as follows. The lower sideband is the power at 2 f1 - f2 and the
 | Bench | How it runs | Figures |
 |---|---|---|
 | carrier | deck `benches/carrier.sp`, then `python3 -m nipdrive.carrier` | `gain_db` (also `pout_dbm`, `pav_dbm`) |
-| compress | `python3 -m nipdrive.compress` | `op1db_dbm`, `vds_peak_v`, `pae_pct` (also `ip1db_dbm`, `gain_small_db`, `pdc_mw`) |
+| compress | `python3 -m nipdrive.compress` | `op1db_dbm`, `vds_peak_v`, `pae_pct` (also `ip1db_dbm`, `gain_small_db`, `vgd_peak_v`, `vgs_peak_v`, `pdc_mw`) |
 | twotone | `python3 -m nipdrive.twotone` | `imd3_dbc`, `asym_db`, `imd3_lower_dbc`, `imd3_upper_dbc`, `pout_tone_dbm` (also `pav_tone_dbm`) |
 
 The carrier deck runs in its own run folder and writes `carrier.raw` there with `write`. The post script reads it from `$SIGNOFF_DIR`, and it refuses a file older than the run's deck.
 
 The compress and twotone benches write their deck from `benches/tone_bench.sp`, which includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the upper levels from the project root. Each bench drives one ngspice process in pipe mode, so every analysis of a mismatch sample sees the same draw. Before each analysis the circuit is reset, because an operating point that follows a transient in the same ngspice session is wrong when coupled inductors are present (the drains fall to 0 V). A reset keeps the mismatch sample. The tone amplitudes are then set with `alter`.
 
-The compress bench measures the small-signal gain at -30 dBm available, steps the drive by 2 dB from the level that gives +4 dBm of linear output until 1 dB of compression is bracketed, halves the bracket three times, and runs once more at the drive that linear interpolation puts at 1 dB. It reports the output power of that last run as `op1db_dbm`. The same run gives `vds_peak_v`, the largest |V_D - V_S| over the record of every MOS in the simulated netlist (dummies, the mirror and the bench's reference mirror included), and `pae_pct`, which is 100 (P_out - P_av) / P_dc with P_dc the supply voltage times the mean current of the bench source. Expect about ten transients.
+The compress bench measures the small-signal gain at -30 dBm available, steps the drive by 2 dB from the level that gives +4 dBm of linear output until 1 dB of compression is bracketed, halves the bracket three times, and runs once more at the drive that linear interpolation puts at 1 dB. It reports the output power of that last run as `op1db_dbm`. Expect about ten transients.
+
+The last run is saved from time 0, not only over its record, and gives the peak voltages and the DC power.
+
+| Figure | Definition |
+|---|---|
+| `vds_peak_v` | largest \|V_D - V_S\| of any MOS over the whole last run |
+| `vgd_peak_v` | largest \|V_G - V_D\| of any MOS over the whole last run, drain taken from the voltages |
+| `vgs_peak_v` | largest \|V_G - V_S\| of any MOS over the whole last run, source taken from the voltages |
+| `pdc_mw` | bench source voltage times the mean current into the amplifier's vdd and iref pins over the record |
+| `pae_pct` | 100 (P_out - P_av) / P_dc |
+
+The peaks cover every MOS of the netlist that signoff simulates (dummies, the mirror and the bench's reference mirror included), and the progress text names the device that holds each one. It also gives each peak within the amplifier alone, because the bench mirror's pfets hold the largest V_GD or V_GS at some corners. Magic names the two diffusions of an extracted device in no set order, so for V_GD and V_GS the source is taken at each time point as the lower diffusion of an n-type device and the higher one of a p-type device. The type follows from the bulk, which lies at or below both diffusions of an n-type device and at or above both of a p-type one (within 50 mV on average), and a device that fits neither stops the run. The pin currents come from the zero-volt sources `vmeas_vdd` and `vmeas_iref` of the tone bench, as in the idle bench. The bench source also feeds the reference mirror's diode and recharges the board capacitor after the drive starts, so its current is not used. At tt it reads 0.55 mW above `pdc_mw` at P1dB.
 
 The twotone bench takes the first drive from an AC gain at both tones and then runs at most three transients until the mean output per tone is within 0.1 dB of -6 dBm. Each later drive is corrected on the measured slope of output against drive.
 
 You can run either bench outside signoff with `--corner`, in build/nipdrive/BENCH/CORNER. Both benches print their CPU time (`cpu_s`, and `cpu_transient_max_s` for the longest transient) and exit non-zero when a simulation fails or a figure can't be made.
+
+## Stability benches
+
+The replica bias loop and the core's common mode are checked by two plain decks, and the sparam deck locates its stability minima.
+
+| Bench | Deck | Figures | Row |
+|---|---|---|---|
+| loop | `benches/loop.sp`, two AC runs from 10 kHz to 10 GHz | `pm_deg`, `ugf_mhz` (also `gain_10khz_db`, `late_peak_db`) | loop_phase_margin, at least 60 degrees |
+| kick | `benches/kick.sp`, power-up transient to 2.15 us | `kick_decay_pct` (also each ratio and `weakest_kick_mv`) | cm_kick_decay, at most 1% |
+| sparam | `benches/sparam.sp` | `k_min_ghz`, `mu_min_ghz` beside `k_min` and `mu_min` | none of their own |
+
+The loop deck wires the amplifier's blocks itself, as in circuit/nipdrive.spice, but leaves iref and follow_gate apart. The voltage source `vinject` joins them (positive at follow_gate), and the current source `iinject` drives follow_gate. The first AC run injects the voltage and the second, after `alterparam` and `reset`, injects the current. The loop gain is then
+
+T = (T_v T_i - 1) / (T_v + T_i + 2), with T_v = -v(iref) / v(follow_gate) and T_i = i(vinject) / (1 - i(vinject)).
+
+The unity-gain frequency is the first downward crossing of 0 dB, and `pm_deg` is 180 degrees plus the continuous phase of T there. The deck prints neither figure when the gain at 10 kHz is below unity or more than 90 degrees from 0 in phase (positive feedback), when there is no crossing, or when the gain rises above unity again beyond 1.1 times the crossing. signoff then reports the row as not measured. The combination was checked on a loop of a transconductor and two RC loads with a known loop gain, which it reproduced within 1e-14. In a copy of the project with the replica CS gate moved from the follower to cs_bias, `pm_deg` fell to 21 degrees at tt on the schematic. Note that the phase margin hardly depends on the 3.2 pF compensation MIM (85 degrees with it cut a hundredfold, at a unity gain of 1.4 GHz), so `ugf_mhz` is the figure that shows that capacitor.
+
+The kick deck powers the amplifier up as the idle deck does, with no RF. At 2.0 us it drives 1 mA for 1 ns (100 ps edges) into both CS drains (xdut.source_p and xdut.source_n), and at 2.1 us the same pulse into xdut.cg_gate. For each pulse it takes the peak-to-peak of the drain common mode, (v(xdut.drain_p) + v(xdut.drain_n)) / 2, and of cg_gate over the first 10 ns and from 20 to 40 ns after the pulse starts. `kick_decay_pct` is the largest of the four late-to-first ratios. If any pulse moves a watched node by less than 1 uV, no figure is printed. A well-damped core leaves only the slow tail of the bias loop and the cs_bias filter (about 0.1% at tt). In copies of the project, the replica CS gate moved from the follower to cs_bias (21 degrees of phase margin) gave 1.6%, and a ring at 300 MHz with a Q of 8 hung on cg_gate gave 4.6%. A sustained oscillation gives about 100%. The figure is small against its unit, so the bench lists it in `as_printed`.
+
+The sparam deck reports the frequency of each minimum over the 1000-point sweep from 10 MHz to 10 GHz (10 MHz apart). A minimum at 10 GHz lies at the sweep's edge, so the true minimum may lie above it.
 
 ## Make targets
 
@@ -47,6 +79,12 @@ You can run either bench outside signoff with `--corner`, in build/nipdrive/BENC
 | `make zenv RCG=200` | impedance at one CS drain (the CG source) from DC to 200 MHz and from 0.5 to 10 GHz, for the envelope (common mode) and the carrier (differential) | build/nipdrive/zenv/.../zenv_*.csv and .png, and `zenv_20mhz_ohm` |
 | `make kfactor` | Rollett K and mu from 10 MHz to 10 GHz from an ngspice `.sp` run with 50 ohm ports | build/nipdrive/kfactor/CORNER/kfactor.csv, kfactor.png, nipdrive.s2p, and `k_min`, `mu_min` |
 | `make rcg-sweep` | Z_env at 20 MHz and both IMD3 sidebands at -6 dBm per tone for R_CG of 140, 200, 500, 1000 and 2000 ohm at tt | doc/data/rcg_sweep.csv |
+| `make vcg-sweep` | P1dB, small-signal gain and the peak V_DS, V_GD and V_GS of every device at P1dB for V_CG of 0.75 to 1.0 vdd at ff_cold, with V_CG from a source of its own at the top of the cg_bias filter in a copy of the netlist | doc/data/vcg_sweep.csv, and each device's peaks in vcg_sweep_devices.csv |
+| `make overdrive` | from the P1dB input to 10 dB past it in 2 dB steps at ff_cold, ss_cold and ss_cold_hv: output power, peak V_DS, V_GD and V_GS with their device, and the shift of the mean cs_bias and cg_gate voltages against no drive | doc/data/overdrive.csv, overdrive_devices.csv, and overdrive_limit.csv with the largest input that keeps every V_DS within the vds_peak row (the absolute maximum input) |
+| `make mismatch` | P1dB, each side's quiescent current, its ratio to iref, the replica V_DS error and DC power for mismatch samples 1 to 20 at tt (section tt_mm, `.option seed=N`), every analysis of a sample in one ngspice session | doc/data/mismatch.csv |
+| `make iref-sweep` | the same figures with the bench reference at 450, 500 and 550 uA, at tt and ff_cold | doc/data/iref_sweep.csv |
+| `make passives` | both IMD3 sidebands, output power and gain at -6 dBm per tone with typical and high passives, and with high passives on one group of elements at a time (its multiplier scaled by the measured high-to-typical ratio), on the transistors, supply and temperature of tt and of ss_hot | doc/data/passives.csv |
+| `make crossings` | every plain deck of signoff/nipdrive.toml, its post included, once at each corner crossing (ff at 1.71 and 1.89 V and 125 C, ss at 1.89 V and -40 C with high passives, tt with high and with low passives, sf, fs), each figure judged against its row | doc/data/crossings.csv |
 
 You run these targets from the project root. They run ngspice outside signoff. They build their header from the kit's `sky130.lib.spice` section for the corner in the same way that signoff does (the include lines written out, the passive corner swapped in, then `.temp` and `.param vdd`), take the corners from the limits file, and concatenate the leaf cells that `signoff/nipdrive.toml` lists. A `.spiceinit` with signoff's settings (`ngbehavior=hsa`, one thread) is written into each run folder. Without `RCG`, `make zenv` uses the product's R_CG. With it, `make zenv` and `make rcg-sweep` use a copy of the netlist in which only the length of R_CG is changed, since res_generic_po is linear in its length. The value printed as `rcg_ohm` is measured in the same run.
 
