@@ -6,10 +6,11 @@ POUT ?= -6
 SPACING ?= 20e6
 RCG ?=
 VIEW ?= schematic
+PYTHON_EXE ?= $(PYTHON)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test pytest layout extract signoff twotone zenv kfactor rcg-sweep
-.PHONY: vcg-sweep overdrive mismatch iref-sweep passives crossings
+.PHONY: vcg-sweep overdrive mismatch iref-sweep passives crossings schematic-rows layout-plot
 
 test: pytest layout signoff
 
@@ -35,7 +36,7 @@ signoff:
 	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 twotone: $(if $(filter extracted,$(VIEW)),extract)
-	$(PYTHON) -m nipdrive.twotone --corner $(CORNER) --pout $(POUT) --spacing $(SPACING) --view $(VIEW)
+	$(PYTHON) -m nipdrive.twotone --corner $(CORNER) --pout $(POUT) --spacing $(SPACING) --view $(VIEW) --record doc/data/twotone.csv
 
 zenv: $(if $(filter extracted,$(VIEW)),extract)
 	$(PYTHON) -m nipdrive.zenv --corner $(CORNER) --view $(VIEW) $(if $(RCG),--rcg $(RCG))
@@ -64,3 +65,14 @@ passives:
 
 crossings:
 	$(PYTHON) -m nipdrive.crossings
+
+# Record the rows that the specification holds to schematic transistors
+SCHEMATIC_OUT := build/signoff/schematic-rows
+schematic-rows: layout
+	signoff sim signoff/nipdrive.toml sparam compress twotone --schematic -j 4 --out $(SCHEMATIC_OUT)
+	{ echo "# made by: make schematic-rows (signoff sim signoff/nipdrive.toml sparam compress twotone --schematic -j 4), schematic transistors at every corner, imd3_asym over 20 mismatch samples at tt, circuit at $$(git rev-parse --short HEAD)"; \
+	  cat $(SCHEMATIC_OUT)/spec/values.csv; } > doc/data/schematic_rows.csv
+
+# Draw the layout picture from the built GDS
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py

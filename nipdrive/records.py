@@ -57,10 +57,10 @@ def snapshot(root):
     return kit.netlist_text(root), revision(root)
 
 
-def write(path, command, columns, rows, note="", circuit=""):
+def write(path, command, columns, rows, note="", circuit="", view=VIEW):
     """A CSV whose first line is a comment with the command that made it, the view and the circuit's commit."""
     path.parent.mkdir(parents=True, exist_ok=True)
-    parts = [command, VIEW, circuit, note]
+    parts = [command, view, circuit, note]
     with open(path, "w", newline="") as stream:
         stream.write("# made by: " + ", ".join(part for part in parts if part) + "\n")
         table = csv.writer(stream)

@@ -2,10 +2,11 @@
 
 import argparse
 import time
+from pathlib import Path
 
 import numpy as np
 
-from . import kit, tones
+from . import kit, records, tones
 from .bench import CENTRE_HZ, MeasurementError, ToneBench, fail, say
 from .ngspice import SimulationError
 
@@ -13,6 +14,8 @@ SPACING_HZ = 20e6
 TARGET_DBM = -6.0
 TOLERANCE_DB = 0.1
 MOST_TRANSIENTS = 3
+RECORD = ("view", "corner", "pout_target_dbm", "spacing_hz", "imd3_dbc", "asym_db", "imd3_lower_dbc", "imd3_upper_dbc",
+          "pout_tone_dbm", "pav_tone_dbm", "cpu_transient_max_s", "circuit", "command")
 
 
 def record_duration(spacing, centre=CENTRE_HZ):
@@ -93,16 +96,38 @@ def report(figures):
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}", flush=True)
 
 
+def keep(path, setup, view, target, spacing, figures):
+    """Put this run's row into a record of two-tone runs, in place of an earlier run of the same case."""
+    command = (f"make twotone CORNER={setup.corner} POUT={target:g} SPACING={spacing:g} VIEW={view}")
+    case = {"view": view, "corner": setup.corner, "pout_target_dbm": target, "spacing_hz": spacing}
+    rows = []
+    if path.is_file():
+        _, rows = records.read(path)
+        rows = [row for row in rows if (row["view"], row["corner"], float(row["pout_target_dbm"]), float(row["spacing_hz"]))
+                != (view, setup.corner, target, spacing)]
+    rows.append({**case, **{name: figures[name] for name in RECORD[4:-2]}, "circuit": records.revision(setup.root), "command": command})
+    order = {"schematic": 0, "extracted": 1}
+    rows.sort(key=lambda row: (order.get(row["view"], 2), row["corner"], float(row["pout_target_dbm"])))
+    records.write(path, "make twotone CORNER=.. POUT=.. SPACING=.. VIEW=.. (python3 -m nipdrive.twotone --record), a row a run",
+                  RECORD, rows, view="schematic transistors or the extracted core, as the view column says")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nipdrive.twotone", description="Both IMD3 sidebands at a set output per tone.")
     parser.add_argument("--corner", help="run outside signoff at this corner, in build/nipdrive/twotone/CORNER")
     parser.add_argument("--view", choices=kit.VIEWS, default="schematic", help="view of the drawn core outside signoff")
     parser.add_argument("--pout", type=float, default=TARGET_DBM, help="output per tone, dBm")
     parser.add_argument("--spacing", type=float, default=SPACING_HZ, help="tone spacing, Hz")
+    parser.add_argument("--record", type=Path, help="CSV of two-tone runs that this run's row goes into (with --corner)")
     options = parser.parse_args(argv)
     try:
+        if options.record and not options.corner:
+            raise ValueError("--record needs --corner")
         setup = kit.standalone("twotone", options.corner, view=options.view) if options.corner else kit.from_signoff()
-        report(measure(setup, options.pout, options.spacing))
+        figures = measure(setup, options.pout, options.spacing)
+        report(figures)
+        if options.record:
+            keep(setup.root / options.record, setup, options.view, options.pout, options.spacing, figures)
     except (kit.SetupError, SimulationError, MeasurementError, ValueError, KeyError) as error:
         fail(str(error))
 

@@ -56,7 +56,7 @@ The replica bias loop and the core's common mode are checked by two plain decks,
 
 | Bench | Deck | Figures | Row |
 |---|---|---|---|
-| loop | `benches/loop.sp`, two AC runs from 10 kHz to 10 GHz | `pm_deg`, `ugf_mhz` (also `gain_10khz_db`, `late_peak_db`) | loop_phase_margin, at least 60 degrees |
+| loop | `benches/loop.sp`, two AC runs from 10 kHz to 10 GHz | `pm_deg`, `ugf_mhz` (also `gain_10khz_db`, `late_peak_db`) | loop_phase_margin, at least 60 degrees, and loop_unity_gain, at most 250 MHz |
 | kick | `benches/kick.sp`, power-up transient to 2.15 us | `kick_decay_pct` (also each ratio and `weakest_kick_mv`) | cm_kick_decay, at most 1% |
 | sparam | `benches/sparam.sp` | `k_min_ghz`, `mu_min_ghz` beside `k_min` and `mu_min` | none of their own |
 
@@ -74,8 +74,12 @@ The sparam deck reports the frequency of each minimum over the 1000-point sweep 
 
 | Target | What it does | Output |
 |---|---|---|
-| `make test` | pytest, then `signoff run` on every configuration in signoff/ except the limits files | the verdicts |
-| `make twotone CORNER=tt POUT=-6 SPACING=20e6` | both IMD3 sidebands at one corner, with the bench's own code | printed figures, runs in build/nipdrive/twotone/CORNER |
+| `make test` | pytest, `make layout`, then `signoff run` on every configuration in signoff/ except the limits files | the verdicts |
+| `make layout` | draws nipdrive_core from the kit's generators with layout/nipdrive_core.tcl | build/layout/nipdrive_core.mag and .gds |
+| `make extract` | extracts the drawn core as signoff simulates it (capacitance only) | build/extracted/nipdrive_core.spice |
+| `make layout-plot` | the layout picture, with KLayout's Python module | doc/layout.png |
+| `make twotone CORNER=tt POUT=-6 SPACING=20e6 VIEW=schematic` | both IMD3 sidebands at one corner, with the bench's own code, on schematic transistors or (VIEW=extracted) on the extracted core | printed figures, runs in build/nipdrive/twotone/CORNER (twotone-extracted for that view), and the run's row in doc/data/twotone.csv |
+| `make schematic-rows` | `signoff sim` of sparam, compress and twotone with `--schematic` at every corner, the asymmetry over 20 mismatch samples at tt | doc/data/schematic_rows.csv |
 | `make zenv RCG=200` | impedance at one CS drain (the CG source) from DC to 200 MHz and from 0.5 to 10 GHz, for the envelope (common mode) and the carrier (differential) | build/nipdrive/zenv/.../zenv_*.csv and .png, and `zenv_20mhz_ohm` |
 | `make kfactor` | Rollett K and mu from 10 MHz to 10 GHz from an ngspice `.sp` run with 50 ohm ports | build/nipdrive/kfactor/CORNER/kfactor.csv, kfactor.png, nipdrive.s2p, and `k_min`, `mu_min` |
 | `make rcg-sweep` | Z_env at 20 MHz and both IMD3 sidebands at -6 dBm per tone for R_CG of 140, 200, 500, 1000 and 2000 ohm at tt | doc/data/rcg_sweep.csv |
@@ -88,4 +92,4 @@ The sparam deck reports the frequency of each minimum over the 1000-point sweep 
 
 You run these targets from the project root. They run ngspice outside signoff. They build their header from the kit's `sky130.lib.spice` section for the corner in the same way that signoff does (the include lines written out, the passive corner swapped in, then `.temp` and `.param vdd`), take the corners from the limits file, and concatenate the leaf cells that `signoff/nipdrive.toml` lists. A `.spiceinit` with signoff's settings (`ngbehavior=hsa`, one thread) is written into each run folder. Without `RCG`, `make zenv` uses the product's R_CG. With it, `make zenv` and `make rcg-sweep` use a copy of the netlist in which only the length of R_CG is changed, since res_generic_po is linear in its length. The value printed as `rcg_ohm` is measured in the same run.
 
-The extracted core is not yet run by `make twotone`, because the core has no layout yet.
+`VIEW=extracted` (for `make twotone`, `make zenv` and `make kfactor`) first runs `make extract`, then puts build/extracted/nipdrive_core.spice ahead of the other cells' schematics. ngspice keeps the first definition of a subcircuit, and the package never includes a listed cell's schematic again after the netlist, so the extracted core is the one simulated. A two-tone transient takes 73 to 80 s of CPU on the extracted core against 11 to 14 s on the schematic, because extraction gives one device per finger (143 devices and 98 wiring capacitors, where the schematic has one device per instance).
