@@ -98,7 +98,7 @@ def report(figures):
 
 def keep(path, setup, view, target, spacing, figures):
     """Put this run's row into a record of two-tone runs, in place of an earlier run of the same case."""
-    command = (f"make twotone CORNER={setup.corner} POUT={target:g} SPACING={spacing:g} VIEW={view}")
+    command = f"make twotone CORNER={setup.corner} POUT={target:g} SPACING={spacing / 1e6:g}e6 VIEW={view}"
     case = {"view": view, "corner": setup.corner, "pout_target_dbm": target, "spacing_hz": spacing}
     rows = []
     if path.is_file():

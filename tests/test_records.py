@@ -91,3 +91,20 @@ def test_corner_of_its_own_and_bad_inputs():
         kit.standalone("pytest/kit", "odd", root=ROOT, corner={"process": "tt", "vdd": 1.8, "temp": 27, "res": "medium"})
     with pytest.raises(kit.SetupError):
         kit.standalone("pytest/kit", "nokit_corner", root=ROOT)
+
+
+def test_two_tone_record_replaces_a_case_and_keeps_the_other_view(tmp_path):
+    from nipdrive import twotone
+
+    print("records: two-tone rows by view and corner")
+    setup = kit.Setup(ROOT, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8, 27.0, upper_levels=[])
+    figures = {name: -50.0 for name in twotone.RECORD[4:-2]}
+    path = tmp_path / "twotone.csv"
+
+    twotone.keep(path, setup, "extracted", -6.0, 20e6, figures)
+    twotone.keep(path, setup, "schematic", -6.0, 20e6, figures | {"imd3_dbc": -49.0})
+    twotone.keep(path, setup, "extracted", -6.0, 20e6, figures | {"imd3_dbc": -48.0})
+    _, rows = records.read(path)
+
+    assert [(row["view"], row["imd3_dbc"]) for row in rows] == [("schematic", "-49.0000"), ("extracted", "-48.0000")]
+    assert rows[1]["command"] == "make twotone CORNER=tt POUT=-6 SPACING=20e6 VIEW=extracted"
