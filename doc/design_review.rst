@@ -1,7 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading and hand calculation against the specification, the locked rows and the kit's model files. A second reading of the plan added two cases (C1 and C2). The table keeps each finding with its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures are from schematic transistors in `signoff sim` and `signoff run` of signoff/nipdrive.toml on 2026-12-20, unless a line says otherwise.
+Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from `signoff sim` of one bench at one corner on the extracted core, from the recorded make targets named in each line (schematic transistors), and from CI's `signoff run` where a line says so, all on 2026-12-20.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -15,68 +18,159 @@ The plan was reviewed before any design work by reading and hand calculation aga
    * - R1
      - With V_CG at 0.75 vdd, the drain swing at ff_cold P1dB puts 2.2 to 2.3 V on the CG.
      - serious
-     - V_CG is vdd itself, fed through a 10 ohm poly filter (cg_bias). The drain load is about 220 ohm differential, so compression comes before the swing grows.
-     - Row vds_peak at every corner: 1.65 to 1.86 V, worst on the CG at ss_cold. The recorded V_CG sweep at ff_cold is not run yet and is listed in signoff/pending.
+     - V_CG is vdd itself, fed through a 10 ohm poly filter (cg_bias), and the drain load is about 190 ohm differential, so compression comes before the swing grows.
+     - Row vds_peak at every corner on the extracted core. ``make vcg-sweep`` at ff_cold (doc/data/vcg_sweep.csv, schematic) gives 2.035 V on the CG at 0.75 vdd, 1.943 V at 0.8 vdd and 1.508 V at vdd, for 8.54 to 8.16 dBm of P1dB. Fixed.
    * - R2
      - A dummy or decoupling MOS on a drain node sees 2.6 V at ff_cold P1dB.
      - serious
      - The CG pair has 32 fingers a side, an even count with the sources outermost. CG dummies tie gate, drain and source to the CG source, CS dummies to vss, and no MOS touches drain_p or drain_n.
-     - vds_peak_v scans every MOS of the simulated netlist, dummies, mirror and bench mirror included. LVS of the dummy ties comes with the layout (signoff/pending).
+     - vds_peak_v scans every MOS of the simulated netlist, dummies, mirror and bench mirror included, on the extracted core. The layout draws the CG dummies on the CG source strap, and LVS of nipdrive_core matches them (signoff/nipdrive_core.toml). Fixed.
    * - R3
      - 10 dB of overdrive past P1dB at ff_cold puts about 2.4 V across the CG, and no row looks past P1dB.
      - serious
-     - An absolute maximum input in the datasheet, from a recorded sweep.
-     - Not run yet. The overdrive sweep and the datasheet are listed in signoff/pending.
+     - An absolute maximum input for the datasheet, from a recorded sweep.
+     - ``make overdrive`` (doc/data/overdrive.csv, schematic) at ff_cold, ss_cold and ss_cold_hv: every V_DS stays within 1.98 V up to -3.43 dBm available, set by the ss_cold CG, and reaches 2.52 to 2.75 V at P1dB + 10 dB. The datasheet is still to come (signoff/pending).
    * - R4
      - A 1:50 diode replica mismatches the core by -15% to +20% across corners.
      - serious
      - A 1:11 cascode replica with the core's finger width, its CG gate on cg_ref, and a native follower from its drain to cs_bias. The replica CG has four fingers against 32 in the core, which offsets the drain-induced barrier lowering of its lower drain voltage.
-     - Rows dc_power (20.24 mW at tt) and bias_loop (0% overshoot at every corner). The idle bench prints each side's current over iref (11.01 to 11.04) and the replica's V_DS error (-15.0 to +10.5 mV) at every corner, and rows replica_ratio_p, replica_ratio_n and replica_vds hold them to 5% and 20 mV. Quiescent current over the mismatch seeds is not recorded yet (signoff/pending).
+     - Rows dc_power, bias_loop, replica_ratio_p, replica_ratio_n and replica_vds at every corner on the extracted core (ratio 10.96 to 11.12, V_DS error -14.6 to +10.5 mV in `signoff sim` of idle). ``make mismatch`` (doc/data/mismatch.csv, 20 samples at tt, schematic): P1dB 9.75 dBm with 0.04 dB sigma, each side 5.33 mA with 3.0% sigma, so the ratio of 3 samples in 20 falls outside 10.45 to 11.55 (10.34 to 11.77). The rows hold the nominal ratio at each corner, and no binding row moves with it. ``make iref-sweep``: at 450 and 550 uA the ratio stays 11.01 to 11.08 and the V_DS error -16.2 to +0.8 mV.
    * - R5
      - At the g_m3 zero a derivative fit of the cubic term vanishes, and a six-coefficient model misses by 6 to 8 dB.
      - serious
-     - Fit by least squares over the orbit of the -6 dBm run, and bias on the side of the zero where the cubic term dominates. The CS pair runs at 33 uA/um, just past the zero.
+     - Fit by least squares, and bias on the side of the zero where the cubic term dominates. The CS pair runs at 33 uA/um, just past the zero.
      - The model and its bench are not built yet (signoff/pending, row model_agreement).
    * - R6
      - With a 3.4 kohm divider as the V_CG source, R_CG from 2 kohm to 200 ohm moves IMD3 by 0.08 dB.
      - serious
      - V_CG from vdd through 10 ohm with 18 pF of decoupling: 8.1 to 12.4 ohm at 20 MHz over the corners, bench supply included.
-     - ``make zenv RCG=200`` and ``RCG=2000`` give 15.02 and 15.55 ohm at 20 MHz, a change of 3.5% against the 6% asked. Three attempts are below. ``make rcg-sweep`` records both IMD3 sidebands in doc/data/rcg_sweep.csv. Listed as unmet in signoff/pending.
+     - ``make rcg-sweep`` (doc/data/rcg_sweep.csv, tt, schematic): \|Z_env\| at 20 MHz moves from 15.02 to 15.55 ohm from 200 ohm to 2 kohm, 3.5% against the 6% asked, and IMD3 by 0.002 dB. Four attempts are below. Still open and listed in signoff/pending.
    * - R7
      - Two-tone runs of 60 s, three per search, over every corner and 20 samples, exceed 30 minutes of CI.
      - serious
-     - First drive from an AC gain, at most three transients each under 30 s, P1dB by 2 dB steps and bisection in ten transients.
-     - Each bench prints its CPU time: 11 to 20 s a two-tone transient, one to two transients a search, about 100 s a compression run. The whole of ``.ci/run`` took 2 minutes on 8 cores (14.5 minutes of CPU).
+     - First drive from an AC gain, at most three transients, P1dB by 2 dB steps and bisection in about ten transients.
+     - Each bench prints its CPU time. On the extracted core a two-tone transient takes 72 to 84 s and a compression run 500 to 610 s, so the 30 s a transient of the plan no longer holds. CI's run on a clean clone took 15.5 minutes of wall time on 8 cores and 116 minutes of CPU, 45% of it compress and 35% twotone.
    * - R8
      - R_f loads each drain and leaves OP1dB 0.9 dB above its limit.
      - minor
      - 5.3 mA a side from the 484 uA that the bench mirror delivers, R_f of 1.9 kohm.
-     - Row p1db at every corner: 7.78 to 9.62 dBm.
+     - Row p1db at every corner: 7.87 dBm least (ss_hot) on the extracted core in CI's run, 7.92 dBm (ff_cold) on the schematic (doc/data/schematic_rows.csv).
    * - R9
      - R_CG drawn 1 x 4 um falls to 132 ohm at ff_cold with 3 sigma of its own mismatch.
      - minor
-     - R_CG is 2 um wide and 8.1 um long.
-     - Row rcg_cdm, 20 samples at every corner: 157.7 ohm least, at ff_cold.
+     - R_CG is 2 um wide and 8.1 um long, drawn so.
+     - Row rcg_cdm, 20 samples at every corner, now measured between the core's cg_ref and cg_gate ports, so the drawn resistor is judged: 154.5 ohm least, at ff_cold (sample 20), in CI's run on the extracted core.
    * - R10
      - R_f and the gain move the input resistance from 170 to 380 ohm across corners, and the S11 margin falls to 1.4 dB.
      - minor
-     - The balun values were fitted to the core's two-port at all four corners at once, with the MIM and resistor corners applied.
-     - Row s11 at every corner: -21.0 dB at tt to -10.5 dB at ss_hot. The run on the extracted core comes with the layout (signoff/pending).
+     - The match is centred between ss_hot and ff_cold, and the gate tuning was centred again on the extracted core (doc/failures.rst).
+     - Row s11 at every corner: -12.75 dB worst (ss_hot) on the extracted core in CI's run.
    * - C1
      - The iref node sits one CS V_GS plus one follower V_GS above ground, near 1.6 V at ss_cold, so a real pfet source at vdd drops out, while an ideal bench source hides it.
      - serious
      - Every testbench feeds iref through a mirror of kit pfets on vdd that needs 0.3 V. The follower is a native nfet_05v0_nvt, and its load tracks vdd, so the iref node stays 0.33 to 0.40 V below vdd.
-     - Row iref_headroom of the project's configuration holds the idle bench's iref_headroom_v to 0.3 V at every corner: 0.33 V least, at ss_cold. Fixed.
+     - Row iref_headroom at every corner on the extracted core: 0.331 V least, at ss_cold. Fixed.
    * - C2
      - The drawn core has no configuration that checks its layout, and one sparam deck on the schematic would pass gain and S11 without the layout ever being simulated.
      - serious
-     - The core gets a kind analog configuration with DRC, LVS and extraction when it is drawn, and sparam then runs twice: gain and S11 on the extracted core, K and mu on schematic transistors.
-     - Not built yet, listed in signoff/pending (nipdrive_core, sparam_split).
+     - signoff/nipdrive_core.toml (kind analog) holds DRC, LVS, extraction and the gain row, and signoff/nipdrive.toml lists nipdrive_core with its layout, so every row runs on the extracted core.
+     - ``signoff run`` of both configurations. The rows that the specification holds to schematic transistors are recorded by ``make schematic-rows``. Fixed.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - D1
+     - At ss, 1.89 V, -40 C with low passives, the CG peaks at 1.983 V at P1dB (10.0 dBm).
+     - serious
+     - Corner ss_cold_hv is in the locked limits. The output balun's secondary went from 2.14 to 2.7 nH (about 15% less differential load), with the drain tuning unchanged (doc/failures.rst).
+     - Row vds_peak at ss_cold_hv: 1.868 V at 9.99 dBm on the extracted core (`signoff sim ... compress --corner ss_cold_hv`), 1.813 V on the schematic (doc/data/schematic_rows.csv). Fixed.
+   * - D2
+     - The 3.2 pF compensation MIM and C_CG are over 30 um a side, which the kit's generator can't draw.
+     - serious
+     - The compensation capacitor is four 20 um units and C_CG four 15.8 um units (m=4).
+     - DRC (KLayout and Magic) and LVS of nipdrive_core in ``signoff run signoff/nipdrive_core.toml``: zero errors and a match. C_CG stays in cg_bias, which is not drawn. Fixed.
+   * - D3
+     - bias_loop reads the core current behind the slower cs_bias filter and can't see the replica loop.
+     - serious
+     - Bench loop: double injection between iref and follow_gate, with the whole amplifier around it. bias_loop stays as it is.
+     - Rows loop_phase_margin (at least 60 degrees) and loop_unity_gain (at most 250 MHz) at every corner: 84.5 to 87.1 degrees at 47 to 126 MHz on the extracted core. The second row is there because the phase margin stays near 85 degrees even with the compensation cut a hundredfold. Fixed.
+   * - D4
+     - mu's minimum is the output balun's loss at 10 GHz, and the two-port can't see the core's common mode or cg_gate.
+     - serious
+     - Bench kick: 1 mA, 1 ns common-mode pulses into both CS drains and into cg_gate after power-up. sparam prints k_min_ghz and mu_min_ghz.
+     - Row cm_kick_decay (at most 1%) at every corner: 0.085% worst, at ss_cold, on the extracted core. K is least at 2.11 to 2.43 GHz, and mu at 10 GHz, the sweep's edge, at every corner. Fixed.
+   * - D5
+     - compress counts the bench diode's 0.5 mA as DC power, and V_GD and V_GS are bounded nowhere.
+     - minor
+     - P_dc from zero-volt sources in the vdd and iref pins, as in idle. V_GD and V_GS peaks over the whole final run beside V_DS.
+     - compress prints pdc_mw, vgd_peak_v and vgs_peak_v at every corner. ``make overdrive`` and ``make vcg-sweep`` record all three for every device. Fixed.
+   * - D6
+     - From 140 ohm to 20 kohm, R_CG moves IMD3 by 0.02 dB, because Z_env at 20 MHz is the CG's own 1/g_m.
+     - serious for the design's claim, no row
+     - R_CG stays at the CDM floor, and the README states the measured effect and its cause.
+     - ``make rcg-sweep`` (doc/data/rcg_sweep.csv). The model's term breakdown and the CG-width sweep come with the model, still open (signoff/pending, model).
+   * - D7
+     - At ss_cold the follower carries 9.5 uA, so cs_bias may slew under RF rectification near P1dB.
+     - minor
+     - None needed: the recorded shift is a few millivolts.
+     - ``make overdrive``: cs_bias shifts by at most -3.1 mV and cg_gate by -2.5 mV up to P1dB + 10 dB (ss_cold). Fixed.
+   * - D8
+     - The passive variant alone moved IMD3 by 1.6 dB at tt and 2.2 dB at ss, 125 C.
+     - minor
+     - None needed on the present circuit, whose lighter output load and re-centred input tuning took most of the effect away.
+     - ``make passives`` (doc/data/passives.csv, schematic): high passives move the worse sideband by 0.25 dB at tt and 0.32 dB at ss_hot. No single element is behind it: R_f gives 0.12 dB and the output balun's tuning MIM 0.10 dB, every other group 0.03 dB or less. Recorded.
+
+Review of the plan for the drawn core
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - E1
+     - Once extracted, the core is flat, so probes below it and the package's re-included schematics are void.
+     - serious
+     - Every net a bench probes or drives is a port of nipdrive_core (source_p, source_n, rep_source, follow_gate), read as xdut.NET. The package takes the first definition of a subcircuit, never includes a listed cell again after the netlist, and its make targets take VIEW. The rcg bench measures R_CG between the core's ports.
+     - Every bench ran on the extracted core at every corner in `signoff sim` before CI. tests/test_views.py reads a flat, extracted-style core. Fixed.
+   * - E2
+     - A flat core has no place for the loop bench's break.
+     - serious
+     - follow_gate is its own port, joined to iref in circuit/nipdrive.spice, and the loop bench wires the blocks itself with its probe between the two.
+     - Row loop_phase_margin at every corner on the extracted core. Fixed.
+   * - E3
+     - The specification holds some rows to schematic transistors while signoff judges the extracted core, and extraction may slow a transient several times.
+     - serious
+     - Every row is judged on the extracted core, and ``make schematic-rows`` records sparam, compress and twotone on the schematic.
+     - One extracted two-tone transient took 73 s of CPU against 11 s on the schematic, as soon as the core extracted. README gives both views and CI's CPU per bench. Fixed.
+   * - m1
+     - The drawn core's configuration fails if it lists the undrawn blocks.
+     - minor
+     - signoff/nipdrive_core.toml lists nipdrive_core alone, its schematic names the children's files, and the sparam deck includes the undrawn blocks through benches/amplifier.spice.
+     - ``signoff run signoff/nipdrive_core.toml``: DRC, LVS, extraction and the gain row pass. Fixed.
+   * - m2
+     - Widening the core CG alone moves the replica's V_DS by 15 to 75 mV.
+     - minor
+     - The CG keeps its 32 fingers, so the replica CG keeps its four.
+     - Row replica_vds at every corner on the extracted core: -14.6 to +10.5 mV. Fixed, with nothing changed.
 
 Envelope impedance attempts
 ---------------------------
 
-Each attempt ran ``make zenv`` at tt with R_CG of 200 ohm and 2 kohm and reads |Z_env| at 20 MHz.
+Each attempt ran ``make zenv`` at tt with R_CG of 200 ohm and 2 kohm and reads \|Z_env\| at 20 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -112,4 +206,4 @@ Each attempt ran ``make zenv`` at tt with R_CG of 200 ohm and 2 kohm and reads |
      - 15.55 ohm
      - 3.5%
 
-A C_CG of 5 pF with the 32-finger pair gave 3.3%. The term that R_CG sets stands in quadrature with 1/g_m of the CG, so |Z_env| moves with its square. A 6% change needs about 0.7 pF of CG gate capacitance at 2 kohm, more than twice what a 32-finger CG of 0.15 um has, and a wider CG loads the CS drains at the carrier. The published design had a 3.69 pF device.
+A C_CG of 5 pF with the 32-finger pair gave 3.3%. The term that R_CG sets stands in quadrature with 1/g_m of the CG, so \|Z_env\| moves with its square. A 6% change needs about 0.7 pF of CG gate capacitance at 2 kohm, more than twice what a 32-finger CG of 0.15 um has, and a wider CG loads the CS drains at the carrier. The published design had a 3.69 pF device.

@@ -97,3 +97,13 @@ Input match moved by the extracted core
 ---------------------------------------
 
 With the core extracted, the gate wiring added capacitance at the CS gates and the match moved down in frequency: S11 fell to -9.84 dB at ss_hot while ff_cold improved to -24.4 dB. The gate tuning MIM of balun_in went from 15 to 14.3 um a side, which `signoff sim signoff/nipdrive.toml sparam` on the extracted core put at -12.75 dB at ss_hot and -13.29 dB at ss_cold_hv, the two worst corners. 14 um gave -11.66 dB at ss_cold_hv and 14.5 um -11.98 dB at ss_hot.
+
+Gate voltages of extracted devices
+----------------------------------
+
+The first V_GD and V_GS peaks took the drain and source from each device's terminal order. Magic names the two diffusions of an extracted finger in no set order, so on the extracted core V_GD and V_GS were swapped on about half the fingers and the peaks were wrong. The compress bench now takes the source at each time point as the lower diffusion of an n-type device (the higher one of a p-type device), with the type read from the bulk, and stops if the bulk lies between the two.
+
+Loop rows blind to the compensation capacitor
+---------------------------------------------
+
+The loop bench's phase margin stayed near 85 degrees with the 3.2 pF compensation MIM cut a hundredfold, because another pole then sets the crossing, at 1.4 GHz instead of about 70 MHz (a copy of the project, tt, schematic). A row on the phase margin alone would pass that slip. The row loop_unity_gain now holds the crossing to 250 MHz, a decade below the carrier.

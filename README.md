@@ -20,50 +20,81 @@ The IP uses envelope-signal termination. Both CG gates share one node, which is 
 
 ## Results
 
-The table gives the worst figure of each row over the corners, from the `signoff run signoff/nipdrive.toml` that `.ci/run` made on a clean clone of commit e790391 (2026-12-20). Every figure comes from schematic transistors, because the core is not drawn yet. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low).
+The table gives the worst figure of each row over the five corners. The extracted figures come from the `signoff run signoff/nipdrive.toml` that `.ci/run` made on a clean clone of commit da2fcb7 (2026-12-20), in which the core is the netlist extracted from its layout (capacitance only) and the baluns, feedback and cg_bias are schematic. The schematic figures come from `make schematic-rows` (doc/data/schematic_rows.csv) at commit b7d8c83, whose circuit is the same. The specification holds gain and S11 to extracted transistors and P1dB, IMD3, the asymmetry and K to schematic transistors, and signoff judges every row on the extracted core, so both are given where both were run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V, -40 C, low) and ss_cold_hv (ss, 1.89 V, -40 C, low).
 
-| Row | Limit | Worst | Corner | View |
+| Row | Limit | Extracted core | Margin | Schematic |
 |---|---|---|---|---|
-| Power gain at 2.42 GHz | at least 8 dB | 14.31 dB | ss_hot | schematic (extracted core still to come) |
-| S11, 2.4 to 2.484 GHz | at most -7 dB | -10.53 dB | ss_hot | schematic (extracted core still to come) |
-| Rollett K, 10 MHz to 10 GHz | above 1 | 1.263 | ff_cold | schematic |
-| mu, 10 MHz to 10 GHz | above 1 | 1.074 | ss_hot | schematic |
-| Large-signal gain, -14 dBm available, tt | at least 8 dB | 15.14 dB | tt | schematic |
-| Large-signal gain, -14 dBm available | at least 8 dB | 14.15 dB | ss_hot | schematic |
-| Output P1dB | at least +3 dBm | 7.78 dBm | ss_hot | schematic |
-| Peak V_DS of any device at P1dB | at most 1.98 V | 1.86 V | ss_cold | schematic |
-| IMD3 at -6 dBm per tone, 20 MHz apart | at most -30 dBc | -46.09 dBc | ss_hot | schematic |
-| IMD3 asymmetry, tt with 20 mismatch samples | at most 1.5 dB | 0.19 dB | tt, sample 5 | schematic |
-| DC power, tt | at most 25 mW | 20.24 mW | tt | schematic |
-| R_CG with 20 mismatch samples | at least 140 ohm | 157.7 ohm | ff_cold, sample 9 | schematic |
-| Replica loop overshoot, 10% iref step | at most 10% | 0% | every corner | schematic |
-| Ring after power-up, no RF | at most 1 mV | 1.9e-10 mV | ff_cold | schematic |
-| PAE at P1dB, tt (stretch) | at least 15% | 28.4% | tt | schematic |
-| IMD3 of the model against transistors | at most 2 dB | not built | | model |
-| IMD3 at -3 dBm per tone, tt (stretch) | at most -30 dBc | not built | | model |
+| Power gain at 2.42 GHz | at least 8 dB | 14.45 dB, ss_hot | 6.45 dB | 14.57 dB, ss_hot |
+| S11, 2.4 to 2.484 GHz | at most -7 dB | -12.75 dB, ss_hot | 5.75 dB | -11.71 dB, ss_cold_hv |
+| Rollett K, 10 MHz to 10 GHz | above 1 | 1.253, ff_cold | 0.253 | 1.249, ff_cold |
+| mu, 10 MHz to 10 GHz | above 1 | 1.071, ss_hot | 0.071 | 1.072, ss_hot |
+| Large-signal gain, -14 dBm available, tt | at least 8 dB | 14.96 dB, tt | 6.96 dB | not run |
+| Large-signal gain, -14 dBm available | at least 8 dB | 14.27 dB, ss_hot | 6.27 dB | not run |
+| Output P1dB | at least +3 dBm | 7.87 dBm, ss_hot | 4.87 dB | 7.92 dBm, ff_cold |
+| Peak V_DS of any device at P1dB | at most 1.98 V | 1.868 V, ss_cold_hv | 112 mV | 1.813 V, ss_cold_hv |
+| IMD3 at -6 dBm per tone, 20 MHz apart | at most -30 dBc | -45.46 dBc, ff_cold | 15.46 dB | -44.94 dBc, ff_cold |
+| IMD3 asymmetry, tt with 20 mismatch samples | at most 1.5 dB | 0.069 dB, sample 20 | 1.43 dB | 0.010 dB, sample 1 |
+| DC power, tt | at most 25 mW | 20.24 mW | 4.76 mW | not run |
+| R_CG with 20 mismatch samples | at least 140 ohm | 154.5 ohm, ff_cold sample 20 | 14.5 ohm | not run |
+| Replica loop overshoot, 10% iref step | at most 10% | 0%, every corner | 10% | not run |
+| Ring after power-up, no RF | at most 1 mV | 1.2e-9 mV, ff_cold | 1 mV | not run |
+| PAE at P1dB, tt (stretch) | at least 15% | 29.1% | 14.1% | 28.3% |
+| IMD3 of the model against transistors | at most 2 dB | not built | | |
+| IMD3 at -3 dBm per tone, tt (stretch) | at most -30 dBc | not built | | |
 
-The project adds rows of its own from the design review, all met on the schematic at every corner.
+The design review added rows of the project's own, all met on the extracted core at every corner in the same run.
 
 | Row | Limit | Worst | Corner |
 |---|---|---|---|
-| iref headroom to vdd | at least 0.3 V | 0.332 V | ss_cold |
-| Current of each side over iref | 10.45 to 11.55 | 11.04 | ss_cold |
-| Replica CS V_DS less the core's | -20 to +20 mV | -15.0 mV | ff_cold |
+| iref headroom to vdd | at least 0.3 V | 0.331 V | ss_cold |
+| Current of each side over iref | 10.45 to 11.55 | 11.12 | ff_cold |
+| Replica CS V_DS less the core's | -20 to +20 mV | -14.6 mV | ff_cold |
+| Replica loop phase margin | at least 60 degrees | 84.5 degrees | ss_cold_hv |
+| Replica loop unity gain | at most 250 MHz | 126 MHz | ff_cold |
+| Common-mode kick, late ring against early | at most 1% | 0.085% | ss_cold |
 
-A run leaves every figure of every corner in build/signoff/nipdrive/spec/values.csv. signoff/pending lists what is not met or not built yet.
+The drawn core's own configuration, `signoff run signoff/nipdrive_core.toml`, passed in the same CI run (SIGNOFF PASS): zero DRC errors in both decks, an LVS match, and gain from 14.45 dB (ss_hot) to 16.60 dB on the extracted core. Both planted faults were caught: the crossed feedback pair fails rollett_k, and a missing CG source via fails LVS. A run leaves every figure of every corner in build/signoff/NAME/spec/values.csv, whose netlist column reads "schematic" for the models configuration even though its core is extracted (its gain at tt, 15.10364 dB, is exactly that of the drawn core's configuration). signoff/pending lists what is not met or not built yet.
+
+## Layout
+
+![nipdrive_core layout](doc/layout.png)
+
+layout/nipdrive_core.tcl draws the core in Magic from the kit's device generators, and `make layout` writes it to build/layout (no layout file is committed). The cell is 6638 um^2, most of it the compensation MIM.
+
+| Part | Placement |
+|---|---|
+| CS pair | p1 n1 over n2 p2, each an 11-finger unit, a common centroid with the 2-finger replica CS at its centre and a dummy at each row end |
+| CG pair | one 32-finger row a side above the CS array, sources outermost, dummies on the CG source |
+| R_CG | between the two CG rows, beside the CG gate strap |
+| Mirror | replica CG, native follower (its thick-oxide ring 1.7 um from the thin rings), tracking sink and copy below the CS array |
+| Compensation MIM | four 20 um units at the bottom, with the 200 um sink as ten 20 um segments beside them |
+| Substrate ring | around the whole cell, on vss |
+
+The halves are mirror images. The CS drains run on 2 um metal3 and cross on 2 um metal4, and the drain, source and supply straps are at least 2 um wide for the 5.5 mA of each side. A common centroid of ABBA over BAAB would need four equal units a side, which 22 fingers don't divide into, so the array is the 2 by 2 one above. Every port is labelled on metal in the top cell. signoff/nipdrive_core.toml holds the drawn core to zero DRC errors in KLayout's and Magic's decks, an LVS match with netgen and the gain row on its extracted netlist (capacitance only), and `make layout-plot` draws the picture.
 
 ## Blocks
 
-The drawn core, `nipdrive_core`, holds `cascode_pair`, `rcg` and `mirror`. The baluns, `feedback` and `cg_bias` stay schematic.
+The drawn core, `nipdrive_core`, holds `cascode_pair`, `rcg` and `mirror`. The baluns, `feedback` and `cg_bias` stay schematic. Every net that a testbench probes or drives is a port of the core, because the extracted core is one flat cell whose inner nets are renamed.
+
+| Core port | Net |
+|---|---|
+| gate_p, gate_n | CS gates |
+| drain_p, drain_n | CG drains, to balun_out |
+| source_p, source_n | CS drains, which are the CG sources |
+| cg_ref, cg_gate | the two ends of R_CG; cg_gate is the shared CG gate node |
+| cs_bias | replica bias to the balun_in centre tap |
+| iref, follow_gate | replica CG drain and the follower gate, joined in circuit/nipdrive.spice |
+| rep_source | replica CS drain |
+| vdd, vss | supply and substrate |
 
 | Block | File | Contents |
 |---|---|---|
 | nipdrive | circuit/nipdrive.spice | top level |
 | nipdrive_core | circuit/nipdrive_core.spice | cascode_pair, rcg and mirror |
-| cascode_pair | circuit/cascode_pair.spice | CS pair as ABBA halves (22 fingers of 7.5 um a side), CG pair (32 fingers a side), dummies |
+| cascode_pair | circuit/cascode_pair.spice | CS pair as two 11-finger units a side (7.5 um fingers), CG pair (32 fingers a side), dummies |
 | rcg | circuit/rcg.spice | R_CG, one res_generic_po 2 um wide |
-| mirror | circuit/mirror.spice | 1:11 cascode replica, native follower and its vdd-tracking load, loop compensation |
-| cg_bias | circuit/cg_bias.spice | V_CG from vdd through a 10 ohm poly filter, 18 pF decoupling, C_CG of 2 pF |
+| mirror | circuit/mirror.spice | 1:11 cascode replica, native follower and its vdd-tracking load, 3.2 pF loop compensation as four MIM units |
+| cg_bias | circuit/cg_bias.spice | V_CG from vdd through a 10 ohm poly filter, 18 pF decoupling, C_CG of 2 pF as four MIM units |
 | feedback | circuit/feedback.spice | R_f of 1.9 kohm in series with C_f of 1 pF, one per side |
 | balun_in, balun_out | circuit/balun.spice | coupled windings of Q 12 and k 0.75 with centre taps and MIM tuning |
 
@@ -83,7 +114,7 @@ The iref node sits 0.33 to 0.40 V below vdd at every corner, so a pfet mirror on
 
 ## The envelope termination on this process
 
-The R_CG sweep was made by `make rcg-sweep` at tt on schematic transistors and is kept in doc/data/rcg_sweep.csv. From 200 ohm to 2 kohm, |Z_env| at 20 MHz moves from 15.02 to 15.55 ohm (3.5%) and the worse IMD3 sideband by 0.01 dB, from -50.55 to -50.54 dBc. The published design had a 3.69 pF CG device, while the CG here has about a tenth of that gate capacitance. The envelope current that R_CG can steer scales with that capacitance, so the technique is kept but its effect is small at this device size. Design review finding R6 asks for a 6% change of |Z_env|, which is not reached (see doc/design_review.rst).
+The R_CG sweep was made by `make rcg-sweep` at tt on schematic transistors and is kept in doc/data/rcg_sweep.csv. From 200 ohm to 2 kohm, |Z_env| at 20 MHz moves from 15.02 to 15.55 ohm (3.5%) and the worse IMD3 sideband by 0.002 dB, from -49.307 to -49.305 dBc. The published design had a 3.69 pF CG device, while the CG here has about a tenth of that gate capacitance. The envelope current that R_CG can steer scales with that capacitance, so the technique is kept but its effect is small at this device size. Design review finding R6 asks for a 6% change of |Z_env|, which is not reached (see doc/design_review.rst).
 
 ## Changes from the published 3.3 V design
 
@@ -91,16 +122,16 @@ nipdrive carries the 3.3 V 180 nm cascode WLAN power amplifier of "Suppression o
 
 | Change | Why |
 |---|---|
-| 1.8 V supply instead of 3.3 V | nfet_01v8 is the kit's fast thin-oxide device, and its drain-source voltage must stay below 1.98 V at P1dB. V_CG sits at vdd, and the CG peaks at 1.86 V (ss_cold). |
+| 1.8 V supply instead of 3.3 V | nfet_01v8 is the kit's fast thin-oxide device, and its drain-source voltage must stay below 1.98 V at P1dB. V_CG sits at vdd, and the output balun's 2.7 nH secondary keeps the drain swing short of the knee, so the CG peaks at 1.868 V (ss_cold_hv, extracted core). |
 | nfet_01v8 at L 0.15 um | the RF device of this kit. The CS pair is biased near the zero of g_m3, as in "On the Bias Point Selection for Improved Performance in Low Intermodulation Distortion Amplifiers" (Pedro and Perez). |
 | no bond-wire second-harmonic termination | the IP is a core inside an SoC with no bond wire of its own. C_CG on the CG gate node holds it low at 2f0 instead. |
 | R_CG of 200 ohm from a stiff V_CG | the paper's Section 2 technique. V_CG comes from vdd through 10 ohm with 18 pF of decoupling, below 13 ohm at 20 MHz at every corner, because a resistive divider would swamp R_CG. |
 | one stage, differential, with lumped baluns of Q 12 | a driver, not the full two-stage power amplifier. |
-| 1:11 cascode replica bias | copies the CS drain-source voltage, so the core current holds at 11 times iref within 0.4% at every corner. |
+| 1:11 cascode replica bias | copies the CS drain-source voltage, so the core current holds at 11 times iref within 1.1% at every corner on the extracted core (10.96 to 11.12). |
 
 ## Set-up and tests
 
-You need the `signoff` command, ngspice, GNU make, the SKY130 kit under PDK_ROOT and Python 3.11. `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything failing is on signoff/pending.
+You need the `signoff` command, ngspice, Magic, netgen, KLayout, GNU make, the SKY130 kit under PDK_ROOT and Python 3.11. `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything failing is on signoff/pending.
 
 Set up the package and run the main figure (both IMD3 sidebands at tt):
 
@@ -108,13 +139,13 @@ Set up the package and run the main figure (both IMD3 sidebands at tt):
 python3 -m pip install -r requirements.txt -e . && make twotone CORNER=tt POUT=-6 SPACING=20e6
 ```
 
-Run the tests (pytest, then `signoff run` on every configuration in signoff/):
+Run the tests (pytest, `make layout`, then `signoff run` on signoff/nipdrive.toml and signoff/nipdrive_core.toml):
 
 ```
 make test
 ```
 
-CI runs `.ci/run`, which installs the packages and calls `make test`, then prints signoff/pending.
+CI runs `.ci/run`, which installs the packages, checks for the tools, calls `make test` and prints signoff/pending. On a clean clone with 8 cores, .ci/run took 15.5 minutes of wall time and 116 minutes of CPU (2026-12-20, commit da2fcb7).
 
 ## Measurement package
 
@@ -132,22 +163,51 @@ The raw-file reader is the package's own, because it must refuse a file that is 
 
 | Bench | Kind | Figures |
 |---|---|---|
-| sparam | deck benches/sparam.sp, `.sp` with 50 ohm ports | gain_db, s11_max_db, k_min, mu_min |
+| sparam | deck benches/sparam.sp, `.sp` with 50 ohm ports | gain_db, s11_max_db, k_min, mu_min, and where K and mu are least |
 | carrier | deck benches/carrier.sp, post `python3 -m nipdrive.carrier` | gain_db |
-| compress | command `python3 -m nipdrive.compress`, 2 dB steps then bisection, about ten transients | op1db_dbm, vds_peak_v (every MOS in the netlist, dummies included), pae_pct |
+| compress | command `python3 -m nipdrive.compress`, 2 dB steps then bisection, about ten transients | op1db_dbm, vds_peak_v, vgd_peak_v, vgs_peak_v (every MOS in the netlist, dummies included), pdc_mw from the vdd and iref pins, pae_pct |
 | twotone | command `python3 -m nipdrive.twotone`, first drive from an AC gain, at most three transients to -6.0 +/- 0.1 dBm per tone | imd3_dbc, asym_db, imd3_lower_dbc, imd3_upper_dbc |
 | idle | deck benches/idle.sp, supply ramped over 1 us, no RF | power_mw, ring_mv, ratio_p, ratio_n, vds_error_mv, iref_headroom_v |
 | biasstep | deck benches/biasstep.sp, iref stepped by 10% with a 1 ns edge | overshoot_pct |
-| rcg | deck benches/rcg.sp, the rcg cell alone | r_ohm |
+| loop | deck benches/loop.sp, double injection between iref and follow_gate | pm_deg, ugf_mhz |
+| kick | deck benches/kick.sp, common-mode current pulses at the CS drains and cg_gate | kick_decay_pct |
+| rcg | deck benches/rcg.sp, R_CG between the core's cg_ref and cg_gate ports | r_ohm |
 
-Each bench prints its CPU time. A two-tone transient takes 11 to 20 s and a compression run about 100 s in all.
+Each bench prints its CPU time. The extracted core has one device per finger (143 devices and 98 wiring capacitors), so a transient takes five to seven times as long as on the schematic. In the CI run above, the benches took this CPU in all.
+
+| Bench | Runs | CPU |
+|---|---|---|
+| compress | 5 | 3125 s, 674 s the longest |
+| twotone | 25 (20 of them mismatch samples at tt) | 2449 s, 181 s the longest |
+| idle | 5 | 470 s |
+| kick | 5 | 372 s |
+| carrier | 5 | 245 s |
+| biasstep | 5 | 202 s |
+| sparam, loop, rcg | 5, 5, 100 | a few seconds each |
 
 | Target | What it does |
 |---|---|
-| `make twotone CORNER=.. POUT=.. SPACING=20e6` | both IMD3 sidebands at one corner, with the bench's own code |
+| `make layout` | draws nipdrive_core into build/layout |
+| `make extract` | extracts it as signoff simulates it, into build/extracted |
+| `make twotone CORNER=.. POUT=.. SPACING=20e6 VIEW=..` | both IMD3 sidebands at one corner, on the schematic or (VIEW=extracted) the extracted core, recorded in doc/data/twotone.csv |
 | `make zenv RCG=..` | impedance at one CS drain from DC to 200 MHz and from 0.5 to 10 GHz, envelope and carrier, as CSV and PNG under build/nipdrive/zenv |
 | `make kfactor` | Rollett K and mu from 10 MHz to 10 GHz, with a plot under build/nipdrive/kfactor |
-| `make rcg-sweep` | Z_env at 20 MHz and both IMD3 sidebands at tt for R_CG from 140 ohm to 2 kohm, into doc/data/rcg_sweep.csv |
+| `make schematic-rows` | the rows that the specification holds to schematic transistors, into doc/data/schematic_rows.csv |
+| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings` | the recorded runs below, each into doc/data |
+
+## Recorded runs
+
+These runs are too long for CI. Each is a make target that runs ngspice on schematic transistors through the package and writes its CSV with the command and the circuit's commit in its first line, failed cases kept as rows.
+
+| Target | Corners | Result |
+|---|---|---|
+| `make vcg-sweep` | ff_cold | V_CG at vdd is best: the CG's peak V_DS at P1dB is 1.508 V there against 2.035 V at 0.75 vdd, for 0.4 dB less P1dB (8.16 against 8.54 dBm) |
+| `make overdrive` | ff_cold, ss_cold, ss_cold_hv | every V_DS stays within 1.98 V up to -3.43 dBm of available input (ss_cold sets it), and reaches 2.52 to 2.75 V at P1dB + 10 dB; cs_bias and cg_gate move by 3.1 mV at most |
+| `make mismatch` | tt, 20 samples | P1dB 9.75 dBm with a sigma of 0.04 dB; each side's current 5.33 mA with a sigma of 3.0%, so 3 samples of 20 fall outside 11 times iref within 5% |
+| `make iref-sweep` | tt, ff_cold | with iref 10% low or high, the current ratio stays within 11.01 to 11.08 and the replica V_DS error within -16.2 to +0.8 mV |
+| `make passives` | tt, ss_hot | high passives move IMD3 by 0.25 and 0.32 dB, most of it from R_f and the output balun's tuning MIM |
+| `make crossings` | ff at 1.71 and 1.89 V, 125 C; ss at 1.89 V, -40 C, high passives; tt with high and low passives; sf; fs | all 392 figures of the plain benches recorded, and every one that has a row meets it |
+| `make rcg-sweep` | tt | see the envelope termination above |
 
 ## Documents
 
@@ -156,5 +216,6 @@ Each bench prints its CPU time. A two-tone transient takes 11 to 20 s and a comp
 | doc/design_review.rst | the review findings, each with its fix and the test or run that covers it |
 | doc/failures.rst | design failures met, with cause and fix |
 | doc/measurement.md | the measurement package, its benches and make targets |
-| doc/data/rcg_sweep.csv | the recorded R_CG sweep |
+| doc/data/*.csv | the recorded runs, each with the command that made it |
+| doc/layout.png | the drawn core, from `make layout-plot` |
 | signoff/pending | what is not met or not built yet |
