@@ -66,7 +66,7 @@ layout/nipdrive_core.tcl draws the core in Magic from the kit's device generator
 | CS pair | p1 n1 over n2 p2, each an 11-finger unit, a common centroid with the 2-finger replica CS at its centre and a dummy at each row end |
 | CG pair | one 32-finger row a side above the CS array, sources outermost, dummies on the CG source |
 | R_CG | between the two CG rows, beside the CG gate strap |
-| Mirror | replica CG, native follower (its thick-oxide ring 1.7 um from the thin rings), tracking sink and copy below the CS array |
+| Mirror | replica CG, native follower (its thick-oxide ring at least 1.7 um from the thin rings), tracking sink and copy below the CS array |
 | Compensation MIM | four 20 um units at the bottom, with the 200 um sink as ten 20 um segments beside them |
 | Substrate ring | around the whole cell, on vss |
 
@@ -122,7 +122,7 @@ nipdrive carries the 3.3 V 180 nm cascode WLAN power amplifier of "Suppression o
 
 | Change | Why |
 |---|---|
-| 1.8 V supply instead of 3.3 V | nfet_01v8 is the kit's fast thin-oxide device, and its drain-source voltage must stay below 1.98 V at P1dB. V_CG sits at vdd, and the output balun's 2.7 nH secondary keeps the drain swing short of the knee, so the CG peaks at 1.868 V (ss_cold_hv, extracted core). |
+| 1.8 V supply instead of 3.3 V | nfet_01v8 is the kit's fast thin-oxide device, and its drain-source voltage must stay below 1.98 V at P1dB. V_CG sits at vdd, and the output balun's 2.7 nH secondary gives the drains a lighter load, so the CG peaks at 1.868 V (ss_cold_hv, extracted core). |
 | nfet_01v8 at L 0.15 um | the RF device of this kit. The CS pair is biased near the zero of g_m3, as in "On the Bias Point Selection for Improved Performance in Low Intermodulation Distortion Amplifiers" (Pedro and Perez). |
 | no bond-wire second-harmonic termination | the IP is a core inside an SoC with no bond wire of its own. C_CG on the CG gate node holds it low at 2f0 instead. |
 | R_CG of 200 ohm from a stiff V_CG | the paper's Section 2 technique. V_CG comes from vdd through 10 ohm with 18 pF of decoupling, below 13 ohm at 20 MHz at every corner, because a resistive divider would swamp R_CG. |
