@@ -10,9 +10,25 @@ PYTHON_EXE ?= $(PYTHON)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: test pytest layout extract signoff twotone zenv kfactor rcg-sweep
-.PHONY: vcg-sweep overdrive mismatch iref-sweep passives crossings schematic-rows layout-plot
+.PHONY: vcg-sweep overdrive mismatch iref-sweep passives crossings schematic-rows layout-plot model coeffs model-sweep
 
-test: pytest layout signoff
+test: pytest layout model signoff
+
+# Compile the Verilog-A model; the .osdi is built here, never committed
+model: build/model.osdi
+
+build/model.osdi: models/nipdrive.va
+	mkdir -p build
+	openvaf $< -o $@
+
+# Fit the CS coefficients and the model's loads at a corner, into build/coeffs
+TEMP ?=
+coeffs:
+	$(PYTHON) -m nipdrive.coeffs --corner $(CORNER) $(if $(TEMP),--temp $(TEMP))
+
+# Record the model's IMD3 against output per tone
+model-sweep: model $(if $(filter extracted,$(VIEW)),extract)
+	$(PYTHON) -m nipdrive.model --corner $(CORNER) --view $(VIEW) --sweep doc/data/model_twotone.csv
 
 # Draw the core from the kit's generators into build/layout
 layout:
@@ -27,7 +43,7 @@ extract: layout
 	signoff extract signoff/nipdrive_core.toml nipdrive_core
 
 # Run every configuration, then fail if any one failed
-signoff:
+signoff: model
 	@failed=""; \
 	for configuration in $(CONFIGURATIONS); do \
 		echo "signoff run $$configuration"; \
@@ -68,11 +84,29 @@ crossings:
 
 # Record the rows that the specification holds to schematic transistors
 SCHEMATIC_OUT := build/signoff/schematic-rows
-schematic-rows: layout
-	signoff sim signoff/nipdrive.toml sparam compress twotone --schematic -j 4 --out $(SCHEMATIC_OUT)
-	{ echo "# made by: make schematic-rows (signoff sim signoff/nipdrive.toml sparam compress twotone --schematic -j 4), schematic transistors at every corner, imd3_asym over 20 mismatch samples at tt, circuit at $$(git rev-parse --short HEAD)"; \
+schematic-rows: layout model
+	signoff sim signoff/nipdrive.toml sparam compress twotone model --schematic -j 4 --out $(SCHEMATIC_OUT)
+	{ echo "# made by: make schematic-rows (signoff sim signoff/nipdrive.toml sparam compress twotone model --schematic -j 4), schematic transistors at every corner, imd3_asym over 20 mismatch samples at tt, the model rows against the schematic amplifier at tt, circuit at $$(git rev-parse --short HEAD)"; \
 	  cat $(SCHEMATIC_OUT)/spec/values.csv; } > doc/data/schematic_rows.csv
 
 # Draw the layout picture from the built GDS
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# S-parameters of every corner as Touchstone files, on the extracted core unless VIEW is given
+.PHONY: touchstone power-sweep datasheet
+TOUCHSTONE_VIEW := $(if $(filter command line environment,$(origin VIEW)),$(VIEW),extracted)
+touchstone: $(if $(filter extracted,$(TOUCHSTONE_VIEW)),extract)
+	$(PYTHON) -m nipdrive.touchstone --view $(TOUCHSTONE_VIEW)
+
+power-sweep:
+	$(PYTHON) -m nipdrive.powersweep --corner tt
+
+# Draw the curves and the characteristics table from the records and the Touchstone files
+datasheet: touchstone
+	$(PYTHON) -m nipdrive.datasheet --view $(TOUCHSTONE_VIEW)
+
+# Record IMD3 and Z_env against CG width and R_CG, and IMD3 at the CS g_m3 zero
+.PHONY: cg-width
+cg-width:
+	$(PYTHON) -m nipdrive.cgwidth --corner tt

@@ -6,7 +6,7 @@
 
 .subckt cascode_pair gate_p gate_n drain_p drain_n source_p source_n cg_gate vss
 
-* CS pair, p1 n1 over n2 p2 in 11-finger units; 165 um per side puts 5.5 mA just past the g_m3 zero
+* CS pair, p1 n1 over n2 p2 in 11-finger units; 165 um per side at 5.3 mA runs past the g_m3 zero (2.8 mA), where the cubic term dominates
 xcs_p1 source_p gate_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=13.05 as=13.05 pd=93.48 ps=93.48
 xcs_n1 source_n gate_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=13.05 as=13.05 pd=93.48 ps=93.48
 xcs_n2 source_n gate_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=13.05 as=13.05 pd=93.48 ps=93.48

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from `signoff sim` of one bench at one corner on the extracted core, from the recorded make targets named in each line (schematic transistors), and from CI's `signoff run` where a line says so, all on 2026-12-20.
+Each finding below has its failing case, its severity, the fix or the reason for none, and the test or run that covers it. Figures come from `signoff sim` of one bench at one corner on the extracted core, from the recorded make targets named in each line (schematic transistors), and from CI's `signoff run` where a line says so, all on 2026-12-20, and for the model on 2026-12-21.
 
 Review of the plan
 ------------------
@@ -38,8 +38,8 @@ Review of the plan
    * - R5
      - At the g_m3 zero a derivative fit of the cubic term vanishes, and a six-coefficient model misses by 6 to 8 dB.
      - serious
-     - Fit by least squares, and bias on the side of the zero where the cubic term dominates. The CS pair runs at 33 uA/um, just past the zero.
-     - The model and its bench are not built yet (signoff/pending, row model_agreement).
+     - Fit by least squares over a 2-D grid, and bias on the side of the zero where the cubic term dominates. The CS pair runs at 32 uA/um, 5.3 mA a side against the zero's 2.8 mA (64 mV of V_GS past it).
+     - Row model_agreement at tt: 1.45 dB on the extracted core (``signoff sim signoff/nipdrive.toml model --corner tt``), 1.24 dB on schematic transistors (the same with ``--schematic``). ``make cg-width`` (doc/data/gm3_zero.csv) biases the CS at its zero (iset 259.7 uA): there the model misses by 9.2 dB (-63.15 against -53.93 dBc), as foreseen. Fixed for the product's bias.
    * - R6
      - With a 3.4 kohm divider as the V_CG source, R_CG from 2 kohm to 200 ohm moves IMD3 by 0.08 dB.
      - serious
@@ -117,7 +117,7 @@ Review of the first circuit
      - From 140 ohm to 20 kohm, R_CG moves IMD3 by 0.02 dB, because Z_env at 20 MHz is the CG's own 1/g_m.
      - serious for the design's claim, no row
      - R_CG stays at the CDM floor, and the README states the measured effect and its cause.
-     - ``make rcg-sweep`` (doc/data/rcg_sweep.csv). The model's term breakdown and the CG-width sweep come with the model, still open (signoff/pending, model).
+     - ``make rcg-sweep`` (doc/data/rcg_sweep.csv). The model bench at tt splits IMD3 at -6 dBm per tone into a direct cubic term of -52.30 dBc, an envelope term of -68.10 dBc and a 2f0 term of -80.31 dBc, so R_CG acts on a term 16 dB below the one that sets IMD3. ``make cg-width`` (doc/data/cg_width.csv, schematic): with the CG 1 to 32 times wider (C_gs,CG 0.19 to 4.39 pF) R_CG moves IMD3 by 0.10 dB at most on the transistors and 0.16 dB in the model, so no width reaches 0.5 dB. At the CS g_m3 zero (doc/data/gm3_zero.csv) the envelope term comes within 3 dB of the cubic one, and R_CG moves IMD3 by 0.03 to 0.22 dB on the transistors. README explains why and where the technique pays off. Recorded.
    * - D7
      - At ss_cold the follower carries 9.5 uA, so cs_bias may slew under RF rectification near P1dB.
      - minor
@@ -129,8 +129,8 @@ Review of the first circuit
      - None needed on the present circuit, whose lighter output load and re-centred input tuning took most of the effect away.
      - ``make passives`` (doc/data/passives.csv, schematic): high passives move the worse sideband by 0.25 dB at tt and 0.32 dB at ss_hot. No single element is behind it: R_f gives 0.12 dB and the output balun's tuning MIM 0.10 dB, every other group 0.03 dB or less. Recorded.
 
-Review of the plan for the drawn core
--------------------------------------
+Review of the plan for the drawn core and the model
+---------------------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -156,6 +156,16 @@ Review of the plan for the drawn core
      - serious
      - Every row is judged on the extracted core, and ``make schematic-rows`` records sparam, compress and twotone on the schematic.
      - One extracted two-tone transient took 73 s of CPU against 11 s on the schematic, as soon as the core extracted. README gives both views and CI's CPU per bench. Fixed.
+   * - E4
+     - A model bench that fits its coefficients on the run's own orbit and compares at the same point measures only its fit residual, so no slip in the circuit can move it.
+     - serious
+     - The coefficients come from one CS half simulated alone at the amplifier's bias (the block run), the loads from the network run, and the model bench compares the model's two-tone with the whole amplifier's own two-tone at -6 dBm per tone. The planted fault sits outside the CS block.
+     - Row model_agreement at tt (see R5). The fault tests/faults/balun_out_coupling.patch, a dropped digit in the output balun's n-side coupling, moves it to FAULTFIG. Fixed.
+   * - E5
+     - The -6 dBm orbit at the CS is a thin ellipse, whose six regressors have a condition number of about 730, so the envelope split is noise, and the -3 dBm figure lies beyond the fitted range.
+     - serious for the model's purpose
+     - Least squares over a 25 by 25 grid of (v_gs, v_ds) around the bias that reaches 1.3 times the linear -3 dBm orbit on each axis. The fit prints its condition number, its residual and each coefficient's standard error, and refuses a condition number above 100. The bench stops if the model's orbit at -6 or -3 dBm leaves the grid.
+     - ``make coeffs`` at tt: condition number 4.82, residual 21.2 uA rms against 5.33 mA, g_m3 within 1.3% and g_d2 within 13% (one sigma). The model's -3 dBm orbit (132 and 142 mV) stays inside the grid (162 and 153 mV). tests/test_coeffs.py: a 2-D grid with known coefficients is recovered within 1%, an orbit like the amplifier's own (condition number about 300) is refused, and short, unequal or garbled input fails. Fixed.
    * - m1
      - The drawn core's configuration fails if it lists the undrawn blocks.
      - minor
@@ -166,6 +176,11 @@ Review of the plan for the drawn core
      - minor
      - The CG keeps its 32 fingers, so the replica CG keeps its four.
      - Row replica_vds at every corner on the extracted core: -14.6 to +10.5 mV. Fixed, with nothing changed.
+   * - m3
+     - Committed coefficient files go stale after a design change.
+     - minor
+     - None is committed. ``make coeffs`` writes them under build/coeffs, and the model bench fits its own at every run from the netlist that signoff gives it, so signoff's rebuilt check has nothing to compare.
+     - The model bench at every corner in CI. Fixed.
 
 Envelope impedance attempts
 ---------------------------

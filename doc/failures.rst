@@ -107,3 +107,13 @@ Loop rows blind to the compensation capacitor
 ---------------------------------------------
 
 The loop bench's phase margin stayed near 85 degrees with the 3.2 pF compensation MIM cut a hundredfold, because another pole then sets the crossing, at 1.4 GHz instead of about 70 MHz (a copy of the project, tt, schematic). A row on the phase margin alone would pass that slip. The row loop_unity_gain now holds the crossing to 250 MHz, a decade below the carrier.
+
+Model orbit outside its fitted grid
+-----------------------------------
+
+The first grid of the block fit reached 1.15 times the linear -3 dBm orbit. The model's own orbit at -3 dBm reached 141.9 mV of v_ds against 135.4 mV of grid, because the envelope and 2f0 voltages add to the carrier swing at the drain, so the model bench stopped. The grid now reaches 1.3 times the linear orbit (153 mV of v_ds at tt), and the bench still stops if an orbit at -6 or -3 dBm leaves it.
+
+Model loads realised by derivatives
+-----------------------------------
+
+The first model realised each complex load R + jX at its band centre as R plus X/w times a time derivative. A negative X is then a negative inductance inside the loop of g_m1, and with the CG four times wider the model's transient failed at once (timestep too small) while it had run at the product's width. Each load is now (R + X) x - 2X lag(x), with lag a first-order low-pass at the band centre, which gives the same R + jX there and takes no derivative of a signal in the loop. The product's figures did not move (model_agreement 1.24 and 1.25 dB, tt, schematic).

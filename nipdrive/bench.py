@@ -71,16 +71,22 @@ class ToneBench:
     given again after it.
     """
 
+    settle = SETTLE_S
+    watched = ("v(rf_out)", "v(src)", "i(vsup)", *PIN_CURRENTS)
+
     def __init__(self, setup, name, f1, f2, saves=()):
         self.setup, self.name, self.frequencies = setup, name, (f1, f2)
         deck = setup.folder / f"{name}.sp"
-        self.text = deck_text(setup, f1, f2)
+        self.text = self.deck_text(f1, f2)
         deck.write_text(self.text)
         self.session = Session(deck, setup.folder, setup.environment)
         self.session.command("set num_threads=1")
-        self.saves = "save " + " ".join(["v(rf_out)", "v(src)", "i(vsup)", *PIN_CURRENTS, *saves])
+        self.saves = "save " + " ".join([*self.watched, *saves])
         self.count = 0
         self.cpu_seconds = []
+
+    def deck_text(self, f1, f2):
+        return deck_text(self.setup, f1, f2)
 
     def restart(self):
         """Reset the circuit, which also forgets the save list, and ask for the vectors again."""
@@ -123,8 +129,8 @@ class ToneBench:
         self.restart()
         for source, amplitude, frequency in zip(("vtone1", "vtone2"), emf, self.frequencies):
             self.session.command(f"alter {source} sin = [ 0 {amplitude!r} {frequency!r} ]")
-        stop = SETTLE_S + duration
-        start = 0.0 if whole else SETTLE_S - 0.5e-9
+        stop = self.settle + duration
+        start = 0.0 if whole else self.settle - 0.5e-9
         _, cpu, _ = self.session.timed(f"tran {STEP_S!r} {stop!r} {start!r} {STEP_S!r}")
         self.cpu_seconds.append(cpu)
         path = self.setup.folder / f"{self.name}_{self.count}.raw"

@@ -162,14 +162,16 @@ def model_lines(corner, mismatch=False):
     return text.split("\n")
 
 
-def standalone(name, corner_name="tt", netlist=None, root=None, view="schematic", seed=None, iref=None, corner=None):
+def standalone(name, corner_name="tt", netlist=None, root=None, view="schematic", seed=None, iref=None, corner=None, osdi=()):
     """A setup of its own under build/nipdrive/NAME/CORNER (NAME-extracted for that view) for a make target.
 
     netlist replaces the leaf cells (a copy with a value changed, say). A seed
     (1 or more) draws that mismatch sample and gets a folder seed_N of its
     own. iref (amperes) is the bench reference current for the benches that
     set it, and corner is a corner table (process, vdd, temp, res, cap) for a
-    case that the limits file does not list, named corner_name.
+    case that the limits file does not list, named corner_name. osdi lists
+    compiled Verilog-A files that ngspice loads at start, as signoff's [spice]
+    osdi does.
     """
     root = root or project_root()
     if corner is None:
@@ -195,7 +197,11 @@ def standalone(name, corner_name="tt", netlist=None, root=None, view="schematic"
     header.write_text("\n".join(lines) + "\n")
     cells = folder / "cells.spice"
     cells.write_text(netlist if netlist is not None else netlist_text(root, view))
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT + [f"setcs sourcepath = ( $sourcepath '{root}' )"]) + "\n")
+    for path in osdi:
+        if not Path(path).is_file():
+            raise SetupError(f"{path} does not exist; make model compiles it")
+    loads = [f"osdi '{Path(path).resolve()}'" for path in osdi]
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT + loads + [f"setcs sourcepath = ( $sourcepath '{root}' )"]) + "\n")
 
     environment = dict(os.environ) | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
     return Setup(root, folder, header, cells, corner_name, float(corner["vdd"]), float(corner["temp"]),

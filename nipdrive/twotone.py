@@ -42,7 +42,36 @@ def next_drive(history, target):
     return available - (output - target) / slope
 
 
-def measure(setup, target=TARGET_DBM, spacing=SPACING_HZ):
+def converge(bench, lower, upper, duration, target, label="twotone"):
+    """Transients on a bench until the mean output per tone is within TOLERANCE_DB of the target.
+
+    The first drive comes from the AC gain at both tones. Returns the last
+    two-tone result and the available power per tone that made it.
+    """
+    gains = bench.ac_gain_db([lower, upper])
+    available = target - float(np.mean(gains))
+    say(f"{label}: AC gain {gains[0]:.3f} and {gains[1]:.3f} dB, first drive {available:.3f} dBm per tone")
+
+    history = []
+    while True:
+        emf = tones.emf_for_dbm(available)
+        plot, stop = bench.transient((emf, emf), duration)
+        result = tones.two_tone(plot.scale, plot["rf_out"], stop, duration, lower, upper)
+        source = tones.phasors(plot.scale, plot["src"], stop, duration, [lower, upper])
+        measured = float(np.mean(tones.available_dbm(source)))
+        history.append((measured, result.tone_dbm))
+        say(f"{label}: transient {bench.count}, available {measured:.3f} dBm per tone, output {result.tone_lower_dbm:.3f} and "
+            f"{result.tone_upper_dbm:.3f} dBm, IMD3 {result.lower_dbc:.2f} and {result.upper_dbc:.2f} dBc, "
+            f"{bench.cpu_seconds[-1]:.1f} s CPU")
+        error = result.tone_dbm - target
+        if abs(error) <= TOLERANCE_DB:
+            return result, measured, plot, stop
+        if bench.count >= MOST_TRANSIENTS:
+            raise MeasurementError(f"{MOST_TRANSIENTS} transients left the output {error:+.3f} dB from {target:.2f} dBm per tone")
+        available = next_drive(history, target)
+
+
+def measure(setup, target=TARGET_DBM, spacing=SPACING_HZ, bench_class=ToneBench):
     """Drive from the AC gain, then at most three transients to the target output per tone."""
     started = time.process_time()
     lower, upper = CENTRE_HZ - spacing / 2, CENTRE_HZ + spacing / 2
@@ -50,32 +79,8 @@ def measure(setup, target=TARGET_DBM, spacing=SPACING_HZ):
     say(f"twotone: corner {setup.corner}, {setup.vdd:g} V, {setup.temp:g} C, seed {setup.seed or 'none'}, "
         f"tones {lower / 1e9:.4f} and {upper / 1e9:.4f} GHz, record {duration * 1e9:.0f} ns, target {target:.2f} dBm per tone")
 
-    with ToneBench(setup, "twotone", lower, upper) as bench:
-
-        # Take the first drive from the AC gain at both tones
-        gains = bench.ac_gain_db([lower, upper])
-        available = target - float(np.mean(gains))
-        say(f"twotone: AC gain {gains[0]:.3f} and {gains[1]:.3f} dB, first drive {available:.3f} dBm per tone")
-
-        # Run until the mean output per tone is on target
-        history = []
-        while True:
-            emf = tones.emf_for_dbm(available)
-            plot, stop = bench.transient((emf, emf), duration)
-            result = tones.two_tone(plot.scale, plot["rf_out"], stop, duration, lower, upper)
-            source = tones.phasors(plot.scale, plot["src"], stop, duration, [lower, upper])
-            measured = float(np.mean(tones.available_dbm(source)))
-            history.append((measured, result.tone_dbm))
-            say(f"twotone: transient {bench.count}, available {measured:.3f} dBm per tone, output {result.tone_lower_dbm:.3f} and "
-                f"{result.tone_upper_dbm:.3f} dBm, IMD3 {result.lower_dbc:.2f} and {result.upper_dbc:.2f} dBc, "
-                f"{bench.cpu_seconds[-1]:.1f} s CPU")
-            error = result.tone_dbm - target
-            if abs(error) <= TOLERANCE_DB:
-                break
-            if bench.count >= MOST_TRANSIENTS:
-                raise MeasurementError(f"{MOST_TRANSIENTS} transients left the output {error:+.3f} dB from {target:.2f} dBm per tone")
-
-            available = next_drive(history, target)
+    with bench_class(setup, "twotone", lower, upper) as bench:
+        result, measured, _, _ = converge(bench, lower, upper, duration, target)
         ngspice_cpu = bench.session.cpu_seconds()
 
     return {

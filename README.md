@@ -2,7 +2,7 @@
 
 nipdrive is a 2.42 GHz differential cascode PA driver IP for SKY130, built from nfet_01v8 devices on a 1.8 V supply for a 2.4 GHz radio SoC in factory and vehicle telematics. Its main figure is IMD3 of -30 dBc or better at -6 dBm output per tone. A lumped balun splits the 50 ohm input into a differential drive for a common-source (CS) pair, common-gate (CG) cascodes stack on it, and a second balun combines the drains into a 50 ohm output.
 
-The IP uses envelope-signal termination. Both CG gates share one node, which is a virtual ground for the carrier but not for the envelope at f2 - f1. The resistor R_CG that feeds this node is 200 ohm instead of the usual 1 to 2 kohm, so the envelope load at the CS drains falls while the carrier load stays put. The CS pair is biased just past the zero of its third-order transconductance, on the side where the cubic term still dominates.
+The IP uses envelope-signal termination. Both CG gates share one node, which is a virtual ground for the carrier but not for the envelope at f2 - f1. The resistor R_CG that feeds this node is 200 ohm instead of the usual 1 to 2 kohm, so the envelope load at the CS drains falls while the carrier load stays put. The CS pair is biased past the zero of its third-order transconductance, at 5.3 mA a side against the zero's 2.8 mA, where the cubic term dominates.
 
 ## Block diagram
 
@@ -39,8 +39,8 @@ The table gives the worst figure of each row over the five corners. The extracte
 | Replica loop overshoot, 10% iref step | at most 10% | 0%, every corner | 10% | not run |
 | Ring after power-up, no RF | at most 1 mV | 1.2e-9 mV, ff_cold | 1 mV | not run |
 | PAE at P1dB, tt (stretch) | at least 15% | 29.1% | 14.1% | 28.3% |
-| IMD3 of the model against transistors | at most 2 dB | not built | | |
-| IMD3 at -3 dBm per tone, tt (stretch) | at most -30 dBc | not built | | |
+| IMD3 of the Verilog-A model against the transistors, tt | at most 2 dB | 1.45 dB (model -50.74, transistors -49.29 dBc) | 0.55 dB | 1.24 dB (-50.56 against -49.31 dBc) |
+| IMD3 of the model at -3 dBm per tone, tt (stretch) | at most -30 dBc | -44.19 dBc | 14.19 dB | -44.01 dBc |
 
 The design review added rows of the project's own, all met on the extracted core at every corner in the same run.
 
@@ -110,11 +110,56 @@ The kit has centre-tapped inductors but no transformer, so the balun windings ar
 | vdd | supply | 1.8 V nominal, 1.71 to 1.89 V |
 | vss | ground | substrate and return |
 
-The iref node sits 0.33 to 0.40 V below vdd at every corner, so a pfet mirror on vdd that needs 0.3 V stays saturated. Every testbench feeds iref through such a mirror of kit pfets (`iref_mirror` in benches/fixture.spice), which delivers 481 to 485 uA.
+The iref node sits 0.33 to 0.42 V below vdd at every corner (row iref_headroom), so a pfet mirror on vdd that needs 0.3 V stays saturated. Every testbench feeds iref through such a mirror of kit pfets (`iref_mirror` in benches/fixture.spice), which delivers 481 to 485 uA.
+
+## Verilog-A model
+
+models/nipdrive.va holds the amplifier as the power series of each CS half, i_ds = g_m1 v_gs + g_m2 v_gs^2 + g_m3 v_gs^3 + g_d1 v_ds + g_d2 v_ds^2 + g_md v_gs v_ds, worked into the loads that the CS drains see: the carrier load (differential), the envelope load at f2 - f1 and the 2f0 load (both common mode), and the input network that sets v_gs from the source. Every signal is a deviation from the bias point. `make model` compiles it with OpenVAF into build/model.osdi, and `make coeffs CORNER=.. TEMP=..` writes its model card into build/coeffs. No coefficient file is committed, because the model bench fits its own at every run.
+
+| Port | Meaning |
+|---|---|
+| src | source EMF behind 50 ohm (read only, draws no current) |
+| out | voltage across the 50 ohm load (leave it unloaded) |
+| gate_p, gate_n | v_gs of each CS half |
+| drain_p, drain_n | v_ds of each CS half |
+
+The coefficients come from one CS half simulated alone at the amplifier's operating point, fitted by least squares over a 25 by 25 grid of (v_gs, v_ds) that reaches 1.3 times the -3 dBm orbit. The loads come from AC runs of the whole amplifier, with the CS pair's own g_m and g_ds taken out of the loop. At tt the fit's condition number is 4.8 and its residual 21 uA rms against 5.33 mA. doc/measurement.md gives the bench in full. To use the model in your own deck, load build/model.osdi (`pre_osdi` as the first line of `.control`, or `osdi` in .spiceinit), include the card, and place `nmodel src out gp gn dp dn nipdrive_tt`.
+
+The model bench compares the model with the whole amplifier at -6 dBm per tone. In CI's run at tt, with the loads and the transistors from the extracted core, the model gives -50.74 dBc against -49.29 dBc, 1.45 dB apart (row model_agreement, at most 2 dB), and -44.19 dBc at -3 dBm per tone (stretch row model_imd3_m3, at most -30 dBc). On schematic transistors (`make schematic-rows`) it gives -50.56 against -49.31 dBc, 1.24 dB, and -44.01 dBc. The model holds the CS nonlinearity alone, so it reads 1.2 to 1.8 dB optimistic from -15 to -3 dBm per tone (`make model-sweep`), and it departs further where the CG's own distortion matters (a CG eight times wider) or at the CS g_m3 zero.
 
 ## The envelope termination on this process
 
-The R_CG sweep was made by `make rcg-sweep` at tt on schematic transistors and is kept in doc/data/rcg_sweep.csv. From 200 ohm to 2 kohm, |Z_env| at 20 MHz moves from 15.02 to 15.55 ohm (3.5%) and the worse IMD3 sideband by 0.002 dB, from -49.307 to -49.305 dBc. The published design had a 3.69 pF CG device, while the CG here has about a tenth of that gate capacitance. The envelope current that R_CG can steer scales with that capacitance, so the technique is kept but its effect is small at this device size. Design review finding R6 asks for a 6% change of |Z_env|, which is not reached (see doc/design_review.rst).
+The Verilog-A model (models/nipdrive.va) splits the IMD3 into the terms of Eq. (2) of "Suppression of IMD3 in CMOS Power Amplifier Using Bias Circuit of Common-Gate Transistor with Cascode Structure", Section 2: the direct cubic term of g_m3, the envelope term in which g_m2, g_d2 and g_md mix the carrier with the voltage at f2 - f1 that Z_env sets, and the same with the voltage at 2f0. R_CG acts on the envelope term alone. At tt and -6 dBm per tone, with the model fitted and loaded on schematic transistors (`python3 -m nipdrive.model --corner tt`, the model bench outside signoff), the terms are these.
+
+| Term of the lower IMD3 product | Model, tt, -6 dBm per tone |
+|---|---|
+| Direct cubic, g_m3 | -52.30 dBc |
+| Envelope, f2 - f1 | -68.10 dBc |
+| Second harmonic, 2f0 | -80.31 dBc |
+| Phasor sum, third-order Volterra | -50.79 dBc |
+| Model transient | -50.56 dBc |
+| Whole amplifier, schematic transistors | -49.31 dBc |
+
+The envelope term lies 16 dB below the cubic one, because the CS pair runs past its g_m3 zero, where g_m3 is large, and Z_env is the CG's own 1/g_m of 15 ohm. With the envelope term removed altogether, the sum would move by 1.3 dB (to -52.05 dBc), so R_CG can move IMD3 by 0.5 dB only if it changes Z_env by about 40%. It changes |Z_env| by 3.5% (15.02 to 15.55 ohm from 200 ohm to 2 kohm), because it reaches the CS drains only through the CG's gate-source capacitance, 0.19 pF here against the published 3.69 pF device.
+
+`make cg-width` (doc/data/cg_width.csv, tt, schematic transistors, circuit at e8dd10b) widens the CG pair and the replica CG together and runs each width with R_CG of 200 ohm and 2 kohm, with the model fitted and loaded on the same copy beside it. C_gs,CG is the intrinsic plus overlap gate-source capacitance of one CG device at its operating point.
+
+| CG width | C_gs,CG | \|Z_env\| at 20 MHz, 200 ohm to 2 kohm | Gain | IMD3 at 200 ohm | IMD3 change, 2 kohm less 200 ohm, transistors | Same, model |
+|---|---|---|---|---|---|---|
+| 1x (product) | 0.19 pF | 15.02 to 15.55 ohm | 15.10 dB | -49.31 dBc | +0.00 dB | +0.03 dB |
+| 2x | 0.37 pF | 12.08 to 12.99 ohm | 15.10 dB | -49.58 dBc | -0.06 dB | +0.04 dB |
+| 4x | 0.69 pF | 10.40 to 12.05 ohm | 14.48 dB | -47.19 dBc | -0.10 dB | +0.08 dB |
+| 8x | 1.28 pF | 9.32 to 12.18 ohm | 12.27 dB | -40.27 dBc | -0.02 dB | +0.15 dB |
+| 16x | 2.38 pF | 8.57 to 12.82 ohm | 8.02 dB | -31.87 dBc | +0.06 dB | +0.16 dB |
+| 32x | 4.39 pF | 8.19 to 13.12 ohm | 2.74 dB | -26.54 dBc | +0.04 dB | not run, orbit outside the fitted grid |
+
+![IMD3 change against C_gs,CG](doc/datasheet/cg_width.png)
+
+No width makes R_CG move IMD3 by 0.5 dB, on the transistors or in the model, up to 4.39 pF, more than the published 3.69 pF. A wider CG moves |Z_env| more (by 60% at 32x), but its capacitance loads the CS drains at the carrier, so the gain falls and the CG's own distortion takes over, which the model does not hold (it keeps the CS nonlinearity alone, and departs by 5 dB at 8x). The product keeps its 32-finger CG.
+
+At the CS g_m3 zero, which `make cg-width` finds from a DC sweep of one CS half at 0.7827 V and 2.81 mA (doc/data/gm3_zero.csv, iset 259.7 uA), the bias-point paper ("On the Bias Point Selection for Improved Performance in Low Intermodulation Distortion Amplifiers", Section II) expects the second-order terms to set what IMD3 is left. The model agrees: its cubic term falls to -56.07 dBc and its envelope term rises to -58.82 dBc, within 3 dB, and the two partly cancel, so its sum (-66.38 dBc) lies 9.2 dB below the transistors' -53.93 dBc, the miss that design review finding R5 foresaw at the zero. R_CG from 200 ohm to 2 kohm then moves IMD3 by 0.03 dB on the transistors and 0.20 dB in the model with the product's CG, and by 0.22 and 0.32 dB with the CG four times wider, where it matters most here but still below 0.5 dB.
+
+So the technique pays off only where the envelope term is as large as the cubic one and the CG's gate capacitance makes 2 pi (f2 - f1) C_gs,CG R_CG approach one, which at 20 MHz and 2 kohm is about 4 pF. That is a CS stage at its g_m3 zero with a CG of several picofarads that the carrier can afford, as in the published 3.3 V amplifier at its higher power, not a 5 mA driver on nfet_01v8 at 2.42 GHz. R_CG stays at 200 ohm here, where it costs nothing and meets the CDM floor of 140 ohm.
 
 ## Changes from the published 3.3 V design
 
@@ -123,7 +168,7 @@ nipdrive carries the 3.3 V 180 nm cascode WLAN power amplifier of "Suppression o
 | Change | Why |
 |---|---|
 | 1.8 V supply instead of 3.3 V | nfet_01v8 is the kit's fast thin-oxide device, and its drain-source voltage must stay below 1.98 V at P1dB. V_CG sits at vdd, and the output balun's 2.7 nH secondary gives the drains a lighter load, so the CG peaks at 1.868 V (ss_cold_hv, extracted core). |
-| nfet_01v8 at L 0.15 um | the RF device of this kit. The CS pair is biased near the zero of g_m3, as in "On the Bias Point Selection for Improved Performance in Low Intermodulation Distortion Amplifiers" (Pedro and Perez). |
+| nfet_01v8 at L 0.15 um | the RF device of this kit. The CS pair is biased past the zero of g_m3, where the cubic term dominates and a least-squares model holds (see "On the Bias Point Selection for Improved Performance in Low Intermodulation Distortion Amplifiers" (Pedro and Perez), Section II). |
 | no bond-wire second-harmonic termination | the IP is a core inside an SoC with no bond wire of its own. C_CG on the CG gate node holds it low at 2f0 instead. |
 | R_CG of 200 ohm from a stiff V_CG | the paper's Section 2 technique. V_CG comes from vdd through 10 ohm with 18 pF of decoupling, below 13 ohm at 20 MHz at every corner, because a resistive divider would swamp R_CG. |
 | one stage, differential, with lumped baluns of Q 12 | a driver, not the full two-stage power amplifier. |
@@ -131,7 +176,7 @@ nipdrive carries the 3.3 V 180 nm cascode WLAN power amplifier of "Suppression o
 
 ## Set-up and tests
 
-You need the `signoff` command, ngspice, Magic, netgen, KLayout, GNU make, the SKY130 kit under PDK_ROOT and Python 3.11. `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything failing is on signoff/pending.
+You need the `signoff` command, ngspice, OpenVAF, Magic, netgen, KLayout, GNU make, the SKY130 kit under PDK_ROOT and Python 3.11. `signoff` is the project's sign-off: only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything failing is on signoff/pending.
 
 Set up the package and run the main figure (both IMD3 sidebands at tt):
 
@@ -139,7 +184,7 @@ Set up the package and run the main figure (both IMD3 sidebands at tt):
 python3 -m pip install -r requirements.txt -e . && make twotone CORNER=tt POUT=-6 SPACING=20e6
 ```
 
-Run the tests (pytest, `make layout`, then `signoff run` on signoff/nipdrive.toml and signoff/nipdrive_core.toml):
+Run the tests (pytest, `make layout`, `make model`, then `signoff run` on signoff/nipdrive.toml and signoff/nipdrive_core.toml):
 
 ```
 make test
@@ -172,6 +217,7 @@ The raw-file reader is the package's own, because it must refuse a file that is 
 | loop | deck benches/loop.sp, double injection between iref and follow_gate | pm_deg, ugf_mhz |
 | kick | deck benches/kick.sp, common-mode current pulses at the CS drains and cg_gate | kick_decay_pct |
 | rcg | deck benches/rcg.sp, R_CG between the core's cg_ref and cg_gate ports | r_ohm |
+| model | command `python3 -m nipdrive.model`: network and block runs, the fit, the Verilog-A model at -6 and -3 dBm per tone and the whole amplifier's two-tone at -6 dBm | imd3_error_db, imd3_m3_dbc, the model's and the transistors' IMD3, the Volterra split, the fit's condition number and residual |
 
 Each bench prints its CPU time. The extracted core has one device per finger (143 devices and 98 wiring capacitors), so a transient takes five to seven times as long as on the schematic. In the CI run above, the benches took this CPU in all.
 
@@ -193,11 +239,15 @@ Each bench prints its CPU time. The extracted core has one device per finger (14
 | `make zenv RCG=..` | impedance at one CS drain from DC to 200 MHz and from 0.5 to 10 GHz, envelope and carrier, as CSV and PNG under build/nipdrive/zenv |
 | `make kfactor` | Rollett K and mu from 10 MHz to 10 GHz, with a plot under build/nipdrive/kfactor |
 | `make schematic-rows` | the rows that the specification holds to schematic transistors, into doc/data/schematic_rows.csv |
-| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings` | the recorded runs below, each into doc/data |
+| `make model` | compiles models/nipdrive.va with OpenVAF into build/model.osdi |
+| `make coeffs CORNER=.. TEMP=..` | fits the model's coefficients and loads at one corner and prints them with their standard errors, into build/coeffs |
+| `make touchstone` | S-parameters of every corner as Touchstone files under build/touchstone, on the extracted core unless VIEW=schematic |
+| `make datasheet` | the datasheet's curves and its characteristics table, from the records and the Touchstone files |
+| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings`, `cg-width`, `power-sweep`, `model-sweep` | the recorded runs below, each into doc/data |
 
 ## Recorded runs
 
-These runs are too long for CI. Each is a make target that runs ngspice on schematic transistors through the package and writes its CSV with the command and the circuit's commit in its first line, failed cases kept as rows.
+These runs are too long for CI. Each is a make target that runs ngspice on schematic transistors (and the model, where it says so) through the package and writes its CSV with the command and the circuit's commit in its first line, failed cases kept as rows.
 
 | Target | Corners | Result |
 |---|---|---|
@@ -208,6 +258,10 @@ These runs are too long for CI. Each is a make target that runs ngspice on schem
 | `make passives` | tt, ss_hot | high passives move IMD3 by 0.25 and 0.32 dB, most of it from R_f and the output balun's tuning MIM |
 | `make crossings` | ff at 1.71 and 1.89 V, 125 C; ss at 1.89 V, -40 C, high passives; tt with high and low passives; sf; fs | all 392 figures of the plain benches recorded, and every one that has a row meets it |
 | `make rcg-sweep` | tt | see the envelope termination above |
+| `make cg-width` | tt | see the envelope termination above; two CG widths (32x) and one case at the g_m3 zero (16x, 2 kohm) have no model figure, because the model's orbit leaves its fitted grid, and the target ends in an error for them |
+| `make power-sweep` | tt | output power and gain against input for one tone, P1dB 9.74 dBm, the datasheet's curve |
+| `make twotone` at -15 to 0 dBm per tone | tt | both IMD3 sidebands against output power, -66.9 to -38.3 dBc, the datasheet's curve |
+| `make model-sweep` | tt | the model's IMD3 from -15 to 0 dBm per tone, 1.2 to 1.8 dB below the transistors up to -3 dBm |
 
 ## Documents
 
@@ -217,5 +271,6 @@ These runs are too long for CI. Each is a make target that runs ngspice on schem
 | doc/failures.rst | design failures met, with cause and fix |
 | doc/measurement.md | the measurement package, its benches and make targets |
 | doc/data/*.csv | the recorded runs, each with the command that made it |
+| doc/datasheet.md | the datasheet: pins, ratings, electrical characteristics, curves and how to use the IP |
 | doc/layout.png | the drawn core, from `make layout-plot` |
 | signoff/pending | what is not met or not built yet |

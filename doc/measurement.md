@@ -70,6 +70,27 @@ The kick deck powers the amplifier up as the idle deck does, with no RF. At 2.0 
 
 The sparam deck reports the frequency of each minimum over the 1000-point sweep from 10 MHz to 10 GHz (10 MHz apart). A minimum at 10 GHz lies at the sweep's edge, so the true minimum may lie above it.
 
+## Model bench
+
+The model bench (`python3 -m nipdrive.model`, a command bench of signoff/nipdrive.toml) compares the Verilog-A model of models/nipdrive.va with the whole amplifier. At the corner that signoff gives it, it does four things, all from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
+
+1. The network run (`network.sp`) takes the operating point of the whole amplifier and its AC response, at 2.42 GHz, 20 MHz and 4.84 GHz, to 1 V of source EMF and to 1 A injected into the p-side CS drain (xdut.source_p). The CS pair's own g_m and g_ds are then taken out of the loop, which leaves the loads that the model's drain current works into.
+2. The block run (`block.sp`) simulates one CS half on its own (the p-side instances of circuit/cascode_pair.spice) at the amplifier's V_GS and V_DS, over a 25 by 25 grid of (v_gs, v_ds). The grid reaches 1.3 times the linear orbit at -3 dBm per tone on each axis (about 160 and 150 mV at tt).
+3. The six coefficients of i_ds = g_m1 v_gs + g_m2 v_gs^2 + g_m3 v_gs^3 + g_d1 v_ds + g_d2 v_ds^2 + g_md v_gs v_ds are fitted by least squares over that grid. The fit prints its condition number (regressors scaled to unit length), its residual and each coefficient's standard error, and it refuses points whose condition number exceeds 100. An orbit like the amplifier's own at -6 dBm, v_ds = -0.9 v_gs with 7 degrees of phase between them, gives about 300 (tests/test_coeffs.py), while the grid gives 4.8 at tt.
+4. The model runs two-tone transients at -6 and -3 dBm per tone, and the whole amplifier runs the twotone bench's own measurement at -6 dBm. Both are measured by the same coherent DFT.
+
+| Figure | Definition |
+|---|---|
+| `imd3_error_db` | \|model - transistors\| of the worse IMD3 sideband at -6 dBm per tone (row model_agreement) |
+| `imd3_m3_dbc` | the model's worse IMD3 sideband at -3 dBm per tone (row model_imd3_m3) |
+| `imd3_model_dbc`, `imd3_transistors_dbc` | the two figures behind `imd3_error_db` |
+| `imd3_cubic_dbc`, `imd3_envelope_dbc`, `imd3_second_dbc`, `imd3_total_dbc` | the model's lower IMD3 product at -6 dBm per tone from third-order Volterra on its own equations: the g_m3 term, the terms that mix the carrier with the second-order voltage at f2 - f1 and at 2f0, and their phasor sum |
+| `fit_condition`, `fit_residual_ua`, `gm3_sigma_pct` | the fit's condition number, rms residual and the standard error of g_m3 |
+
+The bench stops when the model's orbit at -6 or -3 dBm leaves the fitted grid. The model holds both halves alike and takes its loads from the p side, so a circuit whose halves differ departs from it (the planted fault tests/faults/balun_out_coupling.patch).
+
+In the model, each load is a complex value R + jX at the centre of its band (the carrier for the drive and the differential current, f2 - f1 and 2f0 for the common-mode current). It is realised as (R + X) x - 2X lag(x), where lag is a first-order low-pass at the band centre, so that no derivative of a signal in the loop is taken. The common-mode current is split at 311 MHz by two real poles, and the envelope and 2f0 branches are solved together so that the sum meets both loads exactly.
+
 ## Make targets
 
 | Target | What it does | Output |
@@ -89,6 +110,13 @@ The sparam deck reports the frequency of each minimum over the 1000-point sweep 
 | `make iref-sweep` | the same figures with the bench reference at 450, 500 and 550 uA, at tt and ff_cold | doc/data/iref_sweep.csv |
 | `make passives` | both IMD3 sidebands, output power and gain at -6 dBm per tone with typical and high passives, and with high passives on one group of elements at a time (its multiplier scaled by the measured high-to-typical ratio), on the transistors, supply and temperature of tt and of ss_hot | doc/data/passives.csv |
 | `make crossings` | every plain deck of signoff/nipdrive.toml, its post included, once at each corner crossing (ff at 1.71 and 1.89 V and 125 C, ss at 1.89 V and -40 C with high passives, tt with high and with low passives, sf, fs), each figure judged against its row | doc/data/crossings.csv |
+| `make model` | compiles models/nipdrive.va with OpenVAF | build/model.osdi (never committed) |
+| `make coeffs CORNER=tt TEMP=..` | the network and block runs of the model bench and the fit at one corner, its temperature replaced by `TEMP` if given; prints the coefficients with their standard errors, the condition number, the residual and the loads | build/coeffs/CORNER.spice (or CORNER_TEMPC.spice), the model card |
+| `make model-sweep CORNER=tt VIEW=schematic` | the model's IMD3 from -15 to 0 dBm per tone, each orbit marked inside or outside the fitted grid | doc/data/model_twotone.csv |
+| `make cg-width` | for the CG pair and the replica CG at 1, 2, 4, 8, 16 and 32 times their fingers, each with R_CG of 200 and 2000 ohm: C_gs,CG, \|Z_env\| at 20 MHz and both IMD3 sidebands at -6 dBm per tone on schematic transistors, beside the model's IMD3 and split on the same copy. Then the same at the CS g_m3 zero (iset set so that each side carries the zero's current) with the CG at 1, 4 and 16 times | doc/data/cg_width.csv, doc/data/gm3_zero.csv |
+| `make touchstone` | S-parameters of the whole amplifier between 50 ohm ports at every corner, from an ngspice `.sp` run from 10 MHz to 10 GHz (10 MHz apart, 50 points a decade, and 2 MHz apart from 2 to 3 GHz), on the extracted core unless `VIEW=schematic` is given, at most three corners at once | build/touchstone/nipdrive_VIEW_CORNER.s2p, written by scikit-rf |
+| `make power-sweep` | one 2.42 GHz tone at tt on schematic transistors from -30 dBm available in 2 dB steps, 0.5 dB steps from 0.3 to 1.5 dB of compression, up to 3 dB of compression, with P1dB interpolated | doc/data/power_sweep.csv |
+| `make datasheet` | runs `make touchstone`, then draws the datasheet's curves from the Touchstone files and the records, and writes the electrical characteristics table of doc/datasheet.md from doc/data/signoff_values.csv and doc/data/schematic_rows.csv. It fails, naming the record, when a record is missing or garbled | doc/datasheet/*.png, doc/datasheet.md |
 
 You run these targets from the project root. They run ngspice outside signoff. They build their header from the kit's `sky130.lib.spice` section for the corner in the same way that signoff does (the include lines written out, the passive corner swapped in, then `.temp` and `.param vdd`), take the corners from the limits file, and concatenate the leaf cells that `signoff/nipdrive.toml` lists. A `.spiceinit` with signoff's settings (`ngbehavior=hsa`, one thread) is written into each run folder. Without `RCG`, `make zenv` uses the product's R_CG. With it, `make zenv` and `make rcg-sweep` use a copy of the netlist in which only the length of R_CG is changed, since res_generic_po is linear in its length. The value printed as `rcg_ohm` is measured in the same run.
 

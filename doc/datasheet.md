@@ -1,0 +1,180 @@
+# nipdrive datasheet
+
+nipdrive is a 2.42 GHz differential cascode PA driver for SKY130, built from nfet_01v8 devices on a 1.8 V supply. A lumped balun splits the 50 ohm single-ended input into a differential drive for a common-source (CS) pair, common-gate (CG) cascodes stack on it, and a second balun combines the drains into a 50 ohm single-ended output. The CG gates share one node that is fed through R_CG of 200 ohm, which terminates the envelope at f2 - f1 without loading the carrier. A 1:11 cascode replica sets the core current from the reference current at iref, and an RC feedback network from each drain to its gate sets the input match and stability. Its main figure is IMD3 of -30 dBc or better at -6 dBm output per tone.
+
+## Block diagram
+
+```
+                 vdd (centre tap)                                   vdd (centre tap)
+                        |                                                   |
+ rf_in --[balun_in 1:n]-+- gate_p/gate_n --[cascode_pair]-- drain_p/drain_n -+-[balun_out n:1]-- rf_out
+                        |                       |      |                    |
+                  cs_bias (centre tap)          |      +-- cg_gate --[rcg 200R]-- cg_ref --[cg_bias]-- vdd
+                        ^                       |              (C_CG)
+ iref ------------>[mirror: 1:11 replica, follower]
+                                                |
+          gate_p/gate_n <--[feedback: R_f + C_f, one per side]-- drain_p/drain_n
+```
+
+## Pins
+
+The pins are those of subcircuit `nipdrive` in circuit/nipdrive.spice, in this order.
+
+| Pin | Direction | DC level | What it needs |
+|---|---|---|---|
+| rf_in | input | 0 V, tied to vss through the balun_in primary (2.1 ohm) | a 50 ohm source with no DC on it, or a blocking capacitor |
+| rf_out | output | 0 V, tied to vss through the balun_out secondary (3.4 ohm) | a 50 ohm load with no DC on it, or a blocking capacitor |
+| iref | input | 0.33 to 0.42 V below vdd (the iref_headroom row) | 500 uA into the pin from a current source on vdd with at least 0.3 V of compliance |
+| vdd | supply | 1.8 V | 1.71 to 1.89 V, decoupled at the IP, drawing the DC power of the dc_power row |
+| vss | ground | 0 V | substrate and the return of both RF ports |
+
+## Absolute maximum ratings
+
+| Parameter | Rating |
+|---|---|
+| Available input power at rf_in | -3.43 dBm |
+| Supply vdd | 1.71 to 1.89 V |
+| Temperature | -40 to 125 C |
+
+The input rating comes from doc/data/overdrive_limit.csv, made by `make overdrive` on schematic transistors (circuit at 8c309d2, and circuit/ and benches/ have not changed since). That run drives the amplifier from its P1dB input to 10 dB past it in 2 dB steps at ff_cold, ss_cold and ss_cold_hv and records the peak V_DS of every device. -3.43 dBm is the input at which the ss_cold CG reaches the 1.98 V of the vds_peak row, interpolated linearly between the last step within it (-3.71 dBm, 1.951 V) and the next (-1.71 dBm, 2.153 V). The largest step that kept every device within 1.98 V at all three corners was -4.38 dBm (ss_cold_hv). Note that the sweep has not been run on the extracted core, whose CG peaks a little higher at P1dB (1.777 V against 1.770 V at ss_cold, and 1.868 V against 1.813 V at ss_cold_hv in the two sign-off records), so keep some margin below the rating.
+
+No rating beyond the operating range has been simulated for the supply or the temperature, so both ratings are the operating range.
+
+## Recommended operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.71 | 1.8 | 1.89 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Reference current into iref | | 500 | | uA |
+| Compliance of the iref source below vdd | 0.3 | | | V |
+| Source and load impedance | | 50 | | ohm |
+
+The reference must come from a source on vdd, such as a pfet mirror, because the iref node sits near vdd. Every testbench feeds it through `iref_mirror` in benches/fixture.spice, a kit pfet pair that delivers 481 to 485 uA. With iref 10% low or high, `make iref-sweep` (doc/data/iref_sweep.csv) shows the core current holding at 11.01 to 11.08 times iref.
+
+## Electrical characteristics
+
+Each row gives the least, typical (tt) and largest figure over the five corners of signoff/nipdrive.limits.toml: tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, high passives), ss_cold (1.71 V, -40 C, high passives), ff_cold (1.89 V, -40 C, low passives) and ss_cold_hv (ss, 1.89 V, -40 C, low passives). The extracted view is the core extracted from its layout (capacitance only) with the baluns, feedback and cg_bias schematic. A row that the schematic record also holds has a second line for schematic transistors. `make datasheet` writes this table from the records named below it, so edit the records or the generator rather than the table. Note that the netlist column of doc/data/signoff_values.csv reads "schematic" for this models configuration even though the core in that run is extracted, so the generator reads the view from the record's first line instead.
+
+<!-- electrical characteristics: begin, written by make datasheet (python3 -m nipdrive.datasheet) -->
+| Row | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
+|---|---|---|---|---|---|---|---|---|---|
+| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.45 | 15.10 | 16.60 | dB | at least 8 dB | extracted | .ci/run on a clean clone of da2fcb7 |
+| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.57 | 15.10 | 16.55 | dB | at least 8 dB | schematic | make schematic-rows, circuit at b7d8c83 |
+| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -16.54 | -15.89 | -12.75 | dB | at most -7 dB | extracted | .ci/run on a clean clone of da2fcb7 |
+| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -17.70 | -13.87 | -11.71 | dB | at most -7 dB | schematic | make schematic-rows, circuit at b7d8c83 |
+| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.253 | 1.343 | 1.426 |  | at least 1 | extracted | .ci/run on a clean clone of da2fcb7 |
+| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.249 | 1.339 | 1.424 |  | at least 1 | schematic | make schematic-rows, circuit at b7d8c83 |
+| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.071 | 1.072 | 1.074 |  | at least 1 | extracted | .ci/run on a clean clone of da2fcb7 |
+| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.072 | 1.074 | 1.076 |  | at least 1 | schematic | make schematic-rows, circuit at b7d8c83 |
+| bias_loop | Overshoot of the core current after a 10% step of iref, the replica loop's stability | 5 corners | 0.000 | 0.000 | 0.000 | % | at most 10 % | extracted | .ci/run on a clean clone of da2fcb7 |
+| no_oscillation | Largest peak-to-peak at the output and the drain common mode, no RF input, after power-up | 5 corners | 1.901e-10 | 5.485e-10 | 1.239e-09 | mV | at most 1 mV | extracted | .ci/run on a clean clone of da2fcb7 |
+| function_tt | Large-signal gain of a 2.42 GHz tone at -14 dBm available input, typical corner | tt only |  | 14.96 |  | dB | at least 8 dB | extracted | .ci/run on a clean clone of da2fcb7 |
+| function | Large-signal gain of a 2.42 GHz tone at -14 dBm available input | 5 corners | 14.27 | 14.96 | 16.30 | dB | at least 8 dB | extracted | .ci/run on a clean clone of da2fcb7 |
+| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.866 | 9.903 | 9.994 | dBm | at least 3 dBm | extracted | .ci/run on a clean clone of da2fcb7 |
+| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.917 | 9.746 | 9.746 | dBm | at least 3 dBm | schematic | make schematic-rows, circuit at b7d8c83 |
+| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.565 | 1.752 | 1.868 | V | at most 1.98 V | extracted | .ci/run on a clean clone of da2fcb7 |
+| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.535 | 1.718 | 1.813 | V | at most 1.98 V | schematic | make schematic-rows, circuit at b7d8c83 |
+| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.29 | -49.29 | -45.46 | dBc | at most -30 dBc | extracted | .ci/run on a clean clone of da2fcb7 |
+| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.31 | -49.31 | -44.94 | dBc | at most -30 dBc | schematic | make schematic-rows, circuit at b7d8c83 |
+| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.01040 | 0.05391 | 0.06930 | dB | at most 1.5 dB | extracted | .ci/run on a clean clone of da2fcb7 |
+| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.0003000 | 0.004225 | 0.01010 | dB | at most 1.5 dB | schematic | make schematic-rows, circuit at b7d8c83 |
+| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 29.06 |  | % | at least 15 % | extracted | .ci/run on a clean clone of da2fcb7 |
+| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 28.27 |  | % | at least 15 % | schematic | make schematic-rows, circuit at b7d8c83 |
+| dc_power | DC power from vdd, bench reference current included | tt only |  | 20.24 |  | mW | at most 25 mW | extracted | .ci/run on a clean clone of da2fcb7 |
+| rcg_cdm | Resistance of R_CG with its own mismatch, the CDM floor of the common-gate bias | statistic over 20 mismatch samples at each of 5 corners, Typ is their mean at tt | 154.5 | 200.4 | 276.3 | ohm | at least 140 ohm | extracted | .ci/run on a clean clone of da2fcb7 |
+| model_agreement | IMD3 of the Verilog-A model against schematic transistors at -6 dBm per tone | tt | | | | dB | at most 2 dB | model | not built |
+| model_imd3_m3 | IMD3 of the Verilog-A model at -3 dBm output per tone (stretch) | tt | | | | dBc | at most -30 dBc | model | not built |
+| iref_headroom | Headroom from the iref node to vdd, which a pfet source on vdd needs | 5 corners | 0.3310 | 0.3956 | 0.4199 | V | at least 0.3 V | extracted | .ci/run on a clean clone of da2fcb7 |
+| replica_ratio_p | Current of the p side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of da2fcb7 |
+| replica_ratio_n | Current of the n side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of da2fcb7 |
+| replica_vds | Replica CS drain-source voltage less the core's | 5 corners | -14.62 | -1.067 | 10.46 | mV | -20 to 20 mV | extracted | .ci/run on a clean clone of da2fcb7 |
+| loop_phase_margin | Phase margin of the replica bias loop, by double injection between iref and follow_gate with the whole amplifier around it | 5 corners | 84.50 | 86.30 | 87.09 | deg | at least 60 deg | extracted | .ci/run on a clean clone of da2fcb7 |
+| cm_kick_decay | Worst peak-to-peak of the drain common mode and cg_gate from 20 to 40 ns after a 1 mA, 1 ns common-mode kick (CS drains, then cg_gate), against that in the first 10 ns | 5 corners | 0.06275 | 0.07353 | 0.08467 | % | at most 1 % | extracted | .ci/run on a clean clone of da2fcb7 |
+| loop_unity_gain | Unity-gain frequency of the replica bias loop, a decade below the carrier | 5 corners | 47.16 | 69.35 | 126.0 | MHz | at most 250 MHz | extracted | .ci/run on a clean clone of da2fcb7 |
+
+The records and the runs that made them:
+
+- doc/data/signoff_values.csv: .ci/run on a clean clone of da2fcb7 (signoff run signoff/nipdrive.toml), extracted core, copied from build/signoff/nipdrive/spec/values.csv
+- doc/data/schematic_rows.csv: make schematic-rows (signoff sim signoff/nipdrive.toml sparam compress twotone --schematic -j 4), schematic transistors at every corner, imd3_asym over 20 mismatch samples at tt, circuit at b7d8c83
+<!-- electrical characteristics: end -->
+
+## Curves
+
+`make datasheet` draws these curves into doc/datasheet/. The title of every picture names the run and the view that it comes from.
+
+![S21 and S11](datasheet/sparameters.png)
+
+S21 and S11 from 2 to 3 GHz at the five corners, from the Touchstone files of `make touchstone` on the extracted core. The shaded band is 2.4 to 2.484 GHz.
+
+![K and mu](datasheet/stability.png)
+
+Rollett K and mu from 10 MHz to 10 GHz from the same files. K lies above 100, off the top of the plot, below about 0.6 GHz and above 6 to 9 GHz. mu is least at 10 GHz at every corner, the edge of the sweep, so its true minimum may lie above 10 GHz.
+
+![Output power and gain](datasheet/power_sweep.png)
+
+Output power and gain against available input power for one tone at 2.42 GHz at tt, from `make power-sweep` on schematic transistors (doc/data/power_sweep.csv). The star marks P1dB, interpolated between the two drive levels that bracket 1 dB of compression. The sweep runs on to 4 dB of compression to show its shape, and its last levels lie beyond the absolute maximum input.
+
+![IMD3 against output power](datasheet/imd3.png)
+
+Both IMD3 sidebands against output power per tone at tt, with tones 20 MHz apart, from the `make twotone ... VIEW=schematic` rows of doc/data/twotone.csv on schematic transistors, beside the Verilog-A model's rows of doc/data/model_twotone.csv (`make model-sweep`, the model fitted and loaded on the schematic amplifier). The model lies 1.2 to 1.8 dB below the transistors from -15 to -3 dBm per tone. Its point at 0 dBm is outside the grid that its coefficients were fitted on, as the record's inside_grid column says, so read it as an extrapolation.
+
+![R_CG against CG size](datasheet/cg_width.png)
+
+IMD3 with R_CG of 2000 ohm less IMD3 with 200 ohm at -6 dBm per tone, against the CG gate-source capacitance of one side, from `make cg-width` (doc/data/cg_width.csv) on schematic transistors at tt, in which the CG and the replica CG are widened together from 1 to 32 times, and from the Verilog-A model fitted and loaded on the same copies. A positive change means that 200 ohm gives the better IMD3. No width reaches 0.5 dB. At 32 times (4.39 pF) the model's orbit leaves its fitted grid, so it has no point there. The README explains why R_CG does so little on this process.
+
+## Layout
+
+![nipdrive_core layout](layout.png)
+
+The drawn core (`make layout-plot`). The CS pair, the CG pair, R_CG and the replica mirror are drawn in Magic from the kit's generators, and the baluns, feedback and cg_bias are schematic only.
+
+## How to use
+
+Include the kit's model library section for your corner first, then the cells of circuit/ in this order:
+
+1. `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` (or ss, ff)
+2. circuit/balun.spice
+3. circuit/feedback.spice
+4. circuit/cg_bias.spice
+5. circuit/rcg.spice
+6. circuit/mirror.spice
+7. circuit/cascode_pair.spice
+8. circuit/nipdrive_core.spice
+9. circuit/nipdrive.spice
+
+ngspice reads every subcircuit before it expands the netlist, so the order of the cells is not critical, but each file must be included once. The project's testbenches put the core and its leaf cells first (nipdrive_core, cascode_pair, rcg, mirror, then cg_bias, feedback and balun) and nipdrive.spice last. To simulate the extracted core, run `make extract` and include build/extracted/nipdrive_core.spice in place of the four core files (rcg, mirror, cascode_pair and nipdrive_core). Write the path of the model library out in full, because ngspice does not expand `$PDK_ROOT` in a netlist. Give ngspice `set ngbehavior=hsa` and `set num_threads=1` in a .spiceinit, as the project's runs do.
+
+This deck runs as it stands from the project root at tt and prints S21 and S11 around 2.42 GHz:
+
+```
+* nipdrive between 50 ohm ports
+.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.include "circuit/balun.spice"
+.include "circuit/feedback.spice"
+.include "circuit/cg_bias.spice"
+.include "circuit/rcg.spice"
+.include "circuit/mirror.spice"
+.include "circuit/cascode_pair.spice"
+.include "circuit/nipdrive_core.spice"
+.include "circuit/nipdrive.spice"
+.temp 27
+
+xamp rf_in rf_out iref vdd 0 nipdrive
+vdd vdd 0 dc 1.8
+iref vdd iref dc 500u
+vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
+
+.control
+sp lin 3 2.41e9 2.43e9
+print db(S_2_1) db(S_1_1)
+.endc
+.end
+```
+
+The ideal current source `iref` stands in for the reference here. In your chip the reference must be a current source on vdd with at least 0.3 V of compliance, such as the `iref_mirror` pfet pair of benches/fixture.spice. Its gain differs slightly from that of the testbenches, which feed iref through that mirror and vdd through a bench supply network.
+
+For a system simulation you can use the amplifier's S-parameters instead. `make touchstone` writes build/touchstone/nipdrive_VIEW_CORNER.s2p for each of the five corners, on the extracted core by default or on schematic transistors with `VIEW=schematic`. Port 1 is rf_in and port 2 is rf_out, both 50 ohm. Each file runs from 10 MHz to 10 GHz, with points 10 MHz apart (the sign-off sweep), 50 a decade, and 2 MHz apart from 2 to 3 GHz. Its comment lines name the run, the view, the corner and the circuit's commit. The amplifier is biased through the bench supply and iref mirror of the tone bench, so the files show it as the sign-off benches do.
+
+For fast two-tone work you can use the Verilog-A model instead of the transistors. Run `make model` and `make coeffs CORNER=tt`, then load build/model.osdi (`pre_osdi build/model.osdi` as the first line of `.control`), include build/coeffs/tt.spice and place `nmodel src out gate_p gate_n drain_p drain_n nipdrive_tt`, with the source EMF on src and the voltage across the 50 ohm load read at out. A two-tone transient of the model takes about 1 s of CPU against 11 to 14 s for the schematic and 73 to 84 s for the extracted core. The model holds the CS nonlinearity alone and reads 1.2 to 1.8 dB optimistic on IMD3 up to -3 dBm per tone at tt. Keep it within -3 dBm per tone, the range that its coefficients were fitted over.
