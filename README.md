@@ -20,7 +20,7 @@ The IP uses envelope-signal termination. Both CG gates share one node, which is 
 
 ## Results
 
-The table gives the worst figure of each row over the five corners. The extracted figures come from the `signoff run signoff/nipdrive.toml` that `.ci/run` made on a clean clone of commit da2fcb7 (2026-12-20), in which the core is the netlist extracted from its layout (capacitance only) and the baluns, feedback and cg_bias are schematic. The schematic figures come from `make schematic-rows` (doc/data/schematic_rows.csv) at commit b7d8c83, whose circuit is the same. The specification holds gain and S11 to extracted transistors and P1dB, IMD3, the asymmetry and K to schematic transistors, and signoff judges every row on the extracted core, so both are given where both were run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V, -40 C, low) and ss_cold_hv (ss, 1.89 V, -40 C, low).
+The table gives the worst figure of each row over the five corners. The extracted figures come from the `signoff run signoff/nipdrive.toml` that `.ci/run` made on a clean clone of commit 15c5ea0 (2026-12-21), which gave every transistor figure of the earlier run on da2fcb7 to the last digit, in which the core is the netlist extracted from its layout (capacitance only) and the baluns, feedback and cg_bias are schematic. The schematic figures come from `make schematic-rows` (doc/data/schematic_rows.csv), whose circuit is the same. The specification holds gain and S11 to extracted transistors and P1dB, IMD3, the asymmetry and K to schematic transistors, and signoff judges every row on the extracted core, so both are given where both were run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V, -40 C, low) and ss_cold_hv (ss, 1.89 V, -40 C, low).
 
 | Row | Limit | Extracted core | Margin | Schematic |
 |---|---|---|---|---|
@@ -39,8 +39,8 @@ The table gives the worst figure of each row over the five corners. The extracte
 | Replica loop overshoot, 10% iref step | at most 10% | 0%, every corner | 10% | not run |
 | Ring after power-up, no RF | at most 1 mV | 1.2e-9 mV, ff_cold | 1 mV | not run |
 | PAE at P1dB, tt (stretch) | at least 15% | 29.1% | 14.1% | 28.3% |
-| IMD3 of the Verilog-A model against the transistors, tt | at most 2 dB | 1.45 dB (model -50.74, transistors -49.29 dBc) | 0.55 dB | 1.24 dB (-50.56 against -49.31 dBc) |
-| IMD3 of the model at -3 dBm per tone, tt (stretch) | at most -30 dBc | -44.19 dBc | 14.19 dB | -44.01 dBc |
+| IMD3 of the Verilog-A model against the transistors, tt | at most 2 dB | 1.46 dB (model -50.75, transistors -49.29 dBc) | 0.54 dB | 1.25 dB (-50.56 against -49.31 dBc) |
+| IMD3 of the model at -3 dBm per tone, tt (stretch) | at most -30 dBc | -44.21 dBc | 14.21 dB | -44.01 dBc |
 
 The design review added rows of the project's own, all met on the extracted core at every corner in the same run.
 
@@ -53,7 +53,7 @@ The design review added rows of the project's own, all met on the extracted core
 | Replica loop unity gain | at most 250 MHz | 126 MHz | ff_cold |
 | Common-mode kick, late ring against early | at most 1% | 0.085% | ss_cold |
 
-The drawn core's own configuration, `signoff run signoff/nipdrive_core.toml`, passed in the same CI run (SIGNOFF PASS): zero DRC errors in both decks, an LVS match, and gain from 14.45 dB (ss_hot) to 16.60 dB on the extracted core. Both planted faults were caught: the crossed feedback pair fails rollett_k, and a missing CG source via fails LVS. A run leaves every figure of every corner in build/signoff/NAME/spec/values.csv, whose netlist column reads "schematic" for the models configuration even though its core is extracted (its gain at tt, 15.10364 dB, is exactly that of the drawn core's configuration). signoff/pending lists what is not met or not built yet.
+Both configurations ended in SIGNOFF PASS in that run. The drawn core's own, `signoff run signoff/nipdrive_core.toml`, holds zero DRC errors in both decks, an LVS match, and gain from 14.45 dB (ss_hot) to 16.60 dB on the extracted core. The three planted faults were caught: the crossed feedback pair fails rollett_k (K -0.88 at ff_cold), a dropped digit in the output balun's n-side coupling fails model_agreement (6.63 dB at tt, the model holding both halves alike), and a missing CG source via fails LVS. A run leaves every figure of every corner in build/signoff/NAME/spec/values.csv, whose netlist column reads "schematic" for the models configuration even though its core is extracted (its gain at tt, 15.10364 dB, is exactly that of the drawn core's configuration). signoff/pending lists what is not met: design review finding R6's 6% change of |Z_env|, a row of the project's own, which does not gate the verdict.
 
 ## Layout
 
@@ -125,11 +125,11 @@ models/nipdrive.va holds the amplifier as the power series of each CS half, i_ds
 
 The coefficients come from one CS half simulated alone at the amplifier's operating point, fitted by least squares over a 25 by 25 grid of (v_gs, v_ds) that reaches 1.3 times the -3 dBm orbit. The loads come from AC runs of the whole amplifier, with the CS pair's own g_m and g_ds taken out of the loop. At tt the fit's condition number is 4.8 and its residual 21 uA rms against 5.33 mA. doc/measurement.md gives the bench in full. To use the model in your own deck, load build/model.osdi (`pre_osdi` as the first line of `.control`, or `osdi` in .spiceinit), include the card, and place `nmodel src out gp gn dp dn nipdrive_tt`.
 
-The model bench compares the model with the whole amplifier at -6 dBm per tone. In CI's run at tt, with the loads and the transistors from the extracted core, the model gives -50.74 dBc against -49.29 dBc, 1.45 dB apart (row model_agreement, at most 2 dB), and -44.19 dBc at -3 dBm per tone (stretch row model_imd3_m3, at most -30 dBc). On schematic transistors (`make schematic-rows`) it gives -50.56 against -49.31 dBc, 1.24 dB, and -44.01 dBc. The model holds the CS nonlinearity alone, so it reads 1.2 to 1.8 dB optimistic from -15 to -3 dBm per tone (`make model-sweep`), and it departs further where the CG's own distortion matters (a CG eight times wider) or at the CS g_m3 zero.
+The model bench compares the model with the whole amplifier at -6 dBm per tone. In CI's run at tt, with the loads and the transistors from the extracted core, the model gives -50.75 dBc against -49.29 dBc, 1.46 dB apart (row model_agreement, at most 2 dB), and -44.21 dBc at -3 dBm per tone (stretch row model_imd3_m3, at most -30 dBc). On schematic transistors (`make schematic-rows`) it gives -50.56 against -49.31 dBc, 1.25 dB, and -44.01 dBc. The model holds the CS nonlinearity alone, so it reads 1.2 to 1.8 dB optimistic from -15 to -3 dBm per tone (`make model-sweep`), and it departs further where the CG's own distortion matters (a CG eight times wider) or at the CS g_m3 zero.
 
 ## The envelope termination on this process
 
-The Verilog-A model (models/nipdrive.va) splits the IMD3 into the terms of Eq. (2) of "Suppression of IMD3 in CMOS Power Amplifier Using Bias Circuit of Common-Gate Transistor with Cascode Structure", Section 2: the direct cubic term of g_m3, the envelope term in which g_m2, g_d2 and g_md mix the carrier with the voltage at f2 - f1 that Z_env sets, and the same with the voltage at 2f0. R_CG acts on the envelope term alone. At tt and -6 dBm per tone, with the model fitted and loaded on schematic transistors (`python3 -m nipdrive.model --corner tt`, the model bench outside signoff), the terms are these.
+The Verilog-A model (models/nipdrive.va) splits the IMD3 into the terms of Eq. (2) of "Suppression of IMD3 in CMOS Power Amplifier Using Bias Circuit of Common-Gate Transistor with Cascode Structure", Section 2: the direct cubic term of g_m3, the envelope term in which g_m2, g_d2 and g_md mix the carrier with the voltage at f2 - f1 that Z_env sets, and the same with the voltage at 2f0. R_CG acts on the envelope term alone. At tt and -6 dBm per tone, with the model fitted and loaded on schematic transistors (the product row of doc/data/cg_width.csv, `make cg-width`), the terms are these. CI's model bench, loaded from the extracted core, gives the same terms within 0.9 dB (-52.47, -68.15 and -81.20 dBc).
 
 | Term of the lower IMD3 product | Model, tt, -6 dBm per tone |
 |---|---|
@@ -140,7 +140,7 @@ The Verilog-A model (models/nipdrive.va) splits the IMD3 into the terms of Eq. (
 | Model transient | -50.56 dBc |
 | Whole amplifier, schematic transistors | -49.31 dBc |
 
-The envelope term lies 16 dB below the cubic one, because the CS pair runs past its g_m3 zero, where g_m3 is large, and Z_env is the CG's own 1/g_m of 15 ohm. With the envelope term removed altogether, the sum would move by 1.3 dB (to -52.05 dBc), so R_CG can move IMD3 by 0.5 dB only if it changes Z_env by about 40%. It changes |Z_env| by 3.5% (15.02 to 15.55 ohm from 200 ohm to 2 kohm), because it reaches the CS drains only through the CG's gate-source capacitance, 0.19 pF here against the published 3.69 pF device.
+The envelope term lies 16 dB below the cubic one, because the CS pair runs past its g_m3 zero, where g_m3 is large, and Z_env is the CG's own 1/g_m of 15 ohm. In amplitude the envelope term is 0.14 of the sum, so a 0.5 dB (6%) change of the sum needs the envelope term, and with it Z_env, to change by more than 40%. It changes |Z_env| by 3.5% (15.02 to 15.55 ohm from 200 ohm to 2 kohm), because it reaches the CS drains only through the CG's gate-source capacitance, 0.19 pF here against the published 3.69 pF device. Design review finding R6 asks for 6%, which four attempts did not reach, so it stays open in signoff/pending (doc/design_review.rst).
 
 `make cg-width` (doc/data/cg_width.csv, tt, schematic transistors, circuit at e8dd10b) widens the CG pair and the replica CG together and runs each width with R_CG of 200 ohm and 2 kohm, with the model fitted and loaded on the same copy beside it. C_gs,CG is the intrinsic plus overlap gate-source capacitance of one CG device at its operating point.
 
@@ -157,7 +157,7 @@ The envelope term lies 16 dB below the cubic one, because the CS pair runs past 
 
 No width makes R_CG move IMD3 by 0.5 dB, on the transistors or in the model, up to 4.39 pF, more than the published 3.69 pF. A wider CG moves |Z_env| more (by 60% at 32x), but its capacitance loads the CS drains at the carrier, so the gain falls and the CG's own distortion takes over, which the model does not hold (it keeps the CS nonlinearity alone, and departs by 5 dB at 8x). The product keeps its 32-finger CG.
 
-At the CS g_m3 zero, which `make cg-width` finds from a DC sweep of one CS half at 0.7827 V and 2.81 mA (doc/data/gm3_zero.csv, iset 259.7 uA), the bias-point paper ("On the Bias Point Selection for Improved Performance in Low Intermodulation Distortion Amplifiers", Section II) expects the second-order terms to set what IMD3 is left. The model agrees: its cubic term falls to -56.07 dBc and its envelope term rises to -58.82 dBc, within 3 dB, and the two partly cancel, so its sum (-66.38 dBc) lies 9.2 dB below the transistors' -53.93 dBc, the miss that design review finding R5 foresaw at the zero. R_CG from 200 ohm to 2 kohm then moves IMD3 by 0.03 dB on the transistors and 0.20 dB in the model with the product's CG, and by 0.22 and 0.32 dB with the CG four times wider, where it matters most here but still below 0.5 dB.
+At the CS g_m3 zero, which `make cg-width` finds from a DC sweep of one CS half at 0.7827 V and 2.81 mA (doc/data/gm3_zero.csv, iset 259.7 uA), the bias-point paper ("On the Bias Point Selection for Improved Performance in Low Intermodulation Distortion Amplifiers", Section III) expects the other terms of the drain current, with their phases, to set what IMD3 is left. The model agrees: its cubic term falls to -56.07 dBc and its envelope term rises to -58.82 dBc, within 3 dB, and the two partly cancel, so its sum (-66.38 dBc) lies 9.2 dB below the transistors' -53.93 dBc, the miss that design review finding R5 foresaw at the zero. R_CG from 200 ohm to 2 kohm then moves IMD3 by 0.03 dB on the transistors and 0.20 dB in the model with the product's CG, and by 0.22 and 0.32 dB with the CG four times wider, where it matters most here but still below 0.5 dB.
 
 So the technique pays off only where the envelope term is as large as the cubic one and the CG's gate capacitance makes 2 pi (f2 - f1) C_gs,CG R_CG approach one, which at 20 MHz and 2 kohm is about 4 pF. That is a CS stage at its g_m3 zero with a CG of several picofarads that the carrier can afford, as in the published 3.3 V amplifier at its higher power, not a 5 mA driver on nfet_01v8 at 2.42 GHz. R_CG stays at 200 ohm here, where it costs nothing and meets the CDM floor of 140 ohm.
 
@@ -190,7 +190,7 @@ Run the tests (pytest, `make layout`, `make model`, then `signoff run` on signof
 make test
 ```
 
-CI runs `.ci/run`, which installs the packages, checks for the tools, calls `make test` and prints signoff/pending. On a clean clone with 8 cores, .ci/run took 15.5 minutes of wall time and 116 minutes of CPU (2026-12-20, commit da2fcb7).
+CI runs `.ci/run`, which installs the packages, checks for the tools, calls `make test` and prints signoff/pending. On a clean clone with 8 cores, .ci/run took 15.9 minutes of wall time (2026-12-21, commit 15c5ea0), and both configurations ended in SIGNOFF PASS. Its benches took 106 minutes of ngspice CPU in all.
 
 ## Measurement package
 
@@ -223,13 +223,14 @@ Each bench prints its CPU time. The extracted core has one device per finger (14
 
 | Bench | Runs | CPU |
 |---|---|---|
-| compress | 5 | 3125 s, 674 s the longest |
-| twotone | 25 (20 of them mismatch samples at tt) | 2449 s, 181 s the longest |
-| idle | 5 | 470 s |
-| kick | 5 | 372 s |
-| carrier | 5 | 245 s |
-| biasstep | 5 | 202 s |
-| sparam, loop, rcg | 5, 5, 100 | a few seconds each |
+| compress | 5 | 2920 s, 627 s the longest |
+| twotone | 25 (20 of them mismatch samples at tt) | 2184 s, 167 s the longest |
+| idle | 5 | 406 s |
+| kick | 5 | 382 s |
+| carrier | 5 | 227 s |
+| biasstep | 5 | 170 s |
+| model | 1 (tt) | 81 s, 80 s of it the whole amplifier's two-tone |
+| sparam, loop, rcg | 5, 5, 100 | a second or less each |
 
 | Target | What it does |
 |---|---|

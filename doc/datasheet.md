@@ -59,44 +59,46 @@ Each row gives the least, typical (tt) and largest figure over the five corners 
 <!-- electrical characteristics: begin, written by make datasheet (python3 -m nipdrive.datasheet) -->
 | Row | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.45 | 15.10 | 16.60 | dB | at least 8 dB | extracted | .ci/run on a clean clone of da2fcb7 |
-| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.57 | 15.10 | 16.55 | dB | at least 8 dB | schematic | make schematic-rows, circuit at b7d8c83 |
-| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -16.54 | -15.89 | -12.75 | dB | at most -7 dB | extracted | .ci/run on a clean clone of da2fcb7 |
-| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -17.70 | -13.87 | -11.71 | dB | at most -7 dB | schematic | make schematic-rows, circuit at b7d8c83 |
-| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.253 | 1.343 | 1.426 |  | at least 1 | extracted | .ci/run on a clean clone of da2fcb7 |
-| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.249 | 1.339 | 1.424 |  | at least 1 | schematic | make schematic-rows, circuit at b7d8c83 |
-| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.071 | 1.072 | 1.074 |  | at least 1 | extracted | .ci/run on a clean clone of da2fcb7 |
-| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.072 | 1.074 | 1.076 |  | at least 1 | schematic | make schematic-rows, circuit at b7d8c83 |
-| bias_loop | Overshoot of the core current after a 10% step of iref, the replica loop's stability | 5 corners | 0.000 | 0.000 | 0.000 | % | at most 10 % | extracted | .ci/run on a clean clone of da2fcb7 |
-| no_oscillation | Largest peak-to-peak at the output and the drain common mode, no RF input, after power-up | 5 corners | 1.901e-10 | 5.485e-10 | 1.239e-09 | mV | at most 1 mV | extracted | .ci/run on a clean clone of da2fcb7 |
-| function_tt | Large-signal gain of a 2.42 GHz tone at -14 dBm available input, typical corner | tt only |  | 14.96 |  | dB | at least 8 dB | extracted | .ci/run on a clean clone of da2fcb7 |
-| function | Large-signal gain of a 2.42 GHz tone at -14 dBm available input | 5 corners | 14.27 | 14.96 | 16.30 | dB | at least 8 dB | extracted | .ci/run on a clean clone of da2fcb7 |
-| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.866 | 9.903 | 9.994 | dBm | at least 3 dBm | extracted | .ci/run on a clean clone of da2fcb7 |
-| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.917 | 9.746 | 9.746 | dBm | at least 3 dBm | schematic | make schematic-rows, circuit at b7d8c83 |
-| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.565 | 1.752 | 1.868 | V | at most 1.98 V | extracted | .ci/run on a clean clone of da2fcb7 |
-| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.535 | 1.718 | 1.813 | V | at most 1.98 V | schematic | make schematic-rows, circuit at b7d8c83 |
-| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.29 | -49.29 | -45.46 | dBc | at most -30 dBc | extracted | .ci/run on a clean clone of da2fcb7 |
-| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.31 | -49.31 | -44.94 | dBc | at most -30 dBc | schematic | make schematic-rows, circuit at b7d8c83 |
-| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.01040 | 0.05391 | 0.06930 | dB | at most 1.5 dB | extracted | .ci/run on a clean clone of da2fcb7 |
-| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.0003000 | 0.004225 | 0.01010 | dB | at most 1.5 dB | schematic | make schematic-rows, circuit at b7d8c83 |
-| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 29.06 |  | % | at least 15 % | extracted | .ci/run on a clean clone of da2fcb7 |
-| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 28.27 |  | % | at least 15 % | schematic | make schematic-rows, circuit at b7d8c83 |
-| dc_power | DC power from vdd, bench reference current included | tt only |  | 20.24 |  | mW | at most 25 mW | extracted | .ci/run on a clean clone of da2fcb7 |
-| rcg_cdm | Resistance of R_CG with its own mismatch, the CDM floor of the common-gate bias | statistic over 20 mismatch samples at each of 5 corners, Typ is their mean at tt | 154.5 | 200.4 | 276.3 | ohm | at least 140 ohm | extracted | .ci/run on a clean clone of da2fcb7 |
-| model_agreement | IMD3 of the Verilog-A model against schematic transistors at -6 dBm per tone | tt | | | | dB | at most 2 dB | model | not built |
-| model_imd3_m3 | IMD3 of the Verilog-A model at -3 dBm output per tone (stretch) | tt | | | | dBc | at most -30 dBc | model | not built |
-| iref_headroom | Headroom from the iref node to vdd, which a pfet source on vdd needs | 5 corners | 0.3310 | 0.3956 | 0.4199 | V | at least 0.3 V | extracted | .ci/run on a clean clone of da2fcb7 |
-| replica_ratio_p | Current of the p side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of da2fcb7 |
-| replica_ratio_n | Current of the n side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of da2fcb7 |
-| replica_vds | Replica CS drain-source voltage less the core's | 5 corners | -14.62 | -1.067 | 10.46 | mV | -20 to 20 mV | extracted | .ci/run on a clean clone of da2fcb7 |
-| loop_phase_margin | Phase margin of the replica bias loop, by double injection between iref and follow_gate with the whole amplifier around it | 5 corners | 84.50 | 86.30 | 87.09 | deg | at least 60 deg | extracted | .ci/run on a clean clone of da2fcb7 |
-| cm_kick_decay | Worst peak-to-peak of the drain common mode and cg_gate from 20 to 40 ns after a 1 mA, 1 ns common-mode kick (CS drains, then cg_gate), against that in the first 10 ns | 5 corners | 0.06275 | 0.07353 | 0.08467 | % | at most 1 % | extracted | .ci/run on a clean clone of da2fcb7 |
-| loop_unity_gain | Unity-gain frequency of the replica bias loop, a decade below the carrier | 5 corners | 47.16 | 69.35 | 126.0 | MHz | at most 250 MHz | extracted | .ci/run on a clean clone of da2fcb7 |
+| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.45 | 15.10 | 16.60 | dB | at least 8 dB | extracted | .ci/run on a clean clone of 15c5ea0 |
+| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.57 | 15.10 | 16.55 | dB | at least 8 dB | schematic | make schematic-rows, circuit at e8dd10b |
+| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -16.54 | -15.89 | -12.75 | dB | at most -7 dB | extracted | .ci/run on a clean clone of 15c5ea0 |
+| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -17.70 | -13.87 | -11.71 | dB | at most -7 dB | schematic | make schematic-rows, circuit at e8dd10b |
+| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.253 | 1.343 | 1.426 |  | at least 1 | extracted | .ci/run on a clean clone of 15c5ea0 |
+| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.249 | 1.339 | 1.424 |  | at least 1 | schematic | make schematic-rows, circuit at e8dd10b |
+| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.071 | 1.072 | 1.074 |  | at least 1 | extracted | .ci/run on a clean clone of 15c5ea0 |
+| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.072 | 1.074 | 1.076 |  | at least 1 | schematic | make schematic-rows, circuit at e8dd10b |
+| bias_loop | Overshoot of the core current after a 10% step of iref, the replica loop's stability | 5 corners | 0.000 | 0.000 | 0.000 | % | at most 10 % | extracted | .ci/run on a clean clone of 15c5ea0 |
+| no_oscillation | Largest peak-to-peak at the output and the drain common mode, no RF input, after power-up | 5 corners | 1.901e-10 | 5.485e-10 | 1.239e-09 | mV | at most 1 mV | extracted | .ci/run on a clean clone of 15c5ea0 |
+| function_tt | Large-signal gain of a 2.42 GHz tone at -14 dBm available input, typical corner | tt only |  | 14.96 |  | dB | at least 8 dB | extracted | .ci/run on a clean clone of 15c5ea0 |
+| function | Large-signal gain of a 2.42 GHz tone at -14 dBm available input | 5 corners | 14.27 | 14.96 | 16.30 | dB | at least 8 dB | extracted | .ci/run on a clean clone of 15c5ea0 |
+| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.866 | 9.903 | 9.994 | dBm | at least 3 dBm | extracted | .ci/run on a clean clone of 15c5ea0 |
+| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.917 | 9.746 | 9.746 | dBm | at least 3 dBm | schematic | make schematic-rows, circuit at e8dd10b |
+| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.565 | 1.752 | 1.868 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 15c5ea0 |
+| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.535 | 1.718 | 1.813 | V | at most 1.98 V | schematic | make schematic-rows, circuit at e8dd10b |
+| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.29 | -49.29 | -45.46 | dBc | at most -30 dBc | extracted | .ci/run on a clean clone of 15c5ea0 |
+| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.31 | -49.31 | -44.94 | dBc | at most -30 dBc | schematic | make schematic-rows, circuit at e8dd10b |
+| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.01040 | 0.05391 | 0.06930 | dB | at most 1.5 dB | extracted | .ci/run on a clean clone of 15c5ea0 |
+| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.0003000 | 0.004225 | 0.01010 | dB | at most 1.5 dB | schematic | make schematic-rows, circuit at e8dd10b |
+| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 29.06 |  | % | at least 15 % | extracted | .ci/run on a clean clone of 15c5ea0 |
+| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 28.27 |  | % | at least 15 % | schematic | make schematic-rows, circuit at e8dd10b |
+| dc_power | DC power from vdd, bench reference current included | tt only |  | 20.24 |  | mW | at most 25 mW | extracted | .ci/run on a clean clone of 15c5ea0 |
+| rcg_cdm | Resistance of R_CG with its own mismatch, the CDM floor of the common-gate bias | statistic over 20 mismatch samples at each of 5 corners, Typ is their mean at tt | 154.5 | 200.4 | 276.3 | ohm | at least 140 ohm | extracted | .ci/run on a clean clone of 15c5ea0 |
+| model_agreement | IMD3 of the Verilog-A model against schematic transistors at -6 dBm per tone | tt only |  | 1.462 |  | dB | at most 2 dB | model, loads and transistors extracted | .ci/run on a clean clone of 15c5ea0 |
+| model_agreement | IMD3 of the Verilog-A model against schematic transistors at -6 dBm per tone | tt only |  | 1.250 |  | dB | at most 2 dB | model, loads and transistors schematic | make schematic-rows, circuit at e8dd10b |
+| model_imd3_m3 | IMD3 of the Verilog-A model at -3 dBm output per tone (stretch) | tt only |  | -44.21 |  | dBc | at most -30 dBc | model, loads and transistors extracted | .ci/run on a clean clone of 15c5ea0 |
+| model_imd3_m3 | IMD3 of the Verilog-A model at -3 dBm output per tone (stretch) | tt only |  | -44.01 |  | dBc | at most -30 dBc | model, loads and transistors schematic | make schematic-rows, circuit at e8dd10b |
+| iref_headroom | Headroom from the iref node to vdd, which a pfet source on vdd needs | 5 corners | 0.3310 | 0.3956 | 0.4199 | V | at least 0.3 V | extracted | .ci/run on a clean clone of 15c5ea0 |
+| replica_ratio_p | Current of the p side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of 15c5ea0 |
+| replica_ratio_n | Current of the n side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of 15c5ea0 |
+| replica_vds | Replica CS drain-source voltage less the core's | 5 corners | -14.62 | -1.067 | 10.46 | mV | -20 to 20 mV | extracted | .ci/run on a clean clone of 15c5ea0 |
+| loop_phase_margin | Phase margin of the replica bias loop, by double injection between iref and follow_gate with the whole amplifier around it | 5 corners | 84.50 | 86.30 | 87.09 | deg | at least 60 deg | extracted | .ci/run on a clean clone of 15c5ea0 |
+| cm_kick_decay | Worst peak-to-peak of the drain common mode and cg_gate from 20 to 40 ns after a 1 mA, 1 ns common-mode kick (CS drains, then cg_gate), against that in the first 10 ns | 5 corners | 0.06275 | 0.07353 | 0.08467 | % | at most 1 % | extracted | .ci/run on a clean clone of 15c5ea0 |
+| loop_unity_gain | Unity-gain frequency of the replica bias loop, a decade below the carrier | 5 corners | 47.16 | 69.35 | 126.0 | MHz | at most 250 MHz | extracted | .ci/run on a clean clone of 15c5ea0 |
 
 The records and the runs that made them:
 
-- doc/data/signoff_values.csv: .ci/run on a clean clone of da2fcb7 (signoff run signoff/nipdrive.toml), extracted core, copied from build/signoff/nipdrive/spec/values.csv
-- doc/data/schematic_rows.csv: make schematic-rows (signoff sim signoff/nipdrive.toml sparam compress twotone --schematic -j 4), schematic transistors at every corner, imd3_asym over 20 mismatch samples at tt, circuit at b7d8c83
+- doc/data/signoff_values.csv: .ci/run on a clean clone of 15c5ea0 (signoff run signoff/nipdrive.toml), extracted core, copied from build/signoff/nipdrive/spec/values.csv
+- doc/data/schematic_rows.csv: make schematic-rows (signoff sim signoff/nipdrive.toml sparam compress twotone model --schematic -j 4), schematic transistors at every corner, imd3_asym over 20 mismatch samples at tt, the model rows against the schematic amplifier at tt, circuit at e8dd10b
 <!-- electrical characteristics: end -->
 
 ## Curves
