@@ -111,9 +111,9 @@ The loop bench's phase margin stayed near 85 degrees with the 3.2 pF compensatio
 Model orbit outside its fitted grid
 -----------------------------------
 
-The first grid of the block fit reached 1.15 times the linear -3 dBm orbit. The model's own orbit at -3 dBm reached 141.9 mV of v_ds against 135.4 mV of grid, because the envelope and 2f0 voltages add to the carrier swing at the drain, so the model bench stopped. The grid now reaches 1.3 times the linear orbit (153 mV of v_ds at tt), and the bench still stops if an orbit at -6 or -3 dBm leaves it.
+The first grid of the block fit reached 1.15 times the linear -3 dBm orbit. In `python3 -m nipdrive.model --corner tt` on the schematic amplifier, the model's own orbit at -3 dBm reached 141.9 mV of v_ds against 135.4 mV of grid, because the envelope and 2f0 voltages add to the carrier swing at the drain, so the model bench stopped. The grid now reaches 1.3 times the linear orbit (153 mV of v_ds at tt), and the bench still stops if an orbit at -6 or -3 dBm leaves it.
 
 Model loads realised by derivatives
 -----------------------------------
 
-The first model realised each complex load R + jX at its band centre as R plus X/w times a time derivative. A negative X is then a negative inductance inside the loop of g_m1, and with the CG four times wider the model's transient failed at once (timestep too small) while it had run at the product's width. Each load is now (R + X) x - 2X lag(x), with lag a first-order low-pass at the band centre, which gives the same R + jX there and takes no derivative of a signal in the loop. The product's figures did not move (model_agreement 1.24 and 1.25 dB, tt, schematic).
+The first model realised each complex load R + jX at its band centre as R plus X/w times a time derivative. A negative X is then a negative inductance inside the loop of g_m1, and with the CG four times wider the model's transient failed at once (timestep too small) while it had run at the product's width. Each load is now (R + X) x - 2X lag(x), with lag a first-order low-pass at the band centre, which gives the same R + jX there and takes no derivative of a signal in the loop. The product's figure hardly moved: `python3 -m nipdrive.model --corner tt` on the schematic amplifier gave 1.24 dB of model_agreement before and 1.25 dB after.

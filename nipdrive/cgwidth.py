@@ -118,19 +118,6 @@ def fingers(text, cell="cascode_pair", device="xcg_p"):
     return int(found[0])
 
 
-def redrawn(text, ohms, product_ohms):
-    """The leaf cells with R_CG redrawn to ohms, from the product's measured R_CG; only the length changes."""
-    match = rcg.body(text)
-    cell = match[0]
-    found = rcg.RESISTOR.search(cell)
-    if not found:
-        raise rcg.RcgError("the rcg cell has no res_generic_po from cg_ref to cg_gate with an l= value")
-    length = float(found[2]) * ohms / product_ohms
-    changed = cell[:found.start(2)] + f"{length:.4f}" + cell[found.end(2):]
-    note = f"* R_CG redrawn for {ohms:g} ohm: l {found[2]} -> {length:.4f} um (product {product_ohms:.2f} ohm)\n"
-    return text[:match.start()] + note + changed + text[match.end():]
-
-
 @functools.lru_cache(maxsize=None)
 def product_resistance(corner, root, text):
     setup = kit.standalone("cg_width/rcg_probe", corner, netlist=text, root=root)
@@ -148,7 +135,7 @@ def netlist(scale, ohms=None, corner="tt", root=None, text=None):
     copy = scaled(text, scale)
     if ohms is None:
         return copy
-    return redrawn(copy, ohms, product_resistance(corner, root, text))
+    return rcg.redrawn(copy, ohms, product_resistance(corner, root, text), corner)
 
 
 def printed(session, names):

@@ -289,6 +289,12 @@ def split_response(frequency):
     return low, 1 - low
 
 
+def band_shape(frequency, centre):
+    """Weights of R and X in a model load at a frequency: (R + X) - 2X / (1 + jf/f_band), which is R + jX at the centre."""
+    lag = 1 / (1 + 1j * frequency / centre)
+    return 1.0, 1 - 2 * lag
+
+
 def common_branches(at_envelope, at_second):
     """The low and high branches, each R + jX at its own band centre, that give these common-mode loads.
 
@@ -296,8 +302,6 @@ def common_branches(at_envelope, at_second):
     its centre, so the two bands leak into each other a little, and the four
     values are solved together to meet both loads exactly.
     """
-    from .split import band_shape
-
     rows, targets = [], []
     for frequency, target in ((ENVELOPE_HZ, at_envelope), (SECOND_HZ, at_second)):
         low, high = split_response(frequency)

@@ -49,17 +49,12 @@ def resistance(setup, name="rcg_probe"):
     return float(found[-1])
 
 
-def with_resistance(ohms, corner="tt", root=None):
-    """The leaf cells with R_CG redrawn to this resistance at the corner, and the product's own R_CG.
+def redrawn(text, ohms, measured, corner):
+    """The leaf cells with R_CG redrawn to ohms, from the product's R_CG measured at the corner.
 
     Only the length changes. res_generic_po is linear in its length, so one
     probe of the product cell gives the length for any value.
     """
-    root = root or kit.project_root()
-    text = kit.netlist_text(root)
-    product = kit.standalone("rcg_probe", corner, root=root)
-    measured = resistance(product)
-
     match = body(text)
     cell = match[0]
     found = RESISTOR.search(cell)
@@ -68,4 +63,12 @@ def with_resistance(ohms, corner="tt", root=None):
     length = float(found[2]) * ohms / measured
     changed = cell[:found.start(2)] + f"{length:.4f}" + cell[found.end(2):]
     note = f"* R_CG redrawn for {ohms:g} ohm at {corner}: l {found[2]} -> {length:.4f} um (product {measured:.2f} ohm)\n"
-    return text[:match.start()] + note + changed + text[match.end():], measured
+    return text[:match.start()] + note + changed + text[match.end():]
+
+
+def with_resistance(ohms, corner="tt", root=None):
+    """The leaf cells with R_CG redrawn to this resistance at the corner, and the product's own R_CG."""
+    root = root or kit.project_root()
+    text = kit.netlist_text(root)
+    measured = resistance(kit.standalone("rcg_probe", corner, root=root))
+    return redrawn(text, ohms, measured, corner), measured

@@ -10,15 +10,9 @@ from .bench import CENTRE_HZ
 TERMS = ("cubic", "envelope", "second")
 
 
-def band_shape(frequency, centre):
-    """Weights of R and X in a model load at a frequency: (R + X) - 2X / (1 + jf/f_band), which is R + jX at the centre."""
-    lag = 1 / (1 + 1j * frequency / centre)
-    return 1.0, 1 - 2 * lag
-
-
 def band_value(values, name, frequency, centre):
     """A model load at a frequency, as the Verilog-A lag realises it."""
-    resistive, reactive = band_shape(frequency, centre)
+    resistive, reactive = coeffs.band_shape(frequency, centre)
     return values[f"{name}_re"] * resistive + values[f"{name}_im"] * reactive
 
 
@@ -65,11 +59,12 @@ def conjugate(phasors):
 
 
 def imd3(values, pout_dbm, spacing=20e6, side="lower"):
-    """Output phasors of the lower (2f1 - f2) or upper IMD3 product, term by term, at a linear output per tone.
+    """The lower (2f1 - f2) or upper IMD3 product, term by term, at a linear output per tone.
 
-    Returns {term: dBc} for the cubic, envelope (f2 - f1) and second-harmonic
-    (2f0) terms and their phasor sum, third-order Volterra on the model's own
-    equations with the loop of g_m1 and g_d1 closed.
+    Returns ({term: dBc}, {term: output phasor}) for the cubic, envelope
+    (f2 - f1) and second-harmonic (2f0) terms and their phasor sum, from
+    third-order Volterra on the model's own equations with the loop of g_m1
+    and g_d1 closed.
     """
     f1, f2 = CENTRE_HZ - spacing / 2, CENTRE_HZ + spacing / 2
     if side == "upper":

@@ -56,7 +56,7 @@ def test_scale_one_keeps_the_values(product):
 
 
 def test_rcg_is_redrawn(product):
-    copy = cgwidth.redrawn(cgwidth.scaled(product, 2), 2000, 200.0)
+    copy = rcg.redrawn(cgwidth.scaled(product, 2), 2000, 200.0, "tt")
     line = rcg.RESISTOR.search(rcg.body(copy)[0])
 
     assert float(line[2]) == pytest.approx(81.0)

@@ -75,8 +75,8 @@ The sparam deck reports the frequency of each minimum over the 1000-point sweep 
 The model bench (`python3 -m nipdrive.model`, a command bench of signoff/nipdrive.toml) compares the Verilog-A model of models/nipdrive.va with the whole amplifier. At the corner that signoff gives it, it does four things, all from `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`.
 
 1. The network run (`network.sp`) takes the operating point of the whole amplifier and its AC response, at 2.42 GHz, 20 MHz and 4.84 GHz, to 1 V of source EMF and to 1 A injected into the p-side CS drain (xdut.source_p). The CS pair's own g_m and g_ds are then taken out of the loop, which leaves the loads that the model's drain current works into.
-2. The block run (`block.sp`) simulates one CS half on its own (the p-side instances of circuit/cascode_pair.spice) at the amplifier's V_GS and V_DS, over a 25 by 25 grid of (v_gs, v_ds). The grid reaches 1.3 times the linear orbit at -3 dBm per tone on each axis (about 160 and 150 mV at tt).
-3. The six coefficients of i_ds = g_m1 v_gs + g_m2 v_gs^2 + g_m3 v_gs^3 + g_d1 v_ds + g_d2 v_ds^2 + g_md v_gs v_ds are fitted by least squares over that grid. The fit prints its condition number (regressors scaled to unit length), its residual and each coefficient's standard error, and it refuses points whose condition number exceeds 100. An orbit like the amplifier's own at -6 dBm, v_ds = -0.9 v_gs with 7 degrees of phase between them, gives about 300 (tests/test_coeffs.py), while the grid gives 4.8 at tt.
+2. The block run (`block.sp`) simulates one CS half on its own (the p-side instances of circuit/cascode_pair.spice) at the amplifier's V_GS and V_DS, over a 25 by 25 grid of (v_gs, v_ds). The grid reaches 1.3 times the linear orbit at -3 dBm per tone on each axis (162 and 153 mV at tt in `make coeffs CORNER=tt` on the schematic amplifier).
+3. The six coefficients of i_ds = g_m1 v_gs + g_m2 v_gs^2 + g_m3 v_gs^3 + g_d1 v_ds + g_d2 v_ds^2 + g_md v_gs v_ds are fitted by least squares over that grid. The fit prints its condition number (regressors scaled to unit length), its residual and each coefficient's standard error, and it refuses points whose condition number exceeds 100. An orbit like the amplifier's own at -6 dBm, v_ds = -0.9 v_gs with 7 degrees of phase between them, gives about 300 (tests/test_coeffs.py), while the grid gives 4.8 at tt (`make coeffs CORNER=tt`, schematic amplifier).
 4. The model runs two-tone transients at -6 and -3 dBm per tone, and the whole amplifier runs the twotone bench's own measurement at -6 dBm. Both are measured by the same coherent DFT.
 
 | Figure | Definition |
