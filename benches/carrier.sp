@@ -3,11 +3,14 @@
 .include $ROOT/benches/amplifier.spice
 
 * Amplifier with its supply and reference current
-xdut rf_in rf_out iref vdd 0 nipdrive
+xdut rf_in rf_out iref enable vdd 0 nipdrive
 xsupply sup vdd 0 bench_supply
 vsup sup 0 dc {vdd}
 xiref iref gd vdd iref_mirror
 iset gd 0 dc 500u
+
+* Hold enable high through a register's 1 kohm
+renable vdd enable 1k
 
 * One tone behind 50 ohm, peak EMF sqrt(8 R P) for the available power
 .param pav_dbm=-14

@@ -3,9 +3,12 @@
 .include $ROOT/benches/amplifier.spice
 
 * Load both RF ports with 50 ohm
-xdut rf_in rf_out iref vdd 0 nipdrive
+xdut rf_in rf_out iref enable vdd 0 nipdrive
 rsource rf_in 0 50
 rload rf_out 0 50
+
+* Hold enable high through a register's 1 kohm
+renable vdd enable 1k
 
 * Ramp the supply from 0 to vdd in 1 us
 vsup sup 0 pwl(0 0 1u {vdd})

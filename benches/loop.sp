@@ -2,9 +2,10 @@
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/amplifier.spice
 
-* Amplifier blocks as in nipdrive, with the loop opened between iref and follow_gate
+* Amplifier blocks as in nipdrive, with the loop opened between bias_node and follow_gate
 xbalun_in rf_in gate_p gate_n cs_bias 0 balun_in
-xdut gate_p gate_n drain_p drain_n source_p source_n cg_ref cg_gate cs_bias iref follow_gate rep_source vdd 0 nipdrive_core
+xdut gate_p gate_n drain_p drain_n source_p source_n cg_ref cg_gate cs_bias iref bias_node follow_gate rep_source enable vdd 0 nipdrive_core
+renable vdd enable 1k
 xcg_bias cg_ref cg_gate vdd 0 cg_bias
 xfeedback_p drain_p gate_p 0 feedback
 xfeedback_n drain_n gate_n 0 feedback
@@ -22,17 +23,17 @@ iset gd 0 dc 500u
 
 * Inject in series (voltage) or into follow_gate (current), one at a time
 .param voltage_run=1
-vinject follow_gate iref dc 0 ac {voltage_run}
+vinject follow_gate bias_node dc 0 ac {voltage_run}
 iinject 0 follow_gate dc 0 ac {1 - voltage_run}
 
 .control
 set num_threads=1
-save v(iref) v(follow_gate) i(vinject)
-echo "loop: double injection between iref and follow_gate, 10 kHz to 10 GHz"
+save v(bias_node) v(follow_gate) i(vinject)
+echo "loop: double injection between bias_node and follow_gate, 10 kHz to 10 GHz"
 
 * Run the voltage injection
 ac dec 40 10k 10g
-let tv = -v(iref) / v(follow_gate)
+let tv = -v(bias_node) / v(follow_gate)
 
 * Run the current injection at the same break
 alterparam voltage_run=0
@@ -40,7 +41,7 @@ reset
 ac dec 40 10k 10g
 
 * Combine both into the loop gain
-* i(vinject) flows from follow_gate to iref, so the current into the
+* i(vinject) flows from follow_gate to bias_node, so the current into the
 * follower side is the injected 1 A less it.
 let ti = i(vinject) / (1 - i(vinject))
 let loop_gain = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)

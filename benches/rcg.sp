@@ -5,7 +5,7 @@
 * The CG gates and the replica CG gate are the only other devices on these
 * nets, and the kit's nfet_01v8 has no gate current. The CG drains and
 * sources sit at vdd, so the pair carries no current.
-xdut vss vss vdd vdd vdd vdd ref gate vss vss vss vss vdd vss nipdrive_core
+xdut vss vss vdd vdd vdd vdd ref gate vss vss vss vss vss vdd vdd vss nipdrive_core
 vsupply vdd 0 dc {vdd}
 vground vss 0 dc 0
 

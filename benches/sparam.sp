@@ -3,11 +3,14 @@
 .include $ROOT/benches/amplifier.spice
 
 * Amplifier with bench supply and reference
-xdut rf_in rf_out iref vdd 0 nipdrive
+xdut rf_in rf_out iref enable vdd 0 nipdrive
 xsupply sup vdd 0 bench_supply
 vsup sup 0 dc {vdd}
 xiref iref gd vdd iref_mirror
 iset gd 0 dc 500u
+
+* Hold enable high through a register's 1 kohm
+renable vdd enable 1k
 
 * 50 ohm ports
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

@@ -4,11 +4,14 @@
 $UPPER
 
 * Amplifier with its supply and reference current
-xdut rf_in rf_out iref_pin vdd_pin 0 nipdrive
+xdut rf_in rf_out iref_pin enable vdd_pin 0 nipdrive
 xsupply sup vdd 0 bench_supply
 vsup sup 0 dc {vdd}
 xiref iref gd vdd iref_mirror
 iset gd 0 dc 500u
+
+* Hold enable high through a register's 1 kohm
+renable vdd enable 1k
 
 * Measure the current into the vdd and iref pins, as the idle bench does
 vmeas_vdd vdd vdd_pin dc 0

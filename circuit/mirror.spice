@@ -1,19 +1,19 @@
 * mirror: cascode replica bias for the CS gates
 
-.subckt mirror iref follow_gate rep_source cs_bias cg_ref vdd vss
+.subckt mirror iref bias_node follow_gate rep_source cs_bias cg_ref enable vdd vss
 
 * Replica of one side at 1:11, two 7.5 um CS fingers against the core's 22
 * The replica CG has four fingers against the core's 32, one more than 1:11. Its drain
 * sits 0.4 V below the core CG drains, and the lower current density offsets
 * the drain-induced barrier lowering that would pull rep_source 15 to 33 mV low.
 xrep_cs rep_source follow vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-xrep_cg iref cg_ref rep_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xrep_cg bias_node cg_ref rep_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
 
 * Follower from the replica drain, 10 to 200 uA
 * A native 5 V device follows with 0.45 to 0.75 V of V_GS despite its body
 * effect. An lvt follower needs about 0.8 V at ss_cold, which leaves the
 * iref source only 70 mV there. Its gate is a port of its own, joined to
-* iref one level up, so that the loop bench can break the loop there.
+* bias_node one level up, so that the loop bench can break the loop there.
 xfollow vdd follow_gate follow vss sky130_fd_pr__nfet_05v0_nvt l=1.2 w=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * Follower load that tracks vdd
@@ -38,7 +38,7 @@ xsink8 sink7 sink8 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xsink9 sink8 sink9 vss sky130_fd_pr__res_high_po w=0.35 l=20
 xsink10 sink9 vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 xcopy_load1 track copy_mid vss sky130_fd_pr__res_high_po w=0.35 l=20
-xcopy_load2 copy_mid vss vss sky130_fd_pr__res_high_po w=0.35 l=20
+xcopy_load2 copy_mid copy_foot vss sky130_fd_pr__res_high_po w=0.35 l=20
 
 * Feed cs_bias through 1.5 kohm and keep the replica gate on the follower,
 * so that the large bypass at the balun_in centre tap stays outside the loop.
@@ -48,6 +48,24 @@ xisolate follow cs_bias vss sky130_fd_pr__res_high_po w=0.69 l=2
 * Compensation, 3.2 pF as four 20 um units
 * Puts the loop's unity gain near 100 MHz, far below the carrier. The kit's
 * MIM generator stops at 30 um a side, so the capacitor is an array.
-xcomp iref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
+xcomp bias_node vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
+
+* Power-down inverter
+xinv_p enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xinv_n enable_b enable vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Series switch from the iref pin, 25 ohm at ss_cold
+* A pfet because bias_node sits 1.38 V up at ss_cold, where an nfet gated
+* from 1.71 V would have 0.33 V of V_GS. 62 ohm would eat the 31 mV of iref
+* headroom left there.
+xpd_iref bias_node enable_b iref vdd sky130_fd_pr__pfet_01v8 l=0.15 w=280 nf=56 ad=40.6 as=42.05 pd=296.24 ps=306.82
+
+* Power-down pull-downs on the follower gate and cs_bias
+xpd_bias bias_node enable_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd_cs cs_bias enable_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Copy load foot, about 150 ohm against the 38 kohm load
+* xcopy's gate stays on cg_ref at vdd in power-down, so its load is opened here.
+xpd_copy copy_foot enable vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends mirror

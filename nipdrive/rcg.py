@@ -21,7 +21,7 @@ def body(text):
 
 
 # The core with only R_CG between probe_ref and probe_gate, as in benches/rcg.sp
-PROBE = ["xprobe 0 0 probe_vdd probe_vdd probe_vdd probe_vdd probe_ref probe_gate 0 0 0 0 probe_vdd 0 nipdrive_core",
+PROBE = ["xprobe 0 0 probe_vdd probe_vdd probe_vdd probe_vdd probe_ref probe_gate 0 0 0 0 0 probe_vdd probe_vdd 0 nipdrive_core",
          "vprobe_vdd probe_vdd 0 dc {vdd}",
          "vprobe probe_ref 0 dc {vdd}",
          "vprobe_gate probe_gate 0 dc {vdd - 0.1}"]

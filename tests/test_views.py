@@ -6,7 +6,7 @@ from nipdrive import kit, netlist
 
 CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
-TOP = "xdut rf_in rf_out iref vdd 0 nipdrive\n"
+TOP = "xdut rf_in rf_out iref enable vdd 0 nipdrive\n"
 
 
 def schematic_texts():
