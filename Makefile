@@ -89,6 +89,11 @@ schematic-rows: layout model
 	{ echo "# made by: make schematic-rows (signoff sim signoff/nipdrive.toml sparam compress twotone model --schematic -j 4), schematic transistors at every corner, imd3_asym over 20 mismatch samples at tt, the model rows against the schematic amplifier at tt, circuit at $$(git rev-parse --short HEAD)"; \
 	  cat $(SCHEMATIC_OUT)/spec/values.csv; } > doc/data/schematic_rows.csv
 
+# Compare the secant and stepped P1dB searches on the extracted core
+.PHONY: compress-compare
+compress-compare: extract
+	$(PYTHON) -m nipdrive.compresscompare --corners tt ss_cold_hv
+
 # Draw the layout picture from the built GDS
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py

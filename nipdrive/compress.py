@@ -16,6 +16,11 @@ FIRST_OUTPUT_DBM = 4.0
 STEP_DB = 2.0
 MOST_STEPS = 8
 BISECTIONS = 3
+SEARCHES = ("secant", "stepped")
+GUESS_OUTPUT_DBM = 9.0
+TOLERANCE_DB = 0.01
+MOST_TRANSIENTS = 7
+LARGEST_MOVE_DB = 6.0
 
 
 @dataclass
@@ -89,14 +94,83 @@ class Search:
         return self.measure(below.available_dbm + share * (above.available_dbm - below.available_dbm))
 
 
-def measure(setup):
+def linearised(compression_db):
+    """ln(1 - 10^(-c/20)), which a cubic gain curve makes a straight line of slope ln(10)/10 against drive in dBm."""
+    if not compression_db > 0:
+        raise MeasurementError(f"compression of {compression_db:.4f} dB can't guide the search")
+    return math.log(1 - 10 ** (-compression_db / 20))
+
+
+def next_level(points, target_db=1.0):
+    """Drive for the target compression from (available dBm, compression dB) pairs.
+
+    The last two pairs give a secant on the linearised curve. A single pair
+    is taken on a cubic curve.
+    """
+    level, compression = points[-1]
+    slope = math.log(10) / 10
+    if len(points) > 1:
+        before, compression_before = points[-2]
+        if abs(level - before) < 1e-3:
+            raise MeasurementError(f"two runs at {level:.3f} dBm leave the slope unknown")
+        slope = (linearised(compression) - linearised(compression_before)) / (level - before)
+        if not slope > 0:
+            raise MeasurementError(f"compression goes from {compression_before:.3f} to {compression:.3f} dB "
+                                   f"as the drive rises from {before:.3f} to {level:.3f} dBm, so 1 dB can't be found")
+    move = (linearised(target_db) - linearised(compression)) / slope
+    return level + max(-LARGEST_MOVE_DB, min(LARGEST_MOVE_DB, move))
+
+
+class SecantSearch(Search):
+    """Small-signal gain, then a secant on the linearised compression curve.
+
+    Only the tone and supply vectors are saved until two compressed runs
+    guide the secant. From then on each run keeps every transistor node from
+    time 0, so the run that lands within TOLERANCE_DB of 1 dB is the final one.
+    """
+
+    def __init__(self, bench, vdd, light_saves=None):
+        super().__init__(bench, vdd)
+        self.light_saves = light_saves
+        self.full_saves = bench.saves if bench else None
+
+    def measure(self, available_dbm):
+        if self.light_saves:
+            self.bench.saves = self.full_saves if self.whole_record else self.light_saves
+        return super().measure(available_dbm)
+
+    def run(self):
+        self.small = self.measure(SMALL_SIGNAL_DBM)
+
+        # Start where the linear output would be +9 dBm
+        level = GUESS_OUTPUT_DBM - self.small.gain_db
+        points = []
+        for _ in range(MOST_TRANSIENTS - 1):
+            point = self.measure(level)
+            compression = self.compression(point)
+            if self.whole_record and abs(compression - 1.0) <= TOLERANCE_DB:
+                return point
+
+            # Step up past a run too weak to guide the secant
+            if compression < 0.01:
+                level = point.available_dbm + LARGEST_MOVE_DB
+                continue
+            points.append((point.available_dbm, compression))
+            level = next_level(points)
+            self.whole_record = len(points) > 1
+        raise MeasurementError(f"{MOST_TRANSIENTS} transients did not land within {TOLERANCE_DB} dB of 1 dB of compression")
+
+def measure(setup, search_name="secant"):
     """Run the search in one ngspice session and print the figures."""
     started = time.process_time()
     devices = transistors(setup, deck_text(setup, CENTRE_HZ, CENTRE_HZ))
     say(f"compress: corner {setup.corner}, {setup.vdd:g} V, {setup.temp:g} C, seed {setup.seed or 'none'}, "
-        f"{len(devices)} transistors watched for V_DS, V_GD and V_GS")
+        f"{len(devices)} transistors watched for V_DS, V_GD and V_GS, {search_name} search")
     with ToneBench(setup, "compress", CENTRE_HZ, CENTRE_HZ, node_saves(devices)) as bench:
-        search = Search(bench, setup.vdd)
+        if search_name == "stepped":
+            search = Search(bench, setup.vdd)
+        else:
+            search = SecantSearch(bench, setup.vdd, "save " + " ".join(bench.watched))
         final = search.run()
         ngspice_cpu = bench.session.cpu_seconds()
 
@@ -129,10 +203,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nipdrive.compress", description="Output P1dB, peak V_DS, V_GD and V_GS, and PAE at 2.42 GHz.")
     parser.add_argument("--corner", help="run outside signoff at this corner, in build/nipdrive/compress/CORNER")
     parser.add_argument("--view", choices=kit.VIEWS, default="schematic", help="view of the drawn core outside signoff")
+    parser.add_argument("--search", choices=SEARCHES, default="secant",
+                        help="secant on the compression curve, or 2 dB steps and bisection (in build/nipdrive/compress-stepped/CORNER)")
     options = parser.parse_args(argv)
     try:
-        setup = kit.standalone("compress", options.corner, view=options.view) if options.corner else kit.from_signoff()
-        measure(setup)
+        name = "compress" if options.search == "secant" else f"compress-{options.search}"
+        setup = kit.standalone(name, options.corner, view=options.view) if options.corner else kit.from_signoff()
+        measure(setup, options.search)
     except (kit.SetupError, SimulationError, MeasurementError, ValueError, KeyError) as error:
         fail(str(error))
 
