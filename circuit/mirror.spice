@@ -58,7 +58,7 @@ xinv_n enable_b enable vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 a
 * A pfet because bias_node sits 1.38 V up at ss_cold, where an nfet gated
 * from 1.71 V would have 0.33 V of V_GS. 62 ohm would eat the 31 mV of iref
 * headroom left there.
-xpd_iref bias_node enable_b iref vdd sky130_fd_pr__pfet_01v8 l=0.15 w=280 nf=56 ad=40.6 as=42.05 pd=296.24 ps=306.82
+xpd_iref bias_node enable_b iref vdd sky130_fd_pr__pfet_01v8 l=0.15 w=280 nf=56 ad=46.2 as=49.1 pd=298.48 ps=319.64
 
 * Power-down pull-downs on the follower gate and cs_bias
 xpd_bias bias_node enable_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

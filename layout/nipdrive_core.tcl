@@ -129,7 +129,7 @@ set yrep_cg -33.5
 set ybias -36.0
 set yvdd {-28.6 -26.6}
 set yfollow {-43.5 -42.5}
-set yiref {-45.5 -44.5}
+set ybias_node {-45.5 -44.5}
 set ymim -68.1
 
 proc cascode_pair {} {
@@ -263,7 +263,7 @@ proc rcg {} {
 }
 
 proc mirror {} {
-    global ymid ybot yrep_cg ybias yvdd yfollow yiref ymim xvss
+    global ymid ybot yrep_cg ybias yvdd yfollow ybias_node ymim xvss
     global trunk_rep_source trunk_follow trunk_cg_ref yrcg
 
     # Place the replica CS at the centre of the common centroid
@@ -309,9 +309,9 @@ proc mirror {} {
     set tap [gate_tap 0 $yrep_cg 4 1]
     rect metal3 [lindex $trunk_cg_ref 0] [expr {$yrep_cg + 0.9}] [lindex $tap 1] [expr {$yrep_cg + 3.3}]
 
-    # Take the replica CG drain down to the iref bus
-    rect metal2 0.7 [expr {$yrep_cg - 3.4}] 1.3 [expr {[lindex $yiref 1] + 0.5}]
-    drop_to_metal4 0.7 1.3 [expr {[lindex $yiref 1] + 0.5}] [expr {[lindex $yiref 0] + 0.5}]
+    # Take the replica CG drain down to the bias_node bus
+    rect metal2 0.7 [expr {$yrep_cg - 3.4}] 1.3 [expr {[lindex $ybias_node 1] + 0.5}]
+    drop_to_metal4 0.7 1.3 [expr {[lindex $ybias_node 1] + 0.5}] [expr {[lindex $ybias_node 0] + 0.5}]
 
     # Place the native follower well clear of the thin rings
     place xfollow sky130_fd_pr__nfet_05v0_nvt -6.5 $ybias 0 w 12 l 1.2
@@ -363,13 +363,13 @@ proc mirror {} {
     # Join the follow bus
     rect metal4 -32.235 [lindex $yfollow 0] 8.55 [lindex $yfollow 1]
 
-    # Place the compensation MIM as a 2 x 2 array, top plates on iref
+    # Place the compensation MIM as a 2 x 2 array, top plates on bias_node
     place xcomp sky130_fd_pr__cap_mim_m3_1 0 $ymim 0 w 20 l 20 nx 2 ny 2 bconnect 0
     rect metal3 -0.6 [expr {$ymim - 21.0}] 0.6 [expr {$ymim + 21.0}]
     rect metal3 -22.46 [expr {$ymim - 0.6}] 22.46 [expr {$ymim + 0.6}]
     rect metal4 -12.52 [expr {$ymim - 0.15}] 11.06 [expr {$ymim + 0.15}]
-    rect metal4 10.54 [expr {$ymim + 21.5}] 11.06 [lindex $yiref 1]
-    port_label iref metal4 0.7 [lindex $yiref 0] 11.06 [lindex $yiref 1]
+    rect metal4 10.54 [expr {$ymim + 21.5}] 11.06 [lindex $ybias_node 1]
+    port_label bias_node metal4 0.7 [lindex $ybias_node 0] 11.06 [lindex $ybias_node 1]
 
     # Place the follower load as ten 20 um segments in series
     set ysink [expr {$ymim + 8.1}]
@@ -398,15 +398,180 @@ proc mirror {} {
     rect metal2 25.115 [expr {$ysink + 10.1}] 25.715 -43.75
     via2 25.165 -44.35 25.665 -43.85
     resistor_end 24.585 $ysink
-    rect metal2 24.35 [expr {$ysink + 10.1}] 24.75 [expr {$ysink + 12.1}]
-    via2 24.4 [expr {$ysink + 11.4}] 24.7 [expr {$ysink + 11.95}]
-    rect metal3 22.3 [expr {$ysink + 11.2}] 24.8 [expr {$ysink + 12.1}]
+    rect metal2 24.15 [expr {$ysink + 10.1}] 24.75 [expr {$ysink + 12.1}]
 
     # Tie the left vss bus to the MIM bottom plate
     rect metal2 [expr {-$xvss - 2.0}] [expr {$ymim + 21.0}] -$xvss [expr {$ybot - 3.4}]
     rect metal3 -15.6 [expr {$ymim + 20.9}] -13.4 [expr {$ymim + 22.1}]
     via2 -15.4 [expr {$ymim + 21.2}] -13.6 [expr {$ymim + 21.8}]
     port_label vss metal2 [expr {-$xvss - 2.0}] [expr {$ybot - 8.0}] -$xvss [expr {$ybot - 7.0}]
+}
+
+# Join a pfet row's alternating gate contacts with a metal1 loop inside its ring
+proc pfet_gate_loop {x y w nf} {
+    set half [expr {$nf * 0.24}]
+    set outer [expr {$half + 0.42}]
+    set inner [expr {$half + 0.28}]
+    set pad [expr {$w / 2.0 + 0.205}]
+    rect metal1 [expr {$x - $outer}] [expr {$y + $pad}] [expr {$x + $outer}] [expr {$y + $pad + 0.23}]
+    rect metal1 [expr {$x - $outer}] [expr {$y - $pad - 0.23}] [expr {$x + $outer}] [expr {$y - $pad}]
+    rect metal1 [expr {$x - $outer}] [expr {$y - $pad - 0.23}] [expr {$x - $inner}] [expr {$y + $pad + 0.23}]
+    rect metal1 [expr {$x + $inner}] [expr {$y - $pad - 0.23}] [expr {$x + $outer}] [expr {$y + $pad + 0.23}]
+}
+
+# Strap every second strip of a row, from first, to a metal2 band in one half
+proc band {x y w nf first half} {
+    set edge [expr {$nf * 0.24 + 0.23}]
+    set reach [expr {$w / 2.0 - 0.4}]
+    if {$half eq "upper"} {
+        set y1 [expr {$y + 0.4}]
+        set y2 [expr {$y + $reach}]
+    } else {
+        set y1 [expr {$y - $reach}]
+        set y2 [expr {$y - 0.4}]
+    }
+    for {set i $first} {$i <= $nf} {incr i 2} {
+        set xs [expr {$x + ($i - $nf / 2.0) * 0.48}]
+        via1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
+    }
+    rect metal2 [expr {$x - $edge}] [expr {$y1 - 0.1}] [expr {$x + $edge}] [expr {$y2 + 0.1}]
+}
+
+# Tie a one-finger device's strip to the ring side drawn with viagl (side -1) or viagr (+1)
+proc strip_to_ring {x y side} {
+    set inner [expr {$x + $side * 0.2}]
+    set outer [expr {$x + $side * 0.72}]
+    rect metal1 [expr {min($inner, $outer)}] [expr {$y - 0.2}] [expr {max($inner, $outer)}] [expr {$y + 0.2}]
+}
+
+proc power_down {} {
+    global ybias_node yvdd
+
+    set xpd -25.0
+    set ypd_a -6.0
+    set ypd_b -15.0
+    set xinv -21.5
+    set yinv_p -23.5
+    set yinv_n -30.0
+    set ypd_bias -35.0
+    set xpd_cs -11.0
+    set ypd_cs -29.7
+    set xpd_copy 24.5
+    set ypd_copy -39.5
+    set yenable {-39.4 -38.6}
+    set ring_left -33.9
+    set ring_right 27.4
+
+    # Place the series iref switch as two 28-finger halves, each in its own n-well
+    foreach name {xpd_iref_a xpd_iref_b} y [list $ypd_a $ypd_b] {
+        place $name sky130_fd_pr__pfet_01v8 $xpd $y 0 w 5 l 0.15 nf 28 viagt 100 viagb 100
+        pfet_gate_loop $xpd $y 5 28
+        band $xpd $y 5 28 0 upper
+        band $xpd $y 5 28 1 lower
+
+        # Take the sources to the iref trunk and the drains to the bias_node trunk
+        via2 -31.8 [expr {$y + 0.5}] -31.3 [expr {$y + 1.9}]
+        via2 -18.6 [expr {$y - 1.9}] -18.1 [expr {$y - 0.5}]
+
+        # Tie both ring rails to the vdd spine
+        foreach rail [list [expr {$y + 3.215}] [expr {$y - 3.445}]] {
+            rect metal1 -17.8 $rail -16.65 [expr {$rail + 0.23}]
+            via1 -17.2 [expr {$rail - 0.015}] -16.8 [expr {$rail + 0.245}]
+        }
+    }
+    rect metal3 -32.8 [expr {$ypd_b + 0.3}] -31.25 [expr {$ypd_a + 2.2}]
+    port_label iref metal3 -32.8 [expr {$ypd_a + 0.3}] -31.25 [expr {$ypd_a + 2.2}]
+
+    # Run the bias_node trunk down to the bias_node bus in metal4
+    rect metal3 -18.9 [lindex $ybias_node 0] -17.9 [expr {$ypd_a - 0.3}]
+    via3 -18.8 [expr {[lindex $ybias_node 0] + 0.15}] -18.0 [expr {[lindex $ybias_node 1] - 0.15}]
+    rect metal4 -18.9 [lindex $ybias_node 0] 0.7 [lindex $ybias_node 1]
+
+    # Join both halves' gate loops on the enable_b spine
+    foreach y [list [expr {$ypd_a - 2.96}] [expr {$ypd_b + 2.70}] [expr {$ypd_b - 2.96}]] {
+        via1 -21.85 $y -21.59 [expr {$y + 0.26}]
+    }
+    rect metal2 -21.85 [expr {$ypd_b + 2.65}] -21.59 [expr {$ypd_a - 2.65}]
+    rect metal2 -21.85 -34.05 -21.15 [expr {$ypd_b - 2.65}]
+
+    # Run the vdd spine down and over the vss bus in metal3 to the vdd bus
+    rect metal2 -17.3 -28.4 -16.7 [expr {$ypd_a + 3.5}]
+    via2 -17.25 -28.35 -16.75 -26.85
+    rect metal3 -17.3 -28.4 -8.0 -26.8
+    via2 -8.55 -28.35 -8.05 -26.85
+    rect metal2 -8.6 [lindex $yvdd 0] -7.3 [lindex $yvdd 1]
+
+    # Place the enable inverter, sources on the ring sides
+    place xinv_p sky130_fd_pr__pfet_01v8 $xinv $yinv_p 0 w 4 l 0.15 nf 1 viagr 100
+    place xinv_n sky130_fd_pr__nfet_01v8 $xinv $yinv_n 0 w 2 l 0.15 nf 1 viagl 100
+    strip_to_ring $xinv $yinv_p 1
+    strip_to_ring $xinv $yinv_n -1
+    rect metal1 [expr {$xinv + 0.7}] [expr {$yinv_p - 0.2}] -16.7 [expr {$yinv_p + 0.2}]
+    via1 -17.2 [expr {$yinv_p - 0.13}] -16.8 [expr {$yinv_p + 0.13}]
+    rect metal1 $ring_left [expr {$yinv_n - 0.2}] [expr {$xinv - 0.7}] [expr {$yinv_n + 0.2}]
+
+    # Take both drains to the enable_b spine and join the gates
+    via1 -21.85 [expr {$yinv_p - 1.7}] -21.59 [expr {$yinv_p + 1.7}]
+    via1 -21.41 [expr {$yinv_n - 0.75}] -21.15 [expr {$yinv_n + 0.75}]
+    rect metal1 -21.645 [expr {$yinv_n + 1.3}] -21.355 [expr {$yinv_p - 2.3}]
+
+    # Lengthen the unused gate pads to the metal1 area rule
+    rect metal1 -21.645 [expr {$yinv_p + 2.3}] -21.355 [expr {$yinv_p + 2.65}]
+    rect metal1 -21.645 [expr {$yinv_n - 1.6}] -21.355 [expr {$yinv_n - 1.3}]
+    rect metal1 -21.645 [expr {$ypd_bias - 1.1}] -21.355 [expr {$ypd_bias - 0.8}]
+    rect metal1 [expr {$xpd_cs - 0.145}] [expr {$ypd_cs - 1.6}] [expr {$xpd_cs + 0.145}] [expr {$ypd_cs - 1.3}]
+    rect metal1 [expr {$xpd_copy - 0.145}] [expr {$ypd_copy - 2.6}] [expr {$xpd_copy + 0.145}] [expr {$ypd_copy - 2.3}]
+
+    # Take enable from the gates to a metal4 line across the cell
+    rect metal1 -23.8 -27.4 -21.5 -27.0
+    via1 -23.8 -27.33 -23.2 -27.07
+    rect metal2 -23.8 -28.5 -23.2 -27.0
+    via2 -23.75 -28.45 -23.25 -27.95
+    rect metal3 -23.8 [lindex $yenable 0] -23.2 -27.9
+    via3 -23.76 [expr {[lindex $yenable 0] + 0.1}] -23.24 [expr {[lindex $yenable 1] - 0.1}]
+    rect metal4 -23.8 [lindex $yenable 0] 22.8 [lindex $yenable 1]
+    port_label enable metal4 -23.8 [lindex $yenable 0] -22.8 [lindex $yenable 1]
+
+    # Place the bias_node pull-down below the inverter
+    place xpd_bias sky130_fd_pr__nfet_01v8 $xinv $ypd_bias 0 w 1 l 0.15 nf 1 viagl 100
+    strip_to_ring $xinv $ypd_bias -1
+    rect metal1 $ring_left [expr {$ypd_bias - 0.2}] [expr {$xinv - 0.7}] [expr {$ypd_bias + 0.2}]
+    rect metal1 -21.645 [expr {$ypd_bias + 0.66}] -21.355 [expr {$ypd_bias + 1.3}]
+    via1 -21.63 [expr {$ypd_bias + 1.0}] -21.37 [expr {$ypd_bias + 1.26}]
+    via1 -21.41 [expr {$ypd_bias - 0.3}] -21.15 [expr {$ypd_bias + 0.3}]
+    rect metal2 -21.41 [expr {$ypd_bias - 0.35}] -18.15 [expr {$ypd_bias + 0.35}]
+    via2 -18.8 [expr {$ypd_bias - 0.3}] -18.2 [expr {$ypd_bias + 0.3}]
+
+    # Place the cs_bias pull-down above the isolating resistor
+    place xpd_cs sky130_fd_pr__nfet_01v8 $xpd_cs $ypd_cs 0 w 2 l 0.15 nf 1 viagl 100
+    strip_to_ring $xpd_cs $ypd_cs -1
+    rect metal1 -14.9 [expr {$ypd_cs - 0.8}] [expr {$xpd_cs - 0.7}] [expr {$ypd_cs - 0.4}]
+    via1 -14.8 [expr {$ypd_cs - 0.73}] -14.2 [expr {$ypd_cs - 0.47}]
+    via1 -10.91 [expr {$ypd_cs - 0.7}] -10.65 [expr {$ypd_cs + 0.7}]
+    rect metal2 -11.05 -34.3 -10.65 [expr {$ypd_cs + 0.75}]
+    via1 -11.05 -34.2 -10.79 -33.6
+
+    # Feed its gate from the enable_b spine, over the vss bus in metal1
+    rect metal2 -21.85 -29.4 -16.5 -29.0
+    via1 -16.9 -29.33 -16.5 -29.07
+    rect metal1 -16.9 -29.4 -16.5 -27.4
+    rect metal1 -16.9 -27.75 [expr {$xpd_cs + 0.145}] -27.4
+    rect metal1 [expr {$xpd_cs - 0.145}] [expr {$ypd_cs + 1.16}] [expr {$xpd_cs + 0.145}] -27.4
+
+    # Place the copy load's foot switch above the load, its source tied to the cell ring
+    place xpd_copy sky130_fd_pr__nfet_01v8 $xpd_copy $ypd_copy 0 w 4 l 0.15 nf 1 viagr 100
+    strip_to_ring $xpd_copy $ypd_copy 1
+    rect metal1 [expr {$xpd_copy + 0.7}] [expr {$ypd_copy - 0.2}] $ring_right [expr {$ypd_copy + 0.2}]
+    via1 24.15 [expr {$ypd_copy - 1.7}] 24.41 [expr {$ypd_copy + 1.7}]
+    rect metal2 24.15 -49.9 24.75 [expr {$ypd_copy + 1.75}]
+
+    # Drop enable from the metal4 line to its gate
+    rect metal1 22.2 [expr {$ypd_copy + 2.16}] [expr {$xpd_copy + 0.1}] [expr {$ypd_copy + 2.7}]
+    via1 22.25 [expr {$ypd_copy + 2.2}] 22.75 [expr {$ypd_copy + 2.66}]
+    rect metal2 22.2 [lindex $yenable 0] 22.8 [expr {$ypd_copy + 2.7}]
+    via2 22.25 [expr {$ypd_copy + 1.3}] 22.75 [expr {$ypd_copy + 1.8}]
+    rect metal3 22.2 [lindex $yenable 0] 22.8 [expr {$ypd_copy + 1.85}]
+    via3 22.24 [expr {[lindex $yenable 0] + 0.1}] 22.76 [expr {[lindex $yenable 1] - 0.1}]
 }
 
 proc guard_ring {x1 y1 x2 y2} {
@@ -447,6 +612,8 @@ puts "nipdrive_core: drawing R_CG"
 rcg
 puts "nipdrive_core: drawing the replica mirror"
 mirror
+puts "nipdrive_core: drawing the power-down switches"
+power_down
 puts "nipdrive_core: drawing the guard ring"
 guard_ring -34.0 [expr {$ymim - 22.6}] 27.5 16.3
 
