@@ -9,7 +9,7 @@ VIEW ?= schematic
 PYTHON_EXE ?= $(PYTHON)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: test pytest layout extract signoff twotone zenv kfactor rcg-sweep
+.PHONY: test pytest layout extract signoff twotone twotone-record zenv kfactor rcg-sweep
 .PHONY: vcg-sweep overdrive mismatch iref-sweep passives crossings schematic-rows layout-plot model coeffs model-sweep
 
 test: pytest layout model signoff
@@ -51,8 +51,13 @@ signoff: model
 	done; \
 	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
+# Print both IMD3 sidebands and keep the run's row under build/
 twotone: $(if $(filter extracted,$(VIEW)),extract)
-	$(PYTHON) -m nipdrive.twotone --corner $(CORNER) --pout $(POUT) --spacing $(SPACING) --view $(VIEW) --record doc/data/twotone.csv
+	$(PYTHON) -m nipdrive.twotone --corner $(CORNER) --pout $(POUT) --spacing $(SPACING) --view $(VIEW) --record build/nipdrive/twotone.csv
+
+# Record the run's row in doc/data/twotone.csv
+twotone-record: $(if $(filter extracted,$(VIEW)),extract)
+	$(PYTHON) -m nipdrive.twotone --corner $(CORNER) --pout $(POUT) --spacing $(SPACING) --view $(VIEW) --record doc/data/twotone.csv --make-target twotone-record
 
 zenv: $(if $(filter extracted,$(VIEW)),extract)
 	$(PYTHON) -m nipdrive.zenv --corner $(CORNER) --view $(VIEW) $(if $(RCG),--rcg $(RCG))

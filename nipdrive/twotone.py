@@ -101,9 +101,9 @@ def report(figures):
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}", flush=True)
 
 
-def keep(path, setup, view, target, spacing, figures):
+def keep(path, setup, view, target, spacing, figures, make_target="twotone"):
     """Put this run's row into a record of two-tone runs, in place of an earlier run of the same case."""
-    command = f"make twotone CORNER={setup.corner} POUT={target:g} SPACING={spacing / 1e6:g}e6 VIEW={view}"
+    command = f"make {make_target} CORNER={setup.corner} POUT={target:g} SPACING={spacing / 1e6:g}e6 VIEW={view}"
     case = {"view": view, "corner": setup.corner, "pout_target_dbm": target, "spacing_hz": spacing}
     rows = []
     if path.is_file():
@@ -113,7 +113,7 @@ def keep(path, setup, view, target, spacing, figures):
     rows.append({**case, **{name: figures[name] for name in RECORD[4:-2]}, "circuit": records.revision(setup.root), "command": command})
     order = {"schematic": 0, "extracted": 1}
     rows.sort(key=lambda row: (order.get(row["view"], 2), row["corner"], float(row["pout_target_dbm"])))
-    records.write(path, "make twotone CORNER=.. POUT=.. SPACING=.. VIEW=.. (python3 -m nipdrive.twotone --record), a row a run",
+    records.write(path, f"make {make_target} CORNER=.. POUT=.. SPACING=.. VIEW=.. (python3 -m nipdrive.twotone --record), a row a run",
                   RECORD, rows, view="schematic transistors or the extracted core, as the view column says")
 
 
@@ -124,6 +124,7 @@ def main(argv=None):
     parser.add_argument("--pout", type=float, default=TARGET_DBM, help="output per tone, dBm")
     parser.add_argument("--spacing", type=float, default=SPACING_HZ, help="tone spacing, Hz")
     parser.add_argument("--record", type=Path, help="CSV of two-tone runs that this run's row goes into (with --corner)")
+    parser.add_argument("--make-target", default="twotone", help="make target that the record's rows name")
     options = parser.parse_args(argv)
     try:
         if options.record and not options.corner:
@@ -132,7 +133,7 @@ def main(argv=None):
         figures = measure(setup, options.pout, options.spacing)
         report(figures)
         if options.record:
-            keep(setup.root / options.record, setup, options.view, options.pout, options.spacing, figures)
+            keep(setup.root / options.record, setup, options.view, options.pout, options.spacing, figures, options.make_target)
     except (kit.SetupError, SimulationError, MeasurementError, ValueError, KeyError) as error:
         fail(str(error))
 

@@ -1,4 +1,5 @@
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -108,3 +109,26 @@ def test_two_tone_record_replaces_a_case_and_keeps_the_other_view(tmp_path):
 
     assert [(row["view"], row["imd3_dbc"]) for row in rows] == [("schematic", "-49.0000"), ("extracted", "-48.0000")]
     assert rows[1]["command"] == "make twotone CORNER=tt POUT=-6 SPACING=20e6 VIEW=extracted"
+
+
+def test_two_tone_record_names_its_make_target(tmp_path):
+    from nipdrive import twotone
+
+    print("records: two-tone rows name the target that recorded them")
+    setup = kit.Setup(ROOT, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", "tt", 1.8, 27.0, upper_levels=[])
+    path = tmp_path / "twotone.csv"
+
+    twotone.keep(path, setup, "schematic", -6.0, 20e6, {name: -50.0 for name in twotone.RECORD[4:-2]}, "twotone-record")
+    comment, rows = records.read(path)
+
+    assert comment.startswith("# made by: make twotone-record CORNER=..")
+    assert rows[0]["command"] == "make twotone-record CORNER=tt POUT=-6 SPACING=20e6 VIEW=schematic"
+
+
+def test_first_command_writes_no_record():
+    print("records: make twotone keeps its row under build/")
+    done = subprocess.run(["make", "-n", "twotone", "CORNER=tt", "POUT=-6", "SPACING=20e6"], cwd=ROOT, capture_output=True, text=True)
+
+    assert done.returncode == 0, done.stderr
+    assert "--record build/nipdrive/twotone.csv" in done.stdout
+    assert "doc/data" not in done.stdout

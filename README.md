@@ -184,6 +184,8 @@ Set up the package and run the main figure (both IMD3 sidebands at tt):
 python3 -m pip install -r requirements.txt -e . && make twotone CORNER=tt POUT=-6 SPACING=20e6
 ```
 
+It prints the figures and writes only under build/ (the run folder and the run's row in build/nipdrive/twotone.csv), so your clone stays as it was checked out. `make twotone-record` runs the same bench and puts the row into the committed record doc/data/twotone.csv.
+
 Run the tests (pytest, `make layout`, `make model`, then `signoff run` on signoff/nipdrive.toml and signoff/nipdrive_core.toml):
 
 ```
@@ -236,7 +238,8 @@ Each bench prints its CPU time. The extracted core has one device per finger (14
 |---|---|
 | `make layout` | draws nipdrive_core into build/layout |
 | `make extract` | extracts it as signoff simulates it, into build/extracted |
-| `make twotone CORNER=.. POUT=.. SPACING=20e6 VIEW=..` | both IMD3 sidebands at one corner, on the schematic or (VIEW=extracted) the extracted core, recorded in doc/data/twotone.csv |
+| `make twotone CORNER=.. POUT=.. SPACING=20e6 VIEW=..` | both IMD3 sidebands at one corner, on the schematic or (VIEW=extracted) the extracted core, printed, with the row in build/nipdrive/twotone.csv |
+| `make twotone-record CORNER=.. POUT=.. SPACING=20e6 VIEW=..` | the same run, with its row recorded in doc/data/twotone.csv |
 | `make zenv RCG=..` | impedance at one CS drain from DC to 200 MHz and from 0.5 to 10 GHz, envelope and carrier, as CSV and PNG under build/nipdrive/zenv |
 | `make kfactor` | Rollett K and mu from 10 MHz to 10 GHz, with a plot under build/nipdrive/kfactor |
 | `make schematic-rows` | the rows that the specification holds to schematic transistors, into doc/data/schematic_rows.csv |
@@ -261,7 +264,7 @@ These runs are too long for CI. Each is a make target that runs ngspice on schem
 | `make rcg-sweep` | tt | see the envelope termination above |
 | `make cg-width` | tt | see the envelope termination above; two CG widths (32x) and one case at the g_m3 zero (16x, 2 kohm) have no model figure, because the model's orbit leaves its fitted grid, and the target ends in an error for them |
 | `make power-sweep` | tt | output power and gain against input for one tone, P1dB 9.74 dBm, the datasheet's curve |
-| `make twotone` at -15 to 0 dBm per tone | tt | both IMD3 sidebands against output power, -66.9 to -38.3 dBc, the datasheet's curve |
+| `make twotone-record` at -15 to 0 dBm per tone | tt | both IMD3 sidebands against output power, -66.9 to -38.3 dBc, the datasheet's curve |
 | `make model-sweep` | tt | the model's IMD3 from -15 to 0 dBm per tone, 1.2 to 1.8 dB below the transistors up to -3 dBm |
 
 ## Documents

@@ -99,7 +99,8 @@ In the model, each load is a complex value R + jX at the centre of its band (the
 | `make layout` | draws nipdrive_core from the kit's generators with layout/nipdrive_core.tcl | build/layout/nipdrive_core.mag and .gds |
 | `make extract` | extracts the drawn core as signoff simulates it (capacitance only) | build/extracted/nipdrive_core.spice |
 | `make layout-plot` | the layout picture, with KLayout's Python module | doc/layout.png |
-| `make twotone CORNER=tt POUT=-6 SPACING=20e6 VIEW=schematic` | both IMD3 sidebands at one corner, with the bench's own code, on schematic transistors or (VIEW=extracted) on the extracted core | printed figures, runs in build/nipdrive/twotone/CORNER (twotone-extracted for that view), and the run's row in doc/data/twotone.csv |
+| `make twotone CORNER=tt POUT=-6 SPACING=20e6 VIEW=schematic` | both IMD3 sidebands at one corner, with the bench's own code, on schematic transistors or (VIEW=extracted) on the extracted core. It writes nothing outside build/ | printed figures, runs in build/nipdrive/twotone/CORNER (twotone-extracted for that view), and the run's row in build/nipdrive/twotone.csv |
+| `make twotone-record CORNER=tt POUT=-6 SPACING=20e6 VIEW=schematic` | the same run, recorded | the same, with the row in doc/data/twotone.csv in place of an earlier row of the same view, corner, output and spacing |
 | `make schematic-rows` | `signoff sim` of sparam, compress and twotone with `--schematic` at every corner, the asymmetry over 20 mismatch samples at tt | doc/data/schematic_rows.csv |
 | `make zenv RCG=200` | impedance at one CS drain (the CG source) from DC to 200 MHz and from 0.5 to 10 GHz, for the envelope (common mode) and the carrier (differential) | build/nipdrive/zenv/.../zenv_*.csv and .png, and `zenv_20mhz_ohm` |
 | `make kfactor` | Rollett K and mu from 10 MHz to 10 GHz from an ngspice `.sp` run with 50 ohm ports | build/nipdrive/kfactor/CORNER/kfactor.csv, kfactor.png, nipdrive.s2p, and `k_min`, `mu_min` |
