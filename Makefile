@@ -12,7 +12,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test pytest layout extract signoff twotone twotone-record zenv kfactor rcg-sweep
 .PHONY: vcg-sweep overdrive mismatch iref-sweep passives crossings schematic-rows layout-plot model coeffs model-sweep
 
-test: pytest layout model signoff
+test: pytest layout model junctions signoff
 
 # Compile the Verilog-A model; the .osdi is built here, never committed
 model: build/model.osdi
@@ -41,6 +41,11 @@ pytest:
 # Extract the drawn core as signoff simulates it, into build/extracted
 extract: layout
 	signoff extract signoff/nipdrive_core.toml nipdrive_core
+
+# Compare each net's junction area and perimeter, extracted against schematic
+.PHONY: junctions
+junctions: extract
+	$(PYTHON) -m nipdrive.junctions
 
 # Run every configuration, then fail if any one failed
 signoff: model

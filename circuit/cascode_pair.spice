@@ -7,25 +7,29 @@
 .subckt cascode_pair gate_p gate_n drain_p drain_n source_p source_n cg_gate vss
 
 * CS pair, p1 n1 over n2 p2 in 11-finger units; 165 um per side at 5.3 mA runs past the g_m3 zero (2.8 mA), where the cubic term dominates
-xcs_p1 source_p gate_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=13.05 as=13.05 pd=93.48 ps=93.48
-xcs_n1 source_n gate_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=13.05 as=13.05 pd=93.48 ps=93.48
-xcs_n2 source_n gate_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=13.05 as=13.05 pd=93.48 ps=93.48
-xcs_p2 source_p gate_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=13.05 as=13.05 pd=93.48 ps=93.48
+xcs_p1 source_p gate_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=14.7 as=14.7 pd=93.92 ps=93.92
+xcs_n1 source_n gate_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=14.7 as=14.7 pd=93.92 ps=93.92
+xcs_n2 source_n gate_n vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=14.7 as=14.7 pd=93.92 ps=93.92
+xcs_p2 source_p gate_p vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=82.5 nf=11 ad=14.7 as=14.7 pd=93.92 ps=93.92
 
-* CS edge dummies, one at each end of both rows, off and tied to vss
-xcs_dummy1 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xcs_dummy2 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xcs_dummy3 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xcs_dummy4 vss vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* CS edge dummies, one at each end of both rows, gate and outer strip on vss
+* The inner strip goes to the unit's drain, because a dummy with every terminal
+* on vss takes the whole vss diffusion in the extracted netlist.
+xcs_dummy1 source_p vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xcs_dummy2 source_p vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xcs_dummy3 source_n vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xcs_dummy4 source_n vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * CG pair, 32 fingers per side (1.45 times the CS); the even count puts the sources outermost
-xcg_p drain_p cg_gate source_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=32 ad=34.8 as=36.98 pd=249.3 ps=264.9
-xcg_n drain_n cg_gate source_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=32 ad=34.8 as=36.98 pd=249.3 ps=264.9
+xcg_p drain_p cg_gate source_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=32 ad=39.6 as=41.775 pd=250.56 ps=266.14
+xcg_n drain_n cg_gate source_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=32 ad=39.6 as=41.775 pd=250.56 ps=266.14
 
-* CG edge dummies tie to the CG source, never to a drain, which swings to 2.6 V
-xcg_dummy_p1 source_p source_p source_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xcg_dummy_p2 source_p source_p source_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xcg_dummy_n1 source_n source_n source_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-xcg_dummy_n2 source_n source_n source_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* CG edge dummies: inner strip on the CG source, never on a drain, which swings
+* to 2.6 V, and gate and outer strip on vss. Magic gives a device whose drain and
+* source share a net the whole node's diffusion, so the two strips differ.
+xcg_dummy_p1 source_p vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xcg_dummy_p2 source_p vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xcg_dummy_n1 source_n vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xcg_dummy_n2 source_n vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 .ends cascode_pair

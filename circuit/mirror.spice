@@ -6,8 +6,8 @@
 * The replica CG has four fingers against the core's 32, one more than 1:11. Its drain
 * sits 0.4 V below the core CG drains, and the lower current density offsets
 * the drain-induced barrier lowering that would pull rep_source 15 to 33 mV low.
-xrep_cs rep_source follow vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
-xrep_cg bias_node cg_ref rep_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=4 ad=4.35 as=6.525 pd=31.16 ps=46.74
+xrep_cs rep_source follow vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=2 ad=2.475 as=4.65 pd=15.66 ps=31.24
+xrep_cg bias_node cg_ref rep_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=4 ad=4.95 as=7.125 pd=31.32 ps=46.9
 
 * Follower from the replica drain, 10 to 200 uA
 * A native 5 V device follows with 0.45 to 0.75 V of V_GS despite its body

@@ -92,10 +92,29 @@ proc gate_tap {x y nf side} {
     return [list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]]
 }
 
-# Tie a one-finger dummy's gate and strips together in metal1
-proc dummy_block {x y reach} {
-    rect metal1 [expr {$x - 0.355}] [expr {$y - $reach}] [expr {$x + 0.355}] [expr {$y + $reach}]
-    via1 [expr {$x - 0.13}] [expr {$y - 3.3}] [expr {$x + 0.13}] [expr {$y - 0.6}]
+# Tie a CS dummy's gate and outer strip to the vss band and its ring, and its inner strip to the unit's drain band
+proc cs_dummy {x y inward drain_edge} {
+    set outer [expr {$x - $inward * 0.22}]
+    set inner [expr {$x + $inward * 0.22}]
+    rect metal1 [expr {$outer - 0.115}] [expr {$y + 3.5}] [expr {$outer + 0.115}] [expr {$y + 4.5}]
+    rect metal1 [expr {$outer - 0.115}] [expr {$y - 4.5}] [expr {$outer + 0.115}] [expr {$y - 3.5}]
+    via1 [expr {$outer - 0.13}] [expr {$y - 3.3}] [expr {$outer + 0.13}] [expr {$y - 0.6}]
+
+    # Reach the drain band above the unit's gate tap
+    via1 [expr {$inner - 0.13}] [expr {$y + 2.9}] [expr {$inner + 0.13}] [expr {$y + 3.6}]
+    rect metal2 [expr {min($inner - $inward * 0.13, $drain_edge)}] [expr {$y + 3.45}] \
+        [expr {max($inner - $inward * 0.13, $drain_edge)}] [expr {$y + 3.85}]
+    rect metal2 [expr {min($drain_edge, $drain_edge + $inward * 0.3)}] [expr {$y + 3.3}] \
+        [expr {max($drain_edge, $drain_edge + $inward * 0.3)}] [expr {$y + 3.85}]
+}
+
+# Tie a CG dummy's inner strip to the source band, and its gate and outer strip to the ring rail below
+proc cg_dummy {x y inward} {
+    set outer [expr {$x - $inward * 0.22}]
+    set inner [expr {$x + $inward * 0.22}]
+    via1 [expr {$inner - 0.13}] [expr {$y - 3.3}] [expr {$inner + 0.13}] [expr {$y - 0.6}]
+    rect metal1 [expr {$outer - 0.115}] [expr {$y - 4.5}] [expr {$outer + 0.115}] [expr {$y - 3.5}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y + 3.91}] [expr {$x + 0.145}] [expr {$y + 4.35}]
 }
 
 # Carry a net from metal2 down through metal3 to a metal4 bus
@@ -145,7 +164,8 @@ proc cascode_pair {} {
     foreach {name x y} [list xcs_dummy1 -$xcs_dummy $ytop xcs_dummy2 $xcs_dummy $ybot \
                             xcs_dummy3 $xcs_dummy $ytop xcs_dummy4 -$xcs_dummy $ybot] {
         place $name sky130_fd_pr__nfet_01v8 $x $y 0 w 7.5 l 0.15 nf 1 viagt 100 viagb 100
-        dummy_block $x $y 4.65
+        set inward [expr {$x < 0 ? 1 : -1}]
+        cs_dummy $x $y $inward [expr {$x + $inward * ($xcs_dummy - $xcs - 2.77)}]
     }
 
     # Place the CG rows with their source-tied dummies
@@ -154,7 +174,7 @@ proc cascode_pair {} {
     foreach {name x} [list xcg_dummy_p1 -$xcg_outer xcg_dummy_p2 -$xcg_inner \
                           xcg_dummy_n1 $xcg_outer xcg_dummy_n2 $xcg_inner] {
         place $name sky130_fd_pr__nfet_01v8 $x $ycg 0 w 7.5 l 0.15 nf 1 viagb 100
-        dummy_block $x $ycg 4.14
+        cg_dummy $x $ycg [expr {abs($x) > $xcg ? ($x < 0 ? 1 : -1) : ($x < 0 ? -1 : 1)}]
     }
 
     # Join the CG ring rails and tie them to the CS rails
