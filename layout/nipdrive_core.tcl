@@ -136,6 +136,10 @@ set ymid -9.84
 set ybot -21.58
 set yrcg 8.94
 set xvss 13.5
+
+# Source return bar in metal4 below the CS array, a vss port at each end
+set yreturn {-29.0 -24.4}
+set yreturn_top -26.45
 set core_top 16.6
 
 # Centre trunks in metal3 between the array and the mirror
@@ -152,7 +156,7 @@ set ybias_node {-45.5 -44.5}
 set ymim -68.1
 
 proc cascode_pair {} {
-    global xcs xcs_dummy xcg xcg_inner xcg_outer ycg ytop ymid ybot xvss core_top
+    global xcs xcs_dummy xcg xcg_inner xcg_outer ycg ytop ymid ybot xvss core_top yreturn yreturn_top
 
     # Place the CS common centroid, p1 n1 over n2 p2
     place xcs_p1 sky130_fd_pr__nfet_01v8 -$xcs $ytop 0 w 7.5 l 0.15 nf 11 viagt 100 viagb 100
@@ -256,9 +260,17 @@ proc cascode_pair {} {
         rect metal4 $edge [expr {$lane_gate - 0.6}] $far_edge [expr {$lane_gate + 0.6}]
         port_label gate_$half metal4 $edge [expr {$lane_gate - 0.6}] [expr {$edge + $side * 1.0}] [expr {$lane_gate + 0.6}]
 
-        # Run the vss buses down the sides
+        # Run the vss buses down the sides in metal2 and metal3 to the return bar
         set bus [expr {-$side * $xvss}]
-        rect metal2 $bus [expr {$ytop - 0.5}] [expr {$bus - $side * 2.0}] [expr {$ybot - 3.4}]
+        set reach [expr {$bus - $side * 2.9}]
+        set wide [expr {$bus - $side * 3.9}]
+        rect metal2 $bus [expr {$ytop - 0.5}] $reach $yreturn_top
+        rect metal3 $bus [expr {$ytop - 0.5}] $wide [expr {$yreturn_top + 0.1}]
+        via2 [expr {min($bus, $reach) + 0.15}] [expr {$yreturn_top + 0.25}] \
+            [expr {max($bus, $reach) - 0.15}] [expr {$ytop - 1.0}]
+        via3 [expr {min($bus, $wide) + 0.15}] [expr {$yreturn_top + 0.25}] \
+            [expr {max($bus, $wide) - 0.15}] -15.6
+        rect metal4 $bus [lindex $yreturn 0] $wide -15.4
     }
 
     # Label the CG gate strap where both halves meet
@@ -283,7 +295,7 @@ proc rcg {} {
 }
 
 proc mirror {} {
-    global ymid ybot yrep_cg ybias yvdd yfollow ybias_node ymim xvss
+    global ymid ybot yrep_cg ybias yvdd yfollow ybias_node ymim xvss yreturn
     global trunk_rep_source trunk_follow trunk_cg_ref yrcg
 
     # Place the replica CS at the centre of the common centroid
@@ -291,7 +303,17 @@ proc mirror {} {
     gate_loop 0 $ymid 2
     strap 0 $ymid 2 1 0 lower
     strap 0 $ymid 2 1 1 upper
-    rect metal2 -$xvss [expr {$ymid - 3.4}] $xvss [expr {$ymid - 0.5}]
+    rect metal2 -0.61 [expr {$ymid - 3.4}] 1.5 [expr {$ymid - 0.5}]
+
+    # Return the replica source on its own strap to the centre of the return bar
+    rect metal2 0.5 [expr {$ymid - 3.4}] 1.5 -26.2
+    rect metal2 0.5 -26.2 2.45 -25.4
+    via2 1.75 -26.15 2.35 -25.45
+    rect metal3 1.65 -26.3 2.45 -25.3
+    via3 1.7 -26.2 2.4 -25.4
+    rect metal4 -33.5 [lindex $yreturn 0] 27.0 [lindex $yreturn 1]
+    port_label vss metal4 -33.5 [lindex $yreturn 0] -32.5 [lindex $yreturn 1]
+    port_label vss metal4 26.0 [lindex $yreturn 0] 27.0 [lindex $yreturn 1]
 
     # Take the replica drain to the rep_source trunk
     set left [lindex $trunk_rep_source 0]
@@ -424,7 +446,6 @@ proc mirror {} {
     rect metal2 [expr {-$xvss - 2.0}] [expr {$ymim + 21.0}] -$xvss [expr {$ybot - 3.4}]
     rect metal3 -15.6 [expr {$ymim + 20.9}] -13.4 [expr {$ymim + 22.1}]
     via2 -15.4 [expr {$ymim + 21.2}] -13.6 [expr {$ymim + 21.8}]
-    port_label vss metal2 [expr {-$xvss - 2.0}] [expr {$ybot - 8.0}] -$xvss [expr {$ybot - 7.0}]
 }
 
 # Join a pfet row's alternating gate contacts with a metal1 loop inside its ring
