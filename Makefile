@@ -104,6 +104,11 @@ schematic-rows: layout model
 compress-compare: extract
 	$(PYTHON) -m nipdrive.compresscompare --corners tt ss_cold_hv
 
+# Record the replica ratio at tt with the drawn sa, sb and sd against none
+.PHONY: sa-sb
+sa-sb:
+	$(PYTHON) -m nipdrive.sasb
+
 # Draw the layout picture from the built GDS
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py

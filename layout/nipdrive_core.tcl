@@ -525,7 +525,7 @@ proc power_down {} {
 
     # Run the bias_node trunk down to the bias_node bus in metal4
     rect metal3 -18.9 [lindex $ybias_node 0] -17.9 [expr {$ypd_a - 0.3}]
-    via3 -18.8 [expr {[lindex $ybias_node 0] + 0.15}] -18.0 [expr {[lindex $ybias_node 1] - 0.15}]
+    via3 -18.85 [expr {[lindex $ybias_node 0] + 0.05}] -17.95 [expr {[lindex $ybias_node 1] - 0.05}]
     rect metal4 -18.9 [lindex $ybias_node 0] 0.7 [lindex $ybias_node 1]
 
     # Join both halves' gate loops on the enable_b spine
