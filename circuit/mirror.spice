@@ -6,8 +6,16 @@
 * The replica CG has four fingers against the core's 32, one more than 1:11. Its drain
 * sits 0.4 V below the core CG drains, and the lower current density offsets
 * the drain-induced barrier lowering that would pull rep_source 15 to 33 mV low.
-xrep_cs rep_source follow vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=2 ad=2.475 as=4.65 pd=15.66 ps=31.24
-xrep_cg bias_node cg_ref rep_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=4 ad=4.95 as=7.125 pd=31.32 ps=46.9
+xrep_cs rep_source follow vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=2 ad=2.475 as=2.475 pd=15.66 ps=15.66
+xrep_cg bias_node cg_ref rep_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=4 ad=4.95 as=4.95 pd=31.32 ps=31.32
+
+* Replica dummies, one finger of the same diffusion each side of both devices
+* Gate and outer strip on vss, inner strip on the replica's own strip (rep_source
+* in both), so that each dummy has two diffusion nets.
+xrep_cs_dummy1 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.7812 as=1.7812 pd=11.725 ps=11.725
+xrep_cs_dummy2 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.7812 as=1.7812 pd=11.725 ps=11.725
+xrep_cg_dummy1 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.7812 as=1.7812 pd=11.725 ps=11.725
+xrep_cg_dummy2 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.7812 as=1.7812 pd=11.725 ps=11.725
 
 * Follower from the replica drain, 10 to 200 uA
 * A native 5 V device follows with 0.45 to 0.75 V of V_GS despite its body

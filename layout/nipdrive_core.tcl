@@ -49,72 +49,77 @@ proc port_label {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Finger geometry of a w 7.5 l 0.15 device: strip i lies at x + side (i - nf/2) 0.48
-proc strip_x {x nf side i} {
-    return [expr {$x + $side * ($i - $nf / 2.0) * 0.48}]
+# Strip s and finger f of an nf-finger row at the 0.48 um pitch; dir -1 for a mirrored row
+proc strip_at {xc nf dir s} {
+    return [expr {$xc + $dir * ($s - $nf / 2.0) * 0.48}]
 }
 
-# Join the alternating gate contacts with a metal1 loop inside the ring
-proc gate_loop {x y nf} {
-    set half [expr {$nf * 0.24}]
-    set outer [expr {$half + 0.72}]
-    rect metal1 [expr {$x - $outer}] [expr {$y + 3.91}] [expr {$x + $outer}] [expr {$y + 4.14}]
-    rect metal1 [expr {$x - $outer}] [expr {$y - 4.14}] [expr {$x + $outer}] [expr {$y - 3.91}]
-    rect metal1 [expr {$x - $outer}] [expr {$y - 4.14}] [expr {$x - $half - 0.28}] [expr {$y + 4.14}]
-    rect metal1 [expr {$x + $half + 0.28}] [expr {$y - 4.14}] [expr {$x + $outer}] [expr {$y + 4.14}]
+proc finger_at {xc nf dir f} {
+    return [expr {$xc + $dir * ($f - ($nf - 1) / 2.0) * 0.48}]
 }
 
-# Strap every second strip, from first, to a metal2 band in the upper or lower half
-proc strap {x y nf side first half} {
-    set edge [expr {$nf * 0.24 + 0.13}]
-    if {$half eq "upper"} {
-        set y1 [expr {$y + 0.6}]
-        set y2 [expr {$y + 3.3}]
-    } else {
-        set y1 [expr {$y - 3.3}]
-        set y2 [expr {$y - 0.6}]
+# Drop via1 on the listed strips of a w 7.5 row, in its upper or lower half
+proc strip_vias {xc y nf dir strips half} {
+    set sign [expr {$half eq "upper" ? 1 : -1}]
+    foreach s $strips {
+        set x [strip_at $xc $nf $dir $s]
+        via1 [expr {$x - 0.13}] [expr {$y + $sign * 0.5}] [expr {$x + 0.13}] [expr {$y + $sign * 3.5}]
     }
-    for {set i $first} {$i <= $nf} {incr i 2} {
-        set xs [strip_x $x $nf $side $i]
-        via1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
+}
+
+# Paint a layer over one half of a w 7.5 row from x1 to x2
+proc half_band {layer x1 x2 y half} {
+    set sign [expr {$half eq "upper" ? 1 : -1}]
+    rect $layer $x1 [expr {$y + $sign * 0.4}] $x2 [expr {$y + $sign * 3.6}]
+}
+
+# Via array over one half of a w 7.5 row
+proc half_vias {cut x1 x2 y half} {
+    set sign [expr {$half eq "upper" ? 1 : -1}]
+    set y1 [expr {$y + $sign * 0.5}]
+    set y2 [expr {$y + $sign * 3.5}]
+    $cut $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
+}
+
+# Via2 columns between the via1 columns, on the listed strip positions that fall inside x1 to x2
+proc strip_columns {xc y nf dir strips half x1 x2} {
+    set sign [expr {$half eq "upper" ? 1 : -1}]
+    foreach s $strips {
+        set x [strip_at $xc $nf $dir $s]
+        if {$x - 0.16 >= $x1 && $x + 0.16 <= $x2} {
+            via2 [expr {$x - 0.16}] [expr {min($y + $sign * 0.5, $y + $sign * 3.5)}] \
+                [expr {$x + 0.16}] [expr {max($y + $sign * 0.5, $y + $sign * 3.5)}]
+        }
     }
-    rect metal2 [expr {$x - $edge}] [expr {$y1 - 0.1}] [expr {$x + $edge}] [expr {$y2 + 0.1}]
 }
 
-# Take a gate loop's bar up to metal3 in the upper half; side -1 is the left bar
-proc gate_tap {x y nf side} {
-    set inner [expr {$x + $side * ($nf * 0.24 + 0.41)}]
-    set bar [expr {$x + $side * ($nf * 0.24 + 0.72)}]
-    set outer [expr {$inner + $side * 0.69}]
-    via1 [expr {min($inner, $bar) + 0.02}] [expr {$y + 1.0}] [expr {max($inner, $bar) - 0.03}] [expr {$y + 1.8}]
-    rect metal2 $inner [expr {$y + 0.9}] $outer [expr {$y + 3.3}]
-    via2 [expr {min($inner, $outer) + 0.05}] [expr {$y + 2.1}] [expr {max($inner, $outer) - 0.05}] [expr {$y + 3.2}]
-    return [list [expr {min($inner, $outer)}] [expr {max($inner, $outer)}]]
+# Tie a dummy's gate pad, or a strip, to the ring rail above or below a w 7.5 row
+proc pad_to_rail {x y side} {
+    rect metal1 [expr {$x - 0.145}] [expr {$y + $side * 3.91}] [expr {$x + 0.145}] [expr {$y + $side * 4.5}]
 }
 
-# Tie a CS dummy's gate and outer strip to the vss band and its ring, and its inner strip to the unit's drain band
-proc cs_dummy {x y inward drain_edge} {
-    set outer [expr {$x - $inward * 0.22}]
-    set inner [expr {$x + $inward * 0.22}]
-    rect metal1 [expr {$outer - 0.115}] [expr {$y + 3.5}] [expr {$outer + 0.115}] [expr {$y + 4.5}]
-    rect metal1 [expr {$outer - 0.115}] [expr {$y - 4.5}] [expr {$outer + 0.115}] [expr {$y - 3.5}]
-    via1 [expr {$outer - 0.13}] [expr {$y - 3.3}] [expr {$outer + 0.13}] [expr {$y - 0.6}]
-
-    # Reach the drain band above the unit's gate tap
-    via1 [expr {$inner - 0.13}] [expr {$y + 2.9}] [expr {$inner + 0.13}] [expr {$y + 3.6}]
-    rect metal2 [expr {min($inner - $inward * 0.13, $drain_edge)}] [expr {$y + 3.45}] \
-        [expr {max($inner - $inward * 0.13, $drain_edge)}] [expr {$y + 3.85}]
-    rect metal2 [expr {min($drain_edge, $drain_edge + $inward * 0.3)}] [expr {$y + 3.3}] \
-        [expr {max($drain_edge, $drain_edge + $inward * 0.3)}] [expr {$y + 3.85}]
+proc strip_to_rail {x y side} {
+    rect metal1 [expr {$x - 0.115}] [expr {$y + $side * 3.7}] [expr {$x + 0.115}] [expr {$y + $side * 4.5}]
 }
 
-# Tie a CG dummy's inner strip to the source band, and its gate and outer strip to the ring rail below
-proc cg_dummy {x y inward} {
-    set outer [expr {$x - $inward * 0.22}]
-    set inner [expr {$x + $inward * 0.22}]
-    via1 [expr {$inner - 0.13}] [expr {$y - 3.3}] [expr {$inner + 0.13}] [expr {$y - 0.6}]
-    rect metal1 [expr {$outer - 0.115}] [expr {$y - 4.5}] [expr {$outer + 0.115}] [expr {$y - 3.5}]
-    rect metal1 [expr {$x - 0.145}] [expr {$y + 3.91}] [expr {$x + 0.145}] [expr {$y + 4.35}]
+# Join a row of gate pads above (side 1) or below (side -1) a w 7.5 row in metal1
+proc gate_bar {x1 x2 y side} {
+    rect metal1 [expr {min($x1, $x2) - 0.145}] [expr {$y + $side * 3.91}] [expr {max($x1, $x2) + 0.145}] [expr {$y + $side * 4.27}]
+}
+
+# Take a gate bar up to a metal2 rail that runs to x_end
+proc bar_to_rail {x1 x2 y side x_end} {
+    set low [expr {$y + $side * 3.96}]
+    set high [expr {$y + $side * 4.22}]
+    via1 [expr {min($x1, $x2)}] [expr {min($low, $high)}] [expr {max($x1, $x2)}] [expr {max($low, $high)}]
+    rect metal2 [expr {min($x1, $x2, $x_end)}] [expr {min($low, $high) - 0.05}] [expr {max($x1, $x2, $x_end)}] [expr {max($low, $high) + 0.05}]
+}
+
+# Carry a metal2 gate link up to a metal4 lane through a metal3 pad
+proc link_to_lane {x y1 y2} {
+    via2 [expr {$x - 0.14}] [expr {$y1 + 0.06}] [expr {$x + 0.14}] [expr {$y1 + 0.34}]
+    rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+    via3 [expr {$x - 0.16}] [expr {$y2 - 0.38}] [expr {$x + 0.16}] [expr {$y2 - 0.06}]
 }
 
 # Carry a net from metal2 down through metal3 to a metal4 bus
@@ -125,22 +130,31 @@ proc drop_to_metal4 {x1 x2 y2 y3} {
 }
 
 # Floorplan in um, from the centre of the CS array
-set xcs 5.4
-set xcs_dummy 10.17
 set xcg 12.935
-set xcg_inner 3.125
-set xcg_outer 22.745
-set ycg 10.44
+set ycg 13.84
 set ytop 0.0
 set ymid -9.84
 set ybot -21.58
-set yrcg 8.94
+set yrcg 12.34
 set xvss 13.5
+set core_top 20.0
 
 # Source return bar in metal4 below the CS array, a vss port at each end
 set yreturn {-29.0 -24.4}
 set yreturn_top -26.45
-set core_top 16.6
+
+# Gate and drain lanes in metal4 between the CS rows
+set lane_gate_p {-6.0 -5.0}
+set lane_drain_n {-9.0 -6.4}
+set lane_drain_p {-12.0 -9.4}
+set lane_gate_n {-13.5 -12.5}
+
+# Gate links outside the CS rows, and the drain trunks beside them
+set xlink_top 7.1
+set xlink_bot 7.6
+set xtrunk {8.15 10.75}
+set xfeed {11.1 13.7}
+set xclear 1.75
 
 # Centre trunks in metal3 between the array and the mirror
 set trunk_rep_source {-1.3 -0.8}
@@ -155,115 +169,158 @@ set yfollow {-43.5 -42.5}
 set ybias_node {-45.5 -44.5}
 set ymim -68.1
 
-proc cascode_pair {} {
-    global xcs xcs_dummy xcg xcg_inner xcg_outer ycg ytop ymid ybot xvss core_top yreturn yreturn_top
+# Draw a CS row as one 26-finger diffusion: dummy, left unit, two dummies, right unit, dummy
+proc cs_row {name y left right drain_half} {
+    global xclear xlink_top xlink_bot ytop
+    set nf 26
+    set vss_half [expr {$drain_half eq "upper" ? "lower" : "upper"}]
+    set xlink [expr {$y == $ytop ? $xlink_top : $xlink_bot}]
+    place $name sky130_fd_pr__nfet_01v8 0 $y 0 w 7.5 l 0.15 nf $nf viagt 100 viagb 100
 
-    # Place the CS common centroid, p1 n1 over n2 p2
-    place xcs_p1 sky130_fd_pr__nfet_01v8 -$xcs $ytop 0 w 7.5 l 0.15 nf 11 viagt 100 viagb 100
-    place xcs_n1 sky130_fd_pr__nfet_01v8 $xcs $ytop 1 w 7.5 l 0.15 nf 11 viagt 100 viagb 100
-    place xcs_n2 sky130_fd_pr__nfet_01v8 -$xcs $ybot 0 w 7.5 l 0.15 nf 11 viagt 100 viagb 100
-    place xcs_p2 sky130_fd_pr__nfet_01v8 $xcs $ybot 1 w 7.5 l 0.15 nf 11 viagt 100 viagb 100
-
-    # Place the CS edge dummies at both ends of both rows
-    foreach {name x y} [list xcs_dummy1 -$xcs_dummy $ytop xcs_dummy2 $xcs_dummy $ybot \
-                            xcs_dummy3 $xcs_dummy $ytop xcs_dummy4 -$xcs_dummy $ybot] {
-        place $name sky130_fd_pr__nfet_01v8 $x $y 0 w 7.5 l 0.15 nf 1 viagt 100 viagb 100
-        set inward [expr {$x < 0 ? 1 : -1}]
-        cs_dummy $x $y $inward [expr {$x + $inward * ($xcs_dummy - $xcs - 2.77)}]
+    # Drains on the even strips, vss on the odd ones, the centre strip between two dummies
+    set even {}
+    set odd {}
+    for {set s 0} {$s <= $nf} {incr s} {
+        if {$s % 2 == 0} {lappend even $s} else {lappend odd $s}
+    }
+    strip_vias 0 $y $nf 1 $even $drain_half
+    strip_vias 0 $y $nf 1 $odd $vss_half
+    set edge [expr {[strip_at 0 $nf 1 $nf] + 0.13}]
+    half_band metal2 -$edge -0.35 $y $drain_half
+    half_band metal2 0.35 $edge $y $drain_half
+    half_band metal2 -$edge $edge $y $vss_half
+    foreach half [list $drain_half $vss_half] between [list $odd $even] {
+        half_band metal3 -$edge -$xclear $y $half
+        half_band metal3 $xclear $edge $y $half
+        strip_columns 0 $y $nf 1 $between $half -$edge -$xclear
+        strip_columns 0 $y $nf 1 $between $half $xclear $edge
     }
 
-    # Place the CG rows with their source-tied dummies
-    place xcg_p sky130_fd_pr__nfet_01v8 -$xcg $ycg 0 w 7.5 l 0.15 nf 32 viagb 100
-    place xcg_n sky130_fd_pr__nfet_01v8 $xcg $ycg 1 w 7.5 l 0.15 nf 32 viagb 100
-    foreach {name x} [list xcg_dummy_p1 -$xcg_outer xcg_dummy_p2 -$xcg_inner \
-                          xcg_dummy_n1 $xcg_outer xcg_dummy_n2 $xcg_inner] {
-        place $name sky130_fd_pr__nfet_01v8 $x $ycg 0 w 7.5 l 0.15 nf 1 viagb 100
-        cg_dummy $x $ycg [expr {abs($x) > $xcg ? ($x < 0 ? 1 : -1) : ($x < 0 ? -1 : 1)}]
+    # Tie the dummy gates to the ring rails; fingers 0 and 12 have their pads below
+    foreach f {0 12} {
+        pad_to_rail [finger_at 0 $nf 1 $f] $y -1
+    }
+    foreach f {13 25} {
+        pad_to_rail [finger_at 0 $nf 1 $f] $y 1
     }
 
-    # Join the CG ring rails and tie them to the CS rails
-    rect metal1 [expr {-$xcg_outer - 0.765}] [expr {$ycg - 4.65}] [expr {$xcg_outer + 0.765}] [expr {$ycg - 4.42}]
-    foreach x [list -$xcs_dummy -$xcs $xcs $xcs_dummy] {
-        rect metal1 [expr {$x - 0.4}] [expr {$ytop + 4.42}] [expr {$x + 0.4}] [expr {$ycg - 4.42}]
-    }
-
-    # Wire each half; side is +1 for p, whose near device p1 sits top left
-    foreach half {p n} side {1 -1} {
-        set near [expr {-$side * $xcs}]
-        set far [expr {$side * $xcs}]
-        set xg [expr {-$side * $xcg}]
-        set lane_source [expr {$ymid + $side * 1.5}]
-        set lane_gate [expr {$ymid + $side * 3.6}]
-
-        # Strap drains up and sources down in both CS rows
-        gate_loop $near $ytop 11
-        strap $near $ytop 11 $side 1 upper
-        strap $near $ytop 11 $side 0 lower
-        rect metal2 [expr {-$side * $xvss}] [expr {$ytop - 3.4}] $near [expr {$ytop - 0.5}]
-        gate_loop $far $ybot 11
-        strap $far $ybot 11 [expr {-$side}] 1 upper
-        strap $far $ybot 11 [expr {-$side}] 0 lower
-        rect metal2 [expr {$side * $xvss}] [expr {$ybot - 3.4}] $far [expr {$ybot - 0.5}]
-
-        # Strap the CG drain up to the top edge and its source across the dummies
-        gate_loop $xg $ycg 32
-        strap $xg $ycg 32 $side 1 upper
-        strap $xg $ycg 32 $side 0 lower
-        rect metal2 [expr {$xg - 7.81}] [expr {$ycg + 0.5}] [expr {$xg + 7.81}] $core_top
-        rect metal2 [expr {-$side * ($xcg_outer + 0.355)}] [expr {$ycg - 3.4}] \
-            [expr {-$side * ($xcg_inner - 0.355)}] [expr {$ycg - 0.5}]
-        port_label drain_$half metal2 [expr {$xg - 7.81}] [expr {$core_top - 1.0}] [expr {$xg + 7.81}] $core_top
-
-        # Take the CG gate across to R_CG
-        set bar [expr {$xg + $side * 8.09}]
-        via1 [expr {min($bar, $bar + $side * 0.28) + 0.01}] [expr {$ycg + 2.6}] \
-            [expr {max($bar, $bar + $side * 0.28) - 0.01}] [expr {$ycg + 3.5}]
-        rect metal2 $bar [expr {$ycg + 2.5}] 0 [expr {$ycg + 3.6}]
-
-        # Run the near drain trunk from the upper row to the CG source
-        set x1 [expr {-$side * 6.0}]
-        set x2 [expr {-$side * 8.0}]
-        set left [expr {min($x1, $x2)}]
-        set right [expr {max($x1, $x2)}]
-        rect metal3 $left [expr {$lane_source - 1.0}] $right [expr {$ycg - 0.5}]
-        via2 [expr {$left + 0.1}] [expr {$ytop + 0.65}] [expr {$right - 0.1}] [expr {$ytop + 3.25}]
-        via2 [expr {$left + 0.1}] [expr {$ycg - 3.25}] [expr {$right - 0.1}] [expr {$ycg - 0.65}]
-        via3 [expr {$left + 0.1}] [expr {$lane_source - 0.9}] [expr {$right - 0.1}] [expr {$lane_source + 0.9}]
-        port_label source_$half metal3 $left [expr {$ytop - 4.0}] $right [expr {$ytop - 3.0}]
-        set lane_left $left
-        set lane_right $right
-
-        # Run the far drain trunk from the lower row to the crossing lane
-        set x1 [expr {$side * 2.8}]
-        set x2 [expr {$side * 4.8}]
-        set left [expr {min($x1, $x2)}]
-        set right [expr {max($x1, $x2)}]
-        rect metal3 $left [expr {$ybot + 0.5}] $right [expr {$lane_source + 1.0}]
-        via2 [expr {$left + 0.1}] [expr {$ybot + 0.65}] [expr {$right - 0.1}] [expr {$ybot + 3.25}]
-        via3 [expr {$left + 0.1}] [expr {$lane_source - 0.9}] [expr {$right - 0.1}] [expr {$lane_source + 0.9}]
-
-        # Cross the drains over in metal4
-        rect metal4 [expr {min($lane_left, $left)}] [expr {$lane_source - 1.0}] \
-            [expr {max($lane_right, $right)}] [expr {$lane_source + 1.0}]
-
-        # Run the gate trunks to the gate lane, which carries the port out to the edge
-        set near_tap [gate_tap $near $ytop 11 [expr {-$side}]]
-        set far_tap [gate_tap $far $ybot 11 [expr {-$side}]]
-        set edge [expr {-$side * ($xvss + 2.5)}]
-        foreach tap [list $near_tap $far_tap] y [list [expr {$ytop + 3.3}] [expr {$ybot + 0.9}]] {
-            set left [lindex $tap 0]
-            set right [lindex $tap 1]
-            rect metal3 $left [expr {min($y, $lane_gate - 0.6)}] $right [expr {max($y, $lane_gate + 0.6)}]
-            via3 [expr {$left + 0.06}] [expr {$lane_gate - 0.54}] [expr {$right - 0.06}] [expr {$lane_gate + 0.54}]
+    # Join each unit's gate bars and take them out to its link at the row end
+    foreach side {-1 1} {
+        if {$side < 0} {
+            set top {1 11}
+            set bottom {2 10}
+        } else {
+            set top {15 23}
+            set bottom {14 24}
         }
-        set far_edge [expr {$side > 0 ? [lindex $far_tap 1] : [lindex $far_tap 0]}]
-        rect metal4 $edge [expr {$lane_gate - 0.6}] $far_edge [expr {$lane_gate + 0.6}]
-        port_label gate_$half metal4 $edge [expr {$lane_gate - 0.6}] [expr {$edge + $side * 1.0}] [expr {$lane_gate + 0.6}]
+        set top_x [list [finger_at 0 $nf 1 [lindex $top 0]] [finger_at 0 $nf 1 [lindex $top 1]]]
+        set bottom_x [list [finger_at 0 $nf 1 [lindex $bottom 0]] [finger_at 0 $nf 1 [lindex $bottom 1]]]
+        gate_bar {*}$top_x $y 1
+        gate_bar {*}$bottom_x $y -1
+        set outer_top [expr {$side < 0 ? [lindex $top_x 0] : [lindex $top_x 1]}]
+        set outer_bottom [expr {$side < 0 ? [lindex $bottom_x 0] : [lindex $bottom_x 1]}]
+        set x_link [expr {$side * $xlink}]
+        bar_to_rail [expr {$outer_top - $side * 0.14}] [expr {$outer_top + $side * 0.6}] $y 1 $x_link
+        bar_to_rail [expr {$outer_bottom - $side * 0.14}] [expr {$outer_bottom + $side * 0.6}] $y -1 $x_link
+        rect metal2 [expr {$x_link - 0.15}] [expr {$y - 4.27}] [expr {$x_link + 0.15}] [expr {$y + 4.27}]
+    }
+}
+
+# Draw a CG row as one 34-finger diffusion with a dummy at each end, sources on the odd strips
+proc cg_row {half} {
+    global xcg ycg core_top
+    set nf 34
+    set dir [expr {$half eq "p" ? 1 : -1}]
+    set xg [expr {-$dir * $xcg}]
+    place xcg_$half sky130_fd_pr__nfet_01v8 $xg $ycg [expr {$dir < 0}] w 7.5 l 0.15 nf $nf viagt 100 viagb 100
+    set even {}
+    set odd {}
+    for {set s 1} {$s < $nf} {incr s} {
+        if {$s % 2 == 0} {lappend even $s} else {lappend odd $s}
+    }
+    set first [strip_at $xg $nf $dir 1]
+    set last [strip_at $xg $nf $dir 33]
+    set left [expr {min($first, $last)}]
+    set right [expr {max($first, $last)}]
+
+    # Strap the drains to metal3 and up to the drain port at the top edge
+    strip_vias $xg $ycg $nf $dir $even upper
+    half_band metal2 [expr {$left + 0.35}] [expr {$right - 0.35}] $ycg upper
+    strip_columns $xg $ycg $nf $dir $odd upper [expr {$left + 0.35}] [expr {$right - 0.35}]
+    rect metal3 [expr {$left - 0.13}] [expr {$ycg + 0.4}] [expr {$right + 0.13}] $core_top
+    port_label drain_$half metal3 [expr {$left - 0.13}] [expr {$core_top - 1.0}] [expr {$right + 0.13}] $core_top
+
+    # Strap the sources to metal3, which runs on towards the centre
+    strip_vias $xg $ycg $nf $dir $odd lower
+    half_band metal2 [expr {$left - 0.13}] [expr {$right + 0.13}] $ycg lower
+    strip_columns $xg $ycg $nf $dir $even lower [expr {$left - 0.13}] [expr {$right + 0.13}]
+    set inner [expr {-$dir * 2.2}]
+    half_band metal3 [expr {min($left - 0.13, $inner)}] [expr {max($right + 0.13, $inner)}] $ycg lower
+
+    # Tie the dummies' gates and outer strips to the ring rails
+    pad_to_rail [finger_at $xg $nf $dir 0] $ycg -1
+    pad_to_rail [finger_at $xg $nf $dir 33] $ycg 1
+    strip_to_rail [strip_at $xg $nf $dir 0] $ycg -1
+    strip_to_rail [strip_at $xg $nf $dir 34] $ycg 1
+
+    # Join the gate bars at the inner end and run the CG gate strap to R_CG
+    set top_x [list [finger_at $xg $nf $dir 1] [finger_at $xg $nf $dir 31]]
+    set end [strip_at $xg $nf $dir 34]
+    gate_bar [finger_at $xg $nf $dir 2] [expr {$end + $dir * 0.7}] $ycg -1
+    gate_bar {*}$top_x $ycg 1
+    set link [expr {$end + $dir * 0.65}]
+    rect metal2 [expr {$link - 0.2}] [expr {$ycg - 4.27}] [expr {$link + 0.2}] [expr {$ycg + 4.27}]
+    via1 [expr {$link - 0.15}] [expr {$ycg - 4.22}] [expr {$link + 0.15}] [expr {$ycg - 3.96}]
+    set near [lindex $top_x 1]
+    bar_to_rail [expr {$near - 0.13}] [expr {$near + 0.13}] $ycg 1 $link
+    rect metal2 [expr {min($link, 0)}] [expr {$ycg + 2.5}] [expr {max($link, 0)}] [expr {$ycg + 3.6}]
+}
+
+proc cascode_pair {} {
+    global ytop ybot ycg xvss yreturn yreturn_top xclear
+    global lane_gate_p lane_gate_n lane_drain_p lane_drain_n xlink_top xlink_bot xtrunk xfeed
+
+    # Place the CS rows, p1 n1 over n2 p2, drains in the halves that face the CG rows and the mirror
+    cs_row xcs_top $ytop p n upper
+    cs_row xcs_bottom $ybot n p lower
+
+    # Place the CG rows
+    cg_row p
+    cg_row n
+
+    # Wire each half; side is -1 for p, whose CG row, upper unit p1 and feed sit on the left
+    foreach half {p n} side {-1 1} other {n p} {
+        set edge 6.37
+
+        # Drop the CG source straight onto the upper unit's drain band
+        rect metal3 [expr {min($side * $edge, $side * 2.2)}] [expr {$ytop + 0.4}] \
+            [expr {max($side * $edge, $side * 2.2)}] [expr {$ycg - 0.4}]
+        port_label source_$half metal3 [expr {min($side * $edge, $side * 2.2)}] 5.5 \
+            [expr {max($side * $edge, $side * 2.2)}] 6.5
+
+        # Feed the lower unit from the CG source in metal4, across its lane and down a metal3 trunk
+        set feed_in [expr {$side * [lindex $xfeed 0]}]
+        set feed_out [expr {$side * [lindex $xfeed 1]}]
+        set lane [set lane_drain_$half]
+        set trunk_in [expr {-$side * [lindex $xtrunk 0]}]
+        set trunk_out [expr {-$side * [lindex $xtrunk 1]}]
+        half_vias via3 [expr {min($feed_in, $feed_out) + 0.06}] [expr {max($feed_in, $feed_out) - 0.06}] $ycg lower
+        rect metal4 [expr {min($feed_in, $feed_out)}] [lindex $lane 0] [expr {max($feed_in, $feed_out)}] [expr {$ycg - 0.4}]
+        rect metal4 [expr {min($feed_out, $trunk_out)}] [lindex $lane 0] [expr {max($feed_out, $trunk_out)}] [lindex $lane 1]
+        via3 [expr {min($trunk_in, $trunk_out) + 0.06}] [expr {[lindex $lane 0] + 0.06}] \
+            [expr {max($trunk_in, $trunk_out) - 0.06}] [expr {[lindex $lane 1] - 0.06}]
+        rect metal3 [expr {min($trunk_in, $trunk_out)}] [expr {$ybot - 3.75}] \
+            [expr {max($trunk_in, $trunk_out)}] [lindex $lane 1]
+        rect metal3 [expr {min(-$side * $edge, $trunk_out)}] [expr {$ybot - 3.75}] \
+            [expr {max(-$side * $edge, $trunk_out)}] [expr {$ybot - 0.4}]
+
+        # Run the upper row's vss band out to this side's bus
+        half_band metal3 [expr {min($side * $edge, $side * $xvss)}] [expr {max($side * $edge, $side * $xvss)}] $ytop lower
 
         # Run the vss buses down the sides in metal2 and metal3 to the return bar
-        set bus [expr {-$side * $xvss}]
-        set reach [expr {$bus - $side * 2.9}]
-        set wide [expr {$bus - $side * 3.9}]
+        set bus [expr {$side * $xvss}]
+        set reach [expr {$bus + $side * 2.9}]
+        set wide [expr {$bus + $side * 3.9}]
         rect metal2 $bus [expr {$ytop - 0.5}] $reach $yreturn_top
         rect metal3 $bus [expr {$ytop - 0.5}] $wide [expr {$yreturn_top + 0.1}]
         via2 [expr {min($bus, $reach) + 0.15}] [expr {$yreturn_top + 0.25}] \
@@ -271,6 +328,25 @@ proc cascode_pair {} {
         via3 [expr {min($bus, $wide) + 0.15}] [expr {$yreturn_top + 0.25}] \
             [expr {max($bus, $wide) - 0.15}] -15.6
         rect metal4 $bus [lindex $yreturn 0] $wide -15.4
+    }
+
+    # Cover the lower row's vss band in metal4 out to both buses
+    half_band metal4 -$xvss $xvss $ybot upper
+    half_vias via3 [expr {-6.37 + 0.1}] [expr {-$xclear - 0.1}] $ybot upper
+    half_vias via3 [expr {$xclear + 0.1}] [expr {6.37 - 0.1}] $ybot upper
+
+    # Join the gate links of each half across its lane; p1's link is top left, p2's bottom right
+    foreach half {p n} side {-1 1} {
+        set lane [set lane_gate_$half]
+        set top [expr {$side * $xlink_top}]
+        set bottom [expr {-$side * $xlink_bot}]
+        rect metal2 [expr {$top - 0.15}] [lindex $lane 0] [expr {$top + 0.15}] [expr {$ytop - 4.27}]
+        rect metal2 [expr {$bottom - 0.15}] [expr {$ybot + 4.27}] [expr {$bottom + 0.15}] [lindex $lane 1]
+        link_to_lane $top {*}$lane
+        link_to_lane $bottom {*}$lane
+        rect metal4 [expr {min($top, $bottom) - 0.2}] [lindex $lane 0] [expr {max($top, $bottom) + 0.2}] [lindex $lane 1]
+        port_label gate_$half metal4 [expr {min($top, $bottom) - 0.2}] [lindex $lane 0] \
+            [expr {min($top, $bottom) + 0.8}] [lindex $lane 1]
     }
 
     # Label the CG gate strap where both halves meet
@@ -298,62 +374,81 @@ proc mirror {} {
     global ymid ybot yrep_cg ybias yvdd yfollow ybias_node ymim xvss yreturn
     global trunk_rep_source trunk_follow trunk_cg_ref yrcg
 
-    # Place the replica CS at the centre of the common centroid
-    place xrep_cs sky130_fd_pr__nfet_01v8 0 $ymid 0 w 7.5 l 0.15 nf 2
-    gate_loop 0 $ymid 2
-    strap 0 $ymid 2 1 0 lower
-    strap 0 $ymid 2 1 1 upper
-    rect metal2 -0.61 [expr {$ymid - 3.4}] 1.5 [expr {$ymid - 0.5}]
-
-    # Return the replica source on its own strap to the centre of the return bar
-    rect metal2 0.5 [expr {$ymid - 3.4}] 1.5 -26.2
-    rect metal2 0.5 -26.2 2.45 -25.4
-    via2 1.75 -26.15 2.35 -25.45
-    rect metal3 1.65 -26.3 2.45 -25.3
-    via3 1.7 -26.2 2.4 -25.4
-    rect metal4 -33.5 [lindex $yreturn 0] 27.0 [lindex $yreturn 1]
-    port_label vss metal4 -33.5 [lindex $yreturn 0] -32.5 [lindex $yreturn 1]
-    port_label vss metal4 26.0 [lindex $yreturn 0] 27.0 [lindex $yreturn 1]
+    # Place the replica CS at the centre of the common centroid, a dummy finger each side
+    set nf 4
+    place xrep_cs sky130_fd_pr__nfet_01v8 0 $ymid 0 w 7.5 l 0.15 nf $nf viagt 100 viagb 100
+    strip_vias 0 $ymid $nf 1 {0 2 4} upper
+    strip_vias 0 $ymid $nf 1 {1 3} lower
+    half_band metal2 -1.72 1.09 $ymid upper
+    half_band metal2 -0.61 0.61 $ymid lower
+    pad_to_rail [finger_at 0 $nf 1 0] $ymid -1
+    pad_to_rail [finger_at 0 $nf 1 3] $ymid 1
 
     # Take the replica drain to the rep_source trunk
     set left [lindex $trunk_rep_source 0]
     set right [lindex $trunk_rep_source 1]
-    rect metal2 [expr {$left - 0.05}] [expr {$ymid + 0.5}] 0.61 [expr {$ymid + 3.4}]
-    via2 [expr {$left + 0.05}] [expr {$ymid + 0.65}] [expr {$right - 0.05}] [expr {$ymid + 3.25}]
+    via2 -1.66 [expr {$ymid + 1.0}] -1.36 [expr {$ymid + 3.2}]
+    rect metal3 -1.72 [expr {$ymid + 0.95}] $right [expr {$ymid + 3.25}]
     rect metal3 $left [expr {$yrep_cg + 0.4}] $right [expr {$ymid + 3.5}]
     port_label rep_source metal3 $left [expr {$ymid - 4.0}] $right [expr {$ymid - 3.0}]
 
-    # Take the replica gate out below its ring to the follow trunk
-    rect metal1 -0.2 [expr {$ymid - 6.4}] 0.2 [expr {$ymid - 3.91}]
-    via1 -0.15 [expr {$ymid - 6.3}] 0.15 [expr {$ymid - 5.5}]
-    rect metal2 -0.35 [expr {$ymid - 7.3}] 0.35 [expr {$ymid - 5.35}]
-    via2 -0.3 [expr {$ymid - 7.2}] 0.3 [expr {$ymid - 6.6}]
+    # Return the replica source on its own strap to the centre of the lower row's vss band
+    rect metal2 0.55 [expr {$ymid - 5.6}] 1.55 [expr {$ymid - 0.4}]
+    rect metal2 -0.5 [expr {$ymid - 5.6}] 1.55 [expr {$ymid - 4.9}]
+    rect metal2 -0.5 [expr {$ybot + 3.0}] 0.5 [expr {$ymid - 4.9}]
+    rect metal4 -33.5 [lindex $yreturn 0] 27.0 [lindex $yreturn 1]
+    port_label vss metal4 -33.5 [lindex $yreturn 0] -32.5 [lindex $yreturn 1]
+    port_label vss metal4 26.0 [lindex $yreturn 0] 27.0 [lindex $yreturn 1]
+
+    # Join both gate pads on the follow trunk, which runs over the replica
     set left [lindex $trunk_follow 0]
     set right [lindex $trunk_follow 1]
-    rect metal3 $left [lindex $yfollow 0] $right [expr {$ymid - 6.5}]
+    foreach f {1 2} side {1 -1} {
+        set x [finger_at 0 $nf 1 $f]
+        gate_bar $x $x $ymid $side
+        via1 [expr {$x - 0.13}] [expr {$ymid + $side * 3.96}] [expr {$x + 0.13}] [expr {$ymid + $side * 4.22}]
+        rect metal2 [expr {min($x, 0) - 0.16}] [expr {$ymid + $side * 3.91}] [expr {max($x, 0) + 0.16}] [expr {$ymid + $side * 4.75}]
+        via2 -0.14 [expr {$ymid + $side * 4.37 - 0.14}] 0.14 [expr {$ymid + $side * 4.37 + 0.14}]
+    }
+    rect metal3 $left [lindex $yfollow 0] $right [expr {$ymid + 4.75}]
     via3 [expr {$left + 0.02}] [expr {[lindex $yfollow 0] + 0.15}] [expr {$right - 0.02}] [expr {[lindex $yfollow 1] - 0.15}]
 
-    # Run the cg_ref trunk from R_CG to the replica CG gate
+    # Run the cg_ref trunk from R_CG past the replica CG's gate bars
     set left [lindex $trunk_cg_ref 0]
     set right [lindex $trunk_cg_ref 1]
-    rect metal3 $left [expr {$yrep_cg + 0.9}] $right [expr {$yrcg - 4.25}]
+    rect metal3 $left [expr {$yrep_cg - 4.6}] $right [expr {$yrcg - 4.25}]
     port_label cg_ref metal3 $left [expr {$ymid - 4.0}] $right [expr {$ymid - 3.0}]
 
-    # Place the replica CG below the array
-    place xrep_cg sky130_fd_pr__nfet_01v8 0 $yrep_cg 0 w 7.5 l 0.15 nf 4
-    gate_loop 0 $yrep_cg 4
-    strap 0 $yrep_cg 4 1 0 upper
-    strap 0 $yrep_cg 4 1 1 lower
+    # Place the replica CG below the array, a dummy finger each side
+    set nf 6
+    place xrep_cg sky130_fd_pr__nfet_01v8 0 $yrep_cg 0 w 7.5 l 0.15 nf $nf viagt 100 viagb 100
+    strip_vias 0 $yrep_cg $nf 1 {1 3 5} upper
+    strip_vias 0 $yrep_cg $nf 1 {2 4} lower
+    half_band metal2 -1.72 1.09 $yrep_cg upper
+    half_band metal2 -1.3 0.61 $yrep_cg lower
+    pad_to_rail [finger_at 0 $nf 1 0] $yrep_cg -1
+    pad_to_rail [finger_at 0 $nf 1 5] $yrep_cg 1
+    strip_to_rail [strip_at 0 $nf 1 0] $yrep_cg -1
+    strip_to_rail [strip_at 0 $nf 1 6] $yrep_cg 1
     set left [lindex $trunk_rep_source 0]
     set right [lindex $trunk_rep_source 1]
-    rect metal2 [expr {$left - 0.05}] [expr {$yrep_cg + 0.5}] 1.09 [expr {$yrep_cg + 3.4}]
-    via2 [expr {$left + 0.05}] [expr {$yrep_cg + 0.65}] [expr {$right - 0.05}] [expr {$yrep_cg + 3.25}]
-    set tap [gate_tap 0 $yrep_cg 4 1]
-    rect metal3 [lindex $trunk_cg_ref 0] [expr {$yrep_cg + 0.9}] [lindex $tap 1] [expr {$yrep_cg + 3.3}]
+    via2 -1.66 [expr {$yrep_cg + 1.0}] -1.36 [expr {$yrep_cg + 3.2}]
+    rect metal3 -1.72 [expr {$yrep_cg + 0.95}] $right [expr {$yrep_cg + 3.25}]
+
+    # Take both gate bars to the cg_ref trunk
+    gate_bar [finger_at 0 $nf 1 1] [finger_at 0 $nf 1 3] $yrep_cg 1
+    gate_bar [finger_at 0 $nf 1 2] [finger_at 0 $nf 1 4] $yrep_cg -1
+    foreach side {1 -1} x {0.15 0.65} {
+        set low [expr {$yrep_cg + $side * 3.96}]
+        set high [expr {$yrep_cg + $side * 4.22}]
+        via1 [expr {$x - 0.13}] [expr {min($low, $high)}] [expr {$x + 0.13}] [expr {max($low, $high)}]
+        rect metal2 [expr {$x - 0.16}] [expr {min($low, $high) - 0.05}] 1.3 [expr {max($low, $high) + 0.05}]
+        via2 0.91 [expr {min($low, $high) - 0.01}] 1.19 [expr {max($low, $high) + 0.01}]
+    }
 
     # Take the replica CG drain down to the bias_node bus
-    rect metal2 0.7 [expr {$yrep_cg - 3.4}] 1.3 [expr {[lindex $ybias_node 1] + 0.5}]
-    drop_to_metal4 0.7 1.3 [expr {[lindex $ybias_node 1] + 0.5}] [expr {[lindex $ybias_node 0] + 0.5}]
+    rect metal2 -1.3 [expr {[lindex $ybias_node 1] + 0.5}] -0.7 [expr {$yrep_cg - 0.4}]
+    drop_to_metal4 -1.3 -0.7 [expr {[lindex $ybias_node 1] + 0.5}] [expr {[lindex $ybias_node 0] + 0.5}]
 
     # Place the native follower well clear of the thin rings
     place xfollow sky130_fd_pr__nfet_05v0_nvt -6.5 $ybias 0 w 12 l 1.2
@@ -376,7 +471,10 @@ proc mirror {} {
     rect metal1 2.85 [expr {$yrep_cg - 0.69}] 3.11 [expr {$yrep_cg + 0.69}]
     rect metal1 2.85 [expr {$yrep_cg + 0.46}] 3.745 [expr {$yrep_cg + 0.69}]
     rect metal1 2.85 [expr {$yrep_cg - 0.69}] 3.745 [expr {$yrep_cg - 0.46}]
-    rect metal1 1.5 [expr {$yrep_cg - 0.2}] 2.9 [expr {$yrep_cg + 0.2}]
+    rect metal1 2.45 [expr {$yrep_cg - 0.2}] 2.9 [expr {$yrep_cg + 0.2}]
+    via1 2.5 [expr {$yrep_cg - 0.13}] 2.76 [expr {$yrep_cg + 0.13}]
+    rect metal2 0.85 [expr {$yrep_cg - 0.2}] 2.8 [expr {$yrep_cg + 0.2}]
+    via2 0.91 [expr {$yrep_cg - 0.14}] 1.19 [expr {$yrep_cg + 0.14}]
     via1 3.25 [expr {$yrep_cg - 0.25}] 3.51 [expr {$yrep_cg + 0.25}]
     via1 3.69 [expr {$yrep_cg - 0.25}] 3.95 [expr {$yrep_cg + 0.25}]
     rect metal2 3.69 [expr {$yrep_cg - 0.3}] 3.95 [lindex $yvdd 1]
@@ -656,7 +754,7 @@ mirror
 puts "nipdrive_core: drawing the power-down switches"
 power_down
 puts "nipdrive_core: drawing the guard ring"
-guard_ring -34.0 [expr {$ymim - 22.6}] 27.5 16.3
+guard_ring -34.0 [expr {$ymim - 22.6}] 27.5 19.7
 
 # Save the cell tree and a GDS copy
 writeall force
