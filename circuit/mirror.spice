@@ -59,7 +59,10 @@ xisolate follow cs_bias vss sky130_fd_pr__res_high_po w=0.69 l=2
 xcomp bias_node vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
 
 * Power-down inverter
-xinv_p enable_b enable vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The pfet sits on cg_ref and is narrow. On vdd it saw the supply's 2f0
+* ripple at the rated input (2.00 V of V_GD at ff_cold), and a strong pull-up
+* kicked the bias on the falling edge, which lifted the CG's V_DS above 1.98 V.
+xinv_p enable_b enable cg_ref cg_ref sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinv_n enable_b enable vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Series switch from the iref pin, 25 ohm at ss_cold
