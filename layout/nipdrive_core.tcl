@@ -87,8 +87,8 @@ proc strip_columns {xc y nf dir strips half x1 x2} {
     foreach s $strips {
         set x [strip_at $xc $nf $dir $s]
         if {$x - 0.16 >= $x1 && $x + 0.16 <= $x2} {
-            via2 [expr {$x - 0.16}] [expr {min($y + $sign * 0.5, $y + $sign * 3.5)}] \
-                [expr {$x + 0.16}] [expr {max($y + $sign * 0.5, $y + $sign * 3.5)}]
+            via2 [expr {$x - 0.16}] [expr {min($y + $sign * 0.45, $y + $sign * 3.55)}] \
+                [expr {$x + 0.16}] [expr {max($y + $sign * 0.45, $y + $sign * 3.55)}]
         }
     }
 }
@@ -584,7 +584,9 @@ proc strip_to_ring {x y side} {
 }
 
 proc power_down {} {
-    global ybias_node yvdd
+    global ybias_node yvdd trunk_cg_ref
+
+    set ycg_ref_line {-14.6 -14.0}
 
     set xpd -25.0
     set ypd_a -6.0
@@ -641,21 +643,30 @@ proc power_down {} {
     rect metal2 -8.6 [lindex $yvdd 0] -7.3 [lindex $yvdd 1]
 
     # Place the enable inverter, sources on the ring sides
-    place xinv_p sky130_fd_pr__pfet_01v8 $xinv $yinv_p 0 w 4 l 0.15 nf 1 viagr 100
+    place xinv_p sky130_fd_pr__pfet_01v8 $xinv $yinv_p 0 w 0.5 l 0.15 nf 1 viagr 100
     place xinv_n sky130_fd_pr__nfet_01v8 $xinv $yinv_n 0 w 2 l 0.15 nf 1 viagl 100
     strip_to_ring $xinv $yinv_p 1
     strip_to_ring $xinv $yinv_n -1
-    rect metal1 [expr {$xinv + 0.7}] [expr {$yinv_p - 0.2}] -16.7 [expr {$yinv_p + 0.2}]
-    via1 -17.2 [expr {$yinv_p - 0.13}] -16.8 [expr {$yinv_p + 0.13}]
+
+    # Feed the inverter's pfet and its n-well from cg_ref on a metal4 line under the CS array
+    rect metal1 [expr {$xinv + 0.65}] [expr {$yinv_p - 0.2}] [expr {$xinv + 1.2}] [expr {$yinv_p + 0.2}]
+    via1 [expr {$xinv + 0.75}] [expr {$yinv_p - 0.13}] [expr {$xinv + 1.05}] [expr {$yinv_p + 0.13}]
+    rect metal2 [expr {$xinv + 0.7}] [expr {$yinv_p - 0.2}] [expr {$xinv + 1.3}] [expr {$yinv_p + 1.15}]
+    via2 [expr {$xinv + 0.75}] [expr {$yinv_p + 0.6}] [expr {$xinv + 1.25}] [expr {$yinv_p + 1.1}]
+    rect metal3 [expr {$xinv + 0.7}] [expr {$yinv_p + 0.55}] [expr {$xinv + 1.3}] [lindex $ycg_ref_line 1]
+    via3 [expr {$xinv + 0.74}] [expr {[lindex $ycg_ref_line 0] + 0.04}] [expr {$xinv + 1.26}] [expr {[lindex $ycg_ref_line 1] - 0.04}]
+    rect metal4 [expr {$xinv + 0.7}] [lindex $ycg_ref_line 0] [lindex $trunk_cg_ref 1] [lindex $ycg_ref_line 1]
+    via3 [expr {[lindex $trunk_cg_ref 0] + 0.09}] [expr {[lindex $ycg_ref_line 0] + 0.04}] \
+        [expr {[lindex $trunk_cg_ref 1] - 0.09}] [expr {[lindex $ycg_ref_line 1] - 0.04}]
     rect metal1 $ring_left [expr {$yinv_n - 0.2}] [expr {$xinv - 0.7}] [expr {$yinv_n + 0.2}]
 
     # Take both drains to the enable_b spine and join the gates
-    via1 -21.85 [expr {$yinv_p - 1.7}] -21.59 [expr {$yinv_p + 1.7}]
+    via1 -21.85 [expr {$yinv_p - 0.13}] -21.59 [expr {$yinv_p + 0.13}]
     via1 -21.41 [expr {$yinv_n - 0.75}] -21.15 [expr {$yinv_n + 0.75}]
-    rect metal1 -21.645 [expr {$yinv_n + 1.3}] -21.355 [expr {$yinv_p - 2.3}]
+    rect metal1 -21.645 [expr {$yinv_n + 1.3}] -21.355 [expr {$yinv_p - 0.5}]
 
     # Lengthen the unused gate pads to the metal1 area rule
-    rect metal1 -21.645 [expr {$yinv_p + 2.3}] -21.355 [expr {$yinv_p + 2.65}]
+    rect metal1 -21.645 [expr {$yinv_p + 0.6}] -21.355 [expr {$yinv_p + 0.95}]
     rect metal1 -21.645 [expr {$yinv_n - 1.6}] -21.355 [expr {$yinv_n - 1.3}]
     rect metal1 -21.645 [expr {$ypd_bias - 1.1}] -21.355 [expr {$ypd_bias - 0.8}]
     rect metal1 [expr {$xpd_cs - 0.145}] [expr {$ypd_cs - 1.6}] [expr {$xpd_cs + 0.145}] [expr {$ypd_cs - 1.3}]

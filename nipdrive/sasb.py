@@ -9,25 +9,39 @@ from .crossings import run_bench
 
 OUTPUT = "doc/data/sa_sb.csv"
 CORNER = "tt"
-COLUMNS = ("case", "sa_um", "sb_um", "sd_um", "icore_p_ma", "icore_n_ma", "ratio_p", "ratio_n", "vds_error_mv", "iref_ua", "status")
+COLUMNS = ("case", "cs_sa_um", "cs_sb_um", "cg_sa_um", "replica_sa_um", "sd_um", "icore_p_ma", "icore_n_ma",
+           "ratio_p", "ratio_n", "vds_error_mv", "iref_ua", "status")
 
-# Drawn by the generator: 0.31 um from an edge gate to the diffusion end, 0.33 um between gates
-DRAWN = {"sa_um": 0.31, "sb_um": 0.31, "sd_um": 0.33}
-MATCHED = ("xcs_p1", "xcs_n1", "xcs_n2", "xcs_p2", "xcg_p", "xcg_n", "xrep_cs", "xrep_cg")
+# Drawn: every unit's edge finger lies 0.79 um inside its diffusion end, beyond one dummy finger.
+# A CS unit's inner edge faces the other unit of its row, 7.03 um away; the CG rows and the
+# replicas have a dummy at both ends. Gates are 0.33 um apart.
+SD_UM = 0.33
+DRAWN = {"cs_sa_um": 0.79, "cs_sb_um": 7.03, "cg_sa_um": 0.79, "replica_sa_um": 0.79, "sd_um": SD_UM}
+NONE = {name: 0 for name in DRAWN}
+
+# One-finger dummies with rings of their own leave every edge finger 0.31 um from its diffusion end
+APART = {"cs_sa_um": 0.31, "cs_sb_um": 0.31, "cg_sa_um": 0.31, "replica_sa_um": 0.31, "sd_um": SD_UM}
+GROUPS = {"cs": ("xcs_p1", "xcs_n1", "xcs_n2", "xcs_p2"), "cg": ("xcg_p", "xcg_n"), "replica": ("xrep_cs", "xrep_cg")}
 
 
-def with_lengths(text, sa, sb, sd):
-    """The leaf cells with sa, sb and sd on every matched multi-finger device."""
+def with_lengths(text, lengths):
+    """The leaf cells with sa, sb and sd on the CS, CG and replica devices."""
+    per_device = {}
+    for group, names in GROUPS.items():
+        sa = lengths[f"{group}_sa_um"]
+        sb = lengths.get(f"{group}_sb_um", sa)
+        per_device |= {name: (sa, sb) for name in names}
     found = set()
     lines = text.split("\n")
     for index, line in enumerate(lines):
         words = line.split()
-        if words and words[0].lower() in MATCHED:
+        if words and words[0].lower() in per_device:
             if re.search(r"\bs[abd]\s*=", line, re.I):
                 raise ValueError(f"{words[0]} already gives sa, sb or sd")
-            lines[index] = f"{line} sa={sa:g} sb={sb:g} sd={sd:g}"
+            sa, sb = per_device[words[0].lower()]
+            lines[index] = f"{line} sa={sa:g} sb={sb:g} sd={lengths['sd_um']:g}"
             found.add(words[0].lower())
-    if missing := sorted(set(MATCHED) - found):
+    if missing := sorted(set(per_device) - found):
         raise ValueError(f"the leaf cells hold no {', '.join(missing)}")
     return "\n".join(lines)
 
@@ -51,13 +65,13 @@ def main(argv=None):
         root = kit.project_root()
         text, circuit = records.snapshot(root)
 
-        # Run the schematic as it is, then with the drawn lengths
-        cases = [("none", {"sa_um": 0, "sb_um": 0, "sd_um": 0}, text),
-                 ("drawn", DRAWN, with_lengths(text, DRAWN["sa_um"], DRAWN["sb_um"], DRAWN["sd_um"]))]
+        # Run the schematic as it is, with the drawn lengths, and with dummies in diffusions of their own
+        cases = [("none", NONE, text), ("drawn", DRAWN, with_lengths(text, DRAWN)),
+                 ("dummies_apart", APART, with_lengths(text, APART))]
         for name, lengths, netlist in cases:
             say(f"sa-sb: idle at {CORNER}, {name}")
             rows.append(records.attempt(f"sa-sb {name}", {"case": name, **lengths}, lambda: idle(name, netlist, root)))
-        note = f"idle bench at {CORNER}, sa sb sd on the CS, CG and replica devices"
+        note = f"idle bench at {CORNER}, sa sb sd on the CS, CG and replica devices, replica and CG sb equal to sa"
         records.write(root / options.output, "make sa-sb (python3 -m nipdrive.sasb)", COLUMNS, rows, note, circuit)
     except (kit.SetupError, MeasurementError, ValueError) as error:
         fail(str(error))
