@@ -130,3 +130,8 @@ datasheet: touchstone
 .PHONY: cg-width
 cg-width:
 	$(PYTHON) -m nipdrive.cgwidth --corner tt
+
+# Record the idle bench at every corner on the core extracted with resistance and capacitance
+.PHONY: rc-idle
+rc-idle: layout
+	$(PYTHON) -m nipdrive.rcidle

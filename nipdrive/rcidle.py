@@ -1,0 +1,114 @@
+"""Idle bench on a resistance-and-capacitance extraction of the core"""
+
+import argparse
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import kit, records
+from .bench import fail, say
+
+CELL = "nipdrive_core"
+FOLDER = "build/rc-idle"
+CONFIGURATION = f"{FOLDER}/nipdrive_rc.toml"
+OUTPUT = "doc/data/rc_idle.csv"
+FIGURES = ("power_mw", "ratio_p", "ratio_n", "vds_error_mv", "iref_headroom_v")
+COLUMNS = ("corner", *FIGURES, "rows_missed", "status")
+
+# A corner's run can take several minutes on the resistive core
+TIMEOUT_S = 3600
+
+SUMMARY = re.compile(r"^idle (\w+): (.*)$", re.M)
+ROW = re.compile(r"^row (\w+), (.+?): .* at (\w+)$", re.M)
+
+
+def rc_configuration(text):
+    """signoff/nipdrive.toml with the core's parasitics set to "rc", and nothing else changed."""
+    blocks = re.split(r"(?m)^(?=\[)", text)
+    changed = 0
+    for index, block in enumerate(blocks):
+        if block.startswith("[[cell]]") and re.search(rf'(?m)^name = "{CELL}"$', block):
+            block, count = re.subn(r'(?m)^parasitics = "c"$', 'parasitics = "rc"', block)
+            blocks[index], changed = block, changed + count
+    if changed != 1:
+        raise ValueError(f'expected one parasitics = "c" in the [[cell]] of {CELL}, found {changed}')
+    return "".join(blocks)
+
+
+def write_configuration(root):
+    source = root / kit.CONFIGURATION
+    path = root / CONFIGURATION
+    path.parent.mkdir(parents=True, exist_ok=True)
+    heading = f"# made by: make rc-idle, a copy of {kit.CONFIGURATION} with parasitics = \"rc\" on {CELL}\n"
+    path.write_text(heading + rc_configuration(source.read_text()))
+    say(f"rc-idle: wrote {path}")
+    return path
+
+
+def parse(output, corner):
+    """The figures and the missed rows of one corner from signoff sim's printout."""
+    figures = {}
+    for found in SUMMARY.finditer(output):
+        if found[1] != corner:
+            continue
+        pairs = [pair.partition("=") for pair in found[2].split(", ")]
+        if not all(equals for _, equals, _ in pairs):
+            raise ValueError(f"idle at {corner}: {found[2][:300]}")
+        figures |= {name.strip(): float(value) for name, _, value in pairs}
+    if missing := [name for name in FIGURES if name not in figures]:
+        reason = next((found[2] for found in SUMMARY.finditer(output) if found[1] == corner), output.strip()[-300:])
+        raise ValueError(f"no {', '.join(missing)} at {corner}: {reason}")
+    verdicts = [(found[1], found[2]) for found in ROW.finditer(output) if found[3] == corner]
+    if not verdicts:
+        raise ValueError(f"signoff judged no row at {corner}")
+    missed = [name for name, verdict in verdicts if not verdict.startswith("met")]
+    return {name: figures[name] for name in FIGURES} | {"rows_missed": " ".join(missed) or "none"}
+
+
+def run_corner(root, configuration, corner):
+    out = root / FOLDER / "signoff" / corner
+    command = ["signoff", "sim", str(configuration.relative_to(root)), "idle", "--corner", corner, "--samples", "0", "-j", "1",
+               "--out", str(out.relative_to(root))]
+    say(f"rc-idle: {' '.join(command)}")
+    done = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=TIMEOUT_S)
+    (root / FOLDER / f"{corner}.log").write_text(done.stdout + done.stderr)
+    row = parse(done.stdout, corner)
+    if done.returncode != 0 and row["rows_missed"] == "none":
+        raise ValueError(f"signoff sim exited with {done.returncode} at {corner}: {(done.stdout + done.stderr).strip()[-300:]}")
+    say(f"rc-idle: {corner} done, rows missed: {row['rows_missed']}")
+    return row
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nipdrive.rcidle",
+                                     description="The idle bench at every corner with the core extracted with resistance and capacitance.")
+    parser.add_argument("--corners", nargs="+", help="default: every corner of the limits file")
+    parser.add_argument("--jobs", type=int, default=2, help="corners at once, one ngspice each")
+    parser.add_argument("--output", default=OUTPUT)
+    options = parser.parse_args(argv)
+    try:
+        root = kit.project_root()
+        corners = options.corners or list(kit.corners(root))
+        configuration = write_configuration(root)
+        circuit = records.revision(root)
+        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+            futures = {corner: pool.submit(records.attempt, f"rc-idle {corner}", {"corner": corner},
+                                           lambda corner=corner: run_corner(root, configuration, corner))
+                       for corner in corners}
+            rows = [futures[corner].result() for corner in corners]
+        command = (f"make rc-idle (python3 -m nipdrive.rcidle, signoff sim {CONFIGURATION} idle --corner CORNER --samples 0 -j 1 "
+                   f"at {' '.join(corners)})")
+        records.write(root / options.output, command, COLUMNS, rows, "rows_missed lists the idle rows that signoff judged missed",
+                      circuit, view=f"{CELL} extracted with resistance and capacitance")
+    except (kit.SetupError, OSError, ValueError) as error:
+        fail(str(error))
+    failed = [row["corner"] for row in rows if row["status"] != "ok"]
+    missed = [f"{row['corner']} ({row['rows_missed']})" for row in rows if row["status"] == "ok" and row["rows_missed"] != "none"]
+    if failed or missed:
+        fail("; ".join(part for part in (f"failed at {', '.join(failed)}" if failed else "",
+                                         f"rows missed at {', '.join(missed)}" if missed else "") if part))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,57 @@
+import pytest
+
+from nipdrive import rcidle
+
+CONFIGURATION = '''include = "signoff/nipdrive.limits.toml"
+
+[[cell]]
+name = "nipdrive_core"
+layout = "build/layout/nipdrive_core.mag"
+parasitics = "c"
+
+[[cell]]
+name = "balun_in"
+schematic = "circuit/balun.spice"
+parasitics = "c"
+'''
+
+PRINTOUT = """idle tt: ivdd=0.010747, power_mw=20.216, ring_mv=2.2826e-10, ratio_p=11.906, ratio_n=12.3, vds_error_mv=-1.0491, iref_headroom_v=0.38601
+row dc_power, met on the schematic: 20.2157 mW (at most 25) at tt
+row replica_ratio_p, missed on the schematic: 11.906 (at least 10.45, at most 11.55) at tt
+row replica_ratio_n, missed on the schematic: 12.3 (at least 10.45, at most 11.55) at tt
+row replica_vds, met on the schematic: -1.0491 mV (at least -20, at most 20) at tt
+"""
+
+
+def test_only_the_core_gets_rc():
+    print("rc-idle: the core's parasitics become rc and the other cell's stay c")
+    text = rcidle.rc_configuration(CONFIGURATION)
+
+    core, balun = text.split("[[cell]]")[1:]
+    assert 'parasitics = "rc"' in core
+    assert 'parasitics = "c"' in balun
+    assert text.replace('"rc"', '"c"', 1) == CONFIGURATION
+
+
+def test_configuration_without_the_core_fails():
+    print("rc-idle: a configuration without the core's parasitics key is refused")
+    with pytest.raises(ValueError, match="nipdrive_core"):
+        rcidle.rc_configuration(CONFIGURATION.replace('name = "nipdrive_core"', 'name = "other"'))
+
+
+def test_figures_and_missed_rows_of_a_corner():
+    print("rc-idle: figures and the rows that signoff missed, from its printout")
+    row = rcidle.parse(PRINTOUT, "tt")
+
+    assert row["ratio_p"] == pytest.approx(11.906)
+    assert row["vds_error_mv"] == pytest.approx(-1.0491)
+    assert row["iref_headroom_v"] == pytest.approx(0.38601)
+    assert row["rows_missed"] == "replica_ratio_p replica_ratio_n"
+
+
+def test_corner_without_figures_fails():
+    print("rc-idle: a corner whose run printed an error fails with it")
+    with pytest.raises(ValueError, match="fatal error"):
+        rcidle.parse("idle ss_cold: ngspice: ERROR: fatal error in ngspice\n", "ss_cold")
+    with pytest.raises(ValueError, match="power_mw"):
+        rcidle.parse(PRINTOUT.replace("power_mw=20.216, ", ""), "tt")
