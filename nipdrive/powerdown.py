@@ -278,8 +278,11 @@ def measure(folder, vdd):
                 f"{value:.4f} V on {where}, within the amplifier {own[name][0]:.4f} V on {own[name][1]}")
             if name not in worst or value > worst[name][0]:
                 worst[name] = (value, where, phase)
+    nodes = {device.path: device for device in watched}
     for name, (value, where, phase) in worst.items():
-        say(f"powerdown: V_{name[1:].upper()} peaks at {value:.4f} V on {where} in the {phase}")
+        device = nodes[where]
+        say(f"powerdown: V_{name[1:].upper()} peaks at {value:.4f} V on {where} (d {device.drain}, g {device.gate}, "
+            f"s {device.source}, b {device.bulk}) in the {phase}")
     say(f"powerdown: rated output {rated_level:.3f} dBm, within 0.5 dB of it {settle * 1e9:.1f} ns after enable, "
         f"{len(watched)} transistors watched")
 
