@@ -198,9 +198,8 @@ class Resampled:
         return self.cache[node]
 
 
-def phase_peaks(plot, watched, start, stop):
-    """Largest V_DS, V_GD and V_GS from start to stop, each as (volts, device)."""
-    fine = Resampled(plot, start, stop)
+def phase_peaks(fine, watched):
+    """Largest V_DS, V_GD and V_GS of a resampled record, each as (volts, device)."""
     return {"vds": peak_voltage(fine, watched, ("drain", "source"))} | peak_gate_voltages(fine, watched)
 
 
@@ -271,8 +270,9 @@ def measure(folder, vdd):
     }
     worst = {}
     for phase, (plot, start, end) in phases.items():
-        peaks = phase_peaks(plot, watched, start, end)
-        own = phase_peaks(plot, amplifier, start, end)
+        fine = Resampled(plot, start, end)
+        peaks = phase_peaks(fine, watched)
+        own = phase_peaks(fine, amplifier)
         for name, (value, where) in peaks.items():
             say(f"powerdown: {phase} from {start * 1e9:.1f} to {end * 1e9:.1f} ns, largest V_{name[1:].upper()} "
                 f"{value:.4f} V on {where}, within the amplifier {own[name][0]:.4f} V on {own[name][1]}")

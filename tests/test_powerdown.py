@@ -103,7 +103,7 @@ def test_peaks_read_between_coarse_points():
     plot = FakePlot(time, {"d": drain, "g": np.full_like(time, 0.5), "s": np.zeros_like(time)})
     device = Transistor("m1", "d", "g", "s", "0")
 
-    peaks = powerdown.phase_peaks(plot, [device], 5e-9, 15e-9)
+    peaks = powerdown.phase_peaks(powerdown.Resampled(plot, 5e-9, 15e-9), [device])
 
     assert peaks["vds"] == (pytest.approx(2.0, abs=1e-4), "m1")
     assert peaks["vgd"][0] == pytest.approx(1.5, abs=1e-4)
