@@ -34,7 +34,8 @@ set num_threads=1
 * Run at -14 dBm for the turn-on, turn-off and the off current
 * The output level is read from 10-cycle coherent windows against the
 * settled level of the same run, so a 20 ps step and a reltol of 1e-3 are
-* enough. At ss_cold they give the same edge times as 2 ps and 1e-4.
+* enough. At ss_cold on the schematic they give the same edge times as 2 ps
+* and 1e-4.
 echo "powerdown: -14 dBm from 10 ns, enable up at 30 ns and down at 230 ns"
 save v(rf_out) v(src) v(enable) vmeas_vdd#branch vmeas_iref#branch
 option reltol=1e-3
@@ -44,10 +45,10 @@ write powerdown_turn.raw
 destroy all
 
 * Run the rising edge at the rated input and keep every node for the peaks
-* A 10 ps step reads the CG's V_DS 6.6 mV high in the on state at ss_cold,
-* 5 ps 1.9 mV and 2 ps 0.2 mV, against 1 ps. The largest peaks come in the
-* on state and on the falling edge, so only that run takes 5 ps. A reltol of
-* 1e-3 moves no peak by more than 0.1 mV there.
+* A 10 ps step reads the CG's V_DS 6.6 mV high in the on state at ss_cold on
+* the schematic, 5 ps 1.9 mV and 2 ps 0.2 mV, against 1 ps. The largest
+* peaks come in the on state and on the falling edge, so only that run takes
+* 5 ps. A reltol of 1e-3 moves no peak by more than 0.1 mV there.
 echo "powerdown: -3.43 dBm from 2 ns, enable up at 22 ns, every node saved"
 alterparam pav_dbm=-3.43
 alterparam tone_at=2n
