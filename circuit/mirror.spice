@@ -9,13 +9,15 @@
 xrep_cs rep_source follow vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=2 ad=2.475 as=2.475 pd=15.66 ps=15.66
 xrep_cg bias_node cg_ref rep_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=4 ad=4.95 as=4.95 pd=31.32 ps=31.32
 
-* Replica dummies, one finger of the same diffusion each side of both devices
-* Gate and outer strip on vss, inner strip on the replica's own strip (rep_source
-* in both), so that each dummy has two diffusion nets.
-xrep_cs_dummy1 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.7812 as=1.7812 pd=11.725 ps=11.725
-xrep_cs_dummy2 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.7812 as=1.7812 pd=11.725 ps=11.725
-xrep_cg_dummy1 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.7812 as=1.7812 pd=11.725 ps=11.725
-xrep_cg_dummy2 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.7812 as=1.7812 pd=11.725 ps=11.725
+* Replica dummies in the replicas' own diffusions, gates on vss
+* Seven fingers each side of the replica CS, their strips alternately on
+* rep_source and vss so that each has two diffusion nets. They put the CS's
+* fingers 3.67 um from the diffusion ends, where the kit's length-of-diffusion
+* terms match the 11-finger units (make sa-sb). One finger each side of the
+* replica CG, inner strip on rep_source and outer strip on vss.
+xrep_cs_dummies rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=105 nf=14 ad=19.2281 as=19.2281 pd=123.2525 ps=123.2525
+xrep_cg_dummy1 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.3734 as=1.3734 pd=8.8037 ps=8.8038
+xrep_cg_dummy2 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.3734 as=1.3734 pd=8.8037 ps=8.8038
 
 * Follower from the replica drain, 10 to 200 uA
 * A native 5 V device follows with 0.45 to 0.75 V of V_GS despite its body

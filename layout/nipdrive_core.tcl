@@ -374,21 +374,32 @@ proc mirror {} {
     global ymid ybot yrep_cg ybias yvdd yfollow ybias_node ymim xvss yreturn
     global trunk_rep_source trunk_follow trunk_cg_ref yrcg
 
-    # Place the replica CS at the centre of the common centroid, a dummy finger each side
-    set nf 4
+    # Place the replica CS at the centre of the common centroid between seven dummy fingers a side
+    # Its two fingers then sit 3.67 um from the diffusion ends, where the kit's length-of-diffusion
+    # terms give it the 11-finger units' average; with one dummy a side the ratio reads 12.3.
+    set nf 16
+    set even {}
+    set odd {}
+    for {set s 0} {$s <= $nf} {incr s} {
+        if {$s % 2 == 0} {lappend even $s} else {lappend odd $s}
+    }
     place xrep_cs sky130_fd_pr__nfet_01v8 0 $ymid 0 w 7.5 l 0.15 nf $nf viagt 100 viagb 100
-    strip_vias 0 $ymid $nf 1 {0 2 4} upper
-    strip_vias 0 $ymid $nf 1 {1 3} lower
-    half_band metal2 -1.72 1.09 $ymid upper
-    half_band metal2 -0.61 0.61 $ymid lower
-    pad_to_rail [finger_at 0 $nf 1 0] $ymid -1
-    pad_to_rail [finger_at 0 $nf 1 3] $ymid 1
+    strip_vias 0 $ymid $nf 1 $even upper
+    strip_vias 0 $ymid $nf 1 $odd lower
+    set edge [expr {[strip_at 0 $nf 1 $nf] + 0.13}]
+    half_band metal2 -$edge $edge $ymid upper
+    half_band metal2 -$edge $edge $ymid lower
+    for {set f 0} {$f < $nf} {incr f} {
+        if {$f != 7 && $f != 8} {
+            pad_to_rail [finger_at 0 $nf 1 $f] $ymid [expr {$f % 2 ? 1 : -1}]
+        }
+    }
 
     # Take the replica drain to the rep_source trunk
     set left [lindex $trunk_rep_source 0]
     set right [lindex $trunk_rep_source 1]
-    via2 -1.66 [expr {$ymid + 1.0}] -1.36 [expr {$ymid + 3.2}]
-    rect metal3 -1.72 [expr {$ymid + 0.95}] $right [expr {$ymid + 3.25}]
+    via2 -1.6 [expr {$ymid + 1.0}] -1.28 [expr {$ymid + 3.2}]
+    rect metal3 -1.65 [expr {$ymid + 0.95}] $right [expr {$ymid + 3.25}]
     rect metal3 $left [expr {$yrep_cg + 0.4}] $right [expr {$ymid + 3.5}]
     port_label rep_source metal3 $left [expr {$ymid - 4.0}] $right [expr {$ymid - 3.0}]
 
@@ -403,8 +414,8 @@ proc mirror {} {
     # Join both gate pads on the follow trunk, which runs over the replica
     set left [lindex $trunk_follow 0]
     set right [lindex $trunk_follow 1]
-    foreach f {1 2} side {1 -1} {
-        set x [finger_at 0 $nf 1 $f]
+    foreach f {7 8} side {1 -1} {
+        set x [finger_at 0 16 1 $f]
         gate_bar $x $x $ymid $side
         via1 [expr {$x - 0.13}] [expr {$ymid + $side * 3.96}] [expr {$x + 0.13}] [expr {$ymid + $side * 4.22}]
         rect metal2 [expr {min($x, 0) - 0.16}] [expr {$ymid + $side * 3.91}] [expr {max($x, 0) + 0.16}] [expr {$ymid + $side * 4.75}]

@@ -9,19 +9,21 @@ from .crossings import run_bench
 
 OUTPUT = "doc/data/sa_sb.csv"
 CORNER = "tt"
-COLUMNS = ("case", "cs_sa_um", "cs_sb_um", "cg_sa_um", "replica_sa_um", "sd_um", "icore_p_ma", "icore_n_ma",
-           "ratio_p", "ratio_n", "vds_error_mv", "iref_ua", "status")
+COLUMNS = ("case", "cs_sa_um", "cs_sb_um", "cg_sa_um", "replica_cs_sa_um", "replica_cg_sa_um", "sd_um",
+           "icore_p_ma", "icore_n_ma", "ratio_p", "ratio_n", "vds_error_mv", "iref_ua", "status")
 
-# Drawn: every unit's edge finger lies 0.79 um inside its diffusion end, beyond one dummy finger.
-# A CS unit's inner edge faces the other unit of its row, 7.03 um away; the CG rows and the
-# replicas have a dummy at both ends. Gates are 0.33 um apart.
+# Drawn: a CS unit's outer finger lies 0.79 um inside its diffusion end, beyond one dummy finger, and
+# its inner finger faces the row's other unit, 7.03 um away. The CG rows and the replica CG have one
+# dummy at each end (0.79 um), the replica CS seven (3.67 um). Gates are 0.33 um apart.
 SD_UM = 0.33
-DRAWN = {"cs_sa_um": 0.79, "cs_sb_um": 7.03, "cg_sa_um": 0.79, "replica_sa_um": 0.79, "sd_um": SD_UM}
+DRAWN = {"cs_sa_um": 0.79, "cs_sb_um": 7.03, "cg_sa_um": 0.79, "replica_cs_sa_um": 3.67, "replica_cg_sa_um": 0.79,
+         "sd_um": SD_UM}
 NONE = {name: 0 for name in DRAWN}
 
 # One-finger dummies with rings of their own leave every edge finger 0.31 um from its diffusion end
-APART = {"cs_sa_um": 0.31, "cs_sb_um": 0.31, "cg_sa_um": 0.31, "replica_sa_um": 0.31, "sd_um": SD_UM}
-GROUPS = {"cs": ("xcs_p1", "xcs_n1", "xcs_n2", "xcs_p2"), "cg": ("xcg_p", "xcg_n"), "replica": ("xrep_cs", "xrep_cg")}
+APART = {name: 0.31 for name in DRAWN} | {"sd_um": SD_UM}
+GROUPS = {"cs": ("xcs_p1", "xcs_n1", "xcs_n2", "xcs_p2"), "cg": ("xcg_p", "xcg_n"), "replica_cs": ("xrep_cs",),
+          "replica_cg": ("xrep_cg",)}
 
 
 def with_lengths(text, lengths):
@@ -71,7 +73,7 @@ def main(argv=None):
         for name, lengths, netlist in cases:
             say(f"sa-sb: idle at {CORNER}, {name}")
             rows.append(records.attempt(f"sa-sb {name}", {"case": name, **lengths}, lambda: idle(name, netlist, root)))
-        note = f"idle bench at {CORNER}, sa sb sd on the CS, CG and replica devices, replica and CG sb equal to sa"
+        note = f"idle bench at {CORNER}, sa sb sd on the CS, CG and replica devices, sb equal to sa but for the CS units"
         records.write(root / options.output, "make sa-sb (python3 -m nipdrive.sasb)", COLUMNS, rows, note, circuit)
     except (kit.SetupError, MeasurementError, ValueError) as error:
         fail(str(error))
