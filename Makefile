@@ -104,6 +104,12 @@ schematic-rows: layout model
 compress-compare: extract
 	$(PYTHON) -m nipdrive.compresscompare --corners tt ss_cold_hv
 
+# Record peak voltages into loads on the 2:1 and 3:1 VSWR circles, on the extracted core
+.PHONY: loadpull
+JOBS ?= 3
+loadpull: extract
+	$(PYTHON) -m nipdrive.loadpull --corners ff_cold ss_cold ss_cold_hv -j $(JOBS)
+
 # Record the replica ratio at tt with the drawn sa, sb and sd against none
 .PHONY: sa-sb
 sa-sb:

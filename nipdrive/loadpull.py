@@ -1,0 +1,376 @@
+"""Peak voltages into mismatched loads"""
+
+import argparse
+import cmath
+import dataclasses
+import math
+import re
+import resource
+import shutil
+import time
+from concurrent.futures import ProcessPoolExecutor
+
+from . import compress, kit, records, tones
+from .bench import CENTRE_HZ, MeasurementError, ToneBench, fail, say
+from .overdrive import vds_limit
+from .vcgsweep import PEAK_COLUMNS, peaks, watched
+
+CORNERS = ("ff_cold", "ss_cold", "ss_cold_hv")
+VSWRS = (2.0, 3.0)
+PHASES = 8
+LINE_OHM = 50.0
+FLOOR_DB = 10.0
+BISECTIONS = 5
+DATASHEET = "doc/datasheet.md"
+OUTPUT = "doc/data/loadpull.csv"
+RATING_OUTPUT = "doc/data/loadpull_rating.csv"
+LOAD_LINE = re.compile(r"^rload\s+rf_out\s+0\s+50\s*$", re.M | re.I)
+RATED_LINE = re.compile(r"^\|\s*Available input power at rf_in\s*\|\s*(-?\d+(?:\.\d+)?)\s*dBm\s*\|", re.M)
+COLUMNS = ("corner", "vswr", "phase_deg", "load_real_ohm", "load_imag_ohm", "line_ps", "drive", "available_dbm", "output_dbm",
+           "gain_db", *PEAK_COLUMNS, "within_limit", "cpu_s", "status")
+RATING_COLUMNS = ("corner", "vswr", "worst_phase_deg", "rated_dbm", "peak_at_rated_v", "peak_device", "largest_within_dbm",
+                  "reaches_limit_dbm", "smallest_over_dbm", "derating_db", "status")
+
+
+@dataclasses.dataclass(frozen=True)
+class Load:
+    """A resistor of VSWR times 50 ohm behind a lossless 50 ohm line, the k-th of PHASES lengths up to half a wavelength."""
+
+    vswr: float
+    step: int
+
+    @property
+    def resistance(self):
+        return LINE_OHM * self.vswr
+
+    @property
+    def delay_s(self):
+        return self.step / (2 * PHASES * CENTRE_HZ)
+
+    @property
+    def reflection(self):
+        magnitude = (self.vswr - 1) / (self.vswr + 1)
+        return magnitude * cmath.exp(-2j * math.pi * self.step / PHASES)
+
+    @property
+    def phase_deg(self):
+        return round(math.degrees(cmath.phase(self.reflection)) % 360, 6) % 360
+
+    @property
+    def impedance(self):
+        return LINE_OHM * (1 + self.reflection) / (1 - self.reflection)
+
+    def columns(self):
+        return {"vswr": self.vswr, "phase_deg": self.phase_deg, "load_real_ohm": self.impedance.real,
+                "load_imag_ohm": self.impedance.imag, "line_ps": 1e12 * self.delay_s}
+
+    def label(self):
+        return f"{self.vswr:g}:1 at {self.phase_deg:g} degrees"
+
+
+MATCHED = {"vswr": 1.0, "phase_deg": 0.0, "load_real_ohm": LINE_OHM, "load_imag_ohm": 0.0, "line_ps": 0.0}
+
+
+def with_load(deck, load):
+    """The tone bench with its 50 ohm load replaced by the line and resistor of load.
+
+    The line gets large rel and abs so that it does not set a breakpoint at
+    every slope change of its delayed wave. With the defaults, the 2:1 load
+    at 0 degrees stopped ngspice at 5.3 ns with a timestep too small, and the
+    fixed 1 ps step holds the accuracy without those breakpoints.
+    """
+    text, count = LOAD_LINE.subn(f"* Load on a VSWR circle, an ideal line ahead of a resistor\n"
+                                 f"tload rf_out 0 load_end 0 z0={LINE_OHM:g} td={load.delay_s!r} rel=100 abs=100\n"
+                                 f"rload load_end 0 {load.resistance:g}", deck)
+    if count != 1:
+        raise MeasurementError(f"the tone bench has {count} lines 'rload rf_out 0 50', not one")
+    return text
+
+
+class LoadBench(ToneBench):
+    watched = (*ToneBench.watched, "v(load_end)")
+
+    def __init__(self, setup, name, load, saves=()):
+        self.load = load
+        super().__init__(setup, name, CENTRE_HZ, CENTRE_HZ, saves)
+
+    def deck_text(self, f1, f2):
+        return with_load(super().deck_text(f1, f2), self.load)
+
+
+def rated_input(root):
+    """The absolute maximum input of the datasheet, dBm available."""
+    found = RATED_LINE.findall((root / DATASHEET).read_text())
+    if len(found) != 1:
+        raise kit.SetupError(f"{DATASHEET} has {len(found)} rows 'Available input power at rf_in', not one")
+    return float(found[0])
+
+
+def worker_setup(setup, case):
+    """A run folder of its own for one case, beside the corner's header and cells."""
+    folder = setup.folder / case
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(setup.folder / ".spiceinit", folder / ".spiceinit")
+    return dataclasses.replace(setup, folder=folder, environment=setup.environment | {"SPICE_USERINIT_DIR": str(folder)})
+
+
+def drive_row(setup, bench, devices, available_dbm, drive, load, limit):
+    """One transient with the whole run kept, and its row."""
+    started = time.process_time()
+    plot, stop = bench.transient((tones.emf_for_dbm(available_dbm), 0.0), compress.DURATION_S, whole=True)
+    return run_row(setup, plot, stop, devices, drive, load, limit, bench.cpu_seconds[-1] + time.process_time() - started)
+
+
+def run_row(setup, plot, stop, devices, drive, load, limit, cpu):
+    """The row of one whole run: the load, the drive, the power into the resistor and the peaks."""
+    started = time.process_time()
+    source = tones.phasors(plot.scale, plot["src"], stop, compress.DURATION_S, [CENTRE_HZ])[0]
+    if load is None:
+        output = tones.dbm(tones.phasors(plot.scale, plot["rf_out"], stop, compress.DURATION_S, [CENTRE_HZ])[0])
+    else:
+        output = tones.dbm(tones.phasors(plot.scale, plot["v(load_end)"], stop, compress.DURATION_S, [CENTRE_HZ])[0], load.resistance)
+    row = {"corner": setup.corner, **(MATCHED if load is None else load.columns()), "drive": drive,
+           "available_dbm": float(tones.available_dbm(source)), "output_dbm": float(output)}
+    row["gain_db"] = row["output_dbm"] - row["available_dbm"]
+    row |= peaks(plot, devices)
+    row["within_limit"] = "yes" if worst_peak(row) <= limit else "no"
+    row["cpu_s"] = cpu + time.process_time() - started
+    row["status"] = "ok"
+    say(f"loadpull: {setup.corner}, {'1:1' if load is None else load.label()}, {drive} drive {row['available_dbm']:.2f} dBm, "
+        f"output {row['output_dbm']:.2f} dBm, V_DS {row['vds_peak_v']:.4f} V on {row['vds_device']}, "
+        f"V_GD {row['vgd_peak_v']:.4f} V, {row['cpu_s']:.0f} s CPU")
+    return row
+
+
+def worst_peak(row):
+    return max(row["vds_peak_v"], row["vgd_peak_v"])
+
+
+def failed(case, error):
+    reason = " ".join(str(error).split())[:300] or type(error).__name__
+    say(f"loadpull: {case.get('corner')} {case.get('vswr', '')} {case.get('drive', '')}: failed, {reason}")
+    return {**case, "status": f"failed: {reason}"}
+
+
+def matched(setup, rated, limit):
+    """The 50 ohm P1dB drive of a corner by the secant search, and rows at it and at the rated input."""
+    setup = worker_setup(setup, "matched")
+    case = {"corner": setup.corner, **MATCHED}
+    rows = []
+    try:
+        devices, nodes = watched(setup)
+        with ToneBench(setup, "loadpull", CENTRE_HZ, CENTRE_HZ, nodes) as bench:
+            started = time.process_time()
+            search = compress.SecantSearch(bench, setup.vdd, "save " + " ".join(bench.watched))
+            final = search.run()
+            cpu = bench.session.cpu_seconds() + time.process_time() - started
+            rows.append(run_row(setup, final.plot, final.stop, devices, "p1db", None, limit, cpu))
+
+            # Keep every node for the rated run too
+            bench.saves = search.full_saves
+            rows.append(drive_row(setup, bench, devices, rated, "rated", None, limit))
+    except records.CASE_ERRORS as error:
+        rows.append(failed(case | {"drive": "p1db" if not rows else "rated"}, error))
+    return rows
+
+
+def mismatched(setup, load, drives, limit):
+    """Rows of one load at each (name, available dBm) drive, in one ngspice session."""
+    setup = worker_setup(setup, f"vswr{load.vswr:g}_step{load.step}")
+    rows = []
+    try:
+        devices, nodes = watched(setup)
+        with LoadBench(setup, "loadpull", load, nodes) as bench:
+            for drive, level in drives:
+                rows.append(drive_row(setup, bench, devices, level, drive, load, limit))
+    except records.CASE_ERRORS as error:
+        done = {row["drive"] for row in rows}
+        rows += [failed({"corner": setup.corner, **load.columns(), "drive": drive, "available_dbm": level}, error)
+                 for drive, level in drives if drive not in done]
+    return rows
+
+
+def bisect(setup, load, known, rated, limit):
+    """Rows of a fixed number of halvings of the drive between a level within the limit and the rated input."""
+    setup = worker_setup(setup, f"vswr{load.vswr:g}_step{load.step}_bisection")
+    rows = []
+    try:
+        devices, nodes = watched(setup)
+        with LoadBench(setup, "loadpull", load, nodes) as bench:
+            below = [row["available_dbm"] for row in known if row["within_limit"] == "yes" and row["available_dbm"] < rated]
+            if below:
+                low = max(below)
+            else:
+                row = drive_row(setup, bench, devices, rated - FLOOR_DB, "floor", load, limit)
+                rows.append(row)
+                if row["within_limit"] != "yes":
+                    raise MeasurementError(f"every device is not within {limit:g} V even at {rated - FLOOR_DB:.2f} dBm")
+                low = row["available_dbm"]
+            high = rated
+            for count in range(1, BISECTIONS + 1):
+                row = drive_row(setup, bench, devices, (low + high) / 2, f"bisection {count}", load, limit)
+                rows.append(row)
+                if row["within_limit"] == "yes":
+                    low = row["available_dbm"]
+                else:
+                    high = row["available_dbm"]
+    except records.CASE_ERRORS as error:
+        rows.append(failed({"corner": setup.corner, **load.columns(), "drive": f"bisection {len(rows) + 1}"}, error))
+    return rows
+
+
+def run_all(pool, jobs):
+    """Results of (function, arguments) jobs in order.
+
+    A worker that dies or raises fails its own case, which is kept as a row,
+    so that an unattended run still writes the cases that finished.
+    """
+    futures = [pool.submit(function, *arguments) for function, arguments in jobs]
+    results = []
+    for future, (function, arguments) in zip(futures, jobs):
+        case = {"corner": arguments[0].corner}
+        if len(arguments) > 1 and isinstance(arguments[1], Load):
+            case |= arguments[1].columns()
+        try:
+            results.append(future.result())
+        except Exception as error:
+            results.append([failed(case | {"drive": f"{function.__name__} run"}, error)])
+    return results
+
+
+def worst_at_rated(rows, corner, vswr):
+    """The row of the worst phase at the rated input, or None when a case of the circle failed."""
+    case = [row for row in rows if row["corner"] == corner and row.get("vswr") == vswr]
+    at_rated = [row for row in case if row.get("drive") == "rated" and row["status"] == "ok"]
+    if any(row["status"] != "ok" for row in case) or len(at_rated) < PHASES:
+        return None
+    return max(at_rated, key=worst_peak)
+
+
+def rating(rows, rated, limit):
+    """For each corner and VSWR, the worst phase at the rated input and the largest input there within the limit.
+
+    A corner or circle with any failed case gets no rating.
+    """
+    found = []
+    for corner in dict.fromkeys(row["corner"] for row in rows):
+        for vswr in VSWRS:
+            case = [row for row in rows if row["corner"] == corner and row.get("vswr") == vswr]
+            entry = {"corner": corner, "vswr": vswr, "rated_dbm": rated}
+            worst = worst_at_rated(rows, corner, vswr)
+            if worst is None:
+                found.append(entry | {"status": "failed: not every case of this circle ran"})
+                continue
+            entry |= {"worst_phase_deg": worst["phase_deg"], "peak_at_rated_v": worst_peak(worst),
+                      "peak_device": worst["vds_device"] if worst["vds_peak_v"] >= worst["vgd_peak_v"] else worst["vgd_device"]}
+            levels = sorted((row["available_dbm"], worst_peak(row)) for row in case if row["phase_deg"] == worst["phase_deg"])
+            within = [level for level, peak in levels if peak <= limit]
+            over = [level for level, peak in levels if peak > limit]
+            entry["largest_within_dbm"] = max(within) if within else None
+            entry["smallest_over_dbm"] = min(over) if over else None
+            if worst_peak(worst) <= limit:
+                entry |= {"derating_db": 0.0, "status": "ok"}
+            elif not within or (over and max(within) > min(over)):
+                entry["status"] = "failed: the drives at the worst phase do not bracket the limit"
+            else:
+                low, high = max(within), min(over)
+                low_peak, high_peak = dict(levels)[low], dict(levels)[high]
+                entry["reaches_limit_dbm"] = low + (limit - low_peak) / (high_peak - low_peak) * (high - low)
+                entry |= {"derating_db": rated - low, "status": "ok"}
+            found.append(entry)
+
+    # Take the least input of every corner for each circle
+    for vswr in VSWRS:
+        entries = [entry for entry in found if entry["vswr"] == vswr]
+        if any(entry["status"] != "ok" for entry in entries) or not entries:
+            found.append({"corner": "every", "vswr": vswr, "rated_dbm": rated, "status": "failed: a corner has no rating"})
+            continue
+        least = min(entries, key=lambda entry: entry["largest_within_dbm"] if entry["derating_db"] else rated)
+        found.append({"corner": "every", "vswr": vswr, "rated_dbm": rated, "worst_phase_deg": least.get("worst_phase_deg"),
+                      "peak_at_rated_v": max(entry["peak_at_rated_v"] for entry in entries), "peak_device": least["peak_device"],
+                      "largest_within_dbm": rated - least["derating_db"], "reaches_limit_dbm": least.get("reaches_limit_dbm"),
+                      "derating_db": least["derating_db"], "status": "ok"})
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m nipdrive.loadpull",
+                                     description="Peak V_DS and V_GD of every device into loads on the 2:1 and 3:1 VSWR circles.")
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--view", choices=kit.VIEWS, default="extracted")
+    parser.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once")
+    options = parser.parse_args(argv)
+    started = time.monotonic()
+    try:
+        root = kit.project_root()
+        limit = vds_limit(root)
+        rated = rated_input(root)
+        text, circuit = kit.netlist_text(root, options.view), records.revision(root)
+        setups = {corner: kit.standalone("loadpull", corner, root=root, netlist=text, view=options.view) for corner in options.corners}
+        loads = [Load(vswr, step) for vswr in VSWRS for step in range(1, PHASES + 1)]
+        say(f"loadpull: {len(options.corners)} corners, {len(loads)} loads, rated input {rated:g} dBm, limit {limit:g} V, "
+            f"{options.jobs} runs at once")
+
+        with ProcessPoolExecutor(max(1, options.jobs)) as pool:
+
+            # Find each corner's P1dB drive into 50 ohm
+            rows = [row for found in run_all(pool, [(matched, (setups[corner], rated, limit)) for corner in options.corners])
+                    for row in found]
+            drives = {row["corner"]: row["available_dbm"] for row in rows if row.get("drive") == "p1db" and row["status"] == "ok"}
+
+            # Run every load at the P1dB drive and the rated input
+            jobs = []
+            for corner in options.corners:
+                levels = ([("p1db", drives[corner])] if corner in drives else []) + [("rated", rated)]
+                jobs += [(mismatched, (setups[corner], load, levels, limit)) for load in loads]
+                if corner not in drives:
+                    rows += [{"corner": corner, **load.columns(), "drive": "p1db", "status": "failed: no P1dB drive at this corner"}
+                             for load in loads]
+            rows += [row for found in run_all(pool, jobs) for row in found]
+
+            # Bisect the drive at the worst phase of each circle
+            jobs = []
+            for corner in options.corners:
+                for vswr in VSWRS:
+                    worst = worst_at_rated(rows, corner, vswr)
+                    if worst is None or worst_peak(worst) <= limit:
+                        continue
+                    load = next(load for load in loads if load.vswr == vswr and load.phase_deg == worst["phase_deg"])
+                    known = [row for row in rows if row["corner"] == corner and row.get("vswr") == vswr
+                             and row.get("phase_deg") == load.phase_deg and row["status"] == "ok"]
+                    jobs.append((bisect, (setups[corner], load, known, rated, limit)))
+            rows += [row for found in run_all(pool, jobs) for row in found]
+
+        ratings = rating(rows, rated, limit)
+        order = {"p1db": 0, "rated": 1}
+        rows.sort(key=lambda row: (options.corners.index(row["corner"]), row.get("vswr", 0), row.get("phase_deg") or 0,
+                                   order.get(row.get("drive"), 2), row.get("available_dbm") or 0))
+        usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+        cpu = sum(use.ru_utime + use.ru_stime for use in usage)
+        wall = time.monotonic() - started
+
+        view = "extracted core" if options.view == "extracted" else "schematic transistors"
+        command = f"make loadpull (python3 -m nipdrive.loadpull --corners {' '.join(options.corners)} -j {options.jobs})"
+        note = (f"the amplifier's devices (dummies included) over each whole run, loads as a {LINE_OHM:g} ohm lossless line "
+                f"ahead of {', '.join(f'{LINE_OHM * vswr:g}' for vswr in VSWRS)} ohm, {cpu:.0f} s CPU and {wall:.0f} s wall in all")
+        records.write(root / OUTPUT, command, COLUMNS, rows, note, circuit, view=view)
+        records.write(root / RATING_OUTPUT, command, RATING_COLUMNS, ratings,
+                      f"available input against the {limit:g} V limit on V_DS and V_GD at the worst phase of each circle", circuit, view=view)
+    except (kit.SetupError, MeasurementError, ValueError, KeyError) as error:
+        fail(str(error))
+
+    # Report the rating
+    say(f"loadpull: {cpu:.0f} s CPU, {wall:.0f} s wall")
+    for entry in ratings:
+        if entry["status"] != "ok":
+            say(f"loadpull: {entry['corner']} {entry['vswr']:g}:1, {entry['status']}")
+            continue
+        say(f"loadpull: {entry['corner']} {entry['vswr']:g}:1, worst phase {entry['worst_phase_deg']:g} degrees, "
+            f"{entry['peak_at_rated_v']:.4f} V at the rated input, every device within {limit:g} V up to "
+            f"{entry['largest_within_dbm']:.2f} dBm")
+    if any(entry["status"] != "ok" for entry in ratings) or any(row["status"] != "ok" for row in rows):
+        fail("loadpull: some cases failed, see the record")
+
+
+if __name__ == "__main__":
+    main()
