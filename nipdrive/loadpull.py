@@ -20,7 +20,10 @@ VSWRS = (2.0, 3.0)
 PHASES = 8
 LINE_OHM = 50.0
 FLOOR_DB = 10.0
-BISECTIONS = 5
+BISECTIONS = 4
+
+# The mismatched runs keep 25 cycles after the 20 ns settling, against compress's 121
+RECORD_S = 25 / CENTRE_HZ
 DATASHEET = "doc/datasheet.md"
 OUTPUT = "doc/data/loadpull.csv"
 RATING_OUTPUT = "doc/data/loadpull_rating.csv"
@@ -117,18 +120,18 @@ def worker_setup(setup, case):
 def drive_row(setup, bench, devices, available_dbm, drive, load, limit):
     """One transient with the whole run kept, and its row."""
     started = time.process_time()
-    plot, stop = bench.transient((tones.emf_for_dbm(available_dbm), 0.0), compress.DURATION_S, whole=True)
-    return run_row(setup, plot, stop, devices, drive, load, limit, bench.cpu_seconds[-1] + time.process_time() - started)
+    plot, stop = bench.transient((tones.emf_for_dbm(available_dbm), 0.0), RECORD_S, whole=True)
+    return run_row(setup, plot, stop, RECORD_S, devices, drive, load, limit, bench.cpu_seconds[-1] + time.process_time() - started)
 
 
-def run_row(setup, plot, stop, devices, drive, load, limit, cpu):
+def run_row(setup, plot, stop, duration, devices, drive, load, limit, cpu):
     """The row of one whole run: the load, the drive, the power into the resistor and the peaks."""
     started = time.process_time()
-    source = tones.phasors(plot.scale, plot["src"], stop, compress.DURATION_S, [CENTRE_HZ])[0]
+    source = tones.phasors(plot.scale, plot["src"], stop, duration, [CENTRE_HZ])[0]
     if load is None:
-        output = tones.dbm(tones.phasors(plot.scale, plot["rf_out"], stop, compress.DURATION_S, [CENTRE_HZ])[0])
+        output = tones.dbm(tones.phasors(plot.scale, plot["rf_out"], stop, duration, [CENTRE_HZ])[0])
     else:
-        output = tones.dbm(tones.phasors(plot.scale, plot["v(load_end)"], stop, compress.DURATION_S, [CENTRE_HZ])[0], load.resistance)
+        output = tones.dbm(tones.phasors(plot.scale, plot["v(load_end)"], stop, duration, [CENTRE_HZ])[0], load.resistance)
     row = {"corner": setup.corner, **(MATCHED if load is None else load.columns()), "drive": drive,
            "available_dbm": float(tones.available_dbm(source)), "output_dbm": float(output)}
     row["gain_db"] = row["output_dbm"] - row["available_dbm"]
@@ -164,13 +167,14 @@ def matched(setup, rated, limit):
             search = compress.SecantSearch(bench, setup.vdd, "save " + " ".join(bench.watched))
             final = search.run()
             cpu = bench.session.cpu_seconds() + time.process_time() - started
-            rows.append(run_row(setup, final.plot, final.stop, devices, "p1db", None, limit, cpu))
+            rows.append(run_row(setup, final.plot, final.stop, compress.DURATION_S, devices, "p1db", None, limit, cpu))
 
-            # Keep every node for the rated run too
+            # Repeat the P1dB drive on the short record to check it against the search's run
             bench.saves = search.full_saves
+            rows.append(drive_row(setup, bench, devices, final.available_dbm, "p1db short", None, limit))
             rows.append(drive_row(setup, bench, devices, rated, "rated", None, limit))
     except records.CASE_ERRORS as error:
-        rows.append(failed(case | {"drive": "p1db" if not rows else "rated"}, error))
+        rows.append(failed(case | {"drive": ("p1db", "p1db short", "rated")[min(len(rows), 2)]}, error))
     return rows
 
 
@@ -342,16 +346,18 @@ def main(argv=None):
             rows += [row for found in run_all(pool, jobs) for row in found]
 
         ratings = rating(rows, rated, limit)
-        order = {"p1db": 0, "rated": 1}
+        order = {"p1db": 0, "p1db short": 1, "rated": 2}
         rows.sort(key=lambda row: (options.corners.index(row["corner"]), row.get("vswr", 0), row.get("phase_deg") or 0,
-                                   order.get(row.get("drive"), 2), row.get("available_dbm") or 0))
+                           order.get(row.get("drive"), 3), row.get("available_dbm") or 0))
         usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
         cpu = sum(use.ru_utime + use.ru_stime for use in usage)
         wall = time.monotonic() - started
 
         view = "extracted core" if options.view == "extracted" else "schematic transistors"
         command = f"make loadpull (python3 -m nipdrive.loadpull --corners {' '.join(options.corners)} -j {options.jobs})"
-        note = (f"the amplifier's devices (dummies included) over each whole run, loads as a {LINE_OHM:g} ohm lossless line "
+        note = (f"the amplifier's devices (dummies included) over each whole run, {1e9 * (ToneBench.settle + RECORD_S):.1f} ns "
+                f"except the 50 ohm P1dB row of the search ({1e9 * (ToneBench.settle + compress.DURATION_S):.0f} ns), "
+                f"loads as a {LINE_OHM:g} ohm lossless line "
                 f"ahead of {', '.join(f'{LINE_OHM * vswr:g}' for vswr in VSWRS)} ohm, {cpu:.0f} s CPU and {wall:.0f} s wall in all")
         records.write(root / OUTPUT, command, COLUMNS, rows, note, circuit, view=view)
         records.write(root / RATING_OUTPUT, command, RATING_COLUMNS, ratings,
