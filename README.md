@@ -59,18 +59,63 @@ Both configurations ended in SIGNOFF PASS in that run. The drawn core's own, `si
 
 ![nipdrive_core layout](doc/layout.png)
 
-layout/nipdrive_core.tcl draws the core in Magic from the kit's device generators, and `make layout` writes it to build/layout (no layout file is committed). The cell is 6638 um^2, most of it the compensation MIM.
+layout/nipdrive_core.tcl draws the core in Magic from the kit's device generators, and `make layout` writes it to build/layout (no layout file is committed). The cell is 6848 um^2, most of it the compensation MIM.
 
 | Part | Placement |
 |---|---|
-| CS pair | p1 n1 over n2 p2, each an 11-finger unit, a common centroid with the 2-finger replica CS at its centre and a dummy at each row end |
-| CG pair | one 32-finger row a side above the CS array, sources outermost, dummies on the CG source |
-| R_CG | between the two CG rows, beside the CG gate strap |
-| Mirror | replica CG, native follower (its thick-oxide ring at least 1.7 um from the thin rings), tracking sink and copy below the CS array |
+| CS pair | p1 n1 over n2 p2 in two rows, a common centroid with the replica CS at its centre; each row is one 26-finger diffusion (dummy, 11-finger unit, two dummies, 11-finger unit, dummy) in one guard ring |
+| CG pair | one 34-finger diffusion a side above the CS rows (dummy, 32 fingers with the sources outermost, dummy) in one guard ring, with R_CG between the two |
+| Replica | the replica CS as 2 fingers between seven dummy fingers a side, and the replica CG as 4 fingers between two dummies, each one diffusion in one ring |
+| Mirror | replica CG, native follower (its thick-oxide ring at least 1.7 um from the thin rings), tracking sink and copy below the CS rows |
+| Power-down switches | xpd_iref as two 28-finger halves, each in its own n-well, left of the CS rows, with the enable inverter and the bias_node pull-down below it; the cs_bias pull-down above the isolating resistor; the copy load's foot switch above the copy load |
 | Compensation MIM | four 20 um units at the bottom, with the 200 um sink as ten 20 um segments beside them |
+| Source return | a metal4 bar below the CS rows with a vss port at each end of the cell |
 | Substrate ring | around the whole cell, on vss |
 
-The halves are mirror images. The CS drains run on 2 um metal3 and cross on 2 um metal4, and the drain, source and supply straps are at least 2 um wide for the 5.5 mA of each side. A common centroid of ABBA over BAAB would need four equal units a side, which 22 fingers don't divide into, so the array is the 2 by 2 one above. Every port is labelled on metal in the top cell. signoff/nipdrive_core.toml holds the drawn core to zero DRC errors in KLayout's and Magic's decks, an LVS match with netgen and the gain row on its extracted netlist (capacitance only), and `make layout-plot` draws the picture.
+The halves are mirror images. A common centroid of ABBA over BAAB would need four equal units a side, which 22 fingers don't divide into, so the array is the 2 by 2 one above. Every port, bias_node and enable included, is labelled on metal in the top cell. signoff/nipdrive_core.toml holds the drawn core to zero DRC errors in KLayout's and Magic's decks, an LVS match with netgen and the gain row on its extracted netlist (capacitance only), and `make layout-plot` draws the picture.
+
+### Rows and dummies
+
+The generator draws a multi-finger device as one diffusion with a gate contact on every finger and no gate wiring, so each row is one generated device and the script joins each unit's gate contacts in metal1 and takes the dummies' contacts to the ring rails. Each unit ends in a vss strip at its outer end and a drain strip at its inner end, because 11 fingers are odd. A dummy therefore has its gate and one strip on vss and its other strip on the drain of the unit it guards. A CG dummy has its inner strip on the CG source, never on a drain, which swings to 2.6 V, and its outer strip on vss. Magic gives a device whose source and drain share a net the whole node's diffusion, which is why no dummy has both strips on one net.
+
+`make junctions` (part of `make test`) compares the drain and source area and perimeter of every net of build/extracted/nipdrive_core.spice with the schematic's and fails on a deviation above 10% or a net missing on either side. The schematic's ad, as, pd and ps are those of the drawn devices, and every net agrees within 0.1%.
+
+The kit's model takes sa, sb and sd, the distances from a device's edge gates to its diffusion ends and between its gates, but neither the schematic nor the extracted netlist gives them. `make sa-sb` runs the schematic idle bench at tt with the drawn lengths against none and writes doc/data/sa_sb.csv.
+
+| Case | CS units, sa and sb | Replica CS | Side current | Replica ratio | Replica V_DS error |
+|---|---|---|---|---|---|
+| none | 0 | 0 | 5.325 mA | 11.006 | -1.0 mV |
+| drawn | 0.79 and 7.03 um | 3.67 um | 5.346 mA | 11.033 | -10.4 mV |
+| one-finger dummies in rings of their own | 0.31 um | 0.31 um | 6.438 mA | 13.346 | +1.3 mV |
+
+A replica CS with one dummy a side would read about 12.3, because its two fingers sit near the diffusion ends and the units' fingers mostly don't, so the replica CS has seven dummies a side.
+
+### Source return
+
+Each side's vss bus collects one unit of each half (p1 and n2 on the left, n1 and p2 on the right), so both buses carry one side's current. The buses are metal2 and metal3 in parallel, and metal4 below the lower row, and they drop onto the return bar, whose two ends are the vss ports. The replica CS source has a metal2 strap of its own to the middle of the lower row's vss band, where the currents of n2 and p2 part, so no core current flows past it. The iref switch xpd_iref takes its 500 uA from the iref port on 1.55 um of metal3 and hands it to bias_node on 1 um of metal3 and metal4, about 3 ohm of wiring in series with the device's 25 ohm at ss_cold.
+
+### Electromigration
+
+The kit's standard-cell technology LEF (sky130_fd_sc_hd__nom.tlef) gives the DC average current at a junction temperature of 90 C: 2.8 mA/um for met1 and met2, 6.8 mA/um for met3 and met4, 0.29 mA a via1 cut and 0.48 mA a via2 or via3 cut. The straps must hold at 125 C. By Black's law the median time to failure scales as J^-n exp(Ea/kT), so with n = 2 the current density that keeps the 90 C lifetime at 125 C is exp((Ea/2k)(1/398.15 K - 1/363.15 K)) of the 90 C figure: 0.374 for an activation energy of 0.7 eV and 0.282 for 0.9 eV. The straps are sized to 0.282, so they hold for either: 0.79 mA/um for met1 and met2, 1.92 mA/um for met3 and met4, 0.082 mA a via1 cut and 0.136 mA a via2 or via3 cut.
+
+The currents come from `signoff sim signoff/nipdrive.toml compress --corner ff_cold --samples 0 -j 1 --schematic` on the circuit at f750f58, ff_cold (1.89 V, -40 C) being the corner with the most current. At its operating point each side carries 5.34 mA and the mirror 0.20 mA. At P1dB it gives pdc_mw 30.54, which is 15.67 mA into vdd and 0.48 mA into iref, so each side averages 7.74 mA. A unit carries half of its side. Via counts are those of the built GDS. The margin is the allowance at 125 C over the P1dB current, less one.
+
+| Strap | Metal | Width | Vias | Idle | P1dB | Allowance at 125 C | Margin |
+|---|---|---|---|---|---|---|---|
+| CG drain to the drain port | met2 band, met3 to the edge | 3.2 um, 16.1 um | 144 via1, 120 via2 | 5.34 mA | 7.74 mA | 11.8 mA (vias) | +52% |
+| CG source band | met2 and met3 | 3.2 um each | 153 via1, 128 via2 | 5.34 mA | 7.74 mA | 8.68 mA | +12% |
+| CG source onto the upper unit's drain band | met3 | 4.2 um | | 2.67 mA | 3.87 mA | 8.01 mA | +107% |
+| CG source to the lower unit: feed, lane and trunk | met4, met4, met3 | 2.6 um each | 42 via3 at the CG row, 36 at the trunk | 2.67 mA | 3.87 mA | 4.88 mA (via3) | +26% |
+| CS unit drain band | met2 and met3 | 3.2 um each | 54 via1, 40 via2 | 2.67 mA | 3.87 mA | 4.43 mA (vias) | +14% |
+| CS unit vss band | met2 and met3 | 3.2 um each | 54 via1, 32 via2 | 2.67 mA | 3.87 mA | 4.34 mA (via2) | +12% |
+| Upper row vss to the bus | met3 | 3.2 um | | 2.67 mA | 3.87 mA | 6.15 mA | +59% |
+| Lower row vss to the bus | met4 | 3.2 um | 77 via3 a unit | 2.67 mA | 3.87 mA | 6.15 mA | +59% |
+| vss bus, each side | met2 and met3 | 2.9 and 3.9 um | via2 along it, 234 via3 to the bar | 5.34 mA | 7.74 mA | 9.78 mA | +26% |
+| Return bar to each vss port | met4 | 4.6 um | | 5.34 mA | 7.74 mA | 8.84 mA | +14% |
+| Replica CS source strap | met2 | 1.0 um | | 0.48 mA | 0.48 mA | 0.79 mA | +65% |
+| iref to xpd_iref's sources | met3 trunk, met2 bands | 1.55 um, 1.9 um a half | 3 via2 and 75 via1 a half | 0.48 mA | 0.48 mA | 0.41 mA a half (via2) | +69% |
+| xpd_iref's drains to bias_node | met3 trunk, met4 bus | 1.0 um each | 3 via2 a half, 4 via3 | 0.48 mA | 0.48 mA | 0.54 mA (via3) | +13% |
+| Mirror vdd bus | met2 | 2.0 um | | 0.20 mA | 0.20 mA | 1.58 mA | +690% |
 
 ## Blocks
 
