@@ -27,15 +27,15 @@ xcs_dummy7 source_n vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.6
 xcs_dummy8 source_n vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.6 as=1.6 pd=10.4267 ps=10.4267
 
 * CG pair, 32 fingers per side (1.45 times the CS); the even count puts the sources outermost
-xcg_p drain_p cg_gate source_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=32 ad=39.6 as=39.6 pd=250.56 ps=250.56
-xcg_n drain_n cg_gate source_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=32 ad=39.6 as=39.6 pd=250.56 ps=250.56
+xcg_p drain_p cg_gate source_p vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=32 ad=39.6 as=42.075 pd=250.56 ps=266.22
+xcg_n drain_n cg_gate source_n vss sky130_fd_pr__nfet_01v8 l=0.15 w=240 nf=32 ad=39.6 as=42.075 pd=250.56 ps=266.22
 
 * CG edge dummies: inner strip on the CG source, never on a drain, which swings
 * to 2.6 V, and gate and outer strip on vss. Magic gives a device whose drain and
 * source share a net the whole node's diffusion, so the two strips differ.
-xcg_dummy_p1 source_p vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.6 as=1.6 pd=10.4267 ps=10.4267
-xcg_dummy_p2 source_p vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.6 as=1.6 pd=10.4267 ps=10.4267
-xcg_dummy_n1 source_n vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.6 as=1.6 pd=10.4267 ps=10.4267
-xcg_dummy_n2 source_n vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.6 as=1.6 pd=10.4267 ps=10.4267
+xcg_dummy_p1 source_p vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=0.3625 as=1.6 pd=2.5967 ps=10.4267
+xcg_dummy_p2 source_p vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=0.3625 as=1.6 pd=2.5967 ps=10.4267
+xcg_dummy_n1 source_n vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=0.3625 as=1.6 pd=2.5967 ps=10.4267
+xcg_dummy_n2 source_n vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=0.3625 as=1.6 pd=2.5967 ps=10.4267
 
 .ends cascode_pair

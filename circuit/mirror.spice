@@ -7,7 +7,7 @@
 * sits 0.4 V below the core CG drains, and the lower current density offsets
 * the drain-induced barrier lowering that would pull rep_source 15 to 33 mV low.
 xrep_cs rep_source follow vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=15 nf=2 ad=2.475 as=2.475 pd=15.66 ps=15.66
-xrep_cg bias_node cg_ref rep_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=4 ad=4.95 as=4.95 pd=31.32 ps=31.32
+xrep_cg bias_node cg_ref rep_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=4 ad=4.95 as=7.425 pd=31.32 ps=46.98
 
 * Replica dummies in the replicas' own diffusions, gates on vss
 * Seven fingers each side of the replica CS, their strips alternately on
@@ -16,8 +16,8 @@ xrep_cg bias_node cg_ref rep_source vss sky130_fd_pr__nfet_01v8 l=0.15 w=30 nf=4
 * terms match the 11-finger units (make sa-sb). One finger each side of the
 * replica CG, inner strip on rep_source and outer strip on vss.
 xrep_cs_dummies rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=105 nf=14 ad=19.2281 as=19.2281 pd=123.2525 ps=123.2525
-xrep_cg_dummy1 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.3734 as=1.3734 pd=8.8037 ps=8.8038
-xrep_cg_dummy2 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=1.3734 as=1.3734 pd=8.8037 ps=8.8038
+xrep_cg_dummy1 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=0.1359 as=1.3734 pd=0.9737 ps=8.8038
+xrep_cg_dummy2 rep_source vss vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7.5 nf=1 ad=0.1359 as=1.3734 pd=0.9737 ps=8.8038
 
 * Follower from the replica drain, 10 to 200 uA
 * A native 5 V device follows with 0.45 to 0.75 V of V_GS despite its body
