@@ -29,18 +29,18 @@ def test_core_cg_scales_by_strips(product, scale):
         found = geometry(copy, "cascode_pair", device)
         assert found["w"] == pytest.approx(240 * scale)
         assert found["nf"] == 32 * scale
-        assert found["ad"] == pytest.approx(2.175 * 16 * scale, rel=1e-4)
-        assert found["as"] == pytest.approx(2.175 * (16 * scale + 1), rel=1e-4)
-        assert found["pd"] == pytest.approx(15.58125 * 16 * scale, rel=1e-4)
-        assert found["ps"] == pytest.approx(15.58125 * (16 * scale + 1), rel=1e-4)
+        assert found["ad"] == pytest.approx(2.475 * 16 * scale, rel=1e-4)
+        assert found["as"] == pytest.approx(2.475 * (16 * scale + 1), rel=1e-4)
+        assert found["pd"] == pytest.approx(15.66 * 16 * scale, rel=1e-4)
+        assert found["ps"] == pytest.approx(15.66 * (16 * scale + 1), rel=1e-4)
 
 
 def test_replica_cg_tracks(product):
     found = geometry(cgwidth.scaled(product, 4), "mirror", "xrep_cg")
 
     assert (found["w"], found["nf"]) == (120, 16)
-    assert found["ad"] == pytest.approx(2.175 * 8, rel=1e-4)
-    assert found["as"] == pytest.approx(2.175 * 9, rel=1e-4)
+    assert found["ad"] == pytest.approx(2.475 * 8, rel=1e-4)
+    assert found["as"] == pytest.approx(2.475 * 9, rel=1e-4)
 
 
 def test_other_devices_stay(product):
