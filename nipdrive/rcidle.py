@@ -16,23 +16,28 @@ OUTPUT = "doc/data/rc_idle.csv"
 FIGURES = ("power_mw", "ratio_p", "ratio_n", "vds_error_mv", "iref_headroom_v")
 COLUMNS = ("corner", *FIGURES, "rows_missed", "status")
 
-# A corner's run can take several minutes on the resistive core
-TIMEOUT_S = 3600
+# The resistive core has some 11,000 resistors, and the idle bench ran past 30 minutes of CPU on it at tt,
+# so its run gets longer than signoff's default 30 minutes
+BENCH_MINUTES = 120
+TIMEOUT_S = (BENCH_MINUTES + 10) * 60
 
 SUMMARY = re.compile(r"^idle (\w+): (.*)$", re.M)
 ROW = re.compile(r"^row (\w+), (.+?): .* at (\w+)$", re.M)
 
 
 def rc_configuration(text):
-    """signoff/nipdrive.toml with the core's parasitics set to "rc", and nothing else changed."""
+    """signoff/nipdrive.toml with the core's parasitics set to "rc" and the idle bench given BENCH_MINUTES."""
     blocks = re.split(r"(?m)^(?=\[)", text)
-    changed = 0
+    changed = timed = 0
     for index, block in enumerate(blocks):
         if block.startswith("[[cell]]") and re.search(rf'(?m)^name = "{CELL}"$', block):
             block, count = re.subn(r'(?m)^parasitics = "c"$', 'parasitics = "rc"', block)
             blocks[index], changed = block, changed + count
-    if changed != 1:
-        raise ValueError(f'expected one parasitics = "c" in the [[cell]] of {CELL}, found {changed}')
+        elif block.startswith("[[bench]]") and re.search(r'(?m)^name = "idle"$', block) and "minutes" not in block:
+            blocks[index], timed = block.rstrip("\n") + f"\nminutes = {BENCH_MINUTES}\n\n", timed + 1
+    if changed != 1 or timed != 1:
+        raise ValueError(f'expected one parasitics = "c" in the [[cell]] of {CELL} and one idle [[bench]] without minutes, '
+                         f"found {changed} and {timed}")
     return "".join(blocks)
 
 
@@ -40,7 +45,8 @@ def write_configuration(root):
     source = root / kit.CONFIGURATION
     path = root / CONFIGURATION
     path.parent.mkdir(parents=True, exist_ok=True)
-    heading = f"# made by: make rc-idle, a copy of {kit.CONFIGURATION} with parasitics = \"rc\" on {CELL}\n"
+    heading = (f"# made by: make rc-idle, a copy of {kit.CONFIGURATION} with parasitics = \"rc\" on {CELL} "
+               f"and minutes = {BENCH_MINUTES} on the idle bench\n")
     path.write_text(heading + rc_configuration(source.read_text()))
     say(f"rc-idle: wrote {path}")
     return path

@@ -13,6 +13,15 @@ parasitics = "c"
 name = "balun_in"
 schematic = "circuit/balun.spice"
 parasitics = "c"
+
+[[bench]]
+name = "idle"
+deck = "benches/idle.sp"
+as_printed = ["ring_mv"]
+
+[[bench]]
+name = "loop"
+deck = "benches/loop.sp"
 '''
 
 PRINTOUT = """idle tt: ivdd=0.010747, power_mw=20.216, ring_mv=2.2826e-10, ratio_p=11.906, ratio_n=12.3, vds_error_mv=-1.0491, iref_headroom_v=0.38601
@@ -24,13 +33,15 @@ row replica_vds, met on the schematic: -1.0491 mV (at least -20, at most 20) at 
 
 
 def test_only_the_core_gets_rc():
-    print("rc-idle: the core's parasitics become rc and the other cell's stay c")
+    print("rc-idle: the core's parasitics become rc, the other cell's stay c, and only idle gets more time")
     text = rcidle.rc_configuration(CONFIGURATION)
 
-    core, balun = text.split("[[cell]]")[1:]
+    core, balun = text.split("[[cell]]")[1:3]
+    idle, loop = text.split("[[bench]]")[1:]
     assert 'parasitics = "rc"' in core
-    assert 'parasitics = "c"' in balun
-    assert text.replace('"rc"', '"c"', 1) == CONFIGURATION
+    assert 'parasitics = "c"' in balun.split("[[bench]]")[0]
+    assert f"minutes = {rcidle.BENCH_MINUTES}" in idle and "minutes" not in loop
+    assert text.replace('"rc"', '"c"', 1).replace(f"minutes = {rcidle.BENCH_MINUTES}\n", "") == CONFIGURATION
 
 
 def test_configuration_without_the_core_fails():
