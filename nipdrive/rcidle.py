@@ -16,8 +16,8 @@ OUTPUT = "doc/data/rc_idle.csv"
 FIGURES = ("power_mw", "ratio_p", "ratio_n", "vds_error_mv", "iref_headroom_v")
 COLUMNS = ("corner", *FIGURES, "rows_missed", "status")
 
-# The resistive core has some 11,000 resistors, and the idle bench ran past 30 minutes of CPU on it at tt,
-# so its run gets longer than signoff's default 30 minutes
+# The resistive core has some 11,000 resistors, and the idle bench did not finish on it within signoff's
+# default 30 minutes at tt, so its run gets longer
 BENCH_MINUTES = 120
 TIMEOUT_S = (BENCH_MINUTES + 10) * 60
 
