@@ -110,6 +110,11 @@ JOBS ?= 3
 loadpull: extract
 	$(PYTHON) -m nipdrive.loadpull --corners ff_cold ss_cold ss_cold_hv -j $(JOBS)
 
+# Rate the input again from the load-mismatch record, without simulating
+.PHONY: loadpull-rating
+loadpull-rating:
+	$(PYTHON) -m nipdrive.loadpull --from-record
+
 # Record the replica ratio at tt with the drawn sa, sb and sd against none
 .PHONY: sa-sb
 sa-sb:

@@ -31,7 +31,7 @@ LOAD_LINE = re.compile(r"^rload\s+rf_out\s+0\s+50\s*$", re.M | re.I)
 RATED_LINE = re.compile(r"^\|\s*Available input power at rf_in\s*\|\s*(-?\d+(?:\.\d+)?)\s*dBm\s*\|", re.M)
 COLUMNS = ("corner", "vswr", "phase_deg", "load_real_ohm", "load_imag_ohm", "line_ps", "drive", "available_dbm", "output_dbm",
            "gain_db", *PEAK_COLUMNS, "within_limit", "cpu_s", "status")
-RATING_COLUMNS = ("corner", "vswr", "worst_phase_deg", "rated_dbm", "peak_at_rated_v", "peak_device", "largest_within_dbm",
+RATING_COLUMNS = ("criterion", "corner", "vswr", "worst_phase_deg", "rated_dbm", "peak_at_rated_v", "peak_device", "largest_within_dbm",
                   "reaches_limit_dbm", "smallest_over_dbm", "derating_db", "status")
 
 
@@ -242,59 +242,129 @@ def run_all(pool, jobs):
     return results
 
 
-def worst_at_rated(rows, corner, vswr):
+def vds_peak(row):
+    return row["vds_peak_v"]
+
+
+# The specification holds V_DS alone to the limit; the second criterion adds V_GD
+CRITERIA = {"vds": vds_peak, "vds and vgd": worst_peak}
+
+
+def worst_at_rated(rows, corner, vswr, peak=worst_peak):
     """The row of the worst phase at the rated input, or None when a case of the circle failed."""
     case = [row for row in rows if row["corner"] == corner and row.get("vswr") == vswr]
     at_rated = [row for row in case if row.get("drive") == "rated" and row["status"] == "ok"]
-    if any(row["status"] != "ok" for row in case) or len(at_rated) < PHASES:
+    if any(row["status"] != "ok" for row in case) or len(at_rated) < (PHASES if vswr > 1 else 1):
         return None
-    return max(at_rated, key=worst_peak)
+    return max(at_rated, key=peak)
 
 
-def rating(rows, rated, limit):
+def rating(rows, rated, limit, criterion="vds and vgd"):
     """For each corner and VSWR, the worst phase at the rated input and the largest input there within the limit.
 
-    A corner or circle with any failed case gets no rating.
+    The 50 ohm load counts as a VSWR of 1. A corner or circle with any
+    failed case gets no rating.
     """
+    peak = CRITERIA[criterion]
     found = []
     for corner in dict.fromkeys(row["corner"] for row in rows):
-        for vswr in VSWRS:
+        for vswr in (1.0, *VSWRS):
             case = [row for row in rows if row["corner"] == corner and row.get("vswr") == vswr]
-            entry = {"corner": corner, "vswr": vswr, "rated_dbm": rated}
-            worst = worst_at_rated(rows, corner, vswr)
+            entry = {"criterion": criterion, "corner": corner, "vswr": vswr, "rated_dbm": rated}
+            worst = worst_at_rated(rows, corner, vswr, peak)
             if worst is None:
                 found.append(entry | {"status": "failed: not every case of this circle ran"})
                 continue
-            entry |= {"worst_phase_deg": worst["phase_deg"], "peak_at_rated_v": worst_peak(worst),
-                      "peak_device": worst["vds_device"] if worst["vds_peak_v"] >= worst["vgd_peak_v"] else worst["vgd_device"]}
-            levels = sorted((row["available_dbm"], worst_peak(row)) for row in case if row["phase_deg"] == worst["phase_deg"])
-            within = [level for level, peak in levels if peak <= limit]
-            over = [level for level, peak in levels if peak > limit]
+            device = worst["vds_device"] if criterion == "vds" or worst["vds_peak_v"] >= worst["vgd_peak_v"] else worst["vgd_device"]
+            entry |= {"worst_phase_deg": worst["phase_deg"], "peak_at_rated_v": peak(worst), "peak_device": device}
+            levels = sorted((row["available_dbm"], peak(row)) for row in case if row["phase_deg"] == worst["phase_deg"])
+            within = [level for level, value in levels if value <= limit]
+            over = [level for level, value in levels if value > limit]
             entry["largest_within_dbm"] = max(within) if within else None
             entry["smallest_over_dbm"] = min(over) if over else None
-            if worst_peak(worst) <= limit:
+            if peak(worst) <= limit:
                 entry |= {"derating_db": 0.0, "status": "ok"}
             elif not within or (over and max(within) > min(over)):
                 entry["status"] = "failed: the drives at the worst phase do not bracket the limit"
             else:
                 low, high = max(within), min(over)
-                low_peak, high_peak = dict(levels)[low], dict(levels)[high]
-                entry["reaches_limit_dbm"] = low + (limit - low_peak) / (high_peak - low_peak) * (high - low)
+                values = dict(levels)
+                entry["reaches_limit_dbm"] = low + (limit - values[low]) / (values[high] - values[low]) * (high - low)
                 entry |= {"derating_db": rated - low, "status": "ok"}
             found.append(entry)
 
     # Take the least input of every corner for each circle
-    for vswr in VSWRS:
+    for vswr in (1.0, *VSWRS):
         entries = [entry for entry in found if entry["vswr"] == vswr]
         if any(entry["status"] != "ok" for entry in entries) or not entries:
-            found.append({"corner": "every", "vswr": vswr, "rated_dbm": rated, "status": "failed: a corner has no rating"})
+            found.append({"criterion": criterion, "corner": "every", "vswr": vswr, "rated_dbm": rated,
+                          "status": "failed: a corner has no rating"})
             continue
         least = min(entries, key=lambda entry: entry["largest_within_dbm"] if entry["derating_db"] else rated)
-        found.append({"corner": "every", "vswr": vswr, "rated_dbm": rated, "worst_phase_deg": least.get("worst_phase_deg"),
-                      "peak_at_rated_v": max(entry["peak_at_rated_v"] for entry in entries), "peak_device": least["peak_device"],
-                      "largest_within_dbm": rated - least["derating_db"], "reaches_limit_dbm": least.get("reaches_limit_dbm"),
-                      "derating_db": least["derating_db"], "status": "ok"})
+        found.append({"criterion": criterion, "corner": "every", "vswr": vswr, "rated_dbm": rated,
+                      "worst_phase_deg": least.get("worst_phase_deg"), "peak_at_rated_v": max(entry["peak_at_rated_v"] for entry in entries),
+                      "peak_device": least["peak_device"], "largest_within_dbm": rated - least["derating_db"],
+                      "reaches_limit_dbm": least.get("reaches_limit_dbm"), "derating_db": least["derating_db"], "status": "ok"})
     return found
+
+
+def ratings(rows, rated, limit):
+    return [entry for criterion in CRITERIA for entry in rating(rows, rated, limit, criterion)]
+
+
+def from_record(path):
+    """The rows of a load-mismatch record with their figures as numbers, and the circuit its first line names."""
+    comment, rows = records.read(path)
+    for row in rows:
+        for name, value in row.items():
+            if name not in ("corner", "drive", "status", "within_limit") and not name.endswith("_device") and value not in ("", None):
+                row[name] = float(value)
+    found = re.search(r"circuit at \w+(, local changes in \w+/)*", comment)
+    return rows, found[0] if found else "circuit of no known commit"
+
+
+def simulate(root, options, limit, rated):
+    """Every case of the record, in a pool of options.jobs workers."""
+    text = kit.netlist_text(root, options.view)
+    setups = {corner: kit.standalone("loadpull", corner, root=root, netlist=text, view=options.view) for corner in options.corners}
+    loads = [Load(vswr, step) for vswr in VSWRS for step in range(1, PHASES + 1)]
+    say(f"loadpull: {len(options.corners)} corners, {len(loads)} loads, rated input {rated:g} dBm, limit {limit:g} V, "
+        f"{options.jobs} runs at once")
+
+    with ProcessPoolExecutor(max(1, options.jobs)) as pool:
+
+        # Find each corner's P1dB drive into 50 ohm
+        rows = [row for found in run_all(pool, [(matched, (setups[corner], rated, limit)) for corner in options.corners])
+                for row in found]
+        drives = {row["corner"]: row["available_dbm"] for row in rows if row.get("drive") == "p1db" and row["status"] == "ok"}
+
+        # Run every load at the P1dB drive and the rated input
+        jobs = []
+        for corner in options.corners:
+            levels = ([("p1db", drives[corner])] if corner in drives else []) + [("rated", rated)]
+            jobs += [(mismatched, (setups[corner], load, levels, limit)) for load in loads]
+            if corner not in drives:
+                rows += [{"corner": corner, **load.columns(), "drive": "p1db", "status": "failed: no P1dB drive at this corner"}
+                         for load in loads]
+        rows += [row for found in run_all(pool, jobs) for row in found]
+
+        # Bisect the drive at the worst phase of each circle
+        jobs = []
+        for corner in options.corners:
+            for vswr in VSWRS:
+                worst = worst_at_rated(rows, corner, vswr)
+                if worst is None or worst_peak(worst) <= limit:
+                    continue
+                load = next(load for load in loads if load.vswr == vswr and load.phase_deg == worst["phase_deg"])
+                known = [row for row in rows if row["corner"] == corner and row.get("vswr") == vswr
+                         and row.get("phase_deg") == load.phase_deg and row["status"] == "ok"]
+                jobs.append((bisect, (setups[corner], load, known, rated, limit)))
+        rows += [row for found in run_all(pool, jobs) for row in found]
+
+    order = {"p1db": 0, "p1db short": 1, "rated": 2}
+    rows.sort(key=lambda row: (options.corners.index(row["corner"]), row.get("vswr", 0), row.get("phase_deg") or 0,
+                               order.get(row.get("drive"), 3), row.get("available_dbm") or 0))
+    return rows
 
 
 def main(argv=None):
@@ -303,78 +373,45 @@ def main(argv=None):
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--view", choices=kit.VIEWS, default="extracted")
     parser.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once")
+    parser.add_argument("--from-record", action="store_true", help=f"rate from {OUTPUT} without simulating")
     options = parser.parse_args(argv)
     started = time.monotonic()
     try:
         root = kit.project_root()
         limit = vds_limit(root)
         rated = rated_input(root)
-        text, circuit = kit.netlist_text(root, options.view), records.revision(root)
-        setups = {corner: kit.standalone("loadpull", corner, root=root, netlist=text, view=options.view) for corner in options.corners}
-        loads = [Load(vswr, step) for vswr in VSWRS for step in range(1, PHASES + 1)]
-        say(f"loadpull: {len(options.corners)} corners, {len(loads)} loads, rated input {rated:g} dBm, limit {limit:g} V, "
-            f"{options.jobs} runs at once")
-
-        with ProcessPoolExecutor(max(1, options.jobs)) as pool:
-
-            # Find each corner's P1dB drive into 50 ohm
-            rows = [row for found in run_all(pool, [(matched, (setups[corner], rated, limit)) for corner in options.corners])
-                    for row in found]
-            drives = {row["corner"]: row["available_dbm"] for row in rows if row.get("drive") == "p1db" and row["status"] == "ok"}
-
-            # Run every load at the P1dB drive and the rated input
-            jobs = []
-            for corner in options.corners:
-                levels = ([("p1db", drives[corner])] if corner in drives else []) + [("rated", rated)]
-                jobs += [(mismatched, (setups[corner], load, levels, limit)) for load in loads]
-                if corner not in drives:
-                    rows += [{"corner": corner, **load.columns(), "drive": "p1db", "status": "failed: no P1dB drive at this corner"}
-                             for load in loads]
-            rows += [row for found in run_all(pool, jobs) for row in found]
-
-            # Bisect the drive at the worst phase of each circle
-            jobs = []
-            for corner in options.corners:
-                for vswr in VSWRS:
-                    worst = worst_at_rated(rows, corner, vswr)
-                    if worst is None or worst_peak(worst) <= limit:
-                        continue
-                    load = next(load for load in loads if load.vswr == vswr and load.phase_deg == worst["phase_deg"])
-                    known = [row for row in rows if row["corner"] == corner and row.get("vswr") == vswr
-                             and row.get("phase_deg") == load.phase_deg and row["status"] == "ok"]
-                    jobs.append((bisect, (setups[corner], load, known, rated, limit)))
-            rows += [row for found in run_all(pool, jobs) for row in found]
-
-        ratings = rating(rows, rated, limit)
-        order = {"p1db": 0, "p1db short": 1, "rated": 2}
-        rows.sort(key=lambda row: (options.corners.index(row["corner"]), row.get("vswr", 0), row.get("phase_deg") or 0,
-                           order.get(row.get("drive"), 3), row.get("available_dbm") or 0))
-        usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-        cpu = sum(use.ru_utime + use.ru_stime for use in usage)
-        wall = time.monotonic() - started
-
         view = "extracted core" if options.view == "extracted" else "schematic transistors"
-        command = f"make loadpull (python3 -m nipdrive.loadpull --corners {' '.join(options.corners)} -j {options.jobs})"
-        note = (f"the amplifier's devices (dummies included) over each whole run, {1e9 * (ToneBench.settle + RECORD_S):.1f} ns "
-                f"except the 50 ohm P1dB row of the search ({1e9 * (ToneBench.settle + compress.DURATION_S):.0f} ns), "
-                f"loads as a {LINE_OHM:g} ohm lossless line "
-                f"ahead of {', '.join(f'{LINE_OHM * vswr:g}' for vswr in VSWRS)} ohm, {cpu:.0f} s CPU and {wall:.0f} s wall in all")
-        records.write(root / OUTPUT, command, COLUMNS, rows, note, circuit, view=view)
-        records.write(root / RATING_OUTPUT, command, RATING_COLUMNS, ratings,
-                      f"available input against the {limit:g} V limit on V_DS and V_GD at the worst phase of each circle", circuit, view=view)
+        if options.from_record:
+            rows, circuit = from_record(root / OUTPUT)
+            command = f"make loadpull-rating (python3 -m nipdrive.loadpull --from-record), from {OUTPUT}"
+        else:
+            circuit = records.revision(root)
+            rows = simulate(root, options, limit, rated)
+            usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+            cpu = sum(use.ru_utime + use.ru_stime for use in usage)
+            wall = time.monotonic() - started
+            say(f"loadpull: {cpu:.0f} s CPU, {wall:.0f} s wall")
+            command = f"make loadpull (python3 -m nipdrive.loadpull --corners {' '.join(options.corners)} -j {options.jobs})"
+            note = (f"the amplifier's devices (dummies included) over each whole run, {1e9 * (ToneBench.settle + RECORD_S):.1f} ns "
+                    f"except the 50 ohm P1dB row of the search ({1e9 * (ToneBench.settle + compress.DURATION_S):.0f} ns), "
+                    f"loads as a {LINE_OHM:g} ohm lossless line "
+                    f"ahead of {', '.join(f'{LINE_OHM * vswr:g}' for vswr in VSWRS)} ohm, {cpu:.0f} s CPU and {wall:.0f} s wall in all")
+            records.write(root / OUTPUT, command, COLUMNS, rows, note, circuit, view=view)
+        found = ratings(rows, rated, limit)
+        records.write(root / RATING_OUTPUT, command, RATING_COLUMNS, found,
+                      f"available input against the {limit:g} V limit at the worst phase of each circle, "
+                      f"on V_DS alone and on the larger of V_DS and V_GD", circuit, view=view)
     except (kit.SetupError, MeasurementError, ValueError, KeyError) as error:
         fail(str(error))
 
     # Report the rating
-    say(f"loadpull: {cpu:.0f} s CPU, {wall:.0f} s wall")
-    for entry in ratings:
+    for entry in found:
         if entry["status"] != "ok":
-            say(f"loadpull: {entry['corner']} {entry['vswr']:g}:1, {entry['status']}")
+            say(f"loadpull: {entry['criterion']}, {entry['corner']} {entry['vswr']:g}:1, {entry['status']}")
             continue
-        say(f"loadpull: {entry['corner']} {entry['vswr']:g}:1, worst phase {entry['worst_phase_deg']:g} degrees, "
-            f"{entry['peak_at_rated_v']:.4f} V at the rated input, every device within {limit:g} V up to "
-            f"{entry['largest_within_dbm']:.2f} dBm")
-    if any(entry["status"] != "ok" for entry in ratings) or any(row["status"] != "ok" for row in rows):
+        say(f"loadpull: {entry['criterion']}, {entry['corner']} {entry['vswr']:g}:1, worst phase {entry['worst_phase_deg']:g} degrees, "
+            f"{entry['peak_at_rated_v']:.4f} V at the rated input, within {limit:g} V up to {entry['largest_within_dbm']:.2f} dBm")
+    if any(entry["status"] != "ok" for entry in found) or any(row["status"] != "ok" for row in rows):
         fail("loadpull: some cases failed, see the record")
 
 

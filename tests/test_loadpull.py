@@ -93,3 +93,35 @@ def test_drives_that_do_not_bracket_the_limit_fail():
     found = {(entry["corner"], entry["vswr"]): entry for entry in loadpull.rating(rows, RATED, LIMIT)}
 
     assert found[("ss_cold_hv", 2.0)]["status"].startswith("failed: the drives")
+
+
+def test_the_vds_criterion_leaves_out_the_gate_drain_peak():
+    rows = circle("ff_cold", 2.0, [1.90] * 8) + circle("ff_cold", 3.0, [1.5] * 8)
+    rows[5] = {**rows[5], "vgd_peak_v": 1.99, "vgd_device": "xdut.inverter"}
+
+    both = {(entry["corner"], entry["vswr"]): entry for entry in loadpull.rating(rows, RATED, LIMIT, "vds and vgd")}
+    alone = {(entry["corner"], entry["vswr"]): entry for entry in loadpull.rating(rows, RATED, LIMIT, "vds")}
+
+    assert both[("ff_cold", 2.0)]["peak_device"] == "xdut.inverter"
+    assert both[("ff_cold", 2.0)]["status"].startswith("failed: the drives")
+    assert alone[("ff_cold", 2.0)]["peak_at_rated_v"] == pytest.approx(1.90)
+    assert alone[("ff_cold", 2.0)]["derating_db"] == 0.0
+
+
+def test_rating_from_a_written_record(tmp_path):
+    from nipdrive import records
+
+    print("loadpull: rate again from a record")
+    rows = circle("ss_cold", 2.0, [1.80] * 8) + circle("ss_cold", 3.0, [1.85] * 8)
+    rows.append({"corner": "ss_cold", **loadpull.MATCHED, "drive": "rated", "available_dbm": RATED, "vds_peak_v": 1.7,
+                 "vds_device": "xdut.cg", "vgd_peak_v": 1.2, "vgd_device": "xdut.cg", "status": "ok"})
+    path = tmp_path / "loadpull.csv"
+    records.write(path, "make loadpull", loadpull.COLUMNS, rows, circuit="circuit at abc1234", view="extracted core")
+
+    found, circuit = loadpull.from_record(path)
+
+    assert circuit == "circuit at abc1234"
+    assert [entry["status"] for entry in loadpull.rating(found, RATED, LIMIT, "vds")] == ["ok"] * 6
+    with pytest.raises(ValueError):
+        path.write_text("corner,vswr\n")
+        loadpull.from_record(path)
