@@ -301,9 +301,10 @@ def rating(rows, rated, limit, criterion="vds and vgd"):
                           "status": "failed: a corner has no rating"})
             continue
         least = min(entries, key=lambda entry: entry["largest_within_dbm"] if entry["derating_db"] else rated)
+        highest = max(entries, key=lambda entry: entry["peak_at_rated_v"])
         found.append({"criterion": criterion, "corner": "every", "vswr": vswr, "rated_dbm": rated,
-                      "worst_phase_deg": least.get("worst_phase_deg"), "peak_at_rated_v": max(entry["peak_at_rated_v"] for entry in entries),
-                      "peak_device": least["peak_device"], "largest_within_dbm": rated - least["derating_db"],
+                      "worst_phase_deg": least.get("worst_phase_deg"), "peak_at_rated_v": highest["peak_at_rated_v"],
+                      "peak_device": highest["peak_device"], "largest_within_dbm": rated - least["derating_db"],
                       "reaches_limit_dbm": least.get("reaches_limit_dbm"), "derating_db": least["derating_db"], "status": "ok"})
     return found
 

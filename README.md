@@ -257,7 +257,7 @@ The raw-file reader is the package's own, because it must refuse a file that is 
 |---|---|---|
 | sparam | deck benches/sparam.sp, `.sp` with 50 ohm ports | gain_db, s11_max_db, k_min, mu_min, and where K and mu are least |
 | carrier | deck benches/carrier.sp, post `python3 -m nipdrive.carrier` | gain_db |
-| compress | command `python3 -m nipdrive.compress`, 2 dB steps then bisection, about ten transients | op1db_dbm, vds_peak_v, vgd_peak_v, vgs_peak_v (every MOS in the netlist, dummies included), pdc_mw from the vdd and iref pins, pae_pct |
+| compress | command `python3 -m nipdrive.compress`, a secant on the compression curve, four transients at tt and ss_cold_hv (`--search stepped` for 2 dB steps and bisection) | op1db_dbm, vds_peak_v, vgd_peak_v, vgs_peak_v (every MOS in the netlist, dummies included), pdc_mw from the vdd and iref pins, pae_pct |
 | twotone | command `python3 -m nipdrive.twotone`, first drive from an AC gain, at most three transients to -6.0 +/- 0.1 dBm per tone | imd3_dbc, asym_db, imd3_lower_dbc, imd3_upper_dbc |
 | idle | deck benches/idle.sp, supply ramped over 1 us, no RF | power_mw, ring_mv, ratio_p, ratio_n, vds_error_mv, iref_headroom_v |
 | biasstep | deck benches/biasstep.sp, iref stepped by 10% with a 1 ns edge | overshoot_pct |
@@ -292,11 +292,11 @@ Each bench prints its CPU time. The extracted core has one device per finger (14
 | `make coeffs CORNER=.. TEMP=..` | fits the model's coefficients and loads at one corner and prints them with their standard errors, into build/coeffs |
 | `make touchstone` | S-parameters of every corner as Touchstone files under build/touchstone, on the extracted core unless VIEW=schematic |
 | `make datasheet` | the datasheet's curves and its characteristics table, from the records and the Touchstone files |
-| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings`, `cg-width`, `power-sweep`, `model-sweep` | the recorded runs below, each into doc/data |
+| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings`, `cg-width`, `power-sweep`, `model-sweep`, `compress-compare`, `loadpull` | the recorded runs below, each into doc/data |
 
 ## Recorded runs
 
-These runs are too long for CI. Each is a make target that runs ngspice on schematic transistors (and the model, where it says so) through the package and writes its CSV with the command and the circuit's commit in its first line, failed cases kept as rows.
+These runs are too long for CI. Each is a make target that runs ngspice through the package, on schematic transistors (and the model, where it says so) unless the table names the extracted core, and writes its CSV with the command and the circuit's commit in its first line, failed cases kept as rows.
 
 | Target | Corners | Result |
 |---|---|---|
@@ -311,6 +311,8 @@ These runs are too long for CI. Each is a make target that runs ngspice on schem
 | `make power-sweep` | tt | output power and gain against input for one tone, P1dB 9.74 dBm, the datasheet's curve |
 | `make twotone-record` at -15 to 0 dBm per tone | tt | both IMD3 sidebands against output power, -66.9 to -38.3 dBc, the datasheet's curve |
 | `make model-sweep` | tt | the model's IMD3 from -15 to 0 dBm per tone, 1.2 to 1.8 dB below the transistors up to -3 dBm |
+| `make compress-compare` | tt, ss_cold_hv, extracted core | the secant search of the compress bench finds P1dB within 0.04 dB and the peak V_DS within 4.0 mV of the stepped search, in 0.34 of its CPU at the longest corner (363 against 1067 s) |
+| `make loadpull` | ff_cold, ss_cold, ss_cold_hv, extracted core | loads on the 2:1 and 3:1 VSWR circles at eight phases: the CG's V_DS reaches 2.299 V at 2:1 and 2.444 V at 3:1 at the rated input, so every device stays within 1.98 V only up to -7.80 dBm of available input at 2:1 and -9.68 dBm at 3:1 (ss_cold sets both), against -3.43 dBm into 50 ohm (doc/measurement.md) |
 
 ## Documents
 

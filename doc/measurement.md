@@ -32,7 +32,22 @@ The carrier deck runs in its own run folder and writes `carrier.raw` there with 
 
 The compress and twotone benches write their deck from `benches/tone_bench.sp`, which includes `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and the upper levels from the project root. Each bench drives one ngspice process in pipe mode, so every analysis of a mismatch sample sees the same draw. Before each analysis the circuit is reset, because an operating point that follows a transient in the same ngspice session is wrong when coupled inductors are present (the drains fall to 0 V). A reset keeps the mismatch sample. The tone amplitudes are then set with `alter`.
 
-The compress bench measures the small-signal gain at -30 dBm available, steps the drive by 2 dB from the level that gives +4 dBm of linear output until 1 dB of compression is bracketed, halves the bracket three times, and runs once more at the drive that linear interpolation puts at 1 dB. It reports the output power of that last run as `op1db_dbm`. Expect about ten transients.
+The compress bench measures the small-signal gain at -30 dBm available and then finds 1 dB of compression by a secant search. A compression of c dB is taken as y = ln(1 - 10^(-c/20)), which is a straight line of slope ln(10)/10 against the drive in dBm when the gain falls by a cubic term alone, and which is nearly straight for this amplifier. The first run is at the drive where the linear output would be +9 dBm. From one compressed run the next drive follows on the cubic slope, and from two or more on the secant through the last two, each move held to 6 dB. These runs save only the tone, source and supply vectors. Once two compressed runs guide the secant, each run saves every transistor node from time 0, and the first run within 0.01 dB of 1 dB of compression is the final one. It reports the output power of that run as `op1db_dbm`. It took four transients at every corner run so far on the extracted core (tt and ss_cold_hv in `make compress-compare`, ff_cold, ss_cold and ss_cold_hv in `make loadpull`). The bench fails when compression falls as the drive rises, and when seven transients do not land within 0.01 dB.
+
+The tolerance is tight because compression grows slowly near P1dB, by about 0.2 dB per dB of drive at tt on the schematic (0.71 dB at -6 dBm available and 1.08 dB at -4 dBm in `python3 -m nipdrive.compress --corner tt --search stepped` on the circuit at 8ad59dd). An error of 0.01 dB of compression is 0.05 dB of drive, which moves the peak V_DS by about 4 mV.
+
+`--search stepped` runs the earlier search, which is kept for comparison: 2 dB steps from the level that gives +4 dBm of linear output until 1 dB of compression is bracketed, three halvings of the bracket, and a final run at the drive that linear interpolation puts at 1 dB, all with every node saved. Expect about ten transients. Outside signoff it runs in build/nipdrive/compress-stepped/CORNER.
+
+`make compress-compare` runs both searches on the extracted core at tt and ss_cold_hv in one run, two at a time, and writes doc/data/compress_compare.csv. The run below was made on the extraction of the layout at 8ad59dd. The CPU is the bench's own `cpu_s` (ngspice and Python).
+
+| Corner | Search | Transients | P1dB | Peak V_DS | CPU |
+|---|---|---|---|---|---|
+| tt | stepped | 10 | 9.903 dBm | 1.7521 V | 917 s |
+| tt | secant | 4 | 9.920 dBm | 1.7539 V | 341 s |
+| ss_cold_hv | stepped | 11 | 9.994 dBm | 1.8679 V | 1067 s |
+| ss_cold_hv | secant | 4 | 10.032 dBm | 1.8719 V | 363 s |
+
+The secant search lands within 0.04 dB of the stepped P1dB and 4.0 mV of its peak V_DS, and its longest corner takes 0.34 of the stepped search's CPU. Its final runs were at 1.004 and 1.007 dB of compression, against 1.000 dB for the stepped search, which is where the difference comes from.
 
 The last run is saved from time 0, not only over its record, and gives the peak voltages and the DC power.
 
@@ -49,6 +64,51 @@ The peaks cover every MOS of the netlist that signoff simulates (dummies, the mi
 The twotone bench takes the first drive from an AC gain at both tones and then runs at most three transients until the mean output per tone is within 0.1 dB of -6 dBm. Each later drive is corrected on the measured slope of output against drive.
 
 You can run either bench outside signoff with `--corner`, in build/nipdrive/BENCH/CORNER. Both benches print their CPU time (`cpu_s`, and `cpu_transient_max_s` for the longest transient) and exit non-zero when a simulation fails or a figure can't be made.
+
+## Load mismatch
+
+`make loadpull` drives the amplifier into loads away from 50 ohm and records the peak voltages of every device, which gives the rated input its limits when the output is mismatched. It runs on the extracted core at ff_cold, ss_cold and ss_cold_hv, the corners with the highest peaks in `make overdrive`.
+
+Each load is a lossless 50 ohm line (an ngspice T element) ahead of a resistor of 100 ohm for a VSWR of 2:1 or 150 ohm for 3:1, in place of the tone bench's 50 ohm load. Eight line lengths from 1/16 to 1/2 of a wavelength at 2.42 GHz (25.8 to 206.6 ps) place the reflection 45 degrees apart around each circle. The fixture is ideal because it is not part of the IP. A half-wavelength line repeats the resistor at every harmonic of the carrier as well, so the 0 degree load is the bare resistor. The output power is the power in the resistor.
+
+Each corner first finds its 50 ohm P1dB drive with the compress bench's secant search. Every load then runs at that drive and at the rated input (-3.43 dBm available, the absolute maximum input of doc/datasheet.md). At the phase of each circle where the rated input gives the highest peak, the drive is then halved four times between the highest drive known to keep every device within 1.98 V and the rated input. A device is within the limit when both its V_DS and its V_GD stay at or below 1.98 V. Every MOS of the amplifier counts, dummies and power-down switches included, but not the bench's reference mirror.
+
+The mismatched runs last 30.3 ns (20 ns of settling and 25 cycles), with the peaks taken over the whole run, to keep the 130 runs to about an hour and a half on three cores. The row `p1db short` repeats each corner's 50 ohm P1dB drive on that record beside the search's own 70.0 ns run, so that the two records can be compared. The line gets `rel=100 abs=100`, which stops it from setting a breakpoint at every slope change of its delayed wave. With the defaults, the 2:1 load at 0 degrees stopped ngspice at 5.3 ns with a timestep too small, and the fixed 1 ps step holds the accuracy without those breakpoints.
+
+The run recorded in doc/data/loadpull.csv was made by `make loadpull` on the extracted core of the circuit at 3dc9741, which has the enable pin. It took 14849 s of CPU and 85 minutes of wall time with three runs at once. The table gives the worst peak of each circle over its eight phases, with its device and phase, and the range of power delivered to the resistor. CG means one finger of the CG pair (xdut.xcore.x0 on the n side, x6 on the p side). The enable inverter pfet is xdut.xcore.x23 (xinv_p of circuit/mirror.spice) and the copy-load switch is x126 (xpd_copy).
+
+| Corner | Load | Drive | Available input | Output power | Peak V_DS | Peak V_GD |
+|---|---|---|---|---|---|---|
+| ff_cold | 50 ohm | P1dB | -7.39 dBm | 8.23 dBm | 1.909 V, enable inverter pfet | 1.934 V, copy-load switch |
+| ff_cold | 50 ohm | rated | -3.43 dBm | 11.28 dBm | 1.925 V, enable inverter pfet | 1.986 V, copy-load switch |
+| ff_cold | 2:1 | P1dB | -7.39 dBm | 6.91 to 8.47 dBm | 1.916 V, enable inverter pfet at 180 degrees | 1.946 V, copy-load switch at 180 degrees |
+| ff_cold | 2:1 | rated | -3.43 dBm | 10.08 to 11.37 dBm | 2.198 V, CG, n side at 0 degrees | 2.003 V, copy-load switch at 180 degrees |
+| ff_cold | 3:1 | P1dB | -7.39 dBm | 5.79 to 8.03 dBm | 2.042 V, CG, n side at 0 degrees | 1.953 V, copy-load switch at 180 degrees |
+| ff_cold | 3:1 | rated | -3.43 dBm | 8.94 to 10.87 dBm | 2.342 V, CG, n side at 0 degrees | 2.013 V, copy-load switch at 180 degrees |
+| ss_cold | 50 ohm | P1dB | -5.71 dBm | 9.25 dBm | 1.760 V, CG, n side | 1.782 V, copy-load switch |
+| ss_cold | 50 ohm | rated | -3.43 dBm | 10.92 dBm | 1.955 V, CG, n side | 1.825 V, copy-load switch |
+| ss_cold | 2:1 | P1dB | -5.71 dBm | 7.98 to 9.08 dBm | 2.132 V, CG, n side at 45 degrees | 1.791 V, copy-load switch at 270 degrees |
+| ss_cold | 2:1 | rated | -3.43 dBm | 9.96 to 10.55 dBm | 2.299 V, CG, n side at 45 degrees | 1.831 V, copy-load switch at 270 degrees |
+| ss_cold | 3:1 | P1dB | -5.71 dBm | 6.85 to 8.30 dBm | 2.286 V, CG, n side at 45 degrees | 1.799 V, copy-load switch at 270 degrees |
+| ss_cold | 3:1 | rated | -3.43 dBm | 8.86 to 9.76 dBm | 2.435 V, CG, n side at 45 degrees | 1.839 V, copy-load switch at 270 degrees |
+| ss_cold_hv | 50 ohm | P1dB | -3.99 dBm | 10.00 dBm | 1.918 V, enable inverter pfet | 1.958 V, copy-load switch |
+| ss_cold_hv | 50 ohm | rated | -3.43 dBm | 10.46 dBm | 1.920 V, enable inverter pfet | 1.967 V, copy-load switch |
+| ss_cold_hv | 2:1 | P1dB | -3.99 dBm | 8.57 to 10.32 dBm | 2.248 V, CG, n side at 0 degrees | 1.971 V, copy-load switch at 180 degrees |
+| ss_cold_hv | 2:1 | rated | -3.43 dBm | 9.06 to 10.73 dBm | 2.290 V, CG, n side at 0 degrees | 1.980 V, copy-load switch at 180 degrees |
+| ss_cold_hv | 3:1 | P1dB | -3.99 dBm | 7.40 to 9.88 dBm | 2.413 V, CG, n side at 0 degrees | 1.978 V, copy-load switch at 180 degrees |
+| ss_cold_hv | 3:1 | rated | -3.43 dBm | 7.90 to 10.26 dBm | 2.444 V, CG, p side at 0 degrees | 1.987 V, copy-load switch at 180 degrees |
+
+Into 50 ohm every V_DS stays within 1.98 V at the rated input, the highest being the ss_cold CG at 1.955 V. On both circles the CG exceeds 1.98 V at the rated input at every corner, by up to 0.46 V at 3:1 (2.444 V at ss_cold_hv), and it does so already at the P1dB drive on every circle except 2:1 at ff_cold. The CG peaks on the high-impedance side of each circle, from 0 to 45 degrees (at 0 degrees the line repeats the bare 100 or 150 ohm), because its drain swing grows with the load while its gate sits at V_CG. The largest V_GD belongs to the devices whose gate sits on enable, which is held at vdd, and whose drain sits at vss, so they see the supply with its ripple. The ripple is largest near 180 degrees, where the 25 or 17 ohm load draws the most current.
+
+The rating comes from doc/data/loadpull_rating.csv, which `make loadpull` writes and `make loadpull-rating` writes again from the record alone. For each circle it takes the phase with the highest peak at the rated input and, at that phase, the highest input whose run kept every device within 1.98 V. It is given on V_DS alone, as the vds_peak row judges, and on the larger of V_DS and V_GD. On V_DS, the least input over the three corners is this.
+
+| Load | Worst phase at the rated input | Peak V_DS there | Largest input run within 1.98 V | Limit reached, interpolated | Set by |
+|---|---|---|---|---|---|
+| 50 ohm | | 1.955 V | -3.43 dBm (the rated input) | not reached | ss_cold CG |
+| 2:1 | 45 degrees | 2.299 V | -7.80 dBm | -7.60 dBm | ss_cold CG |
+| 3:1 | 45 degrees | 2.435 V | -9.68 dBm | -9.56 dBm | ss_cold CG |
+
+So the rated input of -3.43 dBm holds into 50 ohm only. Into a load of 2:1 the available input must stay at or below -7.80 dBm, and into 3:1 at or below -9.68 dBm (4.38 and 6.25 dB below the rating), both set by the ss_cold CG. The derated inputs are the highest drives that ran within the limit, so they are conservative by at most the last halving step of 0.62 dB (the limit is reached at -7.60 and -9.56 dBm by interpolation). Judged on V_DS and V_GD together, the copy-load switch's V_GD already reaches 1.986 V into 50 ohm at the rated input at ff_cold, which is the supply's own peak, so that rating is set by the supply ripple and not by the load.
 
 ## Stability benches
 
@@ -116,6 +176,8 @@ In the model, each load is a complex value R + jX at the centre of its band (the
 | `make model-sweep CORNER=tt VIEW=schematic` | the model's IMD3 from -15 to 0 dBm per tone, each orbit marked inside or outside the fitted grid | doc/data/model_twotone.csv |
 | `make cg-width` | for the CG pair and the replica CG at 1, 2, 4, 8, 16 and 32 times their fingers, each with R_CG of 200 and 2000 ohm: C_gs,CG, \|Z_env\| at 20 MHz and both IMD3 sidebands at -6 dBm per tone on schematic transistors, beside the model's IMD3 and split on the same copy. Then the same at the CS g_m3 zero (iset set so that each side carries the zero's current) with the CG at 1, 4 and 16 times | doc/data/cg_width.csv, doc/data/gm3_zero.csv |
 | `make touchstone` | S-parameters of the whole amplifier between 50 ohm ports at every corner, from an ngspice `.sp` run from 10 MHz to 10 GHz (10 MHz apart, 50 points a decade, and 2 MHz apart from 2 to 3 GHz), on the extracted core unless `VIEW=schematic` is given, at most three corners at once | build/touchstone/nipdrive_VIEW_CORNER.s2p, written by scikit-rf |
+| `make compress-compare` | both P1dB searches of the compress bench (secant and stepped) on the extracted core at tt and ss_cold_hv, in one run, two at a time | doc/data/compress_compare.csv with P1dB, the peaks, transients and CPU of each |
+| `make loadpull JOBS=3` | peak V_DS and V_GD of every device of the amplifier into loads on the 2:1 and 3:1 VSWR circles (eight phases each) at ff_cold, ss_cold and ss_cold_hv on the extracted core, at each corner's P1dB drive and at the rated input, then the drive halved four times at the worst phase of each circle | doc/data/loadpull.csv, and doc/data/loadpull_rating.csv with the largest input within 1.98 V for each circle |
 | `make power-sweep` | one 2.42 GHz tone at tt on schematic transistors from -30 dBm available in 2 dB steps, 0.5 dB steps from 0.3 to 1.5 dB of compression, up to 3 dB of compression, with P1dB interpolated | doc/data/power_sweep.csv |
 | `make datasheet` | runs `make touchstone`, then draws the datasheet's curves from the Touchstone files and the records, and writes the electrical characteristics table of doc/datasheet.md from doc/data/signoff_values.csv and doc/data/schematic_rows.csv. It fails, naming the record, when a record is missing or garbled | doc/datasheet/*.png, doc/datasheet.md |
 
