@@ -7,8 +7,9 @@ xdut rf_in rf_out iref_pin enable vdd 0 nipdrive
 rsource rf_in 0 50
 rload rf_out 0 50
 
-* Hold enable high through a register's 1 kohm
-renable vdd enable 1k
+* Hold enable high from the bench source through a register's 1 kohm
+* A register runs on its own supply, so enable stays off the ripple of vdd.
+renable sup enable 1k
 
 * Ramp the supply from 0 to vdd in 1 us
 vsup sup 0 pwl(0 0 1u {vdd})

@@ -9,8 +9,9 @@ vsup sup 0 dc {vdd}
 xiref iref gd vdd iref_mirror
 iset gd 0 dc 500u
 
-* Hold enable high through a register's 1 kohm
-renable vdd enable 1k
+* Hold enable high from the bench source through a register's 1 kohm
+* A register runs on its own supply, so enable stays off the ripple of vdd.
+renable sup enable 1k
 
 * One tone behind 50 ohm, peak EMF sqrt(8 R P) for the available power
 .param pav_dbm=-14

@@ -5,7 +5,7 @@
 * Amplifier blocks as in nipdrive, with the loop opened between bias_node and follow_gate
 xbalun_in rf_in gate_p gate_n cs_bias 0 balun_in
 xdut gate_p gate_n drain_p drain_n source_p source_n cg_ref cg_gate cs_bias iref bias_node follow_gate rep_source enable vdd 0 nipdrive_core
-renable vdd enable 1k
+renable sup enable 1k
 xcg_bias cg_ref cg_gate vdd 0 cg_bias
 xfeedback_p drain_p gate_p 0 feedback
 xfeedback_n drain_n gate_n 0 feedback

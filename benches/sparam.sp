@@ -9,8 +9,9 @@ vsup sup 0 dc {vdd}
 xiref iref gd vdd iref_mirror
 iset gd 0 dc 500u
 
-* Hold enable high through a register's 1 kohm
-renable vdd enable 1k
+* Hold enable high from the bench source through a register's 1 kohm
+* A register runs on its own supply, so enable stays off the ripple of vdd.
+renable sup enable 1k
 
 * 50 ohm ports
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

@@ -10,8 +10,9 @@ vsup sup 0 dc {vdd}
 xiref iref gd vdd iref_mirror
 iset gd 0 dc 500u
 
-* Hold enable high through a register's 1 kohm
-renable vdd enable 1k
+* Hold enable high from the bench source through a register's 1 kohm
+* A register runs on its own supply, so enable stays off the ripple of vdd.
+renable sup enable 1k
 
 * Measure the current into the vdd and iref pins, as the idle bench does
 vmeas_vdd vdd vdd_pin dc 0

@@ -22,7 +22,7 @@ BULK_TOLERANCE_V = 0.05
 
 AMPLIFIER = """* Amplifier with its supply and reference current
 xdut rf_in rf_out iref enable vdd 0 nipdrive
-renable vdd enable 1k
+renable sup enable 1k
 xsupply sup vdd 0 bench_supply
 vsup sup 0 dc {vdd}
 xiref iref gd vdd iref_mirror
