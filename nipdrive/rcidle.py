@@ -16,10 +16,14 @@ OUTPUT = "doc/data/rc_idle.csv"
 FIGURES = ("power_mw", "ratio_p", "ratio_n", "vds_error_mv", "iref_headroom_v")
 COLUMNS = ("corner", *FIGURES, "rows_missed", "status")
 
-# The resistive core has some 11,000 resistors, and the idle bench did not finish on it within signoff's
-# default 30 minutes at tt, so its run gets longer
+# The resistive core has some 11,000 resistors, and the idle bench at its 20 ps step ran past 70 minutes
+# of CPU a corner on it. The record takes DC averages only, so its copy of the deck steps at most 1 ns
+# and its run gets a longer time limit.
 BENCH_MINUTES = 120
 TIMEOUT_S = (BENCH_MINUTES + 10) * 60
+DECK = f"{FOLDER}/idle_rc.sp"
+IDLE_STEP = "tran 20p 2.5u 0 20p"
+RC_STEP = "tran 1n 2.5u 0 1n"
 
 SUMMARY = re.compile(r"^idle (\w+): (.*)$", re.M)
 ROW = re.compile(r"^row (\w+), (.+?): .* at (\w+)$", re.M)
@@ -34,6 +38,9 @@ def rc_configuration(text):
             block, count = re.subn(r'(?m)^parasitics = "c"$', 'parasitics = "rc"', block)
             blocks[index], changed = block, changed + count
         elif block.startswith("[[bench]]") and re.search(r'(?m)^name = "idle"$', block) and "minutes" not in block:
+            block, decks = re.subn(r'(?m)^deck = "benches/idle.sp"$', f'deck = "{DECK}"', block)
+            if decks != 1:
+                raise ValueError(f"the idle [[bench]] of {kit.CONFIGURATION} has no deck = \"benches/idle.sp\"")
             blocks[index], timed = block.rstrip("\n") + f"\nminutes = {BENCH_MINUTES}\n\n", timed + 1
     if changed != 1 or timed != 1:
         raise ValueError(f'expected one parasitics = "c" in the [[cell]] of {CELL} and one idle [[bench]] without minutes, '
@@ -41,12 +48,20 @@ def rc_configuration(text):
     return "".join(blocks)
 
 
+def rc_deck(text):
+    """benches/idle.sp with its maximum step raised for the DC record."""
+    if text.count(IDLE_STEP) != 1:
+        raise ValueError(f"benches/idle.sp has no single '{IDLE_STEP}'")
+    return text.replace(IDLE_STEP, RC_STEP)
+
+
 def write_configuration(root):
     source = root / kit.CONFIGURATION
     path = root / CONFIGURATION
     path.parent.mkdir(parents=True, exist_ok=True)
+    (root / DECK).write_text(rc_deck((root / "benches" / "idle.sp").read_text()))
     heading = (f"# made by: make rc-idle, a copy of {kit.CONFIGURATION} with parasitics = \"rc\" on {CELL} "
-               f"and minutes = {BENCH_MINUTES} on the idle bench\n")
+               f"and the idle bench from {DECK} ('{RC_STEP}') with minutes = {BENCH_MINUTES}\n")
     path.write_text(heading + rc_configuration(source.read_text()))
     say(f"rc-idle: wrote {path}")
     return path
@@ -104,7 +119,7 @@ def main(argv=None):
                        for corner in corners}
             rows = [futures[corner].result() for corner in corners]
         command = (f"make rc-idle (python3 -m nipdrive.rcidle, signoff sim {CONFIGURATION} idle --corner CORNER --samples 0 -j 1 "
-                   f"at {' '.join(corners)})")
+                   f"at {' '.join(corners)}, benches/idle.sp at '{RC_STEP}')")
         records.write(root / options.output, command, COLUMNS, rows, "rows_missed lists the idle rows that signoff judged missed",
                       circuit, view=f"{CELL} extracted with resistance and capacitance")
     except (kit.SetupError, OSError, ValueError) as error:

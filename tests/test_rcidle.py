@@ -41,7 +41,9 @@ def test_only_the_core_gets_rc():
     assert 'parasitics = "rc"' in core
     assert 'parasitics = "c"' in balun.split("[[bench]]")[0]
     assert f"minutes = {rcidle.BENCH_MINUTES}" in idle and "minutes" not in loop
-    assert text.replace('"rc"', '"c"', 1).replace(f"minutes = {rcidle.BENCH_MINUTES}\n", "") == CONFIGURATION
+    assert f'deck = "{rcidle.DECK}"' in idle and 'deck = "benches/loop.sp"' in loop
+    restored = text.replace(f'deck = "{rcidle.DECK}"', 'deck = "benches/idle.sp"')
+    assert restored.replace('"rc"', '"c"', 1).replace(f"minutes = {rcidle.BENCH_MINUTES}\n", "") == CONFIGURATION
 
 
 def test_configuration_without_the_core_fails():
@@ -66,3 +68,11 @@ def test_corner_without_figures_fails():
         rcidle.parse("idle ss_cold: ngspice: ERROR: fatal error in ngspice\n", "ss_cold")
     with pytest.raises(ValueError, match="power_mw"):
         rcidle.parse(PRINTOUT.replace("power_mw=20.216, ", ""), "tt")
+
+
+def test_deck_steps_coarser_once():
+    print("rc-idle: the deck copy changes only the idle bench's maximum step, and a deck without it is refused")
+    deck = "* idle\n.control\ntran 20p 2.5u 0 20p\n.endc\n"
+    assert rcidle.rc_deck(deck) == "* idle\n.control\ntran 1n 2.5u 0 1n\n.endc\n"
+    with pytest.raises(ValueError):
+        rcidle.rc_deck(deck.replace("20p 2.5u", "10p 2.5u"))
