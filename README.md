@@ -13,7 +13,9 @@ The IP uses envelope-signal termination. Both CG gates share one node, which is 
                         |                       |      |                    |
                   cs_bias (centre tap)          |      +-- cg_gate --[rcg 200R]-- cg_ref --[cg_bias]-- vdd
                         ^                       |              (C_CG)
- iref ------------>[mirror: 1:11 replica, follower]
+ iref --[power-down switch]-- bias_node --[mirror: 1:11 replica, follower]
+            |                                   |
+ enable --[inverter]--> switches on iref, bias_node, cs_bias and the copy load
                                                 |
           gate_p/gate_n <--[feedback: R_f + C_f, one per side]-- drain_p/drain_n
 ```
@@ -128,7 +130,9 @@ The drawn core, `nipdrive_core`, holds `cascode_pair`, `rcg` and `mirror`. The b
 | source_p, source_n | CS drains, which are the CG sources |
 | cg_ref, cg_gate | the two ends of R_CG; cg_gate is the shared CG gate node |
 | cs_bias | replica bias to the balun_in centre tap |
-| iref, follow_gate | replica CG drain and the follower gate, joined in circuit/nipdrive.spice |
+| iref | the pin side of the power-down switch |
+| bias_node, follow_gate | the switched side (replica CG drain and compensation plate) and the follower gate, joined in circuit/nipdrive.spice |
+| enable | power-down control, high for on |
 | rep_source | replica CS drain |
 | vdd, vss | supply and substrate |
 
@@ -138,7 +142,7 @@ The drawn core, `nipdrive_core`, holds `cascode_pair`, `rcg` and `mirror`. The b
 | nipdrive_core | circuit/nipdrive_core.spice | cascode_pair, rcg and mirror |
 | cascode_pair | circuit/cascode_pair.spice | CS pair as two 11-finger units a side (7.5 um fingers), CG pair (32 fingers a side), dummies |
 | rcg | circuit/rcg.spice | R_CG, one res_generic_po 2 um wide |
-| mirror | circuit/mirror.spice | 1:11 cascode replica, native follower and its vdd-tracking load, 3.2 pF loop compensation as four MIM units |
+| mirror | circuit/mirror.spice | 1:11 cascode replica, native follower and its vdd-tracking load, 3.2 pF loop compensation as four MIM units, power-down switches and their inverter |
 | cg_bias | circuit/cg_bias.spice | V_CG from vdd through a 10 ohm poly filter, 18 pF decoupling, C_CG of 2 pF as four MIM units |
 | feedback | circuit/feedback.spice | R_f of 1.9 kohm in series with C_f of 1 pF, one per side |
 | balun_in, balun_out | circuit/balun.spice | coupled windings of Q 12 and k 0.75 with centre taps and MIM tuning |
@@ -152,6 +156,7 @@ The kit has centre-tapped inductors but no transformer, so the balun windings ar
 | rf_in | input | 50 ohm single-ended RF input, DC-isolated by balun_in |
 | rf_out | output | 50 ohm single-ended RF output, DC-isolated by balun_out |
 | iref | input | bias reference, 500 uA sunk into the IP from a source at vdd with 0.3 V of compliance |
+| enable | input | 1.8 V CMOS, high for on. Low puts the IP in power-down |
 | vdd | supply | 1.8 V nominal, 1.71 to 1.89 V |
 | vss | ground | substrate and return |
 
