@@ -182,6 +182,102 @@ Review of the plan for the drawn core and the model
      - None is committed. ``make coeffs`` writes them under build/coeffs, and the model bench fits its own at every run from the netlist that signoff gives it, so signoff's rebuilt check has nothing to compare.
      - The model bench in CI, at tt where its rows are. Fixed.
 
+Review of the drawn core, the model and the datasheet
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - The vss return was one-sided and the replica source sat on the strap of the right-hand CS units. On a resistance-and-capacitance extraction the loop set ratios of about 11.9 and 12.3.
+     - serious
+     - Each side's CS units return on a vss bus of their own to a metal4 bar with a vss port at each end of the cell. The replica CS source has its own metal2 strap to the middle of the lower row's vss band, where the currents of n2 and p2 part.
+     - ``make rc-idle`` (doc/data/rc_idle.csv): the idle bench on the core extracted with resistance and capacitance at every corner, ratios, replica V_DS and headroom within their rows. Fixed.
+   * - F2
+     - The left vss bus was 2 um of metal2 and carried both sides, about 19 mA at P1dB.
+     - serious
+     - Every DC strap is sized for the P1dB average current at ff_cold at 125 C (G4).
+     - The strap table in the README's Layout section: every strap holds with a margin of 12% or more. Fixed.
+   * - F3
+     - The CG dummies had every terminal on one net, so Magic gave one of them the whole node's diffusion, 94 fF too much on each CG source.
+     - serious for the figures
+     - Every dummy has its gate and one strip on vss and its other strip on the node it guards (a CS drain, a CG source or rep_source), so no dummy has both strips on one net. The schematic's ad, as, pd and ps are those of the drawn devices.
+     - ``make junctions`` in ``make test`` compares the junction area and perimeter of each net of the extracted core with the schematic's within 10% and fails on a missing netlist or net. Every net agrees within 0.1%. Before the fix source_p was 116% over and vss 106%. Fixed.
+   * - F4
+     - Every unit and dummy had its own guard ring, the inner end of every CS unit had no dummy, the replica CS had two edge fingers and the replica CG no dummy, and no view gave sa and sb.
+     - serious for matching
+     - Each CS row is one 26-finger diffusion (dummy, unit, two dummies, unit, dummy) and each CG row one 34-finger diffusion, each in one guard ring. The replica CS sits between seven dummy fingers a side and the replica CG between two dummies.
+     - LVS of nipdrive_core and the replica rows at every corner. ``make sa-sb`` (doc/data/sa_sb.csv, schematic idle bench at tt): ratio 11.033 with the drawn sa, sb and sd against 11.006 with none, and 13.346 for one-finger dummies in rings of their own, the arrangement before the fix. Fixed.
+   * - F5
+     - Into 100 ohm at ss_cold_hv the P1dB drive put 2.197 V on the CG, and the rated input held into 50 ohm only.
+     - serious
+     - The datasheet rates the IP against load mismatch: the input is derated for 2:1 and 3:1 VSWR. No design change was found that gains headroom without easing a row.
+     - ``make loadpull`` (doc/data/loadpull.csv, doc/data/loadpull_rating.csv, extracted core) at ff_cold, ss_cold and ss_cold_hv, eight phases on the 2:1 and 3:1 circles, at each corner's P1dB drive and at the rated input. Fixed by the rating.
+   * - F6
+     - The IP had no power-down.
+     - serious
+     - An enable pin on nipdrive and the core, with its switches and inverter drawn in mirror (G1, G2).
+     - Bench powerdown at every corner with rows off_current, turn_on, turn_off, powerdown_vds, powerdown_vgd and powerdown_vgs, and the planted fault tests/faults/follow_gate_on_pin.patch, caught by off_current. Fixed.
+   * - F7
+     - The datasheet had no S22, S12, noise figure, AM-PM, output harmonics or supply current over corners, and quoted the model at tt only.
+     - minor
+     - Comes with the gain step, whose two states the same rows must cover.
+     - Open, listed in signoff/pending.
+   * - F8
+     - The README's first command rewrote doc/data/twotone.csv.
+     - minor
+     - ``make twotone`` prints its figures and writes its row under build/. ``make twotone-record`` writes the committed record.
+     - The first command on a clean clone leaves ``git status`` clean (run on a clone of fe8680a). tests/test_records.py checks that the target's row goes under build/. Fixed.
+   * - F9
+     - compress took 45% of CI's CPU, 627 s at its longest corner.
+     - minor
+     - A secant search on the compression curve, which lands within 0.01 dB of 1 dB of compression in four transients. The stepped search stays behind ``--search stepped``.
+     - ``make compress-compare`` (doc/data/compress_compare.csv, extracted core, both searches in one run): P1dB within 0.04 dB and vds_peak within 4.0 mV of the stepped search at tt and ss_cold_hv, in 0.34 of its CPU at the longest corner (363 against 1067 s). Fixed.
+
+Review of the plan for the modes
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - G1
+     - A switch inside mirror behind the iref pin left the follower gate on the pin, which the reference source lifts to vdd in power-down.
+     - serious
+     - mirror has a pin side (iref) and a switched side (bias_node). A 280 um pfet (about 25 ohm at ss_cold) joins them, bias_node is pulled to vss in power-down, and follow_gate joins bias_node in nipdrive.spice. iref_headroom is measured at the pin.
+     - Rows off_current and iref_headroom at every corner on the extracted core. The loop bench breaks the loop between bias_node and follow_gate. Fixed.
+   * - G2
+     - With iref open and cs_bias grounded, xcopy stays on through its 37 to 39 kohm load.
+     - serious
+     - An nfet (xpd_copy, about 150 ohm) at the foot of the copy load, opened in power-down.
+     - Row off_current at every corner, and the replica rows with the switch in. Fixed.
+   * - G3
+     - The dc_power row names no mode, and a 3.3 V output stage at 5.3 mA a side takes 35 mW.
+     - serious for the second supply
+     - The 3.3 V mode is held to 25 mW at tt, about 3.6 mA a side.
+     - Open until the second supply is built, listed in signoff/pending.
+   * - G4
+     - The plan checked straps at 125 C against the LEF's 90 C figure, and 2 um straps carried 4.2 mA/um at P1dB.
+     - serious
+     - The 125 C allowance is 0.282 of the 90 C figure by Black's law with n = 2 and 0.9 eV, and the straps are sized to it. The rows are judged again on the new extraction.
+     - The strap table, and every row on the new extraction in CI. Fixed.
+   * - G5
+     - A through-state switch of about 4 ohm at rf_in moves S11 at the R10 corner by up to 8 dB.
+     - moderate
+     - Comes with the gain step: balun_in is retuned with the extracted pad in place.
+     - Open until the gain step is built, listed in signoff/pending.
+
 Envelope impedance attempts
 ---------------------------
 

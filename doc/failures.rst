@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the circuit was designed, with its cause and the fix that now stands. Every figure here comes from schematic transistors, in `signoff sim` runs of one bench at one corner, `make zenv` or scratch ngspice decks of the same netlists, made on 2026-12-20 while the design was in progress.
+Each entry is a failure met while the circuit was designed, with its cause and the fix that now stands. Every figure here comes from schematic transistors, unless the entry names the extracted core, in `signoff sim` runs of one bench at one corner, the make targets that an entry names, or scratch ngspice decks of the same netlists, made on 2026-12-20 and 2026-12-21 while the design was in progress.
 
 Cascode finger count against the replica
 ----------------------------------------
@@ -117,3 +117,73 @@ Model loads realised by derivatives
 -----------------------------------
 
 The first model realised each complex load R + jX at its band centre as R plus X/w times a time derivative. A negative X is then a negative inductance inside the loop of g_m1, and with the CG four times wider the model's transient failed at once (timestep too small) while it had run at the product's width. Each load is now (R + X) x - 2X lag(x), with lag a first-order low-pass at the band centre, which gives the same R + jX there and takes no derivative of a signal in the loop. The product's figure hardly moved: `python3 -m nipdrive.model --corner tt` on the schematic amplifier gave 1.24 dB of model_agreement before and 1.25 dB after.
+
+Power-down inverter on the raw supply
+-------------------------------------
+
+The first power-down inverter had a 4 um pfet on vdd. At the rated input the chip's vdd carries 2f0 ripple from the output balun's centre tap through the bench's 0.5 nH bond wire (1.796 to 2.003 V at ff_cold), and the pfet reached 2.005 V of V_GD on the falling edge at ff_cold. Its strong pull-up also charged enable_b within about 1 ns, the edge coupled through the series pfet's gate-drain overlap into bias_node (+16 mV), and the CG reached 1.982 V of V_DS at ss_cold. The same pfet on cg_ref at 4 um pulled its charge from cg_ref and dipped the CG gate (1.984 V). The pfet now sits on cg_ref, the supply filtered through 10 ohm and 18 pF, at 0.5 um, and the worst peak of the powerdown bench is 1.977 V at ss_cold with turn-off in 12 to 17 ns (powerdown bench, schematic, all five corners).
+
+Enable fed from the rippling supply
+-----------------------------------
+
+The benches first held enable high through 1 kohm from the chip's vdd node, so enable carried the same 2f0 ripple and the copy-load switch, whose gate is on enable, reached 1.986 V of V_GD at ff_cold at the rated input into 50 ohm (``make loadpull`` at 3dc9741, extracted core). An SoC drives enable from a register on its own supply, so the benches now take it from the bench source through the same 1 kohm, as the powerdown bench does.
+
+Peaks read at too coarse a step
+-------------------------------
+
+A 10 ps step read the CG's V_DS 6.6 mV high against a 1 ps run at ss_cold, 5 ps 1.9 mV and 2 ps 0.2 mV, which put ss_cold at the limit. The powerdown bench's falling-edge run, which holds the largest peaks, now steps at 5 ps.
+
+Falling edge from an unsettled state
+------------------------------------
+
+With one run at the rated input and a 130 ns on segment, the output still moved 0.25 dB at its end at ss_cold, so the falling edge started from a smaller swing and read its peak low. The falling edge now starts from the on-state operating point after 40 ns of tone, which leaves it 0.005 dB short of its settled level.
+
+Window averages lagging the output
+----------------------------------
+
+The powerdown bench first timed turn-on to the last 10-cycle window outside the 0.5 dB band, which read up to half a window early. It now times it to the end of the first window inside the band, an upper bound.
+
+Magic's junction areas of dummies
+---------------------------------
+
+A device whose source and drain share a net gets the whole node's diffusion in Magic's netlist, even with its gate on another net, so ``make junctions`` found source_p 116% and vss 106% over the schematic. Every dummy now has its two strips on two nets.
+
+Via1 under via2
+---------------
+
+Via2 painted over via1 split the via1 contacts and gave 520 metal1-overlap errors in the DRC. The via2 columns now sit between the via1 columns. Via3 stacked on via2 is clean.
+
+Wide-metal spacing of the bands
+-------------------------------
+
+Bands 3.2 um tall count as wide metal and need 0.28 um (metal2) and 0.4 um (metal3) of spacing. The bands now end 3.6 um from the row centre, and metal3 keeps 1.75 um from the centre trunks.
+
+Supply short at the return bar
+------------------------------
+
+The first vss bus ran its metal3 down to the return bar and crossed the vdd metal3 line, which LVS found as a short of vdd to vss. The bus metal3 now stops 0.35 um above it.
+
+Length of diffusion at the replica
+----------------------------------
+
+With the kit's sa and sb terms, one-finger dummies in rings of their own put the replica ratio at 13.35 (schematic idle bench at tt), and one dummy finger a side in the replica's diffusion still gave about 12.3, because the replica's two fingers sit near the diffusion ends and the units' fingers mostly don't. The replica CS now sits between seven dummy fingers a side (11.03).
+
+Line load stopping the transient
+--------------------------------
+
+The 50 ohm line that sets a load on a VSWR circle stopped ngspice at 5.3 ns with "timestep too small" at 2:1 and 0 degrees, ss_cold_hv. The line now carries rel=100 abs=100, which moves the peaks by 0.1 mV at 2:1 and 45 degrees against the default settings.
+
+Load-mismatch records too long
+------------------------------
+
+Extracted transients of 70 ns took 150 to 230 s of CPU each, too many for the 135 cases. The mismatched runs take 30.3 ns (20 ns of settling and 25 cycles), which agree with 70 ns runs at each corner's P1dB drive within 0.5 mV and 0.01 dB.
+
+Secant tolerance against the peak
+---------------------------------
+
+Near P1dB the compression grows 0.15 to 0.2 dB per dB of drive, so 0.01 dB of compression moves the CG's V_DS by about 4 mV. The secant search must land within 0.01 dB of 1 dB, the loosest tolerance that keeps vds_peak within 5 mV of the stepped search.
+
+Idle bench on the resistive core
+--------------------------------
+
+The idle bench at its 20 ps step ran past 70 minutes of CPU a corner on the core extracted with resistance and capacitance (about 11,000 resistors). ``make rc-idle`` records DC averages only, so its copy of the deck steps at most 1 ns, and a corner takes about six minutes. At tt it gives the same ratios (10.791 and 10.794) as an operating point of the same netlist.

@@ -24,7 +24,8 @@ The pins are those of subcircuit `nipdrive` in circuit/nipdrive.spice, in this o
 |---|---|---|---|
 | rf_in | input | 0 V, tied to vss through the balun_in primary (2.1 ohm) | a 50 ohm source with no DC on it, or a blocking capacitor |
 | rf_out | output | 0 V, tied to vss through the balun_out secondary (3.4 ohm) | a 50 ohm load with no DC on it, or a blocking capacitor |
-| iref | input | 0.33 to 0.42 V below vdd (the iref_headroom row) | 500 uA into the pin from a current source on vdd with at least 0.3 V of compliance |
+| iref | input | 0.32 to 0.40 V below vdd when enabled (the iref_headroom row), pulled to vdd by the source in power-down | 500 uA into the pin from a current source on vdd with at least 0.3 V of compliance |
+| enable | input | 0 V or vdd | a 1.8 V CMOS level, high for on and low for power-down, from a register (the testbenches drive it through 1 kohm) |
 | vdd | supply | 1.8 V | 1.71 to 1.89 V, decoupled at the IP, drawing the DC power of the dc_power row |
 | vss | ground | 0 V | substrate and the return of both RF ports |
 
@@ -162,8 +163,9 @@ This deck runs as it stands from the project root at tt and prints S21 and S11 a
 .include "circuit/nipdrive.spice"
 .temp 27
 
-xamp rf_in rf_out iref vdd 0 nipdrive
+xamp rf_in rf_out iref enable vdd 0 nipdrive
 vdd vdd 0 dc 1.8
+venable enable 0 dc 1.8
 iref vdd iref dc 500u
 vport1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rf_out 0 dc 0 ac 0 portnum 2 z0 50
