@@ -22,40 +22,46 @@ The IP uses envelope-signal termination. Both CG gates share one node, which is 
 
 ## Results
 
-The table gives the worst figure of each row over the five corners. The extracted figures come from the `signoff run signoff/nipdrive.toml` that `.ci/run` made on a clean clone of commit 15c5ea0 (2026-12-21), which gave every transistor figure of the earlier run on da2fcb7 to the last digit, in which the core is the netlist extracted from its layout (capacitance only) and the baluns, feedback and cg_bias are schematic. The schematic figures come from `make schematic-rows` (doc/data/schematic_rows.csv), whose circuit is the same. The specification holds gain and S11 to extracted transistors and P1dB, IMD3, the asymmetry and K to schematic transistors, and signoff judges every row on the extracted core, so both are given where both were run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V, -40 C, low) and ss_cold_hv (ss, 1.89 V, -40 C, low).
+The table gives the worst figure of each row over the five corners. The extracted figures come from the `signoff run signoff/nipdrive.toml` that `.ci/run` made on a clean clone of commit 06d9458 (2026-12-21), in which the core is the netlist extracted from its layout (capacitance only) and the baluns, feedback and cg_bias are schematic. The old figures come from the same run on 15c5ea0, before the power-down, the layout repairs and the secant P1dB search. The schematic figures come from `make schematic-rows` (doc/data/schematic_rows.csv) on the circuit of 06d9458. The specification holds gain and S11 to extracted transistors and P1dB, IMD3, the asymmetry and K to schematic transistors, and signoff judges every row on the extracted core, so both are given where both were run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V, -40 C, low) and ss_cold_hv (ss, 1.89 V, -40 C, low).
 
-| Row | Limit | Extracted core | Margin | Schematic |
+| Row | Limit | Extracted core | Margin | Old, extracted | Schematic |
+|---|---|---|---|---|---|
+| Power gain at 2.42 GHz | at least 8 dB | 14.53 dB, ss_hot | 6.53 dB | 14.45 dB, ss_hot | 14.55 dB, ss_hot |
+| S11, 2.4 to 2.484 GHz | at most -7 dB | -12.85 dB, ss_cold_hv | 5.85 dB | -12.75 dB, ss_hot | -11.66 dB, ss_cold_hv |
+| Rollett K, 10 MHz to 10 GHz | above 1 | 1.250, ff_cold | 0.250 | 1.253, ff_cold | 1.250, ff_cold |
+| mu, 10 MHz to 10 GHz | above 1 | 1.071, ss_hot | 0.071 | 1.071, ss_hot | 1.072, ss_hot |
+| Large-signal gain, -14 dBm available, tt | at least 8 dB | 15.01 dB | 7.01 dB | 14.96 dB | not run |
+| Large-signal gain, -14 dBm available | at least 8 dB | 14.35 dB, ss_hot | 6.35 dB | 14.27 dB, ss_hot | not run |
+| Output P1dB | at least +3 dBm | 7.94 dBm, ss_hot | 4.94 dB | 7.87 dBm, ss_hot | 7.91 dBm, ff_cold |
+| Peak V_DS of any device at P1dB | at most 1.98 V | 1.917 V, ss_cold_hv | 63 mV | 1.868 V, ss_cold_hv | 1.911 V, ss_cold_hv |
+| IMD3 at -6 dBm per tone, 20 MHz apart | at most -30 dBc | -45.46 dBc, ff_cold | 15.46 dB | -45.46 dBc, ff_cold | -44.95 dBc, ff_cold |
+| IMD3 asymmetry, tt with 20 mismatch samples | at most 1.5 dB | 0.053 dB, sample 19 | 1.45 dB | 0.069 dB, sample 20 | 0.007 dB, sample 12 |
+| DC power, tt | at most 25 mW | 20.22 mW | 4.78 mW | 20.24 mW | not run |
+| R_CG with 20 mismatch samples | at least 140 ohm | 153.4 ohm, ff_cold sample 14 | 13.4 ohm | 154.5 ohm, ff_cold sample 20 | not run |
+| Replica loop overshoot, 10% iref step | at most 10% | 0%, every corner | 10% | 0%, every corner | not run |
+| Ring after power-up, no RF | at most 1 mV | 1.3e-9 mV, ff_cold | 1 mV | 1.2e-9 mV, ff_cold | not run |
+| PAE at P1dB, tt (stretch) | at least 15% | 29.2% | 14.2% | 29.1% | 28.2% |
+| IMD3 of the Verilog-A model against the transistors, tt | at most 2 dB | 1.28 dB | 0.72 dB | 1.46 dB | 1.28 dB |
+| IMD3 of the model at -3 dBm per tone, tt (stretch) | at most -30 dBc | -44.20 dBc | 14.20 dB | -44.21 dBc | -43.99 dBc |
+
+The peak V_DS at P1dB now belongs to the power-down inverter's pfet (xinv_p), whose source sits on cg_ref and whose drain is at vss while the IP is on, so it sees cg_ref with the 2f0 ripple that the output balun's centre tap puts on vdd. The CG itself peaks at about 1.87 V there, as before. The design review added rows of the project's own, all met on the extracted core at every corner in the same run.
+
+| Row | Limit | Worst | Corner | Old |
 |---|---|---|---|---|
-| Power gain at 2.42 GHz | at least 8 dB | 14.45 dB, ss_hot | 6.45 dB | 14.57 dB, ss_hot |
-| S11, 2.4 to 2.484 GHz | at most -7 dB | -12.75 dB, ss_hot | 5.75 dB | -11.71 dB, ss_cold_hv |
-| Rollett K, 10 MHz to 10 GHz | above 1 | 1.253, ff_cold | 0.253 | 1.249, ff_cold |
-| mu, 10 MHz to 10 GHz | above 1 | 1.071, ss_hot | 0.071 | 1.072, ss_hot |
-| Large-signal gain, -14 dBm available, tt | at least 8 dB | 14.96 dB, tt | 6.96 dB | not run |
-| Large-signal gain, -14 dBm available | at least 8 dB | 14.27 dB, ss_hot | 6.27 dB | not run |
-| Output P1dB | at least +3 dBm | 7.87 dBm, ss_hot | 4.87 dB | 7.92 dBm, ff_cold |
-| Peak V_DS of any device at P1dB | at most 1.98 V | 1.868 V, ss_cold_hv | 112 mV | 1.813 V, ss_cold_hv |
-| IMD3 at -6 dBm per tone, 20 MHz apart | at most -30 dBc | -45.46 dBc, ff_cold | 15.46 dB | -44.94 dBc, ff_cold |
-| IMD3 asymmetry, tt with 20 mismatch samples | at most 1.5 dB | 0.069 dB, sample 20 | 1.43 dB | 0.010 dB, sample 1 |
-| DC power, tt | at most 25 mW | 20.24 mW | 4.76 mW | not run |
-| R_CG with 20 mismatch samples | at least 140 ohm | 154.5 ohm, ff_cold sample 20 | 14.5 ohm | not run |
-| Replica loop overshoot, 10% iref step | at most 10% | 0%, every corner | 10% | not run |
-| Ring after power-up, no RF | at most 1 mV | 1.2e-9 mV, ff_cold | 1 mV | not run |
-| PAE at P1dB, tt (stretch) | at least 15% | 29.1% | 14.1% | 28.3% |
-| IMD3 of the Verilog-A model against the transistors, tt | at most 2 dB | 1.46 dB (model -50.75, transistors -49.29 dBc) | 0.54 dB | 1.25 dB (-50.56 against -49.31 dBc) |
-| IMD3 of the model at -3 dBm per tone, tt (stretch) | at most -30 dBc | -44.21 dBc | 14.21 dB | -44.01 dBc |
+| iref headroom to vdd, at the pin | at least 0.3 V | 0.319 V | ss_cold | 0.331 V, before the series switch |
+| Current of each side over iref | 10.45 to 11.55 | 11.12 | ff_cold | 11.12 |
+| Replica CS V_DS less the core's | -20 to +20 mV | -14.6 mV | ff_cold | -14.6 mV |
+| Replica loop phase margin | at least 60 degrees | 83.7 degrees | ss_cold_hv | 84.5 degrees |
+| Replica loop unity gain | at most 250 MHz | 106 MHz | ff_cold | 126 MHz |
+| Common-mode kick, late ring against early | at most 1% | 0.11% | ss_cold | 0.085% |
+| Off current, vdd and iref pins, enable low | at most 5 uA | 1.04 uA | ss_hot | new |
+| Turn-on, enable rising to the output within 0.5 dB | at most 1 us | 99 ns | ss_hot | new |
+| Turn-off, enable falling to the output 30 dB down | at most 1 us | 16.5 ns | ss_hot | new |
+| Peak V_DS over power-down and both edges, rated input | at most 1.98 V | 1.963 V | ss_cold | new |
+| Peak V_GD over the same | at most 1.98 V | 1.930 V | ff_cold | new |
+| Peak V_GS over the same | at most 1.98 V | 1.930 V | ff_cold | new |
 
-The design review added rows of the project's own, all met on the extracted core at every corner in the same run.
-
-| Row | Limit | Worst | Corner |
-|---|---|---|---|
-| iref headroom to vdd | at least 0.3 V | 0.331 V | ss_cold |
-| Current of each side over iref | 10.45 to 11.55 | 11.12 | ff_cold |
-| Replica CS V_DS less the core's | -20 to +20 mV | -14.6 mV | ff_cold |
-| Replica loop phase margin | at least 60 degrees | 84.5 degrees | ss_cold_hv |
-| Replica loop unity gain | at most 250 MHz | 126 MHz | ff_cold |
-| Common-mode kick, late ring against early | at most 1% | 0.085% | ss_cold |
-
-Both configurations ended in SIGNOFF PASS in that run. The drawn core's own, `signoff run signoff/nipdrive_core.toml`, holds zero DRC errors in both decks, an LVS match, and gain from 14.45 dB (ss_hot) to 16.60 dB on the extracted core. The three planted faults were caught: the crossed feedback pair fails rollett_k (K -0.88 at ff_cold), a dropped digit in the output balun's n-side coupling fails model_agreement (6.63 dB at tt, the model holding both halves alike), and a missing CG source via fails LVS. A run leaves every figure of every corner in build/signoff/NAME/spec/values.csv, whose netlist column reads "schematic" for the models configuration even though its core is extracted (its gain at tt, 15.10364 dB, is exactly that of the drawn core's configuration). signoff/pending lists what is not met: design review finding R6's 6% change of |Z_env|, a row of the project's own, which does not gate the verdict.
+Both configurations ended in SIGNOFF PASS in that run. The drawn core's own, `signoff run signoff/nipdrive_core.toml`, holds zero DRC errors in both decks, an LVS match, and gain from 14.53 dB (ss_hot) to 16.62 dB on the extracted core. The four planted faults were caught: the crossed feedback pair fails rollett_k (K -0.89 at ff_cold), a dropped digit in the output balun's n-side coupling fails model_agreement (6.09 dB at tt, the model holding both halves alike), follow_gate joined to the iref pin instead of bias_node fails off_current (539 to 1118 uA), and a missing CG source via fails LVS. A run leaves every figure of every corner in build/signoff/NAME/spec/values.csv, whose netlist column reads "schematic" for the models configuration even though its core is extracted (its gain at tt, 15.14889 dB, is exactly that of the drawn core's configuration). signoff/pending lists what is not met or not built: design review finding R6's 6% change of |Z_env|, a row of the project's own, and the gain step, the drawing of feedback and cg_bias and the second supply, which come next.
 
 ## Layout
 
@@ -160,7 +166,26 @@ The kit has centre-tapped inductors but no transformer, so the balun windings ar
 | vdd | supply | 1.8 V nominal, 1.71 to 1.89 V |
 | vss | ground | substrate and return |
 
-The iref node sits 0.33 to 0.42 V below vdd at every corner (row iref_headroom), so a pfet mirror on vdd that needs 0.3 V stays saturated. Every testbench feeds iref through such a mirror of kit pfets (`iref_mirror` in benches/fixture.spice), which delivers 481 to 485 uA.
+The iref pin sits 0.32 to 0.41 V below vdd at every corner when enabled (row iref_headroom, measured at the pin, outside the series switch), so a pfet mirror on vdd that needs 0.3 V stays saturated. Every testbench feeds iref through such a mirror of kit pfets (`iref_mirror` in benches/fixture.spice), which delivers 481 to 485 uA.
+
+## Power-down
+
+With enable low, every branch of the IP opens, so an SoC can switch the driver off in receive while vdd and the reference stay on. A local inverter in mirror makes enable_b from enable. In power-down a 280 um pfet (xpd_iref, about 25 ohm at ss_cold) opens the path from the iref pin to bias_node, bias_node and cs_bias are pulled to vss so that the follower and the CS pair turn off, and an nfet at the foot of the tracking copy's load (xpd_copy) opens that load, whose device stays on because its gate is on cg_ref. The CG gates stay at V_CG. The inverter's pfet is 0.5 um wide and sits on cg_ref, the filtered supply, because on vdd it saw the 2f0 ripple of the output balun's centre tap at the rated input, and a stronger pull-up kicked bias_node on the falling edge (doc/failures.rst).
+
+The powerdown bench drives enable from a register through 1 kohm with 200 ps edges and holds these rows of the project's own at every corner. The figures are the worst over the five corners on the extracted core, from the CI run named under Results.
+
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_hv |
+|---|---|---|---|---|---|---|
+| Off current, vdd and iref pins | at most 5 uA | 0.072 uA | 1.038 uA | 0.0009 uA | 0.0085 uA | 0.0010 uA |
+| Turn-on | at most 1 us | 74.4 ns | 99.2 ns | 95.0 ns | 62.0 ns | 57.9 ns |
+| Turn-off | at most 1 us | 12.4 ns | 16.5 ns | 16.5 ns | 12.4 ns | 12.4 ns |
+| Peak V_DS | at most 1.98 V | 1.844 V | 1.753 V | 1.963 V | 1.940 V | 1.931 V |
+| Peak V_GD | at most 1.98 V | 1.867 V | 1.747 V | 1.755 V | 1.930 V | 1.923 V |
+| Peak V_GS | at most 1.98 V | 1.837 V | 1.747 V | 1.755 V | 1.930 V | 1.923 V |
+
+On schematic transistors (`signoff sim signoff/nipdrive.toml powerdown --schematic` at each corner, circuit at 186dd61, with the same bench) the times agree within 4.2 ns and the peaks within 14 mV, and the largest V_DS is 1.977 V, the CG at ss_cold on the falling edge. The off current is highest at ss_hot, where at 125 C the series pfet leaks 0.48 uA into the iref pin and the devices on vdd 0.58 uA (schematic).
+
+In power-down the output lies 35.0 to 37.1 dB below its on level. The planted fault tests/faults/follow_gate_on_pin.patch joins follow_gate to the iref pin instead of bias_node, the slip that design review finding G1 warned of, and the off current rises to 797.5 uA at tt.
 
 ## Verilog-A model
 
@@ -242,7 +267,7 @@ Run the tests (pytest, `make layout`, `make model`, then `signoff run` on signof
 make test
 ```
 
-CI runs `.ci/run`, which installs the packages, checks for the tools, calls `make test` and prints signoff/pending. On a clean clone with 8 cores, .ci/run took 15.9 minutes of wall time (2026-12-21, commit 15c5ea0), and both configurations ended in SIGNOFF PASS. Its benches took 106 minutes of ngspice CPU in all.
+CI runs `.ci/run`, which installs the packages, checks for the tools, calls `make test` and prints signoff/pending. On a clean clone of 06d9458 with an empty HOME, .ci/run exited 0 with 185 tests passed and both configurations in SIGNOFF PASS (2026-12-21). It took 61 minutes of wall time there, because the machine's 8 cores were shared with the recorded runs `make rc-idle` and `make loadpull` for most of it. On 15c5ea0, with the machine alone, it took 15.9 minutes.
 
 ## Measurement package
 
@@ -269,25 +294,28 @@ The raw-file reader is the package's own, because it must refuse a file that is 
 | loop | deck benches/loop.sp, double injection between iref and follow_gate | pm_deg, ugf_mhz |
 | kick | deck benches/kick.sp, common-mode current pulses at the CS drains and cg_gate | kick_decay_pct |
 | rcg | deck benches/rcg.sp, R_CG between the core's cg_ref and cg_gate ports | r_ohm |
+| powerdown | deck benches/powerdown.sp, post `python3 -m nipdrive.powerdown`: enable edges through 1 kohm with a tone at -14 dBm and at the rated input | off_current_ua, turn_on_ns, turn_off_ns, vds_peak_v, vgd_peak_v, vgs_peak_v (every MOS over power-down, both edges and the on state) |
 | model | command `python3 -m nipdrive.model`: network and block runs, the fit, the Verilog-A model at -6 and -3 dBm per tone and the whole amplifier's two-tone at -6 dBm | imd3_error_db, imd3_m3_dbc, the model's and the transistors' IMD3, the Volterra split, the fit's condition number and residual |
 
-Each bench prints its CPU time. The extracted core has one device per finger (143 devices and 98 wiring capacitors), so a transient takes five to seven times as long as on the schematic. In the CI run above, the benches took this CPU in all.
+Each bench prints its CPU time. The extracted core has one device per finger (206 transistors, 224 devices in all, and 126 wiring capacitors), so a transient takes five to seven times as long as on the schematic. The CI run above shared the machine's 8 cores with two to five other ngspice runs (`make rc-idle` and `make loadpull`) for most of its 61 minutes, and the CPU time that ngspice reports grows when cores are shared (the secant search took 341 s at tt in `make compress-compare`, two runs at once on the earlier core, against 907 s here), so read these as that run's figures, not as the bench's own cost. The run on 15c5ea0, which had the machine alone, took 15.9 minutes.
 
-| Bench | Runs | CPU |
-|---|---|---|
-| compress | 5 | 2920 s, 627 s the longest |
-| twotone | 25 (20 of them mismatch samples at tt) | 2184 s, 167 s the longest |
-| idle | 5 | 406 s |
-| kick | 5 | 382 s |
-| carrier | 5 | 227 s |
-| biasstep | 5 | 170 s |
-| model | 1 (tt) | 81 s, 80 s of it the whole amplifier's two-tone |
-| sparam, loop, rcg | 5, 5, 100 | a second or less each |
+| Bench | Runs | CPU, CI run on 06d9458 (shared machine) | CPU, CI run on 15c5ea0 |
+|---|---|---|---|
+| compress | 5 | 4501 s, 923 s the longest (secant search) | 2920 s, 627 s the longest (stepped search) |
+| twotone | 25 (20 of them mismatch samples at tt) | 8646 s, 586 s the longest | 2184 s, 167 s the longest |
+| idle | 5 | 2562 s | 406 s |
+| kick | 5 | 1982 s | 382 s |
+| carrier | 5 | 1482 s | 227 s |
+| biasstep | 5 | 995 s | 170 s |
+| powerdown | 5 | 785 s, 192 s the longest | not built |
+| model | 1 (tt) | 310 s | 81 s |
+| sparam, loop, rcg | 5, 5, 100 | a few seconds each | a second or less each |
 
 | Target | What it does |
 |---|---|
 | `make layout` | draws nipdrive_core into build/layout |
 | `make extract` | extracts it as signoff simulates it, into build/extracted |
+| `make junctions` | compares the junction area and perimeter of every net of the extracted core with the schematic's, within 10% (part of `make test`) |
 | `make twotone CORNER=.. POUT=.. SPACING=20e6 VIEW=..` | both IMD3 sidebands at one corner, on the schematic or (VIEW=extracted) the extracted core, printed, with the row in build/nipdrive/twotone.csv |
 | `make twotone-record CORNER=.. POUT=.. SPACING=20e6 VIEW=..` | the same run, with its row recorded in doc/data/twotone.csv |
 | `make zenv RCG=..` | impedance at one CS drain from DC to 200 MHz and from 0.5 to 10 GHz, envelope and carrier, as CSV and PNG under build/nipdrive/zenv |
@@ -297,7 +325,7 @@ Each bench prints its CPU time. The extracted core has one device per finger (14
 | `make coeffs CORNER=.. TEMP=..` | fits the model's coefficients and loads at one corner and prints them with their standard errors, into build/coeffs |
 | `make touchstone` | S-parameters of every corner as Touchstone files under build/touchstone, on the extracted core unless VIEW=schematic |
 | `make datasheet` | the datasheet's curves and its characteristics table, from the records and the Touchstone files |
-| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings`, `cg-width`, `power-sweep`, `model-sweep`, `compress-compare`, `loadpull` | the recorded runs below, each into doc/data |
+| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings`, `cg-width`, `power-sweep`, `model-sweep`, `compress-compare`, `loadpull`, `rc-idle`, `sa-sb` | the recorded runs below, each into doc/data |
 
 ## Recorded runs
 
@@ -318,6 +346,8 @@ These runs are too long for CI. Each is a make target that runs ngspice through 
 | `make model-sweep` | tt | the model's IMD3 from -15 to 0 dBm per tone, 1.2 to 1.8 dB below the transistors up to -3 dBm |
 | `make compress-compare` | tt, ss_cold_hv, extracted core | the secant search of the compress bench finds P1dB within 0.04 dB and the peak V_DS within 4.0 mV of the stepped search, in 0.34 of its CPU at the longest corner (363 against 1067 s) |
 | `make loadpull` | ff_cold, ss_cold, ss_cold_hv, extracted core | loads on the 2:1 and 3:1 VSWR circles at eight phases: the CG's V_DS reaches 2.299 V at 2:1 and 2.444 V at 3:1 at the rated input, so every device stays within 1.98 V only up to -7.80 dBm of available input at 2:1 and -9.68 dBm at 3:1 (ss_cold sets both), against -3.43 dBm into 50 ohm (doc/measurement.md) |
+| `make rc-idle` | every corner, core extracted with resistance and capacitance | the idle bench's DC figures with the wiring's IR drop (its deck copy steps at 1 ns): each side 10.73 to 10.83 times iref, replica V_DS error -18.3 to +9.3 mV (ff_cold and ss_hot), iref headroom 0.310 V at least (ss_cold), all within their rows (doc/data/rc_idle.csv, circuit at 0e9df9b) |
+| `make sa-sb` | tt | the replica ratio with the drawn sa, sb and sd on the edge fingers, 11.033 against 11.006 with none (doc/data/sa_sb.csv, see Layout) |
 
 ## Documents
 

@@ -1,6 +1,6 @@
 # nipdrive datasheet
 
-nipdrive is a 2.42 GHz differential cascode PA driver for SKY130, built from nfet_01v8 devices on a 1.8 V supply. A lumped balun splits the 50 ohm single-ended input into a differential drive for a common-source (CS) pair, common-gate (CG) cascodes stack on it, and a second balun combines the drains into a 50 ohm single-ended output. The CG gates share one node that is fed through R_CG of 200 ohm, which terminates the envelope at f2 - f1 without loading the carrier. A 1:11 cascode replica sets the core current from the reference current at iref, and an RC feedback network from each drain to its gate sets the input match and stability. Its main figure is IMD3 of -30 dBc or better at -6 dBm output per tone.
+nipdrive is a 2.42 GHz differential cascode PA driver for SKY130, built from nfet_01v8 devices on a 1.8 V supply. A lumped balun splits the 50 ohm single-ended input into a differential drive for a common-source (CS) pair, common-gate (CG) cascodes stack on it, and a second balun combines the drains into a 50 ohm single-ended output. The CG gates share one node that is fed through R_CG of 200 ohm, which terminates the envelope at f2 - f1 without loading the carrier. A 1:11 cascode replica sets the core current from the reference current at iref, and an RC feedback network from each drain to its gate sets the input match and stability. Its main figure is IMD3 of -30 dBc or better at -6 dBm output per tone. A low level on enable powers the IP down while vdd and the reference stay on.
 
 ## Block diagram
 
@@ -11,7 +11,9 @@ nipdrive is a 2.42 GHz differential cascode PA driver for SKY130, built from nfe
                         |                       |      |                    |
                   cs_bias (centre tap)          |      +-- cg_gate --[rcg 200R]-- cg_ref --[cg_bias]-- vdd
                         ^                       |              (C_CG)
- iref ------------>[mirror: 1:11 replica, follower]
+ iref --[power-down switch]-- bias_node --[mirror: 1:11 replica, follower]
+            |                                   |
+ enable --[inverter]--> switches on iref, bias_node, cs_bias and the copy load
                                                 |
           gate_p/gate_n <--[feedback: R_f + C_f, one per side]-- drain_p/drain_n
 ```
@@ -24,7 +26,7 @@ The pins are those of subcircuit `nipdrive` in circuit/nipdrive.spice, in this o
 |---|---|---|---|
 | rf_in | input | 0 V, tied to vss through the balun_in primary (2.1 ohm) | a 50 ohm source with no DC on it, or a blocking capacitor |
 | rf_out | output | 0 V, tied to vss through the balun_out secondary (3.4 ohm) | a 50 ohm load with no DC on it, or a blocking capacitor |
-| iref | input | 0.32 to 0.40 V below vdd when enabled (the iref_headroom row), pulled to vdd by the source in power-down | 500 uA into the pin from a current source on vdd with at least 0.3 V of compliance |
+| iref | input | 0.32 to 0.41 V below vdd when enabled (the iref_headroom row), pulled to vdd by the source in power-down | 500 uA into the pin from a current source on vdd with at least 0.3 V of compliance |
 | enable | input | 0 V or vdd | a 1.8 V CMOS level, high for on and low for power-down, from a register (the testbenches drive it through 1 kohm) |
 | vdd | supply | 1.8 V | 1.71 to 1.89 V, decoupled at the IP, drawing the DC power of the dc_power row |
 | vss | ground | 0 V | substrate and the return of both RF ports |
@@ -34,10 +36,14 @@ The pins are those of subcircuit `nipdrive` in circuit/nipdrive.spice, in this o
 | Parameter | Rating |
 |---|---|
 | Available input power at rf_in | -3.43 dBm |
+| Available input power at rf_in, load within 2:1 VSWR | -7.80 dBm |
+| Available input power at rf_in, load within 3:1 VSWR | -9.68 dBm |
 | Supply vdd | 1.71 to 1.89 V |
 | Temperature | -40 to 125 C |
 
-The input rating comes from doc/data/overdrive_limit.csv, made by `make overdrive` on schematic transistors (circuit at 8c309d2, and circuit/ and benches/ have not changed since). That run drives the amplifier from its P1dB input to 10 dB past it in 2 dB steps at ff_cold, ss_cold and ss_cold_hv and records the peak V_DS of every device. -3.43 dBm is the input at which the ss_cold CG reaches the 1.98 V of the vds_peak row, interpolated linearly between the last step within it (-3.71 dBm, 1.951 V) and the next (-1.71 dBm, 2.153 V). The largest step that kept every device within 1.98 V at all three corners was -4.38 dBm (ss_cold_hv). Note that the sweep has not been run on the extracted core, whose CG peaks a little higher at P1dB (1.777 V against 1.770 V at ss_cold, and 1.868 V against 1.813 V at ss_cold_hv in the two sign-off records), so keep some margin below the rating.
+The input rating comes from doc/data/overdrive_limit.csv, made by `make overdrive` on schematic transistors (circuit at 8c309d2, and circuit/ and benches/ have not changed since). That run drives the amplifier from its P1dB input to 10 dB past it in 2 dB steps at ff_cold, ss_cold and ss_cold_hv and records the peak V_DS of every device. -3.43 dBm is the input at which the ss_cold CG reaches the 1.98 V of the vds_peak row, interpolated linearly between the last step within it (-3.71 dBm, 1.951 V) and the next (-1.71 dBm, 2.153 V). The largest step that kept every device within 1.98 V at all three corners was -4.38 dBm (ss_cold_hv). The sweep has not been run on the extracted core, but the load-mismatch run below drives the extracted core at the rated input into 50 ohm at the same three corners, and every V_DS stays within 1.98 V there (1.955 V at most, the ss_cold CG).
+
+The first input rating holds into 50 ohm only. A mismatched load raises the CG's drain swing, so the input is derated for the load: at most -7.80 dBm of available input into any load within 2:1 VSWR and -9.68 dBm within 3:1, 4.38 and 6.25 dB below the 50 ohm rating. Both figures come from `make loadpull` (doc/data/loadpull.csv and doc/data/loadpull_rating.csv) on the extracted core at ff_cold, ss_cold and ss_cold_hv, circuit at 3dc9741, whose layout is the one signed off. It places eight loads on each circle (a lossless 50 ohm line of swept length ahead of 100 or 150 ohm), drives each corner's P1dB input and the rated input, and halves the drive four times at the worst phase of each circle. Each derated figure is the highest drive that kept every device's V_DS within 1.98 V at all three corners (ss_cold, its CG, sets both), so it is conservative by at most the last halving step of 0.62 dB. The worst phase lies on the high-impedance side of each circle, 0 to 45 degrees. At the rated input the CG reaches 2.299 V into 2:1 and 2.444 V into 3:1. That run held enable at the chip's own vdd, so the copy-load switch, whose gate is on enable, took the supply's 2f0 ripple (1.986 V of V_GD at ff_cold into 50 ohm). The testbenches now drive enable from a register on its own supply, as your SoC will, and the powerdown bench's on state at the rated input then puts at most 1.930 V of V_GD on any device (ff_cold, CI run on 06d9458). The V_DS peaks, which the rating uses, belong to the CG and do not depend on it.
 
 No rating beyond the operating range has been simulated for the supply or the temperature, so both ratings are the operating range.
 
@@ -48,10 +54,12 @@ No rating beyond the operating range has been simulated for the supply or the te
 | Supply vdd | 1.71 | 1.8 | 1.89 | V |
 | Temperature | -40 | 27 | 125 | C |
 | Reference current into iref | | 500 | | uA |
+| enable, low level (power-down) | | 0 | | V |
+| enable, high level (on) | | vdd | | V |
 | Compliance of the iref source below vdd | 0.3 | | | V |
 | Source and load impedance | | 50 | | ohm |
 
-The reference must come from a source on vdd, such as a pfet mirror, because the iref node sits near vdd. Every testbench feeds it through `iref_mirror` in benches/fixture.spice, a kit pfet pair that delivers 481 to 485 uA. With iref 10% low or high, `make iref-sweep` (doc/data/iref_sweep.csv) shows the core current holding at 11.01 to 11.08 times iref.
+The testbenches drive enable to 0 V and to vdd only, so other levels have not been simulated. The reference must come from a source on vdd, such as a pfet mirror, because the iref node sits near vdd. Every testbench feeds it through `iref_mirror` in benches/fixture.spice, a kit pfet pair that delivers 481 to 485 uA. With iref 10% low or high, `make iref-sweep` (doc/data/iref_sweep.csv) shows the core current holding at 11.01 to 11.08 times iref.
 
 ## Electrical characteristics
 
@@ -60,47 +68,72 @@ Each row gives the least, typical (tt) and largest figure over the five corners 
 <!-- electrical characteristics: begin, written by make datasheet (python3 -m nipdrive.datasheet) -->
 | Row | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.45 | 15.10 | 16.60 | dB | at least 8 dB | extracted | .ci/run on a clean clone of 15c5ea0 |
-| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.57 | 15.10 | 16.55 | dB | at least 8 dB | schematic | make schematic-rows, circuit at e8dd10b |
-| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -16.54 | -15.89 | -12.75 | dB | at most -7 dB | extracted | .ci/run on a clean clone of 15c5ea0 |
-| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -17.70 | -13.87 | -11.71 | dB | at most -7 dB | schematic | make schematic-rows, circuit at e8dd10b |
-| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.253 | 1.343 | 1.426 |  | at least 1 | extracted | .ci/run on a clean clone of 15c5ea0 |
-| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.249 | 1.339 | 1.424 |  | at least 1 | schematic | make schematic-rows, circuit at e8dd10b |
-| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.071 | 1.072 | 1.074 |  | at least 1 | extracted | .ci/run on a clean clone of 15c5ea0 |
-| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.072 | 1.074 | 1.076 |  | at least 1 | schematic | make schematic-rows, circuit at e8dd10b |
-| bias_loop | Overshoot of the core current after a 10% step of iref, the replica loop's stability | 5 corners | 0.000 | 0.000 | 0.000 | % | at most 10 % | extracted | .ci/run on a clean clone of 15c5ea0 |
-| no_oscillation | Largest peak-to-peak at the output and the drain common mode, no RF input, after power-up | 5 corners | 1.901e-10 | 5.485e-10 | 1.239e-09 | mV | at most 1 mV | extracted | .ci/run on a clean clone of 15c5ea0 |
-| function_tt | Large-signal gain of a 2.42 GHz tone at -14 dBm available input, typical corner | tt only |  | 14.96 |  | dB | at least 8 dB | extracted | .ci/run on a clean clone of 15c5ea0 |
-| function | Large-signal gain of a 2.42 GHz tone at -14 dBm available input | 5 corners | 14.27 | 14.96 | 16.30 | dB | at least 8 dB | extracted | .ci/run on a clean clone of 15c5ea0 |
-| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.866 | 9.903 | 9.994 | dBm | at least 3 dBm | extracted | .ci/run on a clean clone of 15c5ea0 |
-| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.917 | 9.746 | 9.746 | dBm | at least 3 dBm | schematic | make schematic-rows, circuit at e8dd10b |
-| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.565 | 1.752 | 1.868 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 15c5ea0 |
-| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.535 | 1.718 | 1.813 | V | at most 1.98 V | schematic | make schematic-rows, circuit at e8dd10b |
-| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.29 | -49.29 | -45.46 | dBc | at most -30 dBc | extracted | .ci/run on a clean clone of 15c5ea0 |
-| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.31 | -49.31 | -44.94 | dBc | at most -30 dBc | schematic | make schematic-rows, circuit at e8dd10b |
-| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.01040 | 0.05391 | 0.06930 | dB | at most 1.5 dB | extracted | .ci/run on a clean clone of 15c5ea0 |
-| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.0003000 | 0.004225 | 0.01010 | dB | at most 1.5 dB | schematic | make schematic-rows, circuit at e8dd10b |
-| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 29.06 |  | % | at least 15 % | extracted | .ci/run on a clean clone of 15c5ea0 |
-| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 28.27 |  | % | at least 15 % | schematic | make schematic-rows, circuit at e8dd10b |
-| dc_power | DC power from vdd, bench reference current included | tt only |  | 20.24 |  | mW | at most 25 mW | extracted | .ci/run on a clean clone of 15c5ea0 |
-| rcg_cdm | Resistance of R_CG with its own mismatch, the CDM floor of the common-gate bias | statistic over 20 mismatch samples at each of 5 corners, Typ is their mean at tt | 154.5 | 200.4 | 276.3 | ohm | at least 140 ohm | extracted | .ci/run on a clean clone of 15c5ea0 |
-| model_agreement | IMD3 of the Verilog-A model against schematic transistors at -6 dBm per tone | tt only |  | 1.462 |  | dB | at most 2 dB | model, loads and transistors extracted | .ci/run on a clean clone of 15c5ea0 |
-| model_agreement | IMD3 of the Verilog-A model against schematic transistors at -6 dBm per tone | tt only |  | 1.250 |  | dB | at most 2 dB | model, loads and transistors schematic | make schematic-rows, circuit at e8dd10b |
-| model_imd3_m3 | IMD3 of the Verilog-A model at -3 dBm output per tone (stretch) | tt only |  | -44.21 |  | dBc | at most -30 dBc | model, loads and transistors extracted | .ci/run on a clean clone of 15c5ea0 |
-| model_imd3_m3 | IMD3 of the Verilog-A model at -3 dBm output per tone (stretch) | tt only |  | -44.01 |  | dBc | at most -30 dBc | model, loads and transistors schematic | make schematic-rows, circuit at e8dd10b |
-| iref_headroom | Headroom from the iref node to vdd, which a pfet source on vdd needs | 5 corners | 0.3310 | 0.3956 | 0.4199 | V | at least 0.3 V | extracted | .ci/run on a clean clone of 15c5ea0 |
-| replica_ratio_p | Current of the p side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of 15c5ea0 |
-| replica_ratio_n | Current of the n side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of 15c5ea0 |
-| replica_vds | Replica CS drain-source voltage less the core's | 5 corners | -14.62 | -1.067 | 10.46 | mV | -20 to 20 mV | extracted | .ci/run on a clean clone of 15c5ea0 |
-| loop_phase_margin | Phase margin of the replica bias loop, by double injection between iref and follow_gate with the whole amplifier around it | 5 corners | 84.50 | 86.30 | 87.09 | deg | at least 60 deg | extracted | .ci/run on a clean clone of 15c5ea0 |
-| cm_kick_decay | Worst peak-to-peak of the drain common mode and cg_gate from 20 to 40 ns after a 1 mA, 1 ns common-mode kick (CS drains, then cg_gate), against that in the first 10 ns | 5 corners | 0.06275 | 0.07353 | 0.08467 | % | at most 1 % | extracted | .ci/run on a clean clone of 15c5ea0 |
-| loop_unity_gain | Unity-gain frequency of the replica bias loop, a decade below the carrier | 5 corners | 47.16 | 69.35 | 126.0 | MHz | at most 250 MHz | extracted | .ci/run on a clean clone of 15c5ea0 |
+| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.53 | 15.15 | 16.62 | dB | at least 8 dB | extracted | .ci/run on a clean clone of 06d9458 |
+| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.55 | 15.10 | 16.55 | dB | at least 8 dB | schematic | make schematic-rows, circuit at 192394f |
+| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -16.52 | -15.27 | -12.85 | dB | at most -7 dB | extracted | .ci/run on a clean clone of 06d9458 |
+| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -17.64 | -13.80 | -11.66 | dB | at most -7 dB | schematic | make schematic-rows, circuit at 192394f |
+| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.250 | 1.337 | 1.420 |  | at least 1 | extracted | .ci/run on a clean clone of 06d9458 |
+| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.250 | 1.340 | 1.427 |  | at least 1 | schematic | make schematic-rows, circuit at 192394f |
+| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.071 | 1.072 | 1.074 |  | at least 1 | extracted | .ci/run on a clean clone of 06d9458 |
+| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.072 | 1.074 | 1.076 |  | at least 1 | schematic | make schematic-rows, circuit at 192394f |
+| bias_loop | Overshoot of the core current after a 10% step of iref, the replica loop's stability | 5 corners | 0.000 | 0.000 | 0.000 | % | at most 10 % | extracted | .ci/run on a clean clone of 06d9458 |
+| no_oscillation | Largest peak-to-peak at the output and the drain common mode, no RF input, after power-up | 5 corners | 2.784e-10 | 4.583e-10 | 1.311e-09 | mV | at most 1 mV | extracted | .ci/run on a clean clone of 06d9458 |
+| function_tt | Large-signal gain of a 2.42 GHz tone at -14 dBm available input, typical corner | tt only |  | 15.01 |  | dB | at least 8 dB | extracted | .ci/run on a clean clone of 06d9458 |
+| function | Large-signal gain of a 2.42 GHz tone at -14 dBm available input | 5 corners | 14.35 | 15.01 | 16.32 | dB | at least 8 dB | extracted | .ci/run on a clean clone of 06d9458 |
+| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.944 | 9.916 | 10.00 | dBm | at least 3 dBm | extracted | .ci/run on a clean clone of 06d9458 |
+| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.913 | 9.729 | 9.729 | dBm | at least 3 dBm | schematic | make schematic-rows, circuit at 192394f |
+| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.728 | 1.827 | 1.917 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 06d9458 |
+| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.724 | 1.821 | 1.911 | V | at most 1.98 V | schematic | make schematic-rows, circuit at 192394f |
+| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.47 | -49.47 | -45.46 | dBc | at most -30 dBc | extracted | .ci/run on a clean clone of 06d9458 |
+| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.26 | -49.26 | -44.95 | dBc | at most -30 dBc | schematic | make schematic-rows, circuit at 192394f |
+| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.03680 | 0.04800 | 0.05270 | dB | at most 1.5 dB | extracted | .ci/run on a clean clone of 06d9458 |
+| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.0002000 | 0.003010 | 0.006900 | dB | at most 1.5 dB | schematic | make schematic-rows, circuit at 192394f |
+| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 29.24 |  | % | at least 15 % | extracted | .ci/run on a clean clone of 06d9458 |
+| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 28.18 |  | % | at least 15 % | schematic | make schematic-rows, circuit at 192394f |
+| dc_power | DC power from vdd, bench reference current included | tt only |  | 20.22 |  | mW | at most 25 mW | extracted | .ci/run on a clean clone of 06d9458 |
+| rcg_cdm | Resistance of R_CG with its own mismatch, the CDM floor of the common-gate bias | statistic over 20 mismatch samples at each of 5 corners, Typ is their mean at tt | 153.4 | 200.5 | 274.5 | ohm | at least 140 ohm | extracted | .ci/run on a clean clone of 06d9458 |
+| model_agreement | IMD3 of the Verilog-A model against schematic transistors at -6 dBm per tone | tt only |  | 1.279 |  | dB | at most 2 dB | model, loads and transistors extracted | .ci/run on a clean clone of 06d9458 |
+| model_agreement | IMD3 of the Verilog-A model against schematic transistors at -6 dBm per tone | tt only |  | 1.278 |  | dB | at most 2 dB | model, loads and transistors schematic | make schematic-rows, circuit at 192394f |
+| model_imd3_m3 | IMD3 of the Verilog-A model at -3 dBm output per tone (stretch) | tt only |  | -44.20 |  | dBc | at most -30 dBc | model, loads and transistors extracted | .ci/run on a clean clone of 06d9458 |
+| model_imd3_m3 | IMD3 of the Verilog-A model at -3 dBm output per tone (stretch) | tt only |  | -43.99 |  | dBc | at most -30 dBc | model, loads and transistors schematic | make schematic-rows, circuit at 192394f |
+| iref_headroom | Headroom from the iref node to vdd, which a pfet source on vdd needs | 5 corners | 0.3191 | 0.3860 | 0.4093 | V | at least 0.3 V | extracted | .ci/run on a clean clone of 06d9458 |
+| replica_ratio_p | Current of the p side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of 06d9458 |
+| replica_ratio_n | Current of the n side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of 06d9458 |
+| replica_vds | Replica CS drain-source voltage less the core's | 5 corners | -14.59 | -1.049 | 10.45 | mV | -20 to 20 mV | extracted | .ci/run on a clean clone of 06d9458 |
+| loop_phase_margin | Phase margin of the replica bias loop, by double injection between bias_node and follow_gate with the whole amplifier around it | 5 corners | 83.74 | 85.79 | 86.77 | deg | at least 60 deg | extracted | .ci/run on a clean clone of 06d9458 |
+| cm_kick_decay | Worst peak-to-peak of the drain common mode and cg_gate from 20 to 40 ns after a 1 mA, 1 ns common-mode kick (CS drains, then cg_gate), against that in the first 10 ns | 5 corners | 0.06011 | 0.08187 | 0.1105 | % | at most 1 % | extracted | .ci/run on a clean clone of 06d9458 |
+| loop_unity_gain | Unity-gain frequency of the replica bias loop, a decade below the carrier | 5 corners | 40.65 | 59.06 | 105.9 | MHz | at most 250 MHz | extracted | .ci/run on a clean clone of 06d9458 |
+| off_current | Current into the vdd and iref pins together, magnitudes added, with enable low and the bench reference source on through iref_mirror, averaged before any tone | 5 corners | 0.0009000 | 0.07190 | 1.038 | uA | at most 5 uA | extracted | .ci/run on a clean clone of 06d9458 |
+| turn_on | From enable rising through 1 kohm (a 200 ps register edge, timed at vdd/2 on the pin) until the output of a 2.42 GHz tone at -14 dBm available stays within 0.5 dB of its final level, read by 10-cycle coherent windows | 5 corners | 57.85 | 74.38 | 99.17 | ns | at most 1000 ns | extracted | .ci/run on a clean clone of 06d9458 |
+| turn_off | From enable falling until the output of the same tone stays 30 dB under its on level | 5 corners | 12.40 | 12.40 | 16.53 | ns | at most 1000 ns | extracted | .ci/run on a clean clone of 06d9458 |
+| powerdown_vds | Largest V_DS of any MOS (core, dummies, power-down switches and the bench mirror) with a tone at the rated -3.43 dBm available: in power-down from its operating point, through the rising edge and the 120 ns after it, and from the on state through the falling edge and 25 ns of power-down | 5 corners | 1.753 | 1.844 | 1.963 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 06d9458 |
+| powerdown_vgd | Largest V_GD of any MOS over the same phases as powerdown_vds, the drain taken as the higher diffusion of an n-type device | 5 corners | 1.747 | 1.867 | 1.930 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 06d9458 |
+| powerdown_vgs | Largest V_GS of any MOS over the same phases as powerdown_vds, the source taken as the lower diffusion of an n-type device | 5 corners | 1.747 | 1.837 | 1.930 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 06d9458 |
 
 The records and the runs that made them:
 
-- doc/data/signoff_values.csv: .ci/run on a clean clone of 15c5ea0 (signoff run signoff/nipdrive.toml), extracted core, copied from build/signoff/nipdrive/spec/values.csv
-- doc/data/schematic_rows.csv: make schematic-rows (signoff sim signoff/nipdrive.toml sparam compress twotone model --schematic -j 4), schematic transistors at every corner, imd3_asym over 20 mismatch samples at tt, the model rows against the schematic amplifier at tt, circuit at e8dd10b
+- doc/data/signoff_values.csv: .ci/run on a clean clone of 06d9458 (signoff run signoff/nipdrive.toml), extracted core, copied from build/signoff/nipdrive/spec/values.csv
+- doc/data/schematic_rows.csv: make schematic-rows (signoff sim signoff/nipdrive.toml sparam compress twotone model --schematic -j 4), schematic transistors at every corner, imd3_asym over 20 mismatch samples at tt, the model rows against the schematic amplifier at tt, circuit at 192394f
 <!-- electrical characteristics: end -->
+
+## Power-down
+
+Hold enable high for normal operation. Pull it low and the IP opens every branch: the iref pin is disconnected from the replica by a series pfet, the follower gate and cs_bias are pulled to vss, and the tracking copy's load is opened. The CG gates stay at V_CG, and the reference source may stay on. Drive enable from a register; the testbenches use a 200 ps edge through 1 kohm.
+
+| Mode | enable | Supply current | Output |
+|---|---|---|---|
+| On | high | 10.75 mA from vdd and 0.48 mA into iref at tt (idle bench, row dc_power, 20.22 mW) | gain as in the table above |
+| Power-down | low | at most 1.04 uA into vdd and iref together (ss_hot), 0.072 uA at tt | 35.0 to 37.1 dB below the on level |
+
+| Parameter | Conditions | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| Off current, vdd and iref pins | enable low, reference source on, 5 corners | 0.0009 | 0.072 | 1.04 | uA |
+| Turn-on time | enable rising to the output of a -14 dBm available tone within 0.5 dB of its final level | 57.9 | 74.4 | 99.2 | ns |
+| Turn-off time | enable falling to the output 30 dB down | 12.4 | 12.4 | 16.5 | ns |
+| Largest V_DS of any device | in power-down, on both edges and on, with a tone at -3.43 dBm available | 1.753 | 1.844 | 1.963 | V |
+| Largest V_GD of any device | the same | 1.747 | 1.867 | 1.930 | V |
+
+The figures come from the powerdown bench on the extracted core in the CI run on 06d9458 (doc/data/signoff_values.csv, rows off_current, turn_on, turn_off, powerdown_vds, powerdown_vgd and powerdown_vgs). Min and Max are over the five corners and Typ is tt. The turn-on and turn-off times are upper bounds, read to the end of the first 10-cycle window (4.1 ns) inside the band. The on-state supply current at tt is the idle bench's.
 
 ## Curves
 
@@ -130,7 +163,7 @@ IMD3 with R_CG of 2000 ohm less IMD3 with 200 ohm at -6 dBm per tone, against th
 
 ![nipdrive_core layout](layout.png)
 
-The drawn core (`make layout-plot`). The CS pair, the CG pair, R_CG and the replica mirror are drawn in Magic from the kit's generators, and the baluns, feedback and cg_bias are schematic only.
+The drawn core (`make layout-plot`). The CS pair, the CG pair, R_CG, the replica mirror and the power-down switches are drawn in Magic from the kit's generators, and the baluns, feedback and cg_bias are schematic only.
 
 ## How to use
 

@@ -108,7 +108,7 @@ The rating comes from doc/data/loadpull_rating.csv, which `make loadpull` writes
 | 2:1 | 45 degrees | 2.299 V | -7.80 dBm | -7.60 dBm | ss_cold CG |
 | 3:1 | 45 degrees | 2.435 V | -9.68 dBm | -9.56 dBm | ss_cold CG |
 
-So the rated input of -3.43 dBm holds into 50 ohm only. Into a load of 2:1 the available input must stay at or below -7.80 dBm, and into 3:1 at or below -9.68 dBm (4.38 and 6.25 dB below the rating), both set by the ss_cold CG. The derated inputs are the highest drives that ran within the limit, so they are conservative by at most the last halving step of 0.62 dB (the limit is reached at -7.60 and -9.56 dBm by interpolation). Judged on V_DS and V_GD together, the copy-load switch's V_GD already reaches 1.986 V into 50 ohm at the rated input at ff_cold, which is the supply's own peak, so that rating is set by the supply ripple and not by the load.
+So the rated input of -3.43 dBm holds into 50 ohm only. Into a load of 2:1 the available input must stay at or below -7.80 dBm, and into 3:1 at or below -9.68 dBm (4.38 and 6.25 dB below the rating), both set by the ss_cold CG. The derated inputs are the highest drives that ran within the limit, so they are conservative by at most the last halving step of 0.62 dB (the limit is reached at -7.60 and -9.56 dBm by interpolation). Judged on V_DS and V_GD together, the copy-load switch's V_GD already reaches 1.986 V into 50 ohm at the rated input at ff_cold, which is the supply's own peak, so that rating is set by the supply ripple and not by the load. That run held enable at the chip's vdd through 1 kohm. The testbenches now drive enable from the bench source, as a register on its own supply would, which takes the ripple off enable. The V_DS peaks of the rating belong to the CG and do not depend on it, and the record was not run again.
 
 ## Stability benches
 
