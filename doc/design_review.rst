@@ -198,7 +198,7 @@ Review of the drawn core, the model and the datasheet
      - The vss return was one-sided and the replica source sat on the strap of the right-hand CS units. On a resistance-and-capacitance extraction the loop set ratios of about 11.9 and 12.3.
      - serious
      - Each side's CS units return on a vss bus of their own to a metal4 bar with a vss port at each end of the cell. The replica CS source has its own metal2 strap to the middle of the lower row's vss band, where the currents of n2 and p2 part.
-     - ``make rc-idle`` (doc/data/rc_idle.csv): the idle bench on the core extracted with resistance and capacitance at every corner, ratios, replica V_DS and headroom within their rows. Fixed.
+     - ``make rc-idle`` (doc/data/rc_idle.csv): the idle bench on the core extracted with resistance and capacitance at every corner gives ratios of 10.73 to 10.83, a replica V_DS error of -18.3 to +9.3 mV and at least 0.310 V of iref headroom, all within their rows. Fixed.
    * - F2
      - The left vss bus was 2 um of metal2 and carried both sides, about 19 mA at P1dB.
      - serious
@@ -223,7 +223,7 @@ Review of the drawn core, the model and the datasheet
      - The IP had no power-down.
      - serious
      - An enable pin on nipdrive and the core, with its switches and inverter drawn in mirror (G1, G2).
-     - Bench powerdown at every corner with rows off_current, turn_on, turn_off, powerdown_vds, powerdown_vgd and powerdown_vgs, and the planted fault tests/faults/follow_gate_on_pin.patch, caught by off_current. Fixed.
+     - Bench powerdown at every corner with rows off_current, turn_on, turn_off, powerdown_vds, powerdown_vgd and powerdown_vgs. CI on 06d9458, extracted core: at most 1.04 uA off, 99 ns to turn on, 16.5 ns to turn off, 1.963 V of V_DS and 1.930 V of V_GD. The planted fault tests/faults/follow_gate_on_pin.patch is caught by off_current (539 to 1118 uA). Fixed.
    * - F7
      - The datasheet had no S22, S12, noise figure, AM-PM, output harmonics or supply current over corners, and quoted the model at tt only.
      - minor
@@ -256,12 +256,12 @@ Review of the plan for the modes
      - A switch inside mirror behind the iref pin left the follower gate on the pin, which the reference source lifts to vdd in power-down.
      - serious
      - mirror has a pin side (iref) and a switched side (bias_node). A 280 um pfet (about 25 ohm at ss_cold) joins them, bias_node is pulled to vss in power-down, and follow_gate joins bias_node in nipdrive.spice. iref_headroom is measured at the pin.
-     - Rows off_current and iref_headroom at every corner on the extracted core. The loop bench breaks the loop between bias_node and follow_gate. Fixed.
+     - Rows off_current and iref_headroom at every corner on the extracted core (0.319 V of headroom at the pin at ss_cold in CI on 06d9458). The loop bench breaks the loop between bias_node and follow_gate (83.7 degrees of phase margin at least). Fixed.
    * - G2
      - With iref open and cs_bias grounded, xcopy stays on through its 37 to 39 kohm load.
      - serious
      - An nfet (xpd_copy, about 150 ohm) at the foot of the copy load, opened in power-down.
-     - Row off_current at every corner, and the replica rows with the switch in. Fixed.
+     - Row off_current at every corner (1.04 uA at most, ss_hot), and the replica rows with the switch in (ratios 10.96 to 11.12). Fixed.
    * - G3
      - The dc_power row names no mode, and a 3.3 V output stage at 5.3 mA a side takes 35 mW.
      - serious for the second supply

@@ -242,7 +242,7 @@ nipdrive carries the 3.3 V 180 nm cascode WLAN power amplifier of "Suppression o
 
 | Change | Why |
 |---|---|
-| 1.8 V supply instead of 3.3 V | nfet_01v8 is the kit's fast thin-oxide device, and its drain-source voltage must stay below 1.98 V at P1dB. V_CG sits at vdd, and the output balun's 2.7 nH secondary gives the drains a lighter load, so the CG peaks at 1.868 V (ss_cold_hv, extracted core). |
+| 1.8 V supply instead of 3.3 V | nfet_01v8 is the kit's fast thin-oxide device, and its drain-source voltage must stay below 1.98 V at P1dB. V_CG sits at vdd, and the output balun's 2.7 nH secondary gives the drains a lighter load, so the CG peaks at about 1.87 V at P1dB (ss_cold_hv, extracted core). |
 | nfet_01v8 at L 0.15 um | the RF device of this kit. The CS pair is biased past the zero of g_m3, where the cubic term dominates and a least-squares model holds (see "On the Bias Point Selection for Improved Performance in Low Intermodulation Distortion Amplifiers" (Pedro and Perez), Section II). |
 | no bond-wire second-harmonic termination | the IP is a core inside an SoC with no bond wire of its own. C_CG on the CG gate node holds it low at 2f0 instead. |
 | R_CG of 200 ohm from a stiff V_CG | the paper's Section 2 technique. V_CG comes from vdd through 10 ohm with 18 pF of decoupling, below 13 ohm at 20 MHz at every corner, because a resistive divider would swamp R_CG. |
@@ -261,7 +261,7 @@ python3 -m pip install -r requirements.txt -e . && make twotone CORNER=tt POUT=-
 
 It prints the figures and writes only under build/ (the run folder and the run's row in build/nipdrive/twotone.csv), so your clone stays as it was checked out. `make twotone-record` runs the same bench and puts the row into the committed record doc/data/twotone.csv.
 
-Run the tests (pytest, `make layout`, `make model`, then `signoff run` on signoff/nipdrive.toml and signoff/nipdrive_core.toml):
+Run the tests (pytest, `make layout`, `make model`, `make junctions`, then `signoff run` on signoff/nipdrive.toml and signoff/nipdrive_core.toml):
 
 ```
 make test

@@ -27,6 +27,9 @@ IMD3 is defined as follows. The lower sideband is the power at 2 f1 - f2 and the
 | carrier | deck `benches/carrier.sp`, then `python3 -m nipdrive.carrier` | `gain_db` (also `pout_dbm`, `pav_dbm`) |
 | compress | `python3 -m nipdrive.compress` | `op1db_dbm`, `vds_peak_v`, `pae_pct` (also `ip1db_dbm`, `gain_small_db`, `vgd_peak_v`, `vgs_peak_v`, `pdc_mw`) |
 | twotone | `python3 -m nipdrive.twotone` | `imd3_dbc`, `asym_db`, `imd3_lower_dbc`, `imd3_upper_dbc`, `pout_tone_dbm` (also `pav_tone_dbm`) |
+| powerdown | deck `benches/powerdown.sp`, then `python3 -m nipdrive.powerdown` | `off_current_ua`, `turn_on_ns`, `turn_off_ns`, `vds_peak_v`, `vgd_peak_v`, `vgs_peak_v` (also `off_vdd_ua`, `off_iref_ua` and the device of each peak) |
+
+The powerdown deck runs three transients in one ngspice session and writes a raw file of each. The first starts in power-down with a -14 dBm tone from 10 ns, raises enable at 30 ns and drops it at 230 ns (20 ps step). The off current is the mean of the vdd and iref pin currents from 2 to 10 ns, before the tone. The output level is read by the package's coherent DFT over back-to-back 10-cycle windows (4.13 ns), and turn-on runs from enable crossing vdd/2 at the pin to the end of the first window of the last stretch within 0.5 dB of the level of the last 40 ns of the on segment, which must itself hold within 0.05 dB. Turn-off is read the same way against the on level less 30 dB. The other two runs drive the rated -3.43 dBm, one through the rising edge from power-down (10 ps step) and one through the falling edge from the on state (5 ps step), and save every node. The post script takes the peak V_DS, V_GD and V_GS of every MOS of the netlist over power-down, both edges and the on state, each phase resampled on a 1 ps grid. A missing or cut record, an operating point that fell back to a transient, a wrong edge, or an output that never settles or never turns on fails the bench with no figure printed.
 
 The carrier deck runs in its own run folder and writes `carrier.raw` there with `write`. The post script reads it from `$SIGNOFF_DIR`, and it refuses a file older than the run's deck.
 
@@ -155,7 +158,7 @@ In the model, each load is a complex value R + jX at the centre of its band (the
 
 | Target | What it does | Output |
 |---|---|---|
-| `make test` | pytest, `make layout`, then `signoff run` on every configuration in signoff/ except the limits files | the verdicts |
+| `make test` | pytest, `make layout`, `make model`, `make junctions`, then `signoff run` on every configuration in signoff/ except the limits files | the verdicts |
 | `make layout` | draws nipdrive_core from the kit's generators with layout/nipdrive_core.tcl | build/layout/nipdrive_core.mag and .gds |
 | `make extract` | extracts the drawn core as signoff simulates it (capacitance only) | build/extracted/nipdrive_core.spice |
 | `make layout-plot` | the layout picture, with KLayout's Python module | doc/layout.png |
@@ -176,6 +179,9 @@ In the model, each load is a complex value R + jX at the centre of its band (the
 | `make model-sweep CORNER=tt VIEW=schematic` | the model's IMD3 from -15 to 0 dBm per tone, each orbit marked inside or outside the fitted grid | doc/data/model_twotone.csv |
 | `make cg-width` | for the CG pair and the replica CG at 1, 2, 4, 8, 16 and 32 times their fingers, each with R_CG of 200 and 2000 ohm: C_gs,CG, \|Z_env\| at 20 MHz and both IMD3 sidebands at -6 dBm per tone on schematic transistors, beside the model's IMD3 and split on the same copy. Then the same at the CS g_m3 zero (iset set so that each side carries the zero's current) with the CG at 1, 4 and 16 times | doc/data/cg_width.csv, doc/data/gm3_zero.csv |
 | `make touchstone` | S-parameters of the whole amplifier between 50 ohm ports at every corner, from an ngspice `.sp` run from 10 MHz to 10 GHz (10 MHz apart, 50 points a decade, and 2 MHz apart from 2 to 3 GHz), on the extracted core unless `VIEW=schematic` is given, at most three corners at once | build/touchstone/nipdrive_VIEW_CORNER.s2p, written by scikit-rf |
+| `make junctions` | runs `make extract`, then compares the drain and source area and perimeter summed over every net of build/extracted/nipdrive_core.spice with the flattened schematic's, failing on a deviation over 10%, a missing net or a missing netlist | printed figures |
+| `make rc-idle` | the idle bench at every corner, two at a time, on the core extracted with resistance and capacitance, from a copy of signoff/nipdrive.toml and of the idle deck (stepped at 1 ns) under build/rc-idle | doc/data/rc_idle.csv with the DC figures and the rows missed at each corner |
+| `make sa-sb` | the schematic idle bench at tt with the drawn sa, sb and sd on every device group, with none, and with the dummies apart | doc/data/sa_sb.csv |
 | `make compress-compare` | both P1dB searches of the compress bench (secant and stepped) on the extracted core at tt and ss_cold_hv, in one run, two at a time | doc/data/compress_compare.csv with P1dB, the peaks, transients and CPU of each |
 | `make loadpull JOBS=3` | peak V_DS and V_GD of every device of the amplifier into loads on the 2:1 and 3:1 VSWR circles (eight phases each) at ff_cold, ss_cold and ss_cold_hv on the extracted core, at each corner's P1dB drive and at the rated input, then the drive halved four times at the worst phase of each circle | doc/data/loadpull.csv, and doc/data/loadpull_rating.csv with the largest input within 1.98 V for each circle |
 | `make power-sweep` | one 2.42 GHz tone at tt on schematic transistors from -30 dBm available in 2 dB steps, 0.5 dB steps from 0.3 to 1.5 dB of compression, up to 3 dB of compression, with P1dB interpolated | doc/data/power_sweep.csv |
@@ -183,4 +189,4 @@ In the model, each load is a complex value R + jX at the centre of its band (the
 
 You run these targets from the project root. They run ngspice outside signoff. They build their header from the kit's `sky130.lib.spice` section for the corner in the same way that signoff does (the include lines written out, the passive corner swapped in, then `.temp` and `.param vdd`), take the corners from the limits file, and concatenate the leaf cells that `signoff/nipdrive.toml` lists. A `.spiceinit` with signoff's settings (`ngbehavior=hsa`, one thread) is written into each run folder. Without `RCG`, `make zenv` uses the product's R_CG. With it, `make zenv` and `make rcg-sweep` use a copy of the netlist in which only the length of R_CG is changed, since res_generic_po is linear in its length. The value printed as `rcg_ohm` is measured in the same run.
 
-`VIEW=extracted` (for `make twotone`, `make zenv` and `make kfactor`) first runs `make extract`, then puts build/extracted/nipdrive_core.spice ahead of the other cells' schematics. ngspice keeps the first definition of a subcircuit, and the package never includes a listed cell's schematic again after the netlist, so the extracted core is the one simulated. A two-tone transient takes 73 to 80 s of CPU on the extracted core against 11 to 14 s on the schematic, because extraction gives one device per finger (143 devices and 98 wiring capacitors, where the schematic has one device per instance).
+`VIEW=extracted` (for `make twotone`, `make zenv` and `make kfactor`) first runs `make extract`, then puts build/extracted/nipdrive_core.spice ahead of the other cells' schematics. ngspice keeps the first definition of a subcircuit, and the package never includes a listed cell's schematic again after the netlist, so the extracted core is the one simulated. A two-tone transient takes 73 to 80 s of CPU on the extracted core against 11 to 14 s on the schematic, because extraction gives one device per finger (206 transistors and 126 wiring capacitors, where the schematic has one device per instance).
