@@ -233,7 +233,7 @@ Review of the drawn core, the model and the datasheet
      - The README's first command rewrote doc/data/twotone.csv.
      - minor
      - ``make twotone`` prints its figures and writes its row under build/. ``make twotone-record`` writes the committed record.
-     - The first command on a clean clone leaves ``git status`` clean (run on a clone of fe8680a). tests/test_records.py checks that the target's row goes under build/. Fixed.
+     - The first command on a clean clone leaves ``git status`` clean (run on clones of fe8680a and 6db6ca3). tests/test_records.py checks that the target's row goes under build/. Fixed.
    * - F9
      - compress took 45% of CI's CPU, 627 s at its longest corner.
      - minor
