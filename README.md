@@ -267,7 +267,7 @@ Run the tests (pytest, `make layout`, `make model`, `make junctions`, then `sign
 make test
 ```
 
-CI runs `.ci/run`, which installs the packages, checks for the tools, calls `make test` and prints signoff/pending. On a clean clone of 06d9458 with an empty HOME, .ci/run exited 0 with 185 tests passed and both configurations in SIGNOFF PASS (2026-12-21). It took 61 minutes of wall time there, because the machine's 8 cores were shared with the recorded runs `make rc-idle` and `make loadpull` for most of it. On 15c5ea0, with the machine alone, it took 15.9 minutes.
+CI runs `.ci/run`, which installs the packages, checks for the tools, calls `make test` and prints signoff/pending. On clean clones of 06d9458 and ab1d739 with an empty HOME, .ci/run exited 0 with 185 tests passed and both configurations in SIGNOFF PASS (2026-12-21). On ab1d739, with the machine's 8 cores alone, it took 48.5 minutes of wall time, against 15.9 minutes on 15c5ea0 (see the CPU table below).
 
 ## Measurement package
 
@@ -297,18 +297,18 @@ The raw-file reader is the package's own, because it must refuse a file that is 
 | powerdown | deck benches/powerdown.sp, post `python3 -m nipdrive.powerdown`: enable edges through 1 kohm with a tone at -14 dBm and at the rated input | off_current_ua, turn_on_ns, turn_off_ns, vds_peak_v, vgd_peak_v, vgs_peak_v (every MOS over power-down, both edges and the on state) |
 | model | command `python3 -m nipdrive.model`: network and block runs, the fit, the Verilog-A model at -6 and -3 dBm per tone and the whole amplifier's two-tone at -6 dBm | imd3_error_db, imd3_m3_dbc, the model's and the transistors' IMD3, the Volterra split, the fit's condition number and residual |
 
-Each bench prints its CPU time. The extracted core has one device per finger (206 transistors, 224 devices in all, and 126 wiring capacitors), so a transient takes five to seven times as long as on the schematic. The CI run above shared the machine's 8 cores with two to five other ngspice runs (`make rc-idle` and `make loadpull`) for most of its 61 minutes, and the CPU time that ngspice reports grows when cores are shared (the secant search took 341 s at tt in `make compress-compare`, two runs at once on the earlier core, against 907 s here), so read these as that run's figures, not as the bench's own cost. The run on 15c5ea0, which had the machine alone, took 15.9 minutes.
+Each bench prints its CPU time. The extracted core has one device per finger (206 transistors, 224 devices in all, and 126 wiring capacitors), so a transient takes five to seven times as long as on the schematic. The table gives the CPU of the benches in `.ci/run` on a clean clone of ab1d739 (2026-12-21), which had the machine's 8 cores alone and took 48.5 minutes of wall time, against the run on 15c5ea0, which took 15.9 minutes. The same benches now take three to five times the CPU, more than the larger extracted netlist and the power-down bench explain, and the cause has not been found, so CI runs past its 30-minute aim.
 
-| Bench | Runs | CPU, CI run on 06d9458 (shared machine) | CPU, CI run on 15c5ea0 |
+| Bench | Runs | CPU, CI run on ab1d739 | CPU, CI run on 15c5ea0 |
 |---|---|---|---|
-| compress | 5 | 4501 s, 923 s the longest (secant search) | 2920 s, 627 s the longest (stepped search) |
-| twotone | 25 (20 of them mismatch samples at tt) | 8646 s, 586 s the longest | 2184 s, 167 s the longest |
-| idle | 5 | 2562 s | 406 s |
-| kick | 5 | 1982 s | 382 s |
-| carrier | 5 | 1482 s | 227 s |
-| biasstep | 5 | 995 s | 170 s |
-| powerdown | 5 | 785 s, 192 s the longest | not built |
-| model | 1 (tt) | 310 s | 81 s |
+| compress | 5 | 3832 s, 790 s the longest (secant search) | 2920 s, 627 s the longest (stepped search) |
+| twotone | 25 (20 of them mismatch samples at tt) | 7683 s, 515 s the longest | 2184 s, 167 s the longest |
+| idle | 5 | 1968 s | 406 s |
+| kick | 5 | 1631 s | 382 s |
+| carrier | 5 | 1144 s | 227 s |
+| biasstep | 5 | 770 s | 170 s |
+| powerdown | 5 | 783 s, 169 s the longest | not built |
+| model | 1 (tt) | 281 s | 81 s |
 | sparam, loop, rcg | 5, 5, 100 | a few seconds each | a second or less each |
 
 | Target | What it does |
