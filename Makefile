@@ -84,7 +84,7 @@ mismatch:
 	$(PYTHON) -m nipdrive.mismatch --corner tt --seeds 20
 
 iref-sweep:
-	$(PYTHON) -m nipdrive.irefsweep --corners tt ff_cold --iref 450 500 550
+	$(PYTHON) -m nipdrive.irefsweep --corners ss_cold tt ff_cold --iref 450 500 550
 
 passives:
 	$(PYTHON) -m nipdrive.passives --corners tt ss_hot

@@ -6,7 +6,7 @@ from . import kit, records
 from .bench import MeasurementError, fail
 from .mismatch import bias_and_compression
 
-CORNERS = ("tt", "ff_cold")
+CORNERS = ("ss_cold", "tt", "ff_cold")
 VALUES_UA = (450, 500, 550)
 OUTPUT = "doc/data/iref_sweep.csv"
 COLUMNS = ("corner", "iset_ua", "iref_ua", "idle_p_ma", "idle_n_ma", "ratio_p", "ratio_n", "vds_error_mv",

@@ -41,10 +41,10 @@ def cell(value):
 
 
 def revision(root):
-    """The commit that the circuit and benches come from, and which of the two hold local changes."""
+    """The commit that the circuit and benches come from, and which folders that can move a figure hold local changes."""
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True, check=True).stdout.strip()
-        changed = [folder for folder in ("circuit", "benches")
+        changed = [folder for folder in ("circuit", "benches", "layout", "models", "nipdrive", "signoff")
                    if subprocess.run(["git", "status", "--porcelain", folder], cwd=root, capture_output=True, text=True,
                                      check=True).stdout.strip()]
     except (OSError, subprocess.CalledProcessError):
