@@ -1,8 +1,8 @@
-* powerdown: enable edges with a 2.42 GHz tone, off current and device peaks
+* powerdown: enable edges with a 2.42 GHz tone and device peaks
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/amplifier.spice
 
-* Amplifier between 50 ohm ports, with the pin currents measured as in idle
+* Amplifier between 50 ohm ports
 xdut rf_in rf_out iref_pin enable vdd_pin 0 nipdrive
 rsource src rf_in 50
 rload rf_out 0 50
@@ -31,13 +31,13 @@ vtone src 0 dc 0 sin(0 {sqrt(8 * 50 * 1e-3 * pow(10, pav_dbm / 10))} 2.42e9 {ton
 .control
 set num_threads=1
 
-* Run at -14 dBm for the turn-on, turn-off and the off current
+* Run at -14 dBm for the turn-on and turn-off
 * The output level is read from 10-cycle coherent windows against the
 * settled level of the same run, so a 20 ps step and a reltol of 1e-3 are
 * enough. At ss_cold on the schematic they give the same edge times as 2 ps
 * and 1e-4.
 echo "powerdown: -14 dBm from 10 ns, enable up at 30 ns and down at 230 ns"
-save v(rf_out) v(src) v(enable) vmeas_vdd#branch vmeas_iref#branch
+save v(rf_out) v(src) v(enable)
 option reltol=1e-3
 tran 20p 270n 0 20p
 rusage time

@@ -1,4 +1,4 @@
-"""Power-down figures from the powerdown bench's records"""
+"""Enable edges and device peaks from the powerdown bench's records"""
 
 import argparse
 import os
@@ -26,7 +26,6 @@ POWER_TOLERANCE_DB = 0.01
 TURN_TONE_S = 10e-9
 RATED_TONE_S = 2e-9
 TONE_SETTLE_S = 10e-9
-OFF_WINDOW_S = (2e-9, 10e-9)
 
 # Ten cycles a window, so the level is read every 4.13 ns
 WINDOW_S = 10 / CENTRE_HZ
@@ -154,16 +153,6 @@ def check_power(plot, start, stop, wanted, run):
         raise MeasurementError(f"the {run} run has {measured:.3f} dBm available, not {wanted:.2f} dBm")
 
 
-def off_current(plot):
-    """Mean currents into the vdd and iref pins with enable low, before the tone starts."""
-    start, stop = OFF_WINDOW_S
-    time = np.asarray(plot.scale, float)
-    if time[0] > start or time[-1] < stop:
-        raise MeasurementError(f"the record does not cover {start * 1e9:.0f} to {stop * 1e9:.0f} ns")
-    grid = start + (stop - start) * np.arange(1024) / 1024
-    return [float(np.mean(np.interp(grid, time, np.asarray(plot[name], float)))) for name in ("i(vmeas_vdd)", "i(vmeas_iref)")]
-
-
 def devices(folder):
     """Every MOS of the simulated netlist, core, dummies and bench mirror included, from signoff's own deck."""
     deck = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", (folder / DECK).read_text())
@@ -240,7 +229,6 @@ def measure(folder, vdd):
     check_power(turn, TURN_TONE_S + TONE_SETTLE_S, rise, TURN_DBM, "-14 dBm")
     on_time, on_level = turn_on(time, output, rise, fall)
     off_time, off_level = turn_off(time, output, fall, float(time[-1]), on_level)
-    currents = off_current(turn)
     say(f"powerdown: enable up at {rise * 1e9:.2f} ns and down at {fall * 1e9:.2f} ns, "
         f"on at {on_level:.3f} dBm, off at {off_level:.3f} dBm")
 
@@ -286,9 +274,6 @@ def measure(folder, vdd):
     say(f"powerdown: rated output {rated_level:.3f} dBm, within 0.5 dB of it {settle * 1e9:.1f} ns after enable, "
         f"{len(watched)} transistors watched")
 
-    print(f"off_current_ua = {(abs(currents[0]) + abs(currents[1])) * 1e6:.4f}")
-    print(f"off_vdd_ua = {currents[0] * 1e6:.4f}")
-    print(f"off_iref_ua = {currents[1] * 1e6:.4f}")
     print(f"turn_on_ns = {on_time * 1e9:.2f}")
     print(f"turn_off_ns = {off_time * 1e9:.2f}")
     print(f"isolation_db = {on_level - off_level:.3f}")
@@ -300,7 +285,7 @@ def measure(folder, vdd):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nipdrive.powerdown",
-                                     description="Off current, turn-on and turn-off times and device peaks of the powerdown bench.")
+                                     description="Turn-on and turn-off times and device peaks of the powerdown bench.")
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, help="supply of the run (default: $SIGNOFF_VDD)")
     options = parser.parse_args(argv)

@@ -110,19 +110,6 @@ def test_peaks_read_between_coarse_points():
     assert peaks["vgs"][0] == pytest.approx(0.5, abs=1e-4)
 
 
-def test_off_current_from_the_pin_sources(write_raw):
-    print("powerdown: pin currents averaged before the tone, 1 uA into vdd and 0.5 uA out of iref")
-    time = np.linspace(0, 20e-9, 2001)
-    vdd = np.where(time < 11e-9, 1e-6, 5e-3)
-    iref = np.where(time < 10.5e-9, -0.5e-6, 5e-4)
-    path = write_raw("off.raw", ["time", "i(vmeas_vdd)", "i(vmeas_iref)"], [time, vdd, iref])
-
-    from nipdrive import rawfile
-    currents = powerdown.off_current(rawfile.read_plot(path, "transient"))
-
-    assert currents == [pytest.approx(1e-6, rel=1e-3), pytest.approx(-0.5e-6, rel=1e-3)]
-
-
 def test_missing_records_fail(tmp_path):
     print("powerdown: a run folder without its records fails")
     (tmp_path / "run.sp").write_text("* deck\n")

@@ -294,7 +294,8 @@ The raw-file reader is the package's own, because it must refuse a file that is 
 | loop | deck benches/loop.sp, double injection between iref and follow_gate | pm_deg, ugf_mhz |
 | kick | deck benches/kick.sp, common-mode current pulses at the CS drains and cg_gate | kick_decay_pct |
 | rcg | deck benches/rcg.sp, R_CG between the core's cg_ref and cg_gate ports | r_ohm |
-| powerdown | deck benches/powerdown.sp, post `python3 -m nipdrive.powerdown`: enable edges through 1 kohm with a tone at -14 dBm and at the rated input | off_current_ua, turn_on_ns, turn_off_ns, vds_peak_v, vgd_peak_v, vgs_peak_v (every MOS over power-down, both edges and the on state) |
+| offstate | deck benches/offstate.sp, enable held low with the reference on, run at -40 and 125 C | off_current_ua, off_vdd_ua, off_iref_ua |
+| powerdown | deck benches/powerdown.sp, post `python3 -m nipdrive.powerdown`: enable edges through 1 kohm with a tone at -14 dBm and at the rated input | turn_on_ns, turn_off_ns, vds_peak_v, vgd_peak_v, vgs_peak_v (every MOS over power-down, both edges and the on state) |
 | model | command `python3 -m nipdrive.model`: network and block runs, the fit, the Verilog-A model at -6 and -3 dBm per tone and the whole amplifier's two-tone at -6 dBm | imd3_error_db, imd3_m3_dbc, the model's and the transistors' IMD3, the Volterra split, the fit's condition number and residual |
 
 Each bench prints its CPU time. The extracted core has one device per finger (206 transistors, 224 devices in all, and 126 wiring capacitors), so a transient takes five to seven times as long as on the schematic. The table gives the CPU of the benches in `.ci/run` on a clean clone of ab1d739 (2026-12-21), which had the machine's 8 cores alone and took 48.5 minutes of wall time, against the run on 15c5ea0, which took 15.9 minutes. The same benches now take three to five times the CPU, more than the larger extracted netlist and the power-down bench explain, and the cause has not been found, so CI runs past its 30-minute aim.
