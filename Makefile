@@ -92,6 +92,11 @@ passives:
 crossings:
 	$(PYTHON) -m nipdrive.crossings
 
+# Record the off current in skewed and fast silicon at 125 C at both supplies
+.PHONY: off-current
+off-current:
+	$(PYTHON) -m nipdrive.crossings --corners sf_hot_lv sf_hot_hv fs_hot_lv fs_hot_hv ff_hot_lv ff_hot_hv --benches offstate --output doc/data/off_current.csv --make-target off-current
+
 # Record the rows that the specification holds to schematic transistors
 SCHEMATIC_OUT := build/signoff/schematic-rows
 schematic-rows: layout model

@@ -32,12 +32,20 @@ write offstate.raw
 * Average the settled end
 meas tran ivdd avg vmeas_vdd#branch from=2.5u to=3u
 meas tran iref avg vmeas_iref#branch from=2.5u to=3u
-let off_vdd_ua = ivdd * 1e6
-let off_iref_ua = iref * 1e6
-let off_current_ua = (abs(ivdd) + abs(iref)) * 1e6
-echo "off_vdd_ua = $&off_vdd_ua"
-echo "off_iref_ua = $&off_iref_ua"
-echo "off_current_ua = $&off_current_ua"
+
+* Print only from a whole run
+* meas averages a window past the end of the run as zero, which would pass.
+let stop_s = time[length(time) - 1]
+if stop_s < 2.999u
+  echo "Error: the run stopped at $&stop_s s, before the end of the averaging window"
+else
+  let off_vdd_ua = ivdd * 1e6
+  let off_iref_ua = iref * 1e6
+  let off_current_ua = (abs(ivdd) + abs(iref)) * 1e6
+  echo "off_vdd_ua = $&off_vdd_ua"
+  echo "off_iref_ua = $&off_iref_ua"
+  echo "off_current_ua = $&off_current_ua"
+end
 rusage time
 .endc
 .end

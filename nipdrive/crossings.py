@@ -24,7 +24,14 @@ CROSSINGS = {
     "tt_low": {"process": "tt", "vdd": 1.8, "temp": 27, "res": "low", "cap": "low"},
     "sf": {"process": "sf", "vdd": 1.8, "temp": 27},
     "fs": {"process": "fs", "vdd": 1.8, "temp": 27},
+    "sf_hot_lv": {"process": "sf", "vdd": 1.71, "temp": 125},
+    "sf_hot_hv": {"process": "sf", "vdd": 1.89, "temp": 125},
+    "fs_hot_lv": {"process": "fs", "vdd": 1.71, "temp": 125},
+    "fs_hot_hv": {"process": "fs", "vdd": 1.89, "temp": 125},
 }
+
+# Crossings that make crossings runs by default; the skewed hot ones are for the off current alone
+DEFAULT_CROSSINGS = ["ff_hot_lv", "ff_hot_hv", "ss_cold_hv_high", "tt_high", "tt_low", "sf", "fs"]
 
 COLUMNS = ("corner", "process", "vdd", "temp", "passives", "bench", "figure", "value", "row", "limit", "row_corners", "verdict", "status")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -152,9 +159,10 @@ def record(corner_name, corner, bench, found, limits):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nipdrive.crossings", description="Each plain bench once at every corner crossing.")
-    parser.add_argument("--corners", nargs="+", default=list(CROSSINGS), choices=list(CROSSINGS))
+    parser.add_argument("--corners", nargs="+", default=DEFAULT_CROSSINGS, choices=list(CROSSINGS))
     parser.add_argument("--benches", nargs="+", help="bench names (default: every deck bench of the configuration)")
     parser.add_argument("--output", default=OUTPUT)
+    parser.add_argument("--make-target", default="crossings", help="make target that the record's first line names")
     options = parser.parse_args(argv)
     try:
         root = kit.project_root()
@@ -175,7 +183,9 @@ def main(argv=None):
                     say(f"crossings: {corner_name} {bench} failed, {reason}")
                     rows += [{"corner": corner_name, "process": corner["process"], "vdd": corner["vdd"], "temp": corner["temp"],
                               "passives": corner.get("res", "typ"), "bench": bench, "status": f"failed: {reason}"}]
-        command = f"make crossings (python3 -m nipdrive.crossings --corners {' '.join(options.corners)})"
+        benches_named = f" --benches {' '.join(options.benches)}" if options.benches else ""
+        command = (f"make {options.make_target} (python3 -m nipdrive.crossings --corners {' '.join(options.corners)}"
+                   f"{benches_named} --output {options.output})")
         records.write(root / options.output, command, COLUMNS, rows, "plain decks run as signoff runs them", circuit)
     except (kit.SetupError, MeasurementError, SimulationError, ValueError) as error:
         fail(str(error))

@@ -80,3 +80,12 @@ def test_every_crossing_is_a_corner_the_kit_takes(tmp_path):
     assert set(crossings.CROSSINGS) >= {"ff_hot_lv", "ff_hot_hv", "ss_cold_hv_high", "tt_high", "tt_low", "sf", "fs"}
     assert crossings.CROSSINGS["ff_hot_lv"] == {"process": "ff", "vdd": 1.71, "temp": 125}
     assert [name for name, _, _ in crossings.benches(ROOT)][:2] == ["sparam", "carrier"]
+
+
+def test_off_current_crossings_are_hot_skewed_silicon_at_both_supplies():
+    print("crossings: sf and fs at 125 C at 1.71 and 1.89 V, left out of the default run")
+    for process in ("sf", "fs"):
+        assert crossings.CROSSINGS[f"{process}_hot_lv"] == {"process": process, "vdd": 1.71, "temp": 125}
+        assert crossings.CROSSINGS[f"{process}_hot_hv"] == {"process": process, "vdd": 1.89, "temp": 125}
+    assert not {name for name in crossings.DEFAULT_CROSSINGS if "_hot_" in name and name[:2] in ("sf", "fs")}
+    assert set(crossings.DEFAULT_CROSSINGS) <= set(crossings.CROSSINGS)

@@ -326,7 +326,7 @@ Each bench prints its CPU time. The extracted core has one device per finger (20
 | `make coeffs CORNER=.. TEMP=..` | fits the model's coefficients and loads at one corner and prints them with their standard errors, into build/coeffs |
 | `make touchstone` | S-parameters of every corner as Touchstone files under build/touchstone, on the extracted core unless VIEW=schematic |
 | `make datasheet` | the datasheet's curves and its characteristics table, from the records and the Touchstone files |
-| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings`, `cg-width`, `power-sweep`, `model-sweep`, `compress-compare`, `loadpull`, `rc-idle`, `sa-sb` | the recorded runs below, each into doc/data |
+| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings`, `off-current`, `cg-width`, `power-sweep`, `model-sweep`, `compress-compare`, `loadpull`, `rc-idle`, `sa-sb` | the recorded runs below, each into doc/data |
 
 ## Recorded runs
 
@@ -340,6 +340,7 @@ These runs are too long for CI. Each is a make target that runs ngspice through 
 | `make iref-sweep` | tt, ff_cold | with iref 10% low or high, the current ratio stays within 11.01 to 11.08 and the replica V_DS error within -16.2 to +0.8 mV |
 | `make passives` | tt, ss_hot | high passives move IMD3 by 0.25 and 0.32 dB, most of it from R_f and the output balun's tuning MIM |
 | `make crossings` | ff at 1.71 and 1.89 V, 125 C; ss at 1.89 V, -40 C, high passives; tt with high and low passives; sf; fs | all 392 figures of the plain benches recorded, and every one that has a row meets it |
+| `make off-current` | sf, fs and ff at 125 C, each at 1.71 and 1.89 V | the off current with enable low and the reference on, where leakage is worst |
 | `make rcg-sweep` | tt | see the envelope termination above |
 | `make cg-width` | tt | see the envelope termination above; two CG widths (32x) and one case at the g_m3 zero (16x, 2 kohm) have no model figure, because the model's orbit leaves its fitted grid, and the target ends in an error for them |
 | `make power-sweep` | tt | output power and gain against input for one tone, P1dB 9.74 dBm, the datasheet's curve |

@@ -177,6 +177,7 @@ In the model, each load is a complex value R + jX at the centre of its band (the
 | `make iref-sweep` | the same figures with the bench reference at 450, 500 and 550 uA, at tt and ff_cold | doc/data/iref_sweep.csv |
 | `make passives` | both IMD3 sidebands, output power and gain at -6 dBm per tone with typical and high passives, and with high passives on one group of elements at a time (its multiplier scaled by the measured high-to-typical ratio), on the transistors, supply and temperature of tt and of ss_hot | doc/data/passives.csv |
 | `make crossings` | every plain deck of signoff/nipdrive.toml, its post included, once at each corner crossing (ff at 1.71 and 1.89 V and 125 C, ss at 1.89 V and -40 C with high passives, tt with high and with low passives, sf, fs), each figure judged against its row | doc/data/crossings.csv |
+| `make off-current` | the offstate deck as `make crossings` runs it, at sf, fs and ff at 125 C, each at 1.71 and 1.89 V, judged against the off_current row | doc/data/off_current.csv |
 | `make model` | compiles models/nipdrive.va with OpenVAF | build/model.osdi (never committed) |
 | `make coeffs CORNER=tt TEMP=..` | the network and block runs of the model bench and the fit at one corner, its temperature replaced by `TEMP` if given; prints the coefficients with their standard errors, the condition number, the residual and the loads | build/coeffs/CORNER.spice (or CORNER_TEMPC.spice), the model card |
 | `make model-sweep CORNER=tt VIEW=schematic` | the model's IMD3 from -15 to 0 dBm per tone, each orbit marked inside or outside the fitted grid | doc/data/model_twotone.csv |
