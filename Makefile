@@ -109,7 +109,7 @@ schematic-rows: layout model
 compress-compare: extract
 	$(PYTHON) -m nipdrive.compresscompare --corners tt ss_cold_hv
 
-# Record peak voltages into loads on the 2:1 and 3:1 VSWR circles, on the extracted core
+# Record peak voltages into loads on the 2:1, 3:1 and open circles, on the extracted core
 .PHONY: loadpull
 JOBS ?= 3
 loadpull: extract

@@ -16,11 +16,14 @@ from .overdrive import vds_limit
 from .vcgsweep import PEAK_COLUMNS, peaks, watched
 
 CORNERS = ("ff_cold", "ss_cold", "ss_cold_hv")
-VSWRS = (2.0, 3.0)
+VSWRS = (2.0, 3.0, math.inf)
+CIRCLES = {"2": 2.0, "3": 3.0, "open": math.inf}
 PHASES = 8
 LINE_OHM = 50.0
-FLOOR_DB = 10.0
+OPEN_OHM = 1e9
+FLOORS_DB = (10.0, 20.0)
 BISECTIONS = 4
+LEVEL_TOLERANCE_DB = 0.01
 
 # The mismatched runs keep 25 cycles after the 20 ns settling, against compress's 121
 RECORD_S = 25 / CENTRE_HZ
@@ -31,20 +34,25 @@ LOAD_LINE = re.compile(r"^rload\s+rf_out\s+0\s+50\s*$", re.M | re.I)
 RATED_LINE = re.compile(r"^\|\s*Available input power at rf_in\s*\|\s*(-?\d+(?:\.\d+)?)\s*dBm\s*\|", re.M)
 COLUMNS = ("corner", "vswr", "phase_deg", "load_real_ohm", "load_imag_ohm", "line_ps", "drive", "available_dbm", "output_dbm",
            "gain_db", *PEAK_COLUMNS, "within_limit", "cpu_s", "status")
-RATING_COLUMNS = ("criterion", "corner", "vswr", "worst_phase_deg", "rated_dbm", "peak_at_rated_v", "peak_device", "largest_within_dbm",
-                  "reaches_limit_dbm", "smallest_over_dbm", "derating_db", "status")
+RATING_COLUMNS = ("criterion", "corner", "load", "vswr", "worst_phase_deg", "rated_dbm", "peak_at_rated_v", "peak_device",
+                  "largest_within_dbm", "reaches_limit_dbm", "smallest_over_dbm", "derating_db", "matched_output_dbm", "status")
 
 
 @dataclasses.dataclass(frozen=True)
 class Load:
-    """A resistor of VSWR times 50 ohm behind a lossless 50 ohm line, the k-th of PHASES lengths up to half a wavelength."""
+    """A resistor of VSWR times 50 ohm behind a lossless 50 ohm line, the k-th of PHASES lengths up to half a wavelength.
+
+    An infinite VSWR leaves the line's end open, which puts the load on the
+    circle of reflection 1 with the short a quarter wave from the open.
+    """
 
     vswr: float
     step: int
 
     @property
     def resistance(self):
-        return LINE_OHM * self.vswr
+        # Give the open end a resistor of 1 Gohm so that it has a DC path and a power to read
+        return OPEN_OHM if math.isinf(self.vswr) else LINE_OHM * self.vswr
 
     @property
     def delay_s(self):
@@ -52,7 +60,7 @@ class Load:
 
     @property
     def reflection(self):
-        magnitude = (self.vswr - 1) / (self.vswr + 1)
+        magnitude = 1.0 if math.isinf(self.vswr) else (self.vswr - 1) / (self.vswr + 1)
         return magnitude * cmath.exp(-2j * math.pi * self.step / PHASES)
 
     @property
@@ -61,6 +69,8 @@ class Load:
 
     @property
     def impedance(self):
+        if abs(1 - self.reflection) < 1e-12:
+            return complex(math.inf, 0.0)
         return LINE_OHM * (1 + self.reflection) / (1 - self.reflection)
 
     def columns(self):
@@ -68,7 +78,13 @@ class Load:
                 "load_imag_ohm": self.impedance.imag, "line_ps": 1e12 * self.delay_s}
 
     def label(self):
-        return f"{self.vswr:g}:1 at {self.phase_deg:g} degrees"
+        return f"{circle_name(self.vswr)} at {self.phase_deg:g} degrees"
+
+
+def circle_name(vswr):
+    if vswr == 1.0:
+        return "50 ohm"
+    return "open circle" if math.isinf(vswr) else f"{vswr:g}:1"
 
 
 MATCHED = {"vswr": 1.0, "phase_deg": 0.0, "load_real_ohm": LINE_OHM, "load_imag_ohm": 0.0, "line_ps": 0.0}
@@ -178,6 +194,21 @@ def matched(setup, rated, limit):
     return rows
 
 
+def derated(setup, levels, limit):
+    """Rows of the 50 ohm load at each derated input, in one ngspice session."""
+    setup = worker_setup(setup, "derated")
+    rows = []
+    try:
+        devices, nodes = watched(setup)
+        with ToneBench(setup, "loadpull", CENTRE_HZ, CENTRE_HZ, nodes) as bench:
+            for level in levels:
+                rows.append(drive_row(setup, bench, devices, level, "derated", None, limit))
+    except records.CASE_ERRORS as error:
+        done = len(rows)
+        rows += [failed({"corner": setup.corner, **MATCHED, "drive": "derated", "available_dbm": level}, error) for level in levels[done:]]
+    return rows
+
+
 def mismatched(setup, load, drives, limit):
     """Rows of one load at each (name, available dBm) drive, in one ngspice session."""
     setup = worker_setup(setup, f"vswr{load.vswr:g}_step{load.step}")
@@ -202,15 +233,19 @@ def bisect(setup, load, known, rated, limit):
         devices, nodes = watched(setup)
         with LoadBench(setup, "loadpull", load, nodes) as bench:
             below = [row["available_dbm"] for row in known if row["within_limit"] == "yes" and row["available_dbm"] < rated]
-            if below:
-                low = max(below)
-            else:
-                row = drive_row(setup, bench, devices, rated - FLOOR_DB, "floor", load, limit)
+            low = max(below) if below else None
+
+            # Step down from the rated input until every device is within the limit
+            for floor in FLOORS_DB if low is None else ():
+                row = drive_row(setup, bench, devices, rated - floor, f"floor {floor:g} dB", load, limit)
                 rows.append(row)
-                if row["within_limit"] != "yes":
-                    raise MeasurementError(f"every device is not within {limit:g} V even at {rated - FLOOR_DB:.2f} dBm")
-                low = row["available_dbm"]
-            high = rated
+                if row["within_limit"] == "yes":
+                    low = row["available_dbm"]
+                    break
+            if low is None:
+                raise MeasurementError(f"every device is not within {limit:g} V even at {rated - FLOORS_DB[-1]:.2f} dBm")
+            over = [row["available_dbm"] for row in [*known, *rows] if row["within_limit"] == "no" and low < row["available_dbm"] <= rated]
+            high = min(over, default=rated)
             for count in range(1, BISECTIONS + 1):
                 row = drive_row(setup, bench, devices, (low + high) / 2, f"bisection {count}", load, limit)
                 rows.append(row)
@@ -250,67 +285,122 @@ def vds_peak(row):
 CRITERIA = {"vds": vds_peak, "vds and vgd": worst_peak}
 
 
-def worst_at_rated(rows, corner, vswr, peak=worst_peak):
+def worst_at_rated(rows, corner, vswr, peak=worst_peak, phases=PHASES):
     """The row of the worst phase at the rated input, or None when a case of the circle failed."""
     case = [row for row in rows if row["corner"] == corner and row.get("vswr") == vswr]
     at_rated = [row for row in case if row.get("drive") == "rated" and row["status"] == "ok"]
-    if any(row["status"] != "ok" for row in case) or len(at_rated) < (PHASES if vswr > 1 else 1):
+    if any(row["status"] != "ok" for row in case) or len(at_rated) < (phases if vswr > 1 else 1):
         return None
     return max(at_rated, key=peak)
 
 
-def rating(rows, rated, limit, criterion="vds and vgd"):
-    """For each corner and VSWR, the worst phase at the rated input and the largest input there within the limit.
+def rate_circle(rows, corner, vswr, rated, limit, criterion, phases):
+    """The worst phase of one circle at the rated input and the largest input there within the limit."""
+    peak = CRITERIA[criterion]
+    case = [row for row in rows if row["corner"] == corner and row.get("vswr") == vswr]
+    entry = {"criterion": criterion, "corner": corner, "load": circle_name(vswr), "vswr": vswr, "rated_dbm": rated}
+    worst = worst_at_rated(rows, corner, vswr, peak, phases)
+    if worst is None:
+        return entry | {"status": "failed: not every case of this circle ran"}
+    device = worst["vds_device"] if criterion == "vds" or worst["vds_peak_v"] >= worst["vgd_peak_v"] else worst["vgd_device"]
+    entry |= {"worst_phase_deg": worst["phase_deg"], "peak_at_rated_v": peak(worst), "peak_device": device}
+    levels = sorted((row["available_dbm"], peak(row)) for row in case if row["phase_deg"] == worst["phase_deg"] and row["status"] == "ok")
+    within = [level for level, value in levels if value <= limit]
+    over = [level for level, value in levels if value > limit]
+    entry["largest_within_dbm"] = max(within) if within else None
+    entry["smallest_over_dbm"] = min(over) if over else None
+    if peak(worst) <= limit:
+        return entry | {"derating_db": 0.0, "status": "ok"}
+    if not within or (over and max(within) > min(over)):
+        return entry | {"status": "failed: the drives at the worst phase do not bracket the limit"}
+    low, high = max(within), min(over)
+    values = dict(levels)
+    entry["reaches_limit_dbm"] = low + (limit - values[low]) / (values[high] - values[low]) * (high - low)
+    return entry | {"derating_db": rated - low, "status": "ok"}
+
+
+def least_input(entries, template, rated):
+    """The entry of template whose input is the least of entries, the highest peak at the rated input with it.
+
+    It fails when any of entries failed, or when there is none.
+    """
+    if not entries or any(entry["status"] != "ok" for entry in entries):
+        return template | {"status": "failed: " + ("a corner or circle has no rating" if entries else "nothing to rate")}
+    least = max(entries, key=lambda entry: entry["derating_db"])
+    highest = max(entries, key=lambda entry: entry["peak_at_rated_v"])
+    return template | {"vswr": least["vswr"], "worst_phase_deg": least.get("worst_phase_deg"), "peak_at_rated_v": highest["peak_at_rated_v"],
+                       "peak_device": highest["peak_device"], "largest_within_dbm": rated - least["derating_db"],
+                       "reaches_limit_dbm": least.get("reaches_limit_dbm"), "derating_db": least["derating_db"], "status": "ok"}
+
+
+def rating(rows, rated, limit, criterion="vds and vgd", circles=(1.0, *VSWRS), phases=PHASES):
+    """For each corner and circle, the worst phase at the rated input and the largest input there within the limit.
 
     The 50 ohm load counts as a VSWR of 1. A corner or circle with any
-    failed case gets no rating.
+    failed case gets no rating. Each corner's "any" entry is its least input
+    over every circle, and the "every" entries take the least over corners.
     """
-    peak = CRITERIA[criterion]
     found = []
     for corner in dict.fromkeys(row["corner"] for row in rows):
-        for vswr in (1.0, *VSWRS):
-            case = [row for row in rows if row["corner"] == corner and row.get("vswr") == vswr]
-            entry = {"criterion": criterion, "corner": corner, "vswr": vswr, "rated_dbm": rated}
-            worst = worst_at_rated(rows, corner, vswr, peak)
-            if worst is None:
-                found.append(entry | {"status": "failed: not every case of this circle ran"})
-                continue
-            device = worst["vds_device"] if criterion == "vds" or worst["vds_peak_v"] >= worst["vgd_peak_v"] else worst["vgd_device"]
-            entry |= {"worst_phase_deg": worst["phase_deg"], "peak_at_rated_v": peak(worst), "peak_device": device}
-            levels = sorted((row["available_dbm"], peak(row)) for row in case if row["phase_deg"] == worst["phase_deg"])
-            within = [level for level, value in levels if value <= limit]
-            over = [level for level, value in levels if value > limit]
-            entry["largest_within_dbm"] = max(within) if within else None
-            entry["smallest_over_dbm"] = min(over) if over else None
-            if peak(worst) <= limit:
-                entry |= {"derating_db": 0.0, "status": "ok"}
-            elif not within or (over and max(within) > min(over)):
-                entry["status"] = "failed: the drives at the worst phase do not bracket the limit"
-            else:
-                low, high = max(within), min(over)
-                values = dict(levels)
-                entry["reaches_limit_dbm"] = low + (limit - values[low]) / (values[high] - values[low]) * (high - low)
-                entry |= {"derating_db": rated - low, "status": "ok"}
-            found.append(entry)
+        entries = [rate_circle(rows, corner, vswr, rated, limit, criterion, phases) for vswr in circles]
+        found += entries
+        found.append(least_input(entries, {"criterion": criterion, "corner": corner, "load": "any", "rated_dbm": rated}, rated))
 
-    # Take the least input of every corner for each circle
-    for vswr in (1.0, *VSWRS):
-        entries = [entry for entry in found if entry["vswr"] == vswr]
-        if any(entry["status"] != "ok" for entry in entries) or not entries:
-            found.append({"criterion": criterion, "corner": "every", "vswr": vswr, "rated_dbm": rated,
-                          "status": "failed: a corner has no rating"})
-            continue
-        least = min(entries, key=lambda entry: entry["largest_within_dbm"] if entry["derating_db"] else rated)
-        highest = max(entries, key=lambda entry: entry["peak_at_rated_v"])
-        found.append({"criterion": criterion, "corner": "every", "vswr": vswr, "rated_dbm": rated,
-                      "worst_phase_deg": least.get("worst_phase_deg"), "peak_at_rated_v": highest["peak_at_rated_v"],
-                      "peak_device": highest["peak_device"], "largest_within_dbm": rated - least["derating_db"],
-                      "reaches_limit_dbm": least.get("reaches_limit_dbm"), "derating_db": least["derating_db"], "status": "ok"})
+    # Take the least input of every corner for each circle and for any load
+    for load in [circle_name(vswr) for vswr in circles] + ["any"]:
+        entries = [entry for entry in found if entry["load"] == load]
+        template = {"criterion": criterion, "corner": "every", "load": load, "rated_dbm": rated}
+        if load != "any":
+            template["vswr"] = next(vswr for vswr in circles if circle_name(vswr) == load)
+        found.append(least_input(entries, template, rated))
     return found
 
 
-def ratings(rows, rated, limit):
-    return [entry for criterion in CRITERIA for entry in rating(rows, rated, limit, criterion)]
+def derated_levels(found, rated):
+    """The inputs below the rated one that the entries derate to, each once."""
+    levels = []
+    for entry in found:
+        level = entry.get("largest_within_dbm")
+        if entry["status"] == "ok" and level is not None and level < rated - LEVEL_TOLERANCE_DB:
+            if all(abs(level - known) > LEVEL_TOLERANCE_DB for known in levels):
+                levels.append(level)
+    return sorted(levels)
+
+
+def with_matched_output(found, rows):
+    """Each rated entry with the output into 50 ohm at its input, the least over corners for "every".
+
+    The output comes from the 50 ohm rows run at that input. An entry whose
+    input has no such row at one of its corners fails.
+    """
+    corners = list(dict.fromkeys(row["corner"] for row in rows))
+    done = []
+    for entry in found:
+        if entry["status"] != "ok":
+            done.append(entry)
+            continue
+        level = entry["largest_within_dbm"]
+        outputs = []
+        for corner in corners if entry["corner"] == "every" else [entry["corner"]]:
+            matched = [row for row in rows if row["corner"] == corner and row.get("vswr") == 1.0 and row["status"] == "ok"
+                       and row.get("drive") in ("rated", "derated") and abs(row["available_dbm"] - level) <= LEVEL_TOLERANCE_DB]
+            if not matched:
+                outputs = None
+                break
+            outputs.append(matched[0]["output_dbm"])
+        if outputs is None:
+            done.append(entry | {"status": f"failed: no 50 ohm run at {level:.2f} dBm"})
+        else:
+            done.append(entry | {"matched_output_dbm": min(outputs)})
+    return done
+
+
+def ratings_of_circles(rows, rated, limit, circles=VSWRS, phases=PHASES):
+    return [entry for criterion in CRITERIA for entry in rating(rows, rated, limit, criterion, (1.0, *circles), phases)]
+
+
+def ratings(rows, rated, limit, circles=VSWRS, phases=PHASES):
+    return with_matched_output(ratings_of_circles(rows, rated, limit, circles, phases), rows)
 
 
 def from_record(path):
@@ -328,7 +418,8 @@ def simulate(root, options, limit, rated):
     """Every case of the record, in a pool of options.jobs workers."""
     text = kit.netlist_text(root, options.view)
     setups = {corner: kit.standalone("loadpull", corner, root=root, netlist=text, view=options.view) for corner in options.corners}
-    loads = [Load(vswr, step) for vswr in VSWRS for step in range(1, PHASES + 1)]
+    circles = [CIRCLES[name] for name in options.circles]
+    loads = [Load(vswr, step) for vswr in circles for step in options.steps]
     say(f"loadpull: {len(options.corners)} corners, {len(loads)} loads, rated input {rated:g} dBm, limit {limit:g} V, "
         f"{options.jobs} runs at once")
 
@@ -352,8 +443,8 @@ def simulate(root, options, limit, rated):
         # Bisect the drive at the worst phase of each circle
         jobs = []
         for corner in options.corners:
-            for vswr in VSWRS:
-                worst = worst_at_rated(rows, corner, vswr)
+            for vswr in circles:
+                worst = worst_at_rated(rows, corner, vswr, phases=len(options.steps))
                 if worst is None or worst_peak(worst) <= limit:
                     continue
                 load = next(load for load in loads if load.vswr == vswr and load.phase_deg == worst["phase_deg"])
@@ -362,7 +453,14 @@ def simulate(root, options, limit, rated):
                 jobs.append((bisect, (setups[corner], load, known, rated, limit)))
         rows += [row for found in run_all(pool, jobs) for row in found]
 
-    order = {"p1db": 0, "p1db short": 1, "rated": 2}
+        # Run 50 ohm at every derated input, for the output that the rating gives with it
+        levels = derated_levels(ratings_of_circles(rows, rated, limit, circles, len(options.steps)), rated)
+        if levels:
+            say(f"loadpull: 50 ohm at the derated inputs {', '.join(f'{level:.2f}' for level in levels)} dBm")
+            rows += [row for found in run_all(pool, [(derated, (setups[corner], levels, limit)) for corner in options.corners])
+                     for row in found]
+
+    order = {"p1db": 0, "p1db short": 1, "rated": 2, "derated": 3}
     rows.sort(key=lambda row: (options.corners.index(row["corner"]), row.get("vswr", 0), row.get("phase_deg") or 0,
                                order.get(row.get("drive"), 3), row.get("available_dbm") or 0))
     return rows
@@ -370,12 +468,19 @@ def simulate(root, options, limit, rated):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nipdrive.loadpull",
-                                     description="Peak V_DS and V_GD of every device into loads on the 2:1 and 3:1 VSWR circles.")
+                                     description="Peak V_DS and V_GD of every device into loads on the 2:1, 3:1 and open VSWR circles.")
     parser.add_argument("--corners", nargs="+", default=list(CORNERS))
     parser.add_argument("--view", choices=kit.VIEWS, default="extracted")
     parser.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once")
-    parser.add_argument("--from-record", action="store_true", help=f"rate from {OUTPUT} without simulating")
+    parser.add_argument("--circles", nargs="+", choices=list(CIRCLES), default=list(CIRCLES), help="VSWR circles, open for reflection 1")
+    parser.add_argument("--steps", nargs="+", type=int, choices=range(1, PHASES + 1), default=list(range(1, PHASES + 1)),
+                        help=f"line lengths in 1/{2 * PHASES} of a wavelength, 8 for the bare resistor")
+    parser.add_argument("--output", default=OUTPUT)
+    parser.add_argument("--rating-output", default=RATING_OUTPUT)
+    parser.add_argument("--from-record", action="store_true", help="rate from the record at --output without simulating")
     options = parser.parse_args(argv)
+    options.steps = sorted(set(options.steps))
+    circles = [CIRCLES[name] for name in options.circles]
     started = time.monotonic()
     try:
         root = kit.project_root()
@@ -383,8 +488,8 @@ def main(argv=None):
         rated = rated_input(root)
         view = "extracted core" if options.view == "extracted" else "schematic transistors"
         if options.from_record:
-            rows, circuit = from_record(root / OUTPUT)
-            command = f"make loadpull-rating (python3 -m nipdrive.loadpull --from-record), from {OUTPUT}"
+            rows, circuit = from_record(root / options.output)
+            command = f"make loadpull-rating (python3 -m nipdrive.loadpull --from-record), from {options.output}"
         else:
             circuit = records.revision(root)
             rows = simulate(root, options, limit, rated)
@@ -392,26 +497,35 @@ def main(argv=None):
             cpu = sum(use.ru_utime + use.ru_stime for use in usage)
             wall = time.monotonic() - started
             say(f"loadpull: {cpu:.0f} s CPU, {wall:.0f} s wall")
-            command = f"make loadpull (python3 -m nipdrive.loadpull --corners {' '.join(options.corners)} -j {options.jobs})"
+            subset = ""
+            if options.circles != list(CIRCLES):
+                subset += f" --circles {' '.join(options.circles)}"
+            if options.steps != list(range(1, PHASES + 1)):
+                subset += f" --steps {' '.join(map(str, options.steps))}"
+            command = (f"make loadpull (python3 -m nipdrive.loadpull --corners {' '.join(options.corners)}{subset} "
+                       f"--view {options.view} -j {options.jobs})")
+            ends = [f"{LINE_OHM * vswr:g} ohm" for vswr in circles if not math.isinf(vswr)]
+            ends += [f"an open end ({OPEN_OHM:g} ohm)" for vswr in circles if math.isinf(vswr)]
             note = (f"the amplifier's devices (dummies included) over each whole run, {1e9 * (ToneBench.settle + RECORD_S):.1f} ns "
                     f"except the 50 ohm P1dB row of the search ({1e9 * (ToneBench.settle + compress.DURATION_S):.0f} ns), "
-                    f"loads as a {LINE_OHM:g} ohm lossless line "
-                    f"ahead of {', '.join(f'{LINE_OHM * vswr:g}' for vswr in VSWRS)} ohm, {cpu:.0f} s CPU and {wall:.0f} s wall in all")
-            records.write(root / OUTPUT, command, COLUMNS, rows, note, circuit, view=view)
-        found = ratings(rows, rated, limit)
-        records.write(root / RATING_OUTPUT, command, RATING_COLUMNS, found,
+                    f"loads as a {LINE_OHM:g} ohm lossless line ahead of {', '.join(ends)}, "
+                    f"{cpu:.0f} s CPU and {wall:.0f} s wall in all")
+            records.write(root / options.output, command, COLUMNS, rows, note, circuit, view=view)
+        found = ratings(rows, rated, limit, circles, len(options.steps))
+        records.write(root / options.rating_output, command, RATING_COLUMNS, found,
                       f"available input against the {limit:g} V limit at the worst phase of each circle, "
                       f"on V_DS alone and on the larger of V_DS and V_GD", circuit, view=view)
-    except (kit.SetupError, MeasurementError, ValueError, KeyError) as error:
+    except (OSError, kit.SetupError, MeasurementError, ValueError, KeyError) as error:
         fail(str(error))
 
     # Report the rating
     for entry in found:
         if entry["status"] != "ok":
-            say(f"loadpull: {entry['criterion']}, {entry['corner']} {entry['vswr']:g}:1, {entry['status']}")
+            say(f"loadpull: {entry['criterion']}, {entry['corner']} {entry['load']}, {entry['status']}")
             continue
-        say(f"loadpull: {entry['criterion']}, {entry['corner']} {entry['vswr']:g}:1, worst phase {entry['worst_phase_deg']:g} degrees, "
-            f"{entry['peak_at_rated_v']:.4f} V at the rated input, within {limit:g} V up to {entry['largest_within_dbm']:.2f} dBm")
+        say(f"loadpull: {entry['criterion']}, {entry['corner']} {entry['load']}, worst phase {entry['worst_phase_deg']:g} degrees "
+            f"of {circle_name(entry['vswr'])}, {entry['peak_at_rated_v']:.4f} V at the rated input, within {limit:g} V up to "
+            f"{entry['largest_within_dbm']:.2f} dBm, {entry['matched_output_dbm']:.2f} dBm into 50 ohm there")
     if any(entry["status"] != "ok" for entry in found) or any(row["status"] != "ok" for row in rows):
         fail("loadpull: some cases failed, see the record")
 

@@ -34,6 +34,8 @@ def cell(value):
     if value is None:
         return ""
     if isinstance(value, float):
+        if math.isinf(value):
+            return "inf" if value > 0 else "-inf"
         if not math.isfinite(value):
             return "nan"
         return f"{value:.4f}" if 1e-2 <= abs(value) < 1e5 else f"{value:.5g}"

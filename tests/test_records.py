@@ -51,6 +51,8 @@ def test_cells_of_small_and_missing_values():
     assert records.cell(1.5e-6) == "1.5e-06"
     assert records.cell(-12.34567) == "-12.3457"
     assert records.cell(math.nan) == "nan"
+    assert records.cell(math.inf) == "inf"
+    assert records.cell(-math.inf) == "-inf"
     assert records.cell(None) == ""
 
 

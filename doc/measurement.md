@@ -75,13 +75,13 @@ You can run either bench outside signoff with `--corner`, in build/nipdrive/BENC
 
 `make loadpull` drives the amplifier into loads away from 50 ohm and records the peak voltages of every device, which gives the rated input its limits when the output is mismatched. It runs on the extracted core at ff_cold, ss_cold and ss_cold_hv, the corners with the highest peaks in `make overdrive`.
 
-Each load is a lossless 50 ohm line (an ngspice T element) ahead of a resistor of 100 ohm for a VSWR of 2:1 or 150 ohm for 3:1, in place of the tone bench's 50 ohm load. Eight line lengths from 1/16 to 1/2 of a wavelength at 2.42 GHz (25.8 to 206.6 ps) place the reflection 45 degrees apart around each circle. The fixture is ideal because it is not part of the IP. A half-wavelength line repeats the resistor at every harmonic of the carrier as well, so the 0 degree load is the bare resistor. The output power is the power in the resistor.
+Each load is a lossless 50 ohm line (an ngspice T element) ahead of a resistor of 100 ohm for a VSWR of 2:1 or 150 ohm for 3:1, in place of the tone bench's 50 ohm load. The third circle, of reflection 1, leaves the line's end open (1 Gohm, which gives the node a DC path), so it holds the open load at 0 degrees and the short at 180 degrees. An open load is what a PA that is switched off first presents. Eight line lengths from 1/16 to 1/2 of a wavelength at 2.42 GHz (25.8 to 206.6 ps) place the reflection 45 degrees apart around each circle. The fixture is ideal because it is not part of the IP. A half-wavelength line repeats the resistor at every harmonic of the carrier as well, so the 0 degree load is the bare resistor. The output power is the power in the resistor, and on the open circle it is nil.
 
-Each corner first finds its 50 ohm P1dB drive with the compress bench's secant search. Every load then runs at that drive and at the rated input (-3.43 dBm available, the absolute maximum input of doc/datasheet.md). At the phase of each circle where the rated input gives the highest peak, the drive is then halved four times between the highest drive known to keep every device within 1.98 V and the rated input. A device is within the limit when both its V_DS and its V_GD stay at or below 1.98 V. Every MOS of the amplifier counts, dummies and power-down switches included, but not the bench's reference mirror.
+Each corner first finds its 50 ohm P1dB drive with the compress bench's secant search. Every load then runs at that drive and at the rated input (-3.43 dBm available, the absolute maximum input of doc/datasheet.md). At the phase of each circle where the rated input gives the highest peak, the drive is then halved four times between the highest drive known to keep every device within 1.98 V and the lowest known to exceed it. Where no drive below the rated input is known to stay within the limit, 10 dB and then 20 dB below it are tried first. Each corner is then run into 50 ohm at every derated input that the rating gives, so that the rating can state the output power there. A device is within the limit when both its V_DS and its V_GD stay at or below 1.98 V. Every MOS of the amplifier counts, dummies and power-down switches included, but not the bench's reference mirror.
 
 The mismatched runs last 30.3 ns (20 ns of settling and 25 cycles), with the peaks taken over the whole run, to keep the 130 runs to about an hour and a half on three cores. The row `p1db short` repeats each corner's 50 ohm P1dB drive on that record beside the search's own 70.0 ns run, so that the two records can be compared. The line gets `rel=100 abs=100`, which stops it from setting a breakpoint at every slope change of its delayed wave. With the defaults, the 2:1 load at 0 degrees stopped ngspice at 5.3 ns with a timestep too small, and the fixed 1 ps step holds the accuracy without those breakpoints.
 
-The run recorded in doc/data/loadpull.csv was made by `make loadpull` on the extracted core of the circuit at 3dc9741, which has the enable pin. It took 14849 s of CPU and 85 minutes of wall time with three runs at once. The table gives the worst peak of each circle over its eight phases, with its device and phase, and the range of power delivered to the resistor. CG means one finger of the CG pair (xdut.xcore.x0 on the n side, x6 on the p side). The enable inverter pfet is xdut.xcore.x23 (xinv_p of circuit/mirror.spice) and the copy-load switch is x126 (xpd_copy).
+The run recorded in doc/data/loadpull.csv was made by `make loadpull` on the extracted core of the circuit at 3dc9741, which has the enable pin, before the open circle was added. It took 14849 s of CPU and 85 minutes of wall time with three runs at once. The table gives the worst peak of each circle over its eight phases, with its device and phase, and the range of power delivered to the resistor. CG means one finger of the CG pair (xdut.xcore.x0 on the n side, x6 on the p side). The enable inverter pfet is xdut.xcore.x23 (xinv_p of circuit/mirror.spice) and the copy-load switch is x126 (xpd_copy).
 
 | Corner | Load | Drive | Available input | Output power | Peak V_DS | Peak V_GD |
 |---|---|---|---|---|---|---|
@@ -106,7 +106,7 @@ The run recorded in doc/data/loadpull.csv was made by `make loadpull` on the ext
 
 Into 50 ohm every V_DS stays within 1.98 V at the rated input, the highest being the ss_cold CG at 1.955 V. On both circles the CG exceeds 1.98 V at the rated input at every corner, by up to 0.46 V at 3:1 (2.444 V at ss_cold_hv), and it does so already at the P1dB drive on every circle except 2:1 at ff_cold. The CG peaks on the high-impedance side of each circle, from 0 to 45 degrees (at 0 degrees the line repeats the bare 100 or 150 ohm), because its drain swing grows with the load while its gate sits at V_CG. The largest V_GD belongs to the devices whose gate sits on enable, which is held at vdd, and whose drain sits at vss, so they see the supply with its ripple. The ripple is largest near 180 degrees, where the 25 or 17 ohm load draws the most current.
 
-The rating comes from doc/data/loadpull_rating.csv, which `make loadpull` writes and `make loadpull-rating` writes again from the record alone. For each circle it takes the phase with the highest peak at the rated input and, at that phase, the highest input whose run kept every device within 1.98 V. It is given on V_DS alone, as the vds_peak row judges, and on the larger of V_DS and V_GD. On V_DS, the least input over the three corners is this.
+The rating comes from doc/data/loadpull_rating.csv, which `make loadpull` writes and `make loadpull-rating` writes again from the record alone. For each circle it takes the phase with the highest peak at the rated input and, at that phase, the highest input whose run kept every device within 1.98 V. The rating for any load is the least of these inputs over the 50 ohm load and the three circles, and the corner `every` takes the least over corners. Each entry gives the output power into 50 ohm at its input (`matched_output_dbm`, the least over corners for `every`), and an entry whose input has no 50 ohm run fails. A case that failed, or a circle with a phase missing, leaves its circle, its corner's `any` entry and the `every` entries unrated. It is given on V_DS alone, as the vds_peak row judges, and on the larger of V_DS and V_GD. On V_DS, the least input over the three corners is this.
 
 | Load | Worst phase at the rated input | Peak V_DS there | Largest input run within 1.98 V | Limit reached, interpolated | Set by |
 |---|---|---|---|---|---|
@@ -187,7 +187,7 @@ In the model, each load is a complex value R + jX at the centre of its band (the
 | `make rc-idle` | the idle bench at every corner, two at a time, on the core extracted with resistance and capacitance, from a copy of signoff/nipdrive.toml and of the idle deck (stepped at 1 ns) under build/rc-idle | doc/data/rc_idle.csv with the DC figures and the rows missed at each corner |
 | `make sa-sb` | the schematic idle bench at tt with the drawn sa, sb and sd on every device group, with none, and with the dummies apart | doc/data/sa_sb.csv |
 | `make compress-compare` | both P1dB searches of the compress bench (secant and stepped) on the extracted core at tt and ss_cold_hv, in one run, two at a time | doc/data/compress_compare.csv with P1dB, the peaks, transients and CPU of each |
-| `make loadpull JOBS=3` | peak V_DS and V_GD of every device of the amplifier into loads on the 2:1 and 3:1 VSWR circles (eight phases each) at ff_cold, ss_cold and ss_cold_hv on the extracted core, at each corner's P1dB drive and at the rated input, then the drive halved four times at the worst phase of each circle | doc/data/loadpull.csv, and doc/data/loadpull_rating.csv with the largest input within 1.98 V for each circle |
+| `make loadpull JOBS=3` | peak V_DS and V_GD of every device of the amplifier into loads on the 2:1, 3:1 and open circles (eight phases each) at ff_cold, ss_cold and ss_cold_hv on the extracted core, at each corner's P1dB drive and at the rated input, then the drive halved four times at the worst phase of each circle, then 50 ohm at each derated input | doc/data/loadpull.csv, and doc/data/loadpull_rating.csv with the largest input within 1.98 V for each circle and for any load, and the output into 50 ohm there |
 | `make power-sweep` | one 2.42 GHz tone at tt on schematic transistors from -30 dBm available in 2 dB steps, 0.5 dB steps from 0.3 to 1.5 dB of compression, up to 3 dB of compression, with P1dB interpolated | doc/data/power_sweep.csv |
 | `make datasheet` | runs `make touchstone`, then draws the datasheet's curves from the Touchstone files and the records, and writes the electrical characteristics table of doc/datasheet.md from doc/data/signoff_values.csv and doc/data/schematic_rows.csv. It fails, naming the record, when a record is missing or garbled | doc/datasheet/*.png, doc/datasheet.md |
 
