@@ -502,6 +502,8 @@ def main(argv=None):
                 subset += f" --circles {' '.join(options.circles)}"
             if options.steps != list(range(1, PHASES + 1)):
                 subset += f" --steps {' '.join(map(str, options.steps))}"
+            if options.output != OUTPUT or options.rating_output != RATING_OUTPUT:
+                subset += f" --output {options.output} --rating-output {options.rating_output}"
             command = (f"make loadpull (python3 -m nipdrive.loadpull --corners {' '.join(options.corners)}{subset} "
                        f"--view {options.view} -j {options.jobs})")
             ends = [f"{LINE_OHM * vswr:g} ohm" for vswr in circles if not math.isinf(vswr)]
@@ -523,8 +525,9 @@ def main(argv=None):
         if entry["status"] != "ok":
             say(f"loadpull: {entry['criterion']}, {entry['corner']} {entry['load']}, {entry['status']}")
             continue
-        say(f"loadpull: {entry['criterion']}, {entry['corner']} {entry['load']}, worst phase {entry['worst_phase_deg']:g} degrees "
-            f"of {circle_name(entry['vswr'])}, {entry['peak_at_rated_v']:.4f} V at the rated input, within {limit:g} V up to "
+        where = "" if entry["vswr"] == 1.0 else f", worst phase {entry['worst_phase_deg']:g} degrees of {circle_name(entry['vswr'])}"
+        say(f"loadpull: {entry['criterion']}, {entry['corner']} {entry['load']}{where}, "
+            f"{entry['peak_at_rated_v']:.4f} V at the rated input, within {limit:g} V up to "
             f"{entry['largest_within_dbm']:.2f} dBm, {entry['matched_output_dbm']:.2f} dBm into 50 ohm there")
     if any(entry["status"] != "ok" for entry in found) or any(row["status"] != "ok" for row in rows):
         fail("loadpull: some cases failed, see the record")
