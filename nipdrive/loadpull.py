@@ -310,7 +310,7 @@ def rate_circle(rows, corner, vswr, rated, limit, criterion, phases):
     entry["largest_within_dbm"] = max(within) if within else None
     entry["smallest_over_dbm"] = min(over) if over else None
     if peak(worst) <= limit:
-        return entry | {"derating_db": 0.0, "status": "ok"}
+        return entry | {"largest_within_dbm": rated, "derating_db": 0.0, "status": "ok"}
     if not within or (over and max(within) > min(over)):
         return entry | {"status": "failed: the drives at the worst phase do not bracket the limit"}
     low, high = max(within), min(over)

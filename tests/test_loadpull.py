@@ -94,7 +94,7 @@ def every_circle(corner, peaks):
 def test_rating_takes_the_worst_phase_and_interpolates_the_limit():
     peaks = [1.80, 1.85, 2.10, 1.90, 1.70, 1.60, 1.65, 1.75]
     extra = [(3, "p1db", -6.0, 1.90), (3, "bisection 1", -4.715, 2.00), (3, "bisection 2", -5.3575, 1.96)]
-    rows = circle("ss_cold", 1.0, [1.5]) + circle("ss_cold", 2.0, peaks, extra) + circle("ss_cold", 3.0, [1.5] * 8)
+    rows = circle("ss_cold", 1.0, [1.5]) + circle("ss_cold", 2.0, peaks, extra) + circle("ss_cold", 3.0, [1.5] * 8, [(1, "p1db", -2.0, 1.6)])
     rows += circle("ss_cold", math.inf, [1.5] * 8)
 
     found = keyed(loadpull.rating(rows, RATED, LIMIT))
@@ -107,6 +107,7 @@ def test_rating_takes_the_worst_phase_and_interpolates_the_limit():
     assert mismatched["reaches_limit_dbm"] == pytest.approx(-5.3575 + 0.5 * 0.6425)
     assert mismatched["derating_db"] == pytest.approx(RATED + 5.3575)
     assert found[("ss_cold", "3:1")]["derating_db"] == 0.0
+    assert found[("ss_cold", "3:1")]["largest_within_dbm"] == RATED
     assert found[("every", "2:1")]["largest_within_dbm"] == pytest.approx(-5.3575)
     assert found[("ss_cold", "any")]["largest_within_dbm"] == pytest.approx(-5.3575)
     assert found[("ss_cold", "any")]["vswr"] == 2.0
