@@ -187,3 +187,13 @@ Idle bench on the resistive core
 --------------------------------
 
 The idle bench at its 20 ps step ran past 70 minutes of CPU a corner on the core extracted with resistance and capacitance (about 11,000 resistors). ``make rc-idle`` records DC averages only, so its copy of the deck steps at most 1 ns, and a corner takes about six minutes. At tt it gives the same ratios (10.791 and 10.794) as an operating point of the same netlist.
+
+Iref switch leaking in power-down
+---------------------------------
+
+With enable low, the iref series pfet xpd_iref (L 0.15 um, 280 um) sits at a V_SG of about 0, because enable_b equals cg_ref and the pin is a few millivolts below it. The off current was 28.2 uA at ff, 1.89 V, 125 C and 4.55 uA at tt, 125 C (schematic), while the five sign-off corners read 1.04 uA at most, because none is fast and hot. The switch is now L 0.25 um at 560 um (1.48 uA at ff, 1.89 V, 125 C on the schematic), and the off_current row runs on its own bench at -40 and 125 C at every corner.
+
+Zero from an average past the end of the run
+--------------------------------------------
+
+ngspice's ``meas ... avg`` over a window that lies past the end of the transient returns 0 without an error, so an offstate run cut short would have printed 0 uA and met the row. The deck now checks its last time point and prints an ``Error:`` line instead of figures, which voids the run.
