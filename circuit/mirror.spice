@@ -67,11 +67,13 @@ xcomp bias_node vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 m=4
 xinv_p enable_b enable cg_ref cg_ref sky130_fd_pr__pfet_01v8 l=0.15 w=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xinv_n enable_b enable vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Series switch from the iref pin, 25 ohm at ss_cold
+* Series switch from the iref pin
 * A pfet because bias_node sits 1.38 V up at ss_cold, where an nfet gated
 * from 1.71 V would have 0.33 V of V_GS. 62 ohm would eat the 31 mV of iref
-* headroom left there.
-xpd_iref bias_node enable_b iref vdd sky130_fd_pr__pfet_01v8 l=0.15 w=280 nf=56 ad=46.2 as=49.1 pd=298.48 ps=319.64
+* headroom left there. At L 0.15 um it leaked 28 uA with enable low at ff,
+* 1.89 V, 125 C, so it is drawn at L 0.25 um and twice the width, as 56
+* fingers of 10 um in two halves.
+xpd_iref bias_node enable_b iref vdd sky130_fd_pr__pfet_01v8 l=0.25 w=560 nf=56 ad=81.2 as=87.0 pd=576.24 ps=617.4
 
 * Power-down pull-downs on the follower gate and cs_bias
 xpd_bias bias_node enable_b vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -407,8 +407,8 @@ proc mirror {} {
     rect metal2 0.55 [expr {$ymid - 5.6}] 1.55 [expr {$ymid - 0.4}]
     rect metal2 -0.5 [expr {$ymid - 5.6}] 1.55 [expr {$ymid - 4.9}]
     rect metal2 -0.5 [expr {$ybot + 3.0}] 0.5 [expr {$ymid - 4.9}]
-    rect metal4 -33.5 [lindex $yreturn 0] 27.0 [lindex $yreturn 1]
-    port_label vss metal4 -33.5 [lindex $yreturn 0] -32.5 [lindex $yreturn 1]
+    rect metal4 -35.5 [lindex $yreturn 0] 27.0 [lindex $yreturn 1]
+    port_label vss metal4 -35.5 [lindex $yreturn 0] -34.5 [lindex $yreturn 1]
     port_label vss metal4 26.0 [lindex $yreturn 0] 27.0 [lindex $yreturn 1]
 
     # Join both gate pads on the follow trunk, which runs over the replica
@@ -558,8 +558,8 @@ proc mirror {} {
 }
 
 # Join a pfet row's alternating gate contacts with a metal1 loop inside its ring
-proc pfet_gate_loop {x y w nf} {
-    set half [expr {$nf * 0.24}]
+proc pfet_gate_loop {x y w nf pitch} {
+    set half [expr {$nf * $pitch / 2.0}]
     set outer [expr {$half + 0.42}]
     set inner [expr {$half + 0.28}]
     set pad [expr {$w / 2.0 + 0.205}]
@@ -570,8 +570,8 @@ proc pfet_gate_loop {x y w nf} {
 }
 
 # Strap every second strip of a row, from first, to a metal2 band in one half
-proc band {x y w nf first half} {
-    set edge [expr {$nf * 0.24 + 0.23}]
+proc band {x y w nf pitch first half} {
+    set edge [expr {$nf * $pitch / 2.0 + 0.23}]
     set reach [expr {$w / 2.0 - 0.4}]
     if {$half eq "upper"} {
         set y1 [expr {$y + 0.4}]
@@ -581,7 +581,7 @@ proc band {x y w nf first half} {
         set y2 [expr {$y - 0.4}]
     }
     for {set i $first} {$i <= $nf} {incr i 2} {
-        set xs [expr {$x + ($i - $nf / 2.0) * 0.48}]
+        set xs [expr {$x + ($i - $nf / 2.0) * $pitch}]
         via1 [expr {$xs - 0.13}] $y1 [expr {$xs + 0.13}] $y2
     }
     rect metal2 [expr {$x - $edge}] [expr {$y1 - 0.1}] [expr {$x + $edge}] [expr {$y2 + 0.1}]
@@ -599,9 +599,9 @@ proc power_down {} {
 
     set ycg_ref_line {-14.6 -14.0}
 
-    set xpd -25.0
-    set ypd_a -6.0
-    set ypd_b -15.0
+    set xpd -26.9
+    set ypd_a 2.2
+    set ypd_b -11.4
     set xinv -21.5
     set yinv_p -23.5
     set yinv_n -30.0
@@ -611,27 +611,29 @@ proc power_down {} {
     set xpd_copy 24.5
     set ypd_copy -39.5
     set yenable {-39.4 -38.6}
-    set ring_left -33.9
+    set ring_left -35.9
     set ring_right 27.4
 
     # Place the series iref switch as two 28-finger halves, each in its own n-well
+    # L 0.25 um keeps the off current at ff, 125 C near 1.5 uA, where 0.15 um leaked 28 uA.
     foreach name {xpd_iref_a xpd_iref_b} y [list $ypd_a $ypd_b] {
-        place $name sky130_fd_pr__pfet_01v8 $xpd $y 0 w 5 l 0.15 nf 28 viagt 100 viagb 100
-        pfet_gate_loop $xpd $y 5 28
-        band $xpd $y 5 28 0 upper
-        band $xpd $y 5 28 1 lower
+        place $name sky130_fd_pr__pfet_01v8 $xpd $y 0 w 10 l 0.25 nf 28 viagt 100 viagb 100
+        pfet_gate_loop $xpd $y 10 28 0.54
+        band $xpd $y 10 28 0.54 0 upper
+        band $xpd $y 10 28 0.54 1 lower
 
         # Take the sources to the iref trunk and the drains to the bias_node trunk
-        via2 -31.8 [expr {$y + 0.5}] -31.3 [expr {$y + 1.9}]
-        via2 -18.6 [expr {$y - 1.9}] -18.1 [expr {$y - 0.5}]
+        rect metal2 [expr {$xpd + 7.7}] [expr {$y - 4.7}] -17.75 [expr {$y - 0.3}]
+        via2 -32.65 [expr {$y + 0.6}] -31.4 [expr {$y + 4.4}]
+        via2 -18.85 [expr {$y - 4.4}] -17.95 [expr {$y - 0.6}]
 
         # Tie both ring rails to the vdd spine
-        foreach rail [list [expr {$y + 3.215}] [expr {$y - 3.445}]] {
-            rect metal1 -17.8 $rail -16.65 [expr {$rail + 0.23}]
+        foreach rail [list [expr {$y + 5.715}] [expr {$y - 5.945}]] {
+            rect metal1 -18.9 $rail -16.65 [expr {$rail + 0.23}]
             via1 -17.2 [expr {$rail - 0.015}] -16.8 [expr {$rail + 0.245}]
         }
     }
-    rect metal3 -32.8 [expr {$ypd_b + 0.3}] -31.25 [expr {$ypd_a + 2.2}]
+    rect metal3 -32.8 [expr {$ypd_b + 0.3}] -31.25 [expr {$ypd_a + 4.7}]
     port_label iref metal3 -32.8 [expr {$ypd_a + 0.3}] -31.25 [expr {$ypd_a + 2.2}]
 
     # Run the bias_node trunk down to the bias_node bus in metal4
@@ -640,14 +642,14 @@ proc power_down {} {
     rect metal4 -18.9 [lindex $ybias_node 0] 0.7 [lindex $ybias_node 1]
 
     # Join both halves' gate loops on the enable_b spine
-    foreach y [list [expr {$ypd_a - 2.96}] [expr {$ypd_b + 2.70}] [expr {$ypd_b - 2.96}]] {
+    foreach y [list [expr {$ypd_a - 5.46}] [expr {$ypd_b + 5.20}] [expr {$ypd_b - 5.46}]] {
         via1 -21.85 $y -21.59 [expr {$y + 0.26}]
     }
-    rect metal2 -21.85 [expr {$ypd_b + 2.65}] -21.59 [expr {$ypd_a - 2.65}]
-    rect metal2 -21.85 -34.05 -21.15 [expr {$ypd_b - 2.65}]
+    rect metal2 -21.85 [expr {$ypd_b + 5.15}] -21.59 [expr {$ypd_a - 5.15}]
+    rect metal2 -21.85 -34.05 -21.15 [expr {$ypd_b - 5.15}]
 
     # Run the vdd spine down and over the vss bus in metal3 to the vdd bus
-    rect metal2 -17.3 -28.4 -16.7 [expr {$ypd_a + 3.5}]
+    rect metal2 -17.3 -28.4 -16.7 [expr {$ypd_a + 6.0}]
     via2 -17.25 -28.35 -16.75 -26.85
     rect metal3 -17.3 -28.4 -8.0 -26.8
     via2 -8.55 -28.35 -8.05 -26.85
@@ -776,7 +778,7 @@ mirror
 puts "nipdrive_core: drawing the power-down switches"
 power_down
 puts "nipdrive_core: drawing the guard ring"
-guard_ring -34.0 [expr {$ymim - 22.6}] 27.5 19.7
+guard_ring -36.0 [expr {$ymim - 22.6}] 27.5 19.7
 
 # Save the cell tree and a GDS copy
 writeall force
