@@ -124,9 +124,19 @@ proc link_to_lane {x y1 y2} {
 
 # Carry a net from metal2 down through metal3 to a metal4 bus
 proc drop_to_metal4 {x1 x2 y2 y3} {
-    via2 [expr {$x1 + 0.05}] [expr {$y2 - 0.3}] [expr {$x2 - 0.05}] [expr {$y2 + 0.3}]
+    via2 [expr {$x1 + 0.05}] [expr {$y2 - 0.38}] [expr {$x2 - 0.05}] [expr {$y2 + 0.38}]
     rect metal3 $x1 [expr {min($y2, $y3) - 0.45}] $x2 [expr {max($y2, $y3) + 0.45}]
-    via3 [expr {$x1 + 0.05}] [expr {$y3 - 0.3}] [expr {$x2 - 0.05}] [expr {$y3 + 0.3}]
+    via3 [expr {$x1 + 0.05}] [expr {$y3 - 0.38}] [expr {$x2 - 0.05}] [expr {$y3 + 0.38}]
+}
+
+# Tie a ring rail to a metal2 band with two via1 cuts, the tab running from rail to band
+proc rail_tab {x rail band} {
+    if {$band > $rail} {
+        rect via1 [expr {$x - 0.3}] [expr {$rail - 0.05}] [expr {$x + 0.3}] [expr {$rail + 0.23}]
+    } else {
+        rect via1 [expr {$x - 0.3}] $rail [expr {$x + 0.3}] [expr {$rail + 0.28}]
+    }
+    rect metal2 [expr {$x - 0.3}] [expr {min($rail, $band)}] [expr {$x + 0.3}] [expr {max($rail + 0.23, $band)}]
 }
 
 # Floorplan in um, from the centre of the CS array
@@ -398,14 +408,14 @@ proc mirror {} {
     # Take the replica drain to the rep_source trunk
     set left [lindex $trunk_rep_source 0]
     set right [lindex $trunk_rep_source 1]
-    via2 -1.6 [expr {$ymid + 1.0}] -1.28 [expr {$ymid + 3.2}]
+    via2 -1.6 [expr {$ymid + 1.0}] -0.9 [expr {$ymid + 3.2}]
     rect metal3 -1.65 [expr {$ymid + 0.95}] $right [expr {$ymid + 3.25}]
     rect metal3 $left [expr {$yrep_cg + 0.4}] $right [expr {$ymid + 3.5}]
     port_label rep_source metal3 $left [expr {$ymid - 4.0}] $right [expr {$ymid - 3.0}]
 
     # Return the replica source on its own strap to the centre of the lower row's vss band
-    rect metal2 0.55 [expr {$ymid - 5.6}] 1.55 [expr {$ymid - 0.4}]
-    rect metal2 -0.5 [expr {$ymid - 5.6}] 1.55 [expr {$ymid - 4.9}]
+    rect metal2 0.55 [expr {$ymid - 5.9}] 1.55 [expr {$ymid - 0.4}]
+    rect metal2 -0.5 [expr {$ymid - 5.9}] 1.55 [expr {$ymid - 4.9}]
     rect metal2 -0.5 [expr {$ybot + 3.0}] 0.5 [expr {$ymid - 4.9}]
     rect metal4 -35.5 [lindex $yreturn 0] 27.0 [lindex $yreturn 1]
     port_label vss metal4 -35.5 [lindex $yreturn 0] -34.5 [lindex $yreturn 1]
@@ -443,7 +453,7 @@ proc mirror {} {
     strip_to_rail [strip_at 0 $nf 1 6] $yrep_cg 1
     set left [lindex $trunk_rep_source 0]
     set right [lindex $trunk_rep_source 1]
-    via2 -1.66 [expr {$yrep_cg + 1.0}] -1.36 [expr {$yrep_cg + 3.2}]
+    via2 -1.66 [expr {$yrep_cg + 1.0}] -0.96 [expr {$yrep_cg + 3.2}]
     rect metal3 -1.72 [expr {$yrep_cg + 0.95}] $right [expr {$yrep_cg + 3.25}]
 
     # Take both gate bars to the cg_ref trunk
@@ -458,16 +468,17 @@ proc mirror {} {
     }
 
     # Take the replica CG drain down to the bias_node bus
-    rect metal2 -1.3 [expr {[lindex $ybias_node 1] + 0.5}] -0.7 [expr {$yrep_cg - 0.4}]
-    drop_to_metal4 -1.3 -0.7 [expr {[lindex $ybias_node 1] + 0.5}] [expr {[lindex $ybias_node 0] + 0.5}]
+    rect metal2 -1.3 [expr {[lindex $ybias_node 1] + 0.5}] 0.3 [expr {$yrep_cg - 0.4}]
+    rect metal2 -1.95 [expr {[lindex $ybias_node 1] + 0.05}] 0.3 [expr {[lindex $ybias_node 1] + 1.0}]
+    drop_to_metal4 -1.95 -0.55 [expr {[lindex $ybias_node 1] + 0.5}] [expr {[lindex $ybias_node 0] + 0.5}]
 
     # Place the native follower well clear of the thin rings
     place xfollow sky130_fd_pr__nfet_05v0_nvt -6.5 $ybias 0 w 12 l 1.2
     via1 -7.375 [expr {$ybias - 5.0}] -7.115 [expr {$ybias + 5.5}]
-    rect metal2 -7.375 [expr {$ybias - 5.05}] -7.115 [lindex $yvdd 1]
+    rect metal2 -8.4 [expr {$ybias - 5.05}] -6.4 [lindex $yvdd 1]
     via1 -5.885 [expr {$ybias - 5.5}] -5.625 [expr {$ybias + 5.0}]
     rect metal2 -6.05 [expr {$ybias - 6.6}] -5.45 [expr {$ybias - 1.0}]
-    drop_to_metal4 -6.05 -5.45 [expr {$ybias - 6.3}] [expr {[lindex $yfollow 0] + 0.5}]
+    drop_to_metal4 -6.25 -5.25 [expr {$ybias - 6.3}] [expr {[lindex $yfollow 0] + 0.5}]
     port_label follow_gate metal1 -7.08 [expr {$ybias + 6.16}] -5.92 [expr {$ybias + 6.39}]
 
     # Place the isolating resistor, cs_bias above and follow below
@@ -475,7 +486,7 @@ proc mirror {} {
     port_label cs_bias metal1 -11.295 [expr {$ybias + 0.945}] -10.705 [expr {$ybias + 3.05}]
     via1 -11.2 [expr {$ybias - 2.9}] -10.8 [expr {$ybias - 1.1}]
     rect metal2 -11.25 [expr {$ybias - 6.6}] -10.75 [expr {$ybias - 1.0}]
-    drop_to_metal4 -11.25 -10.75 [expr {$ybias - 6.3}] [expr {[lindex $yfollow 0] + 0.5}]
+    drop_to_metal4 -11.5 -10.5 [expr {$ybias - 6.3}] [expr {[lindex $yfollow 0] + 0.5}]
 
     # Place the CG copy beside the replica CG and share its gate
     place xcopy sky130_fd_pr__nfet_01v8 3.6 $yrep_cg 0 w 0.6 l 0.15 nf 1
@@ -496,23 +507,23 @@ proc mirror {} {
     place xtrack sky130_fd_pr__nfet_01v8 7.5 $ybias 0 w 13 l 1.2 nf 1
     via1 6.625 [expr {$ybias - 5.9}] 6.885 [expr {$ybias + 5.9}]
     rect metal2 6.5 [expr {$ymim + 21.0}] 7.1 [expr {$ybias - 5.8}]
-    rect metal3 6.4 [expr {$ymim + 20.9}] 7.2 [expr {$ymim + 22.1}]
-    via2 6.55 [expr {$ymim + 21.2}] 7.05 [expr {$ymim + 21.8}]
+    rect metal3 6.2 [expr {$ymim + 20.9}] 7.4 [expr {$ymim + 22.1}]
+    via2 6.25 [expr {$ymim + 21.15}] 7.35 [expr {$ymim + 21.85}]
     via1 8.115 [expr {$ybias - 5.9}] 8.375 [expr {$ybias + 5.9}]
     rect metal2 7.95 [expr {$ybias - 6.6}] 8.55 [expr {$ybias - 5.8}]
-    drop_to_metal4 7.95 8.55 [expr {$ybias - 6.3}] [expr {[lindex $yfollow 0] + 0.5}]
+    drop_to_metal4 7.85 8.85 [expr {$ybias - 6.3}] [expr {[lindex $yfollow 0] + 0.5}]
 
     # Join the track net: copy source, track gate and the copy load
     rect metal1 5.3 [expr {$ybias - 6.89}] 8.08 [expr {$ybias - 6.66}]
     via1 5.35 [expr {$ybias - 6.95}] 5.85 [expr {$ybias - 6.6}]
-    rect metal2 5.3 -44.45 5.9 [expr {$ybias - 6.55}]
-    rect metal2 3.2 -44.45 3.8 -43.75
-    rect metal3 3.2 -44.45 25.715 -43.75
-    via2 3.25 -44.35 3.75 -43.85
-    via2 5.35 -44.35 5.85 -43.85
+    rect metal2 5.3 -44.7 5.9 [expr {$ybias - 6.55}]
+    rect metal2 3.1 -44.7 3.9 -43.75
+    rect metal3 3.0 -44.75 25.95 -43.75
+    via2 3.1 -44.65 3.9 -43.85
+    via2 5.25 -44.65 6.05 -43.85
 
     # Join the follow bus
-    rect metal4 -32.235 [lindex $yfollow 0] 8.55 [lindex $yfollow 1]
+    rect metal4 -32.4 [lindex $yfollow 0] 8.85 [lindex $yfollow 1]
 
     # Place the compensation MIM as a 2 x 2 array, top plates on bias_node
     place xcomp sky130_fd_pr__cap_mim_m3_1 0 $ymim 0 w 20 l 20 nx 2 ny 2 bconnect 0
@@ -536,18 +547,19 @@ proc mirror {} {
     }
     resistor_end -31.935 $ysink
     rect metal2 -32.235 [expr {$ysink + 10.1}] -31.635 [expr {[lindex $yfollow 0] - 0.5}]
-    drop_to_metal4 -32.235 -31.635 [expr {[lindex $yfollow 0] - 0.6}] [expr {[lindex $yfollow 0] + 0.5}]
+    drop_to_metal4 -32.4 -31.4 [expr {[lindex $yfollow 0] - 0.6}] [expr {[lindex $yfollow 0] + 0.5}]
     resistor_end -24.465 $ysink
-    rect metal2 -24.765 [expr {$ysink + 10.1}] -24.165 [expr {$ysink + 12.1}]
-    via2 -24.715 [expr {$ysink + 11.4}] -24.215 [expr {$ysink + 11.95}]
-    rect metal3 -24.8 [expr {$ysink + 11.2}] -22.3 [expr {$ysink + 12.1}]
+    rect metal2 -24.95 [expr {$ysink + 10.1}] -23.95 [expr {$ysink + 12.3}]
+    via2 -24.9 [expr {$ysink + 11.45}] -24.0 [expr {$ysink + 12.25}]
+    rect metal3 -24.95 [expr {$ysink + 11.3}] -22.3 [expr {$ysink + 12.4}]
 
     # Place the copy load as two 20 um segments in series
     place xcopy_load sky130_fd_pr__res_high_po_0p35 25.0 $ysink 0 w 0.35 l 20 nx 2
     rect metal1 24.46 [expr {$ysink - 12.05}] 25.54 [expr {$ysink - 11.65}]
     resistor_end 25.415 $ysink
     rect metal2 25.115 [expr {$ysink + 10.1}] 25.715 -43.75
-    via2 25.165 -44.35 25.665 -43.85
+    rect metal2 25.05 -44.7 25.95 -43.75
+    via2 25.1 -44.65 25.9 -43.85
     resistor_end 24.585 $ysink
     rect metal2 24.15 [expr {$ysink + 10.1}] 24.75 [expr {$ysink + 12.1}]
 
@@ -638,8 +650,9 @@ proc power_down {} {
 
     # Run the bias_node trunk down to the bias_node bus in metal4
     rect metal3 -18.9 [lindex $ybias_node 0] -17.9 [expr {$ypd_a - 0.3}]
-    via3 -18.85 [expr {[lindex $ybias_node 0] + 0.05}] -17.95 [expr {[lindex $ybias_node 1] - 0.05}]
-    rect metal4 -18.9 [lindex $ybias_node 0] 0.7 [lindex $ybias_node 1]
+    rect metal3 -19.3 [lindex $ybias_node 0] -17.9 [lindex $ybias_node 1]
+    via3 -19.25 [expr {[lindex $ybias_node 0] + 0.12}] -17.95 [expr {[lindex $ybias_node 1] - 0.12}]
+    rect metal4 -19.3 [lindex $ybias_node 0] 0.7 [lindex $ybias_node 1]
 
     # Join both halves' gate loops on the enable_b spine
     foreach y [list [expr {$ypd_a - 5.46}] [expr {$ypd_b + 5.20}] [expr {$ypd_b - 5.46}]] {
@@ -650,9 +663,9 @@ proc power_down {} {
 
     # Run the vdd spine down and over the vss bus in metal3 to the vdd bus
     rect metal2 -17.3 -28.4 -16.7 [expr {$ypd_a + 6.0}]
-    via2 -17.25 -28.35 -16.75 -26.85
-    rect metal3 -17.3 -28.4 -8.0 -26.8
-    via2 -8.55 -28.35 -8.05 -26.85
+    via2 -17.35 -28.35 -16.65 -26.85
+    rect metal3 -17.4 -28.4 -7.9 -26.8
+    via2 -8.6 -28.35 -7.95 -26.85
     rect metal2 -8.6 [lindex $yvdd 0] -7.3 [lindex $yvdd 1]
 
     # Place the enable inverter, sources on the ring sides
@@ -703,7 +716,7 @@ proc power_down {} {
     via1 -21.63 [expr {$ypd_bias + 1.0}] -21.37 [expr {$ypd_bias + 1.26}]
     via1 -21.41 [expr {$ypd_bias - 0.3}] -21.15 [expr {$ypd_bias + 0.3}]
     rect metal2 -21.41 [expr {$ypd_bias - 0.35}] -18.15 [expr {$ypd_bias + 0.35}]
-    via2 -18.8 [expr {$ypd_bias - 0.3}] -18.2 [expr {$ypd_bias + 0.3}]
+    via2 -18.85 [expr {$ypd_bias - 0.4}] -17.95 [expr {$ypd_bias + 0.4}]
 
     # Place the cs_bias pull-down above the isolating resistor
     place xpd_cs sky130_fd_pr__nfet_01v8 $xpd_cs $ypd_cs 0 w 2 l 0.15 nf 1 viagl 100
