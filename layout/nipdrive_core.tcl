@@ -129,14 +129,13 @@ proc drop_to_metal4 {x1 x2 y2 y3} {
     via3 [expr {$x1 + 0.05}] [expr {$y3 - 0.38}] [expr {$x2 - 0.05}] [expr {$y3 + 0.38}]
 }
 
-# Tie a ring rail to a metal2 band with two via1 cuts, the tab running from rail to band
-proc rail_tab {x rail band} {
-    if {$band > $rail} {
-        rect via1 [expr {$x - 0.3}] [expr {$rail - 0.05}] [expr {$x + 0.3}] [expr {$rail + 0.23}]
-    } else {
-        rect via1 [expr {$x - 0.3}] $rail [expr {$x + 0.3}] [expr {$rail + 0.28}]
-    }
-    rect metal2 [expr {$x - 0.3}] [expr {min($rail, $band)}] [expr {$x + 0.3}] [expr {max($rail + 0.23, $band)}]
+# Tie a ring rail (its lower edge at rail) to metal2 at band with two via1 cuts
+# The cuts sit on the rail's outer side, away from the gate bars inside the ring.
+proc rail_tab {x rail outer band} {
+    set low [expr {$outer < 0 ? $rail - 0.05 : $rail}]
+    rect metal1 [expr {$x - 0.35}] $low [expr {$x + 0.35}] [expr {$low + 0.28}]
+    rect via1 [expr {$x - 0.3}] $low [expr {$x + 0.3}] [expr {$low + 0.28}]
+    rect metal2 [expr {$x - 0.35}] [expr {min($low, $band)}] [expr {$x + 0.35}] [expr {max($low + 0.28, $band)}]
 }
 
 # Floorplan in um, from the centre of the CS array
@@ -206,6 +205,12 @@ proc cs_row {name y left right drain_half} {
         strip_columns 0 $y $nf 1 $between $half $xclear $edge
     }
 
+    # Tie the ring's rail on the vss side to the vss band at four points
+    set side [expr {$vss_half eq "upper" ? 1 : -1}]
+    foreach x {-3.6 -1.2 1.2 3.6} {
+        rail_tab $x [expr {$y + ($side > 0 ? 4.42 : -4.65)}] $side [expr {$y + $side * 3.5}]
+    }
+
     # Tie the dummy gates to the ring rails; fingers 0 and 12 have their pads below
     foreach f {0 12} {
         pad_to_rail [finger_at 0 $nf 1 $f] $y -1
@@ -272,6 +277,13 @@ proc cg_row {half} {
     pad_to_rail [finger_at $xg $nf $dir 33] $ycg 1
     strip_to_rail [strip_at $xg $nf $dir 0] $ycg -1
     strip_to_rail [strip_at $xg $nf $dir 34] $ycg 1
+
+    # Tie the ring's lower rail to the vss bus and to the upper CS row's vss band
+    set rail [expr {$ycg - 4.65}]
+    rail_tab [expr {-$dir * 14.2}] $rail -1 -0.5
+    rect metal2 [expr {min(-$dir * 13.5, -$dir * 14.5)}] -0.5 [expr {max(-$dir * 13.5, -$dir * 14.5)}] 0.5
+    rail_tab [expr {-$dir * 10.0}] $rail -1 -2.2
+    via2 [expr {-$dir * 10.0 - 0.4}] -2.2 [expr {-$dir * 10.0 + 0.4}] -1.4
 
     # Join the gate bars at the inner end and run the CG gate strap to R_CG
     set top_x [list [finger_at $xg $nf $dir 1] [finger_at $xg $nf $dir 31]]
@@ -367,7 +379,7 @@ proc rcg {} {
     global yrcg ycg trunk_cg_ref ytop ymid ybot
 
     # Place R_CG in the gap between the CG gate straps
-    place xr sky130_fd_pr__res_generic_po 0 $yrcg 0 w 2 l 8.1
+    place xr sky130_fd_pr__res_generic_po 0 $yrcg 0 w 2 l 8.1 viagb 100
 
     # Join its upper end to the CG gate strap
     via1 -0.6 [expr {$yrcg + 4.16}] 0.6 [expr {$ycg + 3.5}]
@@ -473,7 +485,7 @@ proc mirror {} {
     drop_to_metal4 -1.95 -0.55 [expr {[lindex $ybias_node 1] + 0.5}] [expr {[lindex $ybias_node 0] + 0.5}]
 
     # Place the native follower well clear of the thin rings
-    place xfollow sky130_fd_pr__nfet_05v0_nvt -6.5 $ybias 0 w 12 l 1.2
+    place xfollow sky130_fd_pr__nfet_05v0_nvt -6.5 $ybias 0 w 12 l 1.2 viagb 100
     via1 -7.375 [expr {$ybias - 5.0}] -7.115 [expr {$ybias + 5.5}]
     rect metal2 -8.4 [expr {$ybias - 5.05}] -6.4 [lindex $yvdd 1]
     via1 -5.885 [expr {$ybias - 5.5}] -5.625 [expr {$ybias + 5.0}]
@@ -482,14 +494,14 @@ proc mirror {} {
     port_label follow_gate metal1 -7.08 [expr {$ybias + 6.16}] -5.92 [expr {$ybias + 6.39}]
 
     # Place the isolating resistor, cs_bias above and follow below
-    place xisolate sky130_fd_pr__res_high_po_0p69 -11.0 $ybias 0 w 0.69 l 2
+    place xisolate sky130_fd_pr__res_high_po_0p69 -11.0 $ybias 0 w 0.69 l 2 viagb 100
     port_label cs_bias metal1 -11.295 [expr {$ybias + 0.945}] -10.705 [expr {$ybias + 3.05}]
     via1 -11.2 [expr {$ybias - 2.9}] -10.8 [expr {$ybias - 1.1}]
     rect metal2 -11.25 [expr {$ybias - 6.6}] -10.75 [expr {$ybias - 1.0}]
     drop_to_metal4 -11.5 -10.5 [expr {$ybias - 6.3}] [expr {[lindex $yfollow 0] + 0.5}]
 
     # Place the CG copy beside the replica CG and share its gate
-    place xcopy sky130_fd_pr__nfet_01v8 3.6 $yrep_cg 0 w 0.6 l 0.15 nf 1
+    place xcopy sky130_fd_pr__nfet_01v8 3.6 $yrep_cg 0 w 0.6 l 0.15 nf 1 viagb 100
     rect metal1 2.85 [expr {$yrep_cg - 0.69}] 3.11 [expr {$yrep_cg + 0.69}]
     rect metal1 2.85 [expr {$yrep_cg + 0.46}] 3.745 [expr {$yrep_cg + 0.69}]
     rect metal1 2.85 [expr {$yrep_cg - 0.69}] 3.745 [expr {$yrep_cg - 0.46}]
@@ -504,7 +516,7 @@ proc mirror {} {
     port_label vdd metal2 -7.375 [lindex $yvdd 0] 3.95 [lindex $yvdd 1]
 
     # Place the tracking sink, vss on the left strip and follow on the right
-    place xtrack sky130_fd_pr__nfet_01v8 7.5 $ybias 0 w 13 l 1.2 nf 1
+    place xtrack sky130_fd_pr__nfet_01v8 7.5 $ybias 0 w 13 l 1.2 nf 1 viagb 100
     via1 6.625 [expr {$ybias - 5.9}] 6.885 [expr {$ybias + 5.9}]
     rect metal2 6.5 [expr {$ymim + 21.0}] 7.1 [expr {$ybias - 5.8}]
     rect metal3 6.2 [expr {$ymim + 20.9}] 7.4 [expr {$ymim + 22.1}]
@@ -535,7 +547,7 @@ proc mirror {} {
 
     # Place the follower load as ten 20 um segments in series
     set ysink [expr {$ymim + 8.1}]
-    place xsink sky130_fd_pr__res_high_po_0p35 -28.2 $ysink 0 w 0.35 l 20 nx 10
+    place xsink sky130_fd_pr__res_high_po_0p35 -28.2 $ysink 0 w 0.35 l 20 nx 10 viagt 100
     for {set i 0} {$i < 9} {incr i} {
         set x1 [expr {-28.2 + ($i - 4.5) * 0.83 - 0.125}]
         set x2 [expr {$x1 + 1.08}]
@@ -554,7 +566,7 @@ proc mirror {} {
     rect metal3 -24.95 [expr {$ysink + 11.3}] -22.3 [expr {$ysink + 12.4}]
 
     # Place the copy load as two 20 um segments in series
-    place xcopy_load sky130_fd_pr__res_high_po_0p35 25.0 $ysink 0 w 0.35 l 20 nx 2
+    place xcopy_load sky130_fd_pr__res_high_po_0p35 25.0 $ysink 0 w 0.35 l 20 nx 2 viagt 100
     rect metal1 24.46 [expr {$ysink - 12.05}] 25.54 [expr {$ysink - 11.65}]
     resistor_end 25.415 $ysink
     rect metal2 25.115 [expr {$ysink + 10.1}] 25.715 -43.75
@@ -750,6 +762,37 @@ proc power_down {} {
     via3 22.24 [expr {[lindex $yenable 0] + 0.1}] 22.76 [expr {[lindex $yenable 1] - 0.1}]
 }
 
+# Tie every ring that has no strip on vss to vss metal
+# Magic joins every p+ tap into one substrate node, so LVS passes with a ring
+# that has no metal to vss; these tabs give each ring its own metal path.
+proc tie_rings {} {
+    global ybot ymid
+
+    # Join R_CG's lower rail to the upper CS row's ring
+    foreach x {-1.45 1.2} {
+        rect metal1 $x 4.5 [expr {$x + 0.25}] 5.6
+    }
+
+    # Join the replica CS's lower rail to the lower CS row's ring
+    foreach x {-3.725 3.475} {
+        rect metal1 $x [expr {$ybot + 4.5}] [expr {$x + 0.25}] [expr {$ymid - 4.4}]
+    }
+
+    # Run a vss line in metal1 across the mirror between the two sides of the cell ring
+    set line {-45.0 -44.6}
+    rect metal1 -35.9 [lindex $line 0] 27.4 [lindex $line 1]
+
+    # Drop each mirror ring's lower rail onto the line
+    foreach {x rail} {-1.9 -38.0 1.65 -38.0 4.1 -34.6 -11.85 -39.6 -7.85 -42.95 8.5 -43.25} {
+        rect metal1 $x [lindex $line 0] [expr {$x + 0.25}] $rail
+    }
+
+    # Lift the sink's and the copy load's upper rails onto the line
+    foreach x {-32.6 -24.05 25.85} {
+        rect metal1 $x -47.4 [expr {$x + 0.25}] [lindex $line 1]
+    }
+}
+
 proc guard_ring {x1 y1 x2 y2} {
     global ymim
 
@@ -790,6 +833,8 @@ puts "nipdrive_core: drawing the replica mirror"
 mirror
 puts "nipdrive_core: drawing the power-down switches"
 power_down
+puts "nipdrive_core: tying the tap rings to vss"
+tie_rings
 puts "nipdrive_core: drawing the guard ring"
 guard_ring -36.0 [expr {$ymim - 22.6}] 27.5 19.7
 
