@@ -12,7 +12,7 @@ CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: test pytest layout extract signoff twotone twotone-record zenv kfactor rcg-sweep
 .PHONY: vcg-sweep overdrive mismatch iref-sweep passives crossings schematic-rows layout-plot model coeffs model-sweep
 
-test: pytest layout model junctions signoff
+test: pytest layout gdscheck model junctions signoff
 
 # Compile the Verilog-A model; the .osdi is built here, never committed
 model: build/model.osdi
@@ -37,6 +37,11 @@ layout:
 
 pytest:
 	$(PYTHON) -m pytest -v tests
+
+# Check the built GDS for straps, via cuts, tap wiring and latch-up distance against layout/straps.csv
+.PHONY: gdscheck
+gdscheck: layout
+	$(PYTHON) -m nipdrive.gdscheck
 
 # Extract the drawn core as signoff simulates it, into build/extracted
 extract: layout

@@ -578,7 +578,7 @@ proc mirror {} {
     # Tie the left vss bus to the MIM bottom plate
     rect metal2 [expr {-$xvss - 2.0}] [expr {$ymim + 21.0}] -$xvss [expr {$ybot - 3.4}]
     rect metal3 -15.6 [expr {$ymim + 20.9}] -13.4 [expr {$ymim + 22.1}]
-    via2 -15.4 [expr {$ymim + 21.2}] -13.6 [expr {$ymim + 21.8}]
+    via2 -15.4 [expr {$ymim + 21.1}] -13.6 [expr {$ymim + 21.9}]
 }
 
 # Join a pfet row's alternating gate contacts with a metal1 loop inside its ring
