@@ -93,6 +93,58 @@ proc strip_columns {xc y nf dir strips half x1 x2} {
     }
 }
 
+# Centre of band b of a w 7.5 row, six bands of 1.25 um from the top (b 0) down
+# Each strip gets via1 in three bands, so that no metal1 run between its cuts is longer than 1.5 um.
+proc band_y {y b} {
+    return [expr {$y + 3.125 - 1.25 * $b}]
+}
+
+# Drop three via1 cuts on each listed strip in each listed band
+proc band_vias {xc y nf dir strips bands} {
+    foreach b $bands {
+        set yb [band_y $y $b]
+        foreach s $strips {
+            set x [strip_at $xc $nf $dir $s]
+            via1 [expr {$x - 0.13}] [expr {$yb - 0.45}] [expr {$x + 0.13}] [expr {$yb + 0.45}]
+        }
+    }
+}
+
+# Paint metal2 over the listed bands from x1 to x2
+proc band_metal {x1 x2 y bands} {
+    foreach b $bands {
+        set yb [band_y $y $b]
+        rect metal2 $x1 [expr {$yb - 0.5}] $x2 [expr {$yb + 0.5}]
+    }
+}
+
+# Join the listed bands to the metal3 above with two rows of via2 from x1 to x2
+proc band_via2 {x1 x2 y bands} {
+    foreach b $bands {
+        set yb [band_y $y $b]
+        via2 $x1 [expr {$yb - 0.34}] $x2 [expr {$yb + 0.34}]
+    }
+}
+
+# Clear a metal3 plate around an island at x in band b
+proc island_hole {x y b} {
+    set yb [band_y $y $b]
+    box values [iu [expr {$x - 1.025}]] [iu [expr {$yb - 0.825}]] [iu [expr {$x + 1.025}]] [iu [expr {$yb + 0.825}]]
+    erase metal3
+}
+
+# Lift a band through a metal3 island: six via2 cuts, then six via3 cuts to the metal4 above
+proc island_via2 {x y b} {
+    set yb [band_y $y $b]
+    rect metal3 [expr {$x - 0.625}] [expr {$yb - 0.425}] [expr {$x + 0.625}] [expr {$yb + 0.425}]
+    rect via2 [expr {$x - 0.56}] [expr {$yb - 0.34}] [expr {$x + 0.56}] [expr {$yb + 0.34}]
+}
+
+proc island_via3 {x y b} {
+    set yb [band_y $y $b]
+    rect via3 [expr {$x - 0.56}] [expr {$yb - 0.36}] [expr {$x + 0.56}] [expr {$yb + 0.36}]
+}
+
 # Tie a dummy's gate pad, or a strip, to the ring rail above or below a w 7.5 row
 proc pad_to_rail {x y side} {
     rect metal1 [expr {$x - 0.145}] [expr {$y + $side * 3.91}] [expr {$x + 0.145}] [expr {$y + $side * 4.5}]
@@ -180,7 +232,7 @@ set ymim -68.1
 
 # Draw a CS row as one 26-finger diffusion: dummy, left unit, two dummies, right unit, dummy
 proc cs_row {name y left right drain_half} {
-    global xclear xlink_top xlink_bot ytop
+    global xclear xlink_top xlink_bot ytop xvss xtrunk
     set nf 26
     set vss_half [expr {$drain_half eq "upper" ? "lower" : "upper"}]
     set xlink [expr {$y == $ytop ? $xlink_top : $xlink_bot}]
@@ -192,17 +244,49 @@ proc cs_row {name y left right drain_half} {
     for {set s 0} {$s <= $nf} {incr s} {
         if {$s % 2 == 0} {lappend even $s} else {lappend odd $s}
     }
-    strip_vias 0 $y $nf 1 $even $drain_half
-    strip_vias 0 $y $nf 1 $odd $vss_half
+    if {$drain_half eq "upper"} {
+        set drain_bands {0 2 4}
+        set vss_bands {1 3 5}
+    } else {
+        set drain_bands {1 3 5}
+        set vss_bands {0 2 4}
+    }
+    band_vias 0 $y $nf 1 $even $drain_bands
+    band_vias 0 $y $nf 1 $odd $vss_bands
     set edge [expr {[strip_at 0 $nf 1 $nf] + 0.13}]
-    half_band metal2 -$edge -0.35 $y $drain_half
-    half_band metal2 0.35 $edge $y $drain_half
-    half_band metal2 -$edge $edge $y $vss_half
-    foreach half [list $drain_half $vss_half] between [list $odd $even] {
-        half_band metal3 -$edge -$xclear $y $half
-        half_band metal3 $xclear $edge $y $half
-        strip_columns 0 $y $nf 1 $between $half -$edge -$xclear
-        strip_columns 0 $y $nf 1 $between $half $xclear $edge
+    band_metal -$edge -0.35 $y $drain_bands
+    band_metal 0.35 $edge $y $drain_bands
+    band_metal -$edge $edge $y $vss_bands
+
+    # The upper row's vss leaves in a metal3 plate and its drains rise through islands to metal4.
+    # The lower row's drains arrive in a metal3 plate and its vss rises through islands to metal4.
+    if {$drain_half eq "upper"} {
+        set plate_bands $vss_bands
+        set island_bands $drain_bands
+        set reach $xvss
+    } else {
+        set plate_bands $drain_bands
+        set island_bands $vss_bands
+        set reach [lindex $xtrunk 1]
+    }
+    foreach side {-1 1} {
+        set inner [expr {$side * $xclear}]
+        set outer [expr {$side * $reach}]
+        rect metal3 [expr {min($inner, $outer)}] [expr {$y - 3.65}] [expr {max($inner, $outer)}] [expr {$y + 3.65}]
+        band_via2 [expr {min($side * ($xclear + 0.07), $side * ($edge - 0.07))}] \
+            [expr {max($side * ($xclear + 0.07), $side * ($edge - 0.07))}] $y $plate_bands
+        set islands [list [expr {$side * 5.6}] [expr {$side * 3.1}]]
+        foreach x $islands {
+            foreach b $island_bands {
+                island_hole $x $y $b
+            }
+        }
+        foreach x $islands {
+            foreach b $island_bands {
+                island_via2 $x $y $b
+                island_via3 $x $y $b
+            }
+        }
     }
 
     # Tie the ring's rail on the vss side to the vss band at four points
@@ -258,19 +342,35 @@ proc cg_row {half} {
     set left [expr {min($first, $last)}]
     set right [expr {max($first, $last)}]
 
-    # Strap the drains to metal3 and up to the drain port at the top edge
-    strip_vias $xg $ycg $nf $dir $even upper
-    half_band metal2 [expr {$left + 0.35}] [expr {$right - 0.35}] $ycg upper
-    strip_columns $xg $ycg $nf $dir $odd upper [expr {$left + 0.35}] [expr {$right - 0.35}]
-    rect metal3 [expr {$left - 0.13}] [expr {$ycg + 0.4}] [expr {$right + 0.13}] $core_top
+    # Drains on the even strips in bands 0, 2 and 4, sources on the odd strips in bands 1, 3 and 5
+    band_vias $xg $ycg $nf $dir $even {0 2 4}
+    band_vias $xg $ycg $nf $dir $odd {1 3 5}
+    band_metal [expr {$left + 0.35}] [expr {$right - 0.35}] $ycg {0 2 4}
+    band_metal [expr {$left - 0.13}] [expr {$right + 0.13}] $ycg {1 3 5}
+
+    # Take the drains up to the drain port at the top edge in a metal3 plate
+    rect metal3 [expr {$left - 0.13}] [expr {$ycg - 3.65}] [expr {$right + 0.13}] $core_top
+    band_via2 [expr {$left + 0.4}] [expr {$right - 0.4}] $ycg {0 2 4}
     port_label drain_$half metal3 [expr {$left - 0.13}] [expr {$core_top - 1.0}] [expr {$right + 0.13}] $core_top
 
-    # Strap the sources to metal3, which runs on towards the centre
-    strip_vias $xg $ycg $nf $dir $odd lower
-    half_band metal2 [expr {$left - 0.13}] [expr {$right + 0.13}] $ycg lower
-    strip_columns $xg $ycg $nf $dir $even lower [expr {$left - 0.13}] [expr {$right + 0.13}]
+    # Lift the sources through islands in the drain plate to a metal4 plate, which runs on towards the centre
+    set islands {}
+    foreach offset {1.6 5.6 9.8 13.8} {
+        lappend islands [expr {$left + $offset}]
+    }
+    foreach x $islands {
+        foreach b {1 3 5} {
+            island_hole $x $ycg $b
+        }
+    }
+    foreach x $islands {
+        foreach b {1 3 5} {
+            island_via2 $x $ycg $b
+            island_via3 $x $ycg $b
+        }
+    }
     set inner [expr {-$dir * 2.2}]
-    half_band metal3 [expr {min($left - 0.13, $inner)}] [expr {max($right + 0.13, $inner)}] $ycg lower
+    rect metal4 [expr {min($left - 0.13, $inner)}] [expr {$ycg - 3.65}] [expr {max($right + 0.13, $inner)}] [expr {$ycg + 3.65}]
 
     # Tie the dummies' gates and outer strips to the ring rails
     pad_to_rail [finger_at $xg $nf $dir 0] $ycg -1
@@ -314,10 +414,12 @@ proc cascode_pair {} {
     foreach half {p n} side {-1 1} other {n p} {
         set edge 6.37
 
-        # Drop the CG source straight onto the upper unit's drain band
-        rect metal3 [expr {min($side * $edge, $side * 2.2)}] [expr {$ytop + 0.4}] \
-            [expr {max($side * $edge, $side * 2.2)}] [expr {$ycg - 0.4}]
-        port_label source_$half metal3 [expr {min($side * $edge, $side * 2.2)}] 5.5 \
+        # Drop the CG source in metal4 straight onto the upper unit's drain plate
+        rect metal4 [expr {min($side * $edge, $side * 2.2)}] [expr {$ytop - 3.65}] \
+            [expr {max($side * $edge, $side * 2.2)}] $ycg
+        rect metal4 [expr {min($side * $edge, $side * $xclear)}] [expr {$ytop - 3.65}] \
+            [expr {max($side * $edge, $side * $xclear)}] [expr {$ytop + 3.65}]
+        port_label source_$half metal4 [expr {min($side * $edge, $side * 2.2)}] 5.5 \
             [expr {max($side * $edge, $side * 2.2)}] 6.5
 
         # Feed the lower unit from the CG source in metal4, across its lane and down a metal3 trunk
@@ -326,18 +428,12 @@ proc cascode_pair {} {
         set lane [set lane_drain_$half]
         set trunk_in [expr {-$side * [lindex $xtrunk 0]}]
         set trunk_out [expr {-$side * [lindex $xtrunk 1]}]
-        half_vias via3 [expr {min($feed_in, $feed_out) + 0.06}] [expr {max($feed_in, $feed_out) - 0.06}] $ycg lower
-        rect metal4 [expr {min($feed_in, $feed_out)}] [lindex $lane 0] [expr {max($feed_in, $feed_out)}] [expr {$ycg - 0.4}]
+        rect metal4 [expr {min($feed_in, $feed_out)}] [lindex $lane 0] [expr {max($feed_in, $feed_out)}] $ycg
         rect metal4 [expr {min($feed_out, $trunk_out)}] [lindex $lane 0] [expr {max($feed_out, $trunk_out)}] [lindex $lane 1]
         via3 [expr {min($trunk_in, $trunk_out) + 0.06}] [expr {[lindex $lane 0] + 0.06}] \
             [expr {max($trunk_in, $trunk_out) - 0.06}] [expr {[lindex $lane 1] - 0.06}]
         rect metal3 [expr {min($trunk_in, $trunk_out)}] [expr {$ybot - 3.75}] \
             [expr {max($trunk_in, $trunk_out)}] [lindex $lane 1]
-        rect metal3 [expr {min(-$side * $edge, $trunk_out)}] [expr {$ybot - 3.75}] \
-            [expr {max(-$side * $edge, $trunk_out)}] [expr {$ybot - 0.4}]
-
-        # Run the upper row's vss band out to this side's bus
-        half_band metal3 [expr {min($side * $edge, $side * $xvss)}] [expr {max($side * $edge, $side * $xvss)}] $ytop lower
 
         # Run the vss buses down the sides in metal2 and metal3 to the return bar
         set bus [expr {$side * $xvss}]
@@ -352,10 +448,8 @@ proc cascode_pair {} {
         rect metal4 $bus [lindex $yreturn 0] $wide -15.4
     }
 
-    # Cover the lower row's vss band in metal4 out to both buses
-    half_band metal4 -$xvss $xvss $ybot upper
-    half_vias via3 [expr {-6.37 + 0.1}] [expr {-$xclear - 0.1}] $ybot upper
-    half_vias via3 [expr {$xclear + 0.1}] [expr {6.37 - 0.1}] $ybot upper
+    # Cover the lower row in a metal4 vss plate out to both buses
+    rect metal4 -$xvss [expr {$ybot - 3.65}] $xvss [expr {$ybot + 3.65}]
 
     # Join the gate links of each half across its lane; p1's link is top left, p2's bottom right
     foreach half {p n} side {-1 1} {
@@ -406,11 +500,14 @@ proc mirror {} {
         if {$s % 2 == 0} {lappend even $s} else {lappend odd $s}
     }
     place xrep_cs sky130_fd_pr__nfet_01v8 0 $ymid 0 w 7.5 l 0.15 nf $nf viagt 100 viagb 100
-    strip_vias 0 $ymid $nf 1 $even upper
-    strip_vias 0 $ymid $nf 1 $odd lower
+    band_vias 0 $ymid $nf 1 $even {0 2 4}
+    band_vias 0 $ymid $nf 1 $odd {1 3 5}
     set edge [expr {[strip_at 0 $nf 1 $nf] + 0.13}]
-    half_band metal2 -$edge $edge $ymid upper
-    half_band metal2 -$edge $edge $ymid lower
+    band_metal -$edge $edge $ymid {0 2 4}
+    band_metal -$edge 4.9 $ymid {1 3 5}
+
+    # Join the vss bands on a metal2 spine beyond the row's right end
+    rect metal2 4.15 [expr {[band_y $ymid 5] - 0.5}] 4.9 [expr {[band_y $ymid 1] + 0.5}]
     for {set f 0} {$f < $nf} {incr f} {
         if {$f != 7 && $f != 8} {
             pad_to_rail [finger_at 0 $nf 1 $f] $ymid [expr {$f % 2 ? 1 : -1}]
@@ -420,13 +517,13 @@ proc mirror {} {
     # Take the replica drain to the rep_source trunk
     set left [lindex $trunk_rep_source 0]
     set right [lindex $trunk_rep_source 1]
-    via2 -1.6 [expr {$ymid + 1.0}] -0.9 [expr {$ymid + 3.2}]
-    rect metal3 -1.65 [expr {$ymid + 0.95}] $right [expr {$ymid + 3.25}]
+    band_via2 -1.6 -0.9 $ymid {0 2 4}
+    rect metal3 -1.65 [expr {$ymid - 3.65}] $right [expr {$ymid + 3.65}]
     rect metal3 $left [expr {$yrep_cg + 0.4}] $right [expr {$ymid + 3.5}]
     port_label rep_source metal3 $left [expr {$ymid - 4.0}] $right [expr {$ymid - 3.0}]
 
-    # Return the replica source on its own strap to the centre of the lower row's vss band
-    rect metal2 0.55 [expr {$ymid - 5.9}] 1.55 [expr {$ymid - 0.4}]
+    # Return the replica source from its lowest band on its own strap to the centre of the lower row's vss band
+    rect metal2 0.55 [expr {$ymid - 5.9}] 1.55 [expr {$ymid - 2.7}]
     rect metal2 -0.5 [expr {$ymid - 5.9}] 1.55 [expr {$ymid - 4.9}]
     rect metal2 -0.5 [expr {$ybot + 3.0}] 0.5 [expr {$ymid - 4.9}]
     rect metal4 -35.5 [lindex $yreturn 0] 27.0 [lindex $yreturn 1]
@@ -509,8 +606,13 @@ proc mirror {} {
     via1 2.5 [expr {$yrep_cg - 0.13}] 2.76 [expr {$yrep_cg + 0.13}]
     rect metal2 0.85 [expr {$yrep_cg - 0.2}] 2.8 [expr {$yrep_cg + 0.2}]
     via2 0.91 [expr {$yrep_cg - 0.14}] 1.19 [expr {$yrep_cg + 0.14}]
+
+    # Give the drain a 2 by 2 via1 pad towards the ring
+    # The gate loop closes round the source strip, which has room for one cut only.
     via1 3.25 [expr {$yrep_cg - 0.25}] 3.51 [expr {$yrep_cg + 0.25}]
-    via1 3.69 [expr {$yrep_cg - 0.25}] 3.95 [expr {$yrep_cg + 0.25}]
+    rect metal1 3.69 [expr {$yrep_cg - 0.3}] 4.33 [expr {$yrep_cg + 0.3}]
+    rect via1 3.72 [expr {$yrep_cg - 0.29}] 4.3 [expr {$yrep_cg + 0.29}]
+    rect metal2 3.69 [expr {$yrep_cg - 0.35}] 4.35 [expr {$yrep_cg + 0.35}]
     rect metal2 3.69 [expr {$yrep_cg - 0.3}] 3.95 [lindex $yvdd 1]
     rect metal2 3.25 [expr {$yrep_cg + 0.3}] 3.51 -43.75
     port_label vdd metal2 -7.375 [lindex $yvdd 0] 3.95 [lindex $yvdd 1]

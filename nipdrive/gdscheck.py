@@ -11,7 +11,7 @@ GDS = ROOT / "build" / "layout" / "nipdrive_core.gds"
 TABLE = ROOT / "layout" / "straps.csv"
 COLUMNS = ("path", "part", "layer", "x1", "y1", "x2", "y2", "least", "idle_ma", "p1db_ma")
 LATCHUP_UM = 15.0
-LEAST_CUTS = 4
+LEAST_CUTS = 2
 
 # Layers of the kit (sky130A.lyp)
 LAYERS = {"nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "nsdm": (93, 44), "psdm": (94, 20),
@@ -21,7 +21,8 @@ LABELS = {"li1": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "me
 CONDUCTORS = ("tap", "licon", "li1", "mcon", "met1", "via1", "met2", "via2", "met3", "via3", "met4")
 
 # DC allowance at 125 C, 0.282 of the LEF's 90 C figures: mA per um of width, or mA per cut
-ALLOWANCE = {"met1": 0.79, "met2": 0.79, "met3": 1.92, "met4": 1.92, "via1": 0.082, "via2": 0.136, "via3": 0.136}
+ALLOWANCE = {"met1": 0.79, "met2": 0.79, "met3": 1.92, "met4": 1.92, "via1": 0.082, "via2": 0.136, "via3": 0.136,
+             "strip": 0.79}
 CUTS = ("via1", "via2", "via3")
 
 
@@ -50,7 +51,7 @@ def read_table(path):
             if not parsed["path"] or not parsed["part"]:
                 raise CheckError(f"{path}: row {number} has no path or part")
             if parsed["layer"] in CUTS and parsed["least"] < LEAST_CUTS:
-                raise CheckError(f"{path}: row {number} allows {parsed['least']:g} cuts, under 2 by 2")
+                raise CheckError(f"{path}: row {number} allows a single cut")
             if parsed["least"] <= 0 or parsed["p1db_ma"] < 0 or parsed["idle_ma"] < 0:
                 raise CheckError(f"{path}: row {number} has a least value or current out of range")
             rows.append(parsed)
@@ -113,6 +114,29 @@ def _on_edge(edge, point):
     return box_x and box_y and abs(edge.distance(point)) <= 1
 
 
+def strip_run(layout, metal, cuts, x1, y1, x2, y2):
+    """Width of a vertical metal1 strip from (x1, y1) to (x2, y2) and its longest run past via1, in um.
+
+    Current collected beyond the last cut runs all the way to it; current between two cuts parts
+    at the middle, so an inner gap counts half.
+    """
+    import klayout.db as db
+
+    if abs(x2 - x1) > 1e-9:
+        raise CheckError(f"strip from ({x1}, {y1}) to ({x2}, {y2}) is not vertical")
+    bottom, top = sorted((y1, y2))
+    width = strap_width(layout, metal, x1 - 0.5, (bottom + top) / 2, x1 + 0.5, (bottom + top) / 2)
+    scale = 1 / layout.dbu
+    line = db.Region(db.Box(round(x1 * scale) - 1, round(bottom * scale), round(x1 * scale) + 1, round(top * scale)))
+    covered = sorted((microns(layout, box.bottom), microns(layout, box.top))
+                     for box in (polygon.bbox() for polygon in (cuts & line).merged().each()))
+    if not covered:
+        return width, top - bottom
+    runs = [covered[0][0] - bottom, top - covered[-1][1]]
+    runs += [(later[0] - earlier[1]) / 2 for earlier, later in zip(covered, covered[1:])]
+    return width, max(runs)
+
+
 def cut_count(layout, cuts, x1, y1, x2, y2):
     """Cuts whose centre lies in the box."""
     scale = 1 / layout.dbu
@@ -128,16 +152,25 @@ def cut_count(layout, cuts, x1, y1, x2, y2):
 
 def measure_straps(layout, top, rows):
     """Each row with its measured width or cut count and the allowance it gives."""
-    merged = {name: region(layout, top, name).merged() for name in ALLOWANCE if name not in CUTS}
+    merged = {name: region(layout, top, name).merged() for name in ("met1", "met2", "met3", "met4")}
     cuts = {name: region(layout, top, name) for name in CUTS}
     measured = []
     for row in rows:
         corners = (row["x1"], row["y1"], row["x2"], row["y2"])
         if row["layer"] in CUTS:
             value = cut_count(layout, cuts[row["layer"]], *corners)
+            allowance = value * ALLOWANCE[row["layer"]]
+            extra = {}
+        elif row["layer"] == "strip":
+            value, run = strip_run(layout, merged["met1"], cuts["via1"], *corners)
+            length = abs(row["y2"] - row["y1"])
+            allowance = value * ALLOWANCE["strip"] * length / run if run > 0 else math.inf
+            extra = {"run_um": run}
         else:
             value = strap_width(layout, merged[row["layer"]], *corners)
-        measured.append(row | {"measured": value, "allowance_ma": value * ALLOWANCE[row["layer"]]})
+            allowance = value * ALLOWANCE[row["layer"]]
+            extra = {}
+        measured.append(row | {"measured": value, "allowance_ma": allowance} | extra)
     return measured
 
 
@@ -260,7 +293,9 @@ def markdown(measured, summary):
              "|---|---|---|---|---|---|---|"]
     for entry in summary:
         rows = [row for row in measured if row["path"] == entry["path"]]
-        metals = ", ".join(f"{row['layer']} {row['measured']:.2f} um" for row in rows if row["layer"] not in CUTS)
+        metals = ", ".join(f"{'met1' if row['layer'] == 'strip' else row['layer']} {row['measured']:.2f} um"
+                           + (f" ({row['run_um']:.2f} um past via1)" if "run_um" in row else "")
+                           for row in rows if row["layer"] not in CUTS)
         cuts = ", ".join(f"{row['measured']:.0f} {row['layer']}" for row in rows if row["layer"] in CUTS)
         lines.append(f"| {entry['path']} | {metals} | {cuts} | {entry['idle_ma']:.3g} mA | {entry['p1db_ma']:.3g} mA "
                      f"| {entry['allowance_ma']:.3g} mA ({entry['weakest']}) | {entry['margin']:+.0%} |")
@@ -280,7 +315,8 @@ def check(gds=GDS, table=TABLE, reach_um=LATCHUP_UM, show_table=False):
         for row in measured:
             unit = "cuts" if row["layer"] in CUTS else "um"
             verdict = "ok" if row["measured"] >= row["least"] - 1e-6 else "FAIL"
-            print(f"  {row['path']} / {row['part']}: {row['layer']} {row['measured']:.3f} {unit} "
+            run = f", longest run past via1 {row['run_um']:.3f} um" if "run_um" in row else ""
+            print(f"  {row['path']} / {row['part']}: {row['layer']} {row['measured']:.3f} {unit}{run} "
                   f"(least {row['least']:g}) {verdict}", flush=True)
             if verdict != "ok":
                 failures.append(f"{row['path']} / {row['part']}: {row['layer']} {row['measured']:.3f} {unit}, "

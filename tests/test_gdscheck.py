@@ -15,7 +15,7 @@ def ring(x1, y1, x2, y2, width=0.5):
     return db.Region(box(x1, y1, x2, y2)) - db.Region(box(x1 + width, y1 + width, x2 - width, y2 - width))
 
 
-def build(path, cuts=4, strap_um=1.0, floating_ring=False, ndiff_x=None):
+def build(path, cuts=4, strap_um=1.0, floating_ring=False, ndiff_x=None, strip_cuts=()):
     """A small GDS: a tap ring wired to a vss label, a met2 to met3 drop and optional faults."""
     layout = db.Layout()
     layout.dbu = 0.001
@@ -53,6 +53,10 @@ def build(path, cuts=4, strap_um=1.0, floating_ring=False, ndiff_x=None):
         x = 20.2 + (index % 2) * 0.4
         y = -9.8 + (index // 2) * 0.4
         paint("via2", db.Region(box(x, y, x + 0.2, y + 0.2)))
+    # Draw a 7.5 um metal1 strip with via1 cuts at the listed heights
+    paint("met1", db.Region(box(29.885, 0, 30.115, 7.5)))
+    for y in strip_cuts:
+        paint("via1", db.Region(box(29.925, y, 30.075, y + 0.15)))
     layout.write(str(path))
     return path
 
@@ -118,8 +122,26 @@ def test_garbled_table_fails(tmp_path, capsys):
 
 
 def test_table_allowing_a_single_cut_fails(tmp_path):
-    with pytest.raises(gdscheck.CheckError, match="2 by 2"):
+    with pytest.raises(gdscheck.CheckError, match="single cut"):
         gdscheck.read_table(table(tmp_path, "feed,via2,via2,20,-10,21,-9,1,0.2,0.4\n"))
+
+
+HALF = (4.25, 4.57, 4.89, 5.21, 5.53, 5.85, 6.17, 6.49, 6.81)
+BANDS = (0.375, 0.695, 1.015, 2.875, 3.195, 3.515, 5.375, 5.695, 6.015)
+
+
+def test_strip_with_cuts_in_one_half_fails(tmp_path, capsys):
+    # Cuts from 4.25 to 6.96 um leave 4.25 um of metal1 below them: 0.182 mA x 7.5 / 4.25 = 0.321 mA
+    gds = build(tmp_path / "core.gds", strip_cuts=HALF)
+    assert not gdscheck.check(gds, table(tmp_path, "strip,strip,strip,30,0,30,7.5,0.23,0.3,0.6\n"))
+    assert "longest run past via1 4.250 um" in capsys.readouterr().out
+
+
+def test_strip_with_cuts_in_three_bands_passes(tmp_path, capsys):
+    # Runs of 0.375 and 1.335 um at the ends, gaps of 1.71 um between bands: 0.182 mA x 7.5 / 1.335 = 1.02 mA
+    gds = build(tmp_path / "core.gds", strip_cuts=BANDS)
+    assert gdscheck.check(gds, table(tmp_path, "strip,strip,strip,30,0,30,7.5,0.23,0.3,0.6\n"))
+    assert "longest run past via1 1.335 um" in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("order", [(0.5, 2.0), (2.0, 0.5)])
