@@ -598,23 +598,28 @@ proc mirror {} {
     drop_to_metal4 -11.5 -10.5 [expr {$ybias - 6.3}] [expr {[lindex $yfollow 0] + 0.5}]
 
     # Place the CG copy beside the replica CG and share its gate
-    place xcopy sky130_fd_pr__nfet_01v8 3.6 $yrep_cg 0 w 0.6 l 0.15 nf 1 viagb 100
-    rect metal1 2.85 [expr {$yrep_cg - 0.69}] 3.11 [expr {$yrep_cg + 0.69}]
-    rect metal1 2.85 [expr {$yrep_cg + 0.46}] 3.745 [expr {$yrep_cg + 0.69}]
-    rect metal1 2.85 [expr {$yrep_cg - 0.69}] 3.745 [expr {$yrep_cg - 0.46}]
-    rect metal1 2.45 [expr {$yrep_cg - 0.2}] 2.9 [expr {$yrep_cg + 0.2}]
+    # It has no ring of its own (the replica CG's ring is 1.2 um away) and one gate contact, on top,
+    # which leaves room below the strips for 2 by 2 via1 pads.
+    place xcopy sky130_fd_pr__nfet_01v8 3.6 $yrep_cg 0 w 0.6 l 0.15 nf 1 guard 0 botc 0
+    rect metal1 2.45 [expr {$yrep_cg - 0.2}] 2.71 [expr {$yrep_cg + 0.69}]
+    rect metal1 2.45 [expr {$yrep_cg + 0.46}] 3.745 [expr {$yrep_cg + 0.69}]
+    rect metal1 2.45 [expr {$yrep_cg - 0.2}] 2.76 [expr {$yrep_cg + 0.2}]
     via1 2.5 [expr {$yrep_cg - 0.13}] 2.76 [expr {$yrep_cg + 0.13}]
     rect metal2 0.85 [expr {$yrep_cg - 0.2}] 2.8 [expr {$yrep_cg + 0.2}]
     via2 0.91 [expr {$yrep_cg - 0.14}] 1.19 [expr {$yrep_cg + 0.14}]
 
-    # Give the drain a 2 by 2 via1 pad towards the ring
-    # The gate loop closes round the source strip, which has room for one cut only.
-    via1 3.25 [expr {$yrep_cg - 0.25}] 3.51 [expr {$yrep_cg + 0.25}]
-    rect metal1 3.69 [expr {$yrep_cg - 0.3}] 4.33 [expr {$yrep_cg + 0.3}]
-    rect via1 3.72 [expr {$yrep_cg - 0.29}] 4.3 [expr {$yrep_cg + 0.29}]
-    rect metal2 3.69 [expr {$yrep_cg - 0.35}] 4.35 [expr {$yrep_cg + 0.35}]
-    rect metal2 3.69 [expr {$yrep_cg - 0.3}] 3.95 [lindex $yvdd 1]
-    rect metal2 3.25 [expr {$yrep_cg + 0.3}] 3.51 -43.75
+    # Give the source a 2 by 2 via1 pad below its strip and the drain one towards the right
+    # With its contact on top only, the diffusion sits 0.155 um below the placed centre.
+    set yd [expr {$yrep_cg - 0.155}]
+    rect metal1 2.93 [expr {$yd - 1.0}] 3.51 [expr {$yd - 0.3}]
+    rect via1 2.93 [expr {$yd - 0.95}] 3.51 [expr {$yd - 0.37}]
+    rect metal2 2.93 [expr {$yd - 1.0}] 3.51 [expr {$yd - 0.32}]
+    via1 3.25 [expr {$yd - 0.25}] 3.51 [expr {$yd + 0.25}]
+    rect metal1 3.69 [expr {$yd - 0.3}] 4.33 [expr {$yd + 0.3}]
+    rect via1 3.72 [expr {$yd - 0.29}] 4.3 [expr {$yd + 0.29}]
+    rect metal2 3.69 [expr {$yd - 0.35}] 4.35 [expr {$yd + 0.35}]
+    rect metal2 3.69 $yd 3.95 [lindex $yvdd 1]
+    rect metal2 3.25 $yd 3.51 -43.75
     port_label vdd metal2 -7.375 [lindex $yvdd 0] 3.95 [lindex $yvdd 1]
 
     # Place the tracking sink, vss on the left strip and follow on the right
@@ -885,7 +890,7 @@ proc tie_rings {} {
     rect metal1 -35.9 [lindex $line 0] 27.4 [lindex $line 1]
 
     # Drop each mirror ring's lower rail onto the line
-    foreach {x rail} {-1.9 -38.0 1.65 -38.0 4.1 -34.6 -11.85 -39.6 -7.85 -42.95 8.5 -43.25} {
+    foreach {x rail} {-1.9 -38.0 1.65 -38.0 -11.85 -39.6 -7.85 -42.95 8.5 -43.25} {
         rect metal1 $x [lindex $line 0] [expr {$x + 0.25}] $rail
     }
 
