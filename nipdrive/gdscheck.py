@@ -263,14 +263,14 @@ def latchup_failures(layout, top, taps, reach_um=LATCHUP_UM):
     failures = []
     for polygon in outside.merged().each():
         box = polygon.bbox()
-        far = farthest(layout, ndiff, wired, box)
+        far = farthest(layout, wired, box)
         failures.append(f"n-diffusion at ({microns(layout, box.left):.2f}, {microns(layout, box.bottom):.2f}) to "
                         f"({microns(layout, box.right):.2f}, {microns(layout, box.top):.2f}) lies {far:.1f} um "
                         f"from the nearest wired tap, over {reach_um:g} um")
     return failures
 
 
-def farthest(layout, ndiff, wired, box):
+def farthest(layout, wired, box):
     """Largest distance in um from the box's corners to the wired taps' edges."""
     edges = list(wired.edges().each())
     if not edges:
