@@ -73,26 +73,6 @@ proc half_band {layer x1 x2 y half} {
     rect $layer $x1 [expr {$y + $sign * 0.4}] $x2 [expr {$y + $sign * 3.6}]
 }
 
-# Via array over one half of a w 7.5 row
-proc half_vias {cut x1 x2 y half} {
-    set sign [expr {$half eq "upper" ? 1 : -1}]
-    set y1 [expr {$y + $sign * 0.5}]
-    set y2 [expr {$y + $sign * 3.5}]
-    $cut $x1 [expr {min($y1, $y2)}] $x2 [expr {max($y1, $y2)}]
-}
-
-# Via2 columns between the via1 columns, on the listed strip positions that fall inside x1 to x2
-proc strip_columns {xc y nf dir strips half x1 x2} {
-    set sign [expr {$half eq "upper" ? 1 : -1}]
-    foreach s $strips {
-        set x [strip_at $xc $nf $dir $s]
-        if {$x - 0.16 >= $x1 && $x + 0.16 <= $x2} {
-            via2 [expr {$x - 0.16}] [expr {min($y + $sign * 0.45, $y + $sign * 3.55)}] \
-                [expr {$x + 0.16}] [expr {max($y + $sign * 0.45, $y + $sign * 3.55)}]
-        }
-    }
-}
-
 # Centre of band b of a w 7.5 row, six bands of 1.25 um from the top (b 0) down
 # Each strip gets via1 in three bands, so that no metal1 run between its cuts is longer than 1.5 um.
 proc band_y {y b} {
