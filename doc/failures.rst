@@ -197,3 +197,23 @@ Zero from an average past the end of the run
 --------------------------------------------
 
 ngspice's ``meas ... avg`` over a window that lies past the end of the transient returns 0 without an error, so an offstate run cut short would have printed 0 uA and met the row. The deck now checks its last time point and prints an ``Error:`` line instead of figures, which voids the run.
+
+Via tabs on the tap rings
+-------------------------
+
+A bare via1 on a 0.23 um ring rail failed the metal1 and metal2 enclosure rules (m2.5, via.5a), and a cut on the rail's inner side came 0.10 um from the gate bar (m1.2). The tabs now draw metal1 and metal2 0.05 um past the cut along the rail, with the cut on the rail's outer side.
+
+Metal3 islands in the strip bands
+---------------------------------
+
+The metal3 islands that lift one net of the interleaved drain and vss bands through the other net's metal3 plate sat 0.3 um from the plate, under the 0.4 um spacing to wide metal3 (met3.3d). The holes are now 0.4 um, and the outer CS island moved so that the plate between two holes stays at least 0.3 um wide.
+
+Longer iref switch against the cell ring
+----------------------------------------
+
+At L 0.25 um the finger pitch is 0.54 um, so each 28-finger half of xpd_iref is 16.8 um wide and no longer fitted between the cell ring and the vdd spine. The cell ring moved 2 um left, and the cell grew from 6848 to 7070 um^2.
+
+Source contact of the CG copy
+-----------------------------
+
+The 2 by 2 via1 pads of the CG copy (xcopy) did not fit inside its gate loop and guard ring. The copy now has no ring of its own (the replica CG's ring is 1.2 um away) and one gate contact, which moves its diffusion 0.155 um off the placed centre, so the pads are drawn from the diffusion's centre.
