@@ -38,9 +38,18 @@ layout:
 pytest:
 	$(PYTHON) -m pytest -v tests
 
-# Extract the drawn core as signoff simulates it, into build/extracted
+# Extract the drawn core into build/extracted, then merge its parallel fingers for sign-off
+# signoff extract copies the netlist that a configuration names as extracted, so Magic's own comes
+# from a copy of the core's configuration without that key.
+EXTRACTED := build/extracted/nipdrive_core.spice
+MERGED := build/extracted/nipdrive_core_merged.spice
+EXTRACT_CONFIGURATION := build/extract/nipdrive_core.toml
+
 extract: layout
-	signoff extract signoff/nipdrive_core.toml nipdrive_core
+	mkdir -p build/extract
+	grep -v '^extracted = ' signoff/nipdrive_core.toml > $(EXTRACT_CONFIGURATION)
+	signoff extract $(EXTRACT_CONFIGURATION) nipdrive_core
+	$(PYTHON) -m nipdrive.merge $(EXTRACTED) $(MERGED)
 
 # Compare each net's junction area and perimeter, extracted against schematic
 .PHONY: junctions
@@ -48,7 +57,7 @@ junctions: extract
 	$(PYTHON) -m nipdrive.junctions
 
 # Run every configuration, then fail if any one failed
-signoff: model
+signoff: model extract
 	@failed=""; \
 	for configuration in $(CONFIGURATIONS); do \
 		echo "signoff run $$configuration"; \
