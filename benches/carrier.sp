@@ -27,7 +27,7 @@ save v(rf_out) v(src)
 
 * Settle for 20 ns, then record 121 cycles (50 ns) at a fixed 1 ps step
 tran 1p 70n 19.5n 1p
-rusage time
+rusage time equations
 
 * The deck runs in its own folder, where python3 -m nipdrive.carrier reads this file
 write carrier.raw

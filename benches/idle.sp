@@ -67,6 +67,6 @@ echo "ratio_p = $&ratio_p"
 echo "ratio_n = $&ratio_n"
 echo "vds_error_mv = $&vds_error_mv"
 echo "iref_headroom_v = $&iref_headroom_v"
-rusage time
+rusage time equations
 .endc
 .end

@@ -73,6 +73,6 @@ if vecmin(first) > 1e-6
 else
   echo "kick: a kick moved a watched node by less than 1 uV"
 end
-rusage time
+rusage time equations
 .endc
 .end
