@@ -155,3 +155,12 @@ cg-width:
 .PHONY: rc-idle
 rc-idle: layout
 	$(PYTHON) -m nipdrive.rcidle
+
+# Compare Magic's per-finger core with the merged one at tt, with mismatch samples, into doc/data/merge_compare.csv
+.PHONY: merge-compare cpu-compare
+merge-compare: model extract
+	$(PYTHON) -m nipdrive.mergecompare -j $(JOBS)
+
+# Record each bench's CPU at every corner and sample on both core netlists, into doc/data/cpu_compare.csv
+cpu-compare: model extract
+	$(PYTHON) -m nipdrive.cpucompare -j $(JOBS)
