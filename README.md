@@ -297,7 +297,7 @@ The raw-file reader is the package's own, because it must refuse a file that is 
 | powerdown | deck benches/powerdown.sp, post `python3 -m nipdrive.powerdown`: enable edges through 1 kohm with a tone at -14 dBm and at the rated input | off_current_ua, turn_on_ns, turn_off_ns, vds_peak_v, vgd_peak_v, vgs_peak_v (every MOS over power-down, both edges and the on state) |
 | model | command `python3 -m nipdrive.model`: network and block runs, the fit, the Verilog-A model at -6 and -3 dBm per tone and the whole amplifier's two-tone at -6 dBm | imd3_error_db, imd3_m3_dbc, the model's and the transistors' IMD3, the Volterra split, the fit's condition number and residual |
 
-Each bench prints its CPU time. The extracted core has one device per finger (206 transistors, 224 devices in all, and 126 wiring capacitors), so a transient takes five to seven times as long as on the schematic. The table gives the CPU of the benches in `.ci/run` on a clean clone of ab1d739 (2026-12-21), which had the machine's 8 cores alone and took 48.5 minutes of wall time, against the run on 15c5ea0, which took 15.9 minutes. The same benches now take three to five times the CPU, more than the larger extracted netlist and the power-down bench explain, and the cause has not been found, so CI runs past its 30-minute aim.
+Each bench prints its CPU time. Magic's netlist of the core has one device per finger (206 transistors, 224 devices in all, and 126 wiring capacitors), and each kit MOS adds five inner nodes, so a transient on it takes five to seven times as long as on the schematic. The table gives the CPU of the benches in `.ci/run` on a clean clone of ab1d739 (2026-12-21), which had the machine's 8 cores alone and took 48.5 minutes of wall time, against the run on 15c5ea0, which took 15.9 minutes. Most of the growth comes from the 56 fingers of the power-down switch xpd_iref and the dummies, which took the carrier deck to 1114 circuit equations. signoff now simulates a netlist in which the parallel identical fingers are merged (doc/measurement.md, Merged core netlist), which has 209 equations there (carrier bench at tt, trial run of `make merge-compare` on f89f3d5), and `make cpu-compare` compares every bench's CPU on both netlists.
 
 | Bench | Runs | CPU, CI run on ab1d739 | CPU, CI run on 15c5ea0 |
 |---|---|---|---|
@@ -314,7 +314,7 @@ Each bench prints its CPU time. The extracted core has one device per finger (20
 | Target | What it does |
 |---|---|
 | `make layout` | draws nipdrive_core into build/layout |
-| `make extract` | extracts it as signoff simulates it, into build/extracted |
+| `make extract` | extracts it with capacitance only and merges its parallel identical fingers into the netlist that signoff simulates, into build/extracted |
 | `make junctions` | compares the junction area and perimeter of every net of the extracted core with the schematic's, within 10% (part of `make test`) |
 | `make twotone CORNER=.. POUT=.. SPACING=20e6 VIEW=..` | both IMD3 sidebands at one corner, on the schematic or (VIEW=extracted) the extracted core, printed, with the row in build/nipdrive/twotone.csv |
 | `make twotone-record CORNER=.. POUT=.. SPACING=20e6 VIEW=..` | the same run, with its row recorded in doc/data/twotone.csv |
@@ -325,7 +325,7 @@ Each bench prints its CPU time. The extracted core has one device per finger (20
 | `make coeffs CORNER=.. TEMP=..` | fits the model's coefficients and loads at one corner and prints them with their standard errors, into build/coeffs |
 | `make touchstone` | S-parameters of every corner as Touchstone files under build/touchstone, on the extracted core unless VIEW=schematic |
 | `make datasheet` | the datasheet's curves and its characteristics table, from the records and the Touchstone files |
-| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings`, `cg-width`, `power-sweep`, `model-sweep`, `compress-compare`, `loadpull`, `rc-idle`, `sa-sb` | the recorded runs below, each into doc/data |
+| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings`, `cg-width`, `power-sweep`, `model-sweep`, `compress-compare`, `loadpull`, `rc-idle`, `sa-sb`, `merge-compare`, `cpu-compare` | the recorded runs below, each into doc/data |
 
 ## Recorded runs
 

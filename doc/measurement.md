@@ -154,13 +154,25 @@ The bench stops when the model's orbit at -6 or -3 dBm leaves the fitted grid. T
 
 In the model, each load is a complex value R + jX at the centre of its band (the carrier for the drive and the differential current, f2 - f1 and 2f0 for the common-mode current). It is realised as (R + X) x - 2X lag(x), where lag is a first-order low-pass at the band centre, so that no derivative of a signal in the loop is taken. The common-mode current is split at 311 MHz by two real poles, and the envelope and 2f0 branches are solved together so that the sum meets both loads exactly.
 
+## Merged core netlist
+
+Magic's netlist of the core has one transistor per finger, and each kit MOS adds five inner nodes (its body network and its drain and source resistances), so a transient of the extracted core costs several times the schematic's CPU. `make extract` therefore writes two netlists into build/extracted. nipdrive_core.spice is Magic's own, from `signoff extract`, and nipdrive_core_merged.spice is made from it by `python3 -m nipdrive.merge IN OUT`. Both configurations name the merged netlist as the core's `extracted` netlist, so signoff checks that it matches the schematic and holds at least half of Magic's wiring capacitance, and then simulates it in every row. The signoff step of `make test` runs `make extract` first, so a clean clone builds it.
+
+The script joins fingers into one instance when they have the same model, gate, body, w, l and other parameters, and the same drain and source nets with the same areas and perimeters. The instance keeps the first finger's line and gains `m=N mult=N`. `m` multiplies the device, and `mult` enters the kit's mismatch sigma, which is scaled by 1/sqrt(l w mult), so the instance draws the spread of N fingers. With `m` alone the N copies would share one draw at the sigma of a single finger.
+
+A finger written with drain and source swapped counts as the same finger only if its drain area and perimeter equal the other's source ones, and the other way round. This is safe because the kit's BSIM4 cards give only source-side junction and GIDL parameters, which the drain side takes too, so a device is symmetric once its areas follow its nets. A dummy whose larger outer strip lies on the other net is kept apart. Capacitors, resistors, MIMs and every other line are kept as Magic wrote them, and so is a finger that already carries `m` or `mult`. The script stops with an error, and leaves no output, on a line that it can't read: a parameter with no value, a transistor without four nodes or without w, l, ad, as, pd and ps, a device that is not the kit's, a statement outside the subcircuit, or a file that ends before `.ends`.
+
+The carrier, idle and kick decks end with `rusage time equations`, so each run prints ngspice's analysis time and its number of circuit equations (the unknowns of the circuit, with the ground row counted).
+
+`make merge-compare` runs carrier, idle and kick at tt, and idle and twotone with 20 mismatch samples at tt, on both netlists in one run. It writes two copies of signoff/nipdrive.toml into build/merge-compare, one without the `extracted` key (Magic's per-finger core) and one with it, and gives both two rows that gate nothing, so that the idle bench runs its samples. It records each bench's CPU and circuit equations, every figure as `signoff sim` printed it with the change in the bench's own print, and the mean, sigma, least and largest of ratio_p, ratio_n and asym_db over the samples. It fails when a figure of carrier, idle or kick differs between the netlists. The idle bench's rings (ring_out, ring_cm and ring_mv) are an exception, because a ring under ngspice's vntol of 1 uV is the solver's noise on a settled node and comes out differently from a different matrix. Two rings under that floor count as equal, and the record marks them `under vntol`. `make cpu-compare` runs every bench of the models configuration at each row's corners and samples, as `signoff run` does, on both netlists, and fails when the merged run takes more than a quarter of the per-finger run's CPU. The CPU of a deck is ngspice's analysis time summed over the deck's runs, and that of a command bench is its own `cpu_s`. Both targets write under doc/data only from a clean tree, and `--output` sends a trial run elsewhere.
+
 ## Make targets
 
 | Target | What it does | Output |
 |---|---|---|
 | `make test` | pytest, `make layout`, `make model`, `make junctions`, then `signoff run` on every configuration in signoff/ except the limits files | the verdicts |
 | `make layout` | draws nipdrive_core from the kit's generators with layout/nipdrive_core.tcl | build/layout/nipdrive_core.mag and .gds |
-| `make extract` | extracts the drawn core as signoff simulates it (capacitance only) | build/extracted/nipdrive_core.spice |
+| `make extract` | extracts the drawn core with capacitance only, then merges its parallel identical fingers into the netlist that signoff simulates | build/extracted/nipdrive_core.spice (Magic's) and nipdrive_core_merged.spice |
 | `make layout-plot` | the layout picture, with KLayout's Python module | doc/layout.png |
 | `make twotone CORNER=tt POUT=-6 SPACING=20e6 VIEW=schematic` | both IMD3 sidebands at one corner, with the bench's own code, on schematic transistors or (VIEW=extracted) on the extracted core. It writes nothing outside build/ | printed figures, runs in build/nipdrive/twotone/CORNER (twotone-extracted for that view), and the run's row in build/nipdrive/twotone.csv |
 | `make twotone-record CORNER=tt POUT=-6 SPACING=20e6 VIEW=schematic` | the same run, recorded | the same, with the row in doc/data/twotone.csv in place of an earlier row of the same view, corner, output and spacing |
@@ -182,6 +194,8 @@ In the model, each load is a complex value R + jX at the centre of its band (the
 | `make junctions` | runs `make extract`, then compares the drain and source area and perimeter summed over every net of build/extracted/nipdrive_core.spice with the flattened schematic's, failing on a deviation over 10%, a missing net or a missing netlist | printed figures |
 | `make rc-idle` | the idle bench at every corner, two at a time, on the core extracted with resistance and capacitance, from a copy of signoff/nipdrive.toml and of the idle deck (stepped at 1 ns) under build/rc-idle | doc/data/rc_idle.csv with the DC figures and the rows missed at each corner |
 | `make sa-sb` | the schematic idle bench at tt with the drawn sa, sb and sd on every device group, with none, and with the dummies apart | doc/data/sa_sb.csv |
+| `make merge-compare JOBS=3` | carrier, idle and kick at tt and 20 mismatch samples of idle and twotone at tt, on Magic's per-finger core and on the merged one, each in one `signoff sim` | doc/data/merge_compare.csv with CPU, circuit equations, every figure and the sample spreads of both |
+| `make cpu-compare JOBS=3` | every bench of the models configuration at each row's corners and samples on both netlists | doc/data/cpu_compare.csv with the runs and CPU of each bench and their total |
 | `make compress-compare` | both P1dB searches of the compress bench (secant and stepped) on the extracted core at tt and ss_cold_hv, in one run, two at a time | doc/data/compress_compare.csv with P1dB, the peaks, transients and CPU of each |
 | `make loadpull JOBS=3` | peak V_DS and V_GD of every device of the amplifier into loads on the 2:1 and 3:1 VSWR circles (eight phases each) at ff_cold, ss_cold and ss_cold_hv on the extracted core, at each corner's P1dB drive and at the rated input, then the drive halved four times at the worst phase of each circle | doc/data/loadpull.csv, and doc/data/loadpull_rating.csv with the largest input within 1.98 V for each circle |
 | `make power-sweep` | one 2.42 GHz tone at tt on schematic transistors from -30 dBm available in 2 dB steps, 0.5 dB steps from 0.3 to 1.5 dB of compression, up to 3 dB of compression, with P1dB interpolated | doc/data/power_sweep.csv |
