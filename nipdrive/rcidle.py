@@ -30,12 +30,15 @@ ROW = re.compile(r"^row (\w+), (.+?): .* at (\w+)$", re.M)
 
 
 def rc_configuration(text):
-    """signoff/nipdrive.toml with the core's parasitics set to "rc" and the idle bench given BENCH_MINUTES."""
+    """signoff/nipdrive.toml with the core's parasitics set to "rc", its extracted key dropped, and the idle bench given BENCH_MINUTES."""
     blocks = re.split(r"(?m)^(?=\[)", text)
     changed = timed = 0
     for index, block in enumerate(blocks):
         if block.startswith("[[cell]]") and re.search(rf'(?m)^name = "{CELL}"$', block):
             block, count = re.subn(r'(?m)^parasitics = "c"$', 'parasitics = "rc"', block)
+
+            # Drop the merged netlist, which signoff would simulate in place of the resistive extraction
+            block = re.sub(r"(?m)^extracted = .*\n", "", block)
             blocks[index], changed = block, changed + count
         elif block.startswith("[[bench]]") and re.search(r'(?m)^name = "idle"$', block) and "minutes" not in block:
             block, decks = re.subn(r'(?m)^deck = "benches/idle.sp"$', f'deck = "{DECK}"', block)
@@ -60,7 +63,7 @@ def write_configuration(root):
     path = root / CONFIGURATION
     path.parent.mkdir(parents=True, exist_ok=True)
     (root / DECK).write_text(rc_deck((root / "benches" / "idle.sp").read_text()))
-    heading = (f"# made by: make rc-idle, a copy of {kit.CONFIGURATION} with parasitics = \"rc\" on {CELL} "
+    heading = (f"# made by: make rc-idle, a copy of {kit.CONFIGURATION} with parasitics = \"rc\" and no extracted key on {CELL} "
                f"and the idle bench from {DECK} ('{RC_STEP}') with minutes = {BENCH_MINUTES}\n")
     path.write_text(heading + rc_configuration(source.read_text()))
     say(f"rc-idle: wrote {path}")

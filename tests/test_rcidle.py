@@ -46,6 +46,13 @@ def test_only_the_core_gets_rc():
     assert restored.replace('"rc"', '"c"', 1).replace(f"minutes = {rcidle.BENCH_MINUTES}\n", "") == CONFIGURATION
 
 
+def test_core_loses_its_merged_netlist():
+    print("rc-idle: the core's extracted key goes, so that signoff extracts it with resistance")
+    merged = CONFIGURATION.replace('parasitics = "c"\n', 'parasitics = "c"\nextracted = "build/extracted/nipdrive_core_merged.spice"\n', 1)
+    core = rcidle.rc_configuration(merged).split("[[cell]]")[1]
+    assert "extracted" not in core and 'parasitics = "rc"' in core
+
+
 def test_configuration_without_the_core_fails():
     print("rc-idle: a configuration without the core's parasitics key is refused")
     with pytest.raises(ValueError, match="nipdrive_core"):
