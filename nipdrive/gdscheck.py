@@ -287,16 +287,24 @@ def _distance(point, edge):
     return math.hypot(x - (x1 + t * (x2 - x1)), y - (y1 + t * (y2 - y1)))
 
 
+def counted(parts):
+    """Parts joined by commas, a part that repeats given once with its count."""
+    tally = {}
+    for part in parts:
+        tally[part] = tally.get(part, 0) + 1
+    return ", ".join(part if count == 1 else f"{count} x {part}" for part, count in tally.items())
+
+
 def markdown(measured, summary):
     """The strap table for the README, one line a path."""
     lines = ["| Path | Metal and width | Via cuts | Idle | P1dB | Allowance at 125 C | Margin |",
              "|---|---|---|---|---|---|---|"]
     for entry in summary:
         rows = [row for row in measured if row["path"] == entry["path"]]
-        metals = ", ".join(f"{'met1' if row['layer'] == 'strip' else row['layer']} {row['measured']:.2f} um"
-                           + (f" ({row['run_um']:.2f} um past via1)" if "run_um" in row else "")
-                           for row in rows if row["layer"] not in CUTS)
-        cuts = ", ".join(f"{row['measured']:.0f} {row['layer']}" for row in rows if row["layer"] in CUTS)
+        metals = counted(f"{'met1' if row['layer'] == 'strip' else row['layer']} {row['measured']:.2f} um"
+                         + (f" ({row['run_um']:.2f} um past via1)" if "run_um" in row else "")
+                         for row in rows if row["layer"] not in CUTS)
+        cuts = counted(f"{row['measured']:.0f} {row['layer']}" for row in rows if row["layer"] in CUTS)
         lines.append(f"| {entry['path']} | {metals} | {cuts} | {entry['idle_ma']:.3g} mA | {entry['p1db_ma']:.3g} mA "
                      f"| {entry['allowance_ma']:.3g} mA ({entry['weakest']}) | {entry['margin']:+.0%} |")
     return "\n".join(lines)
