@@ -116,7 +116,10 @@ def upper_levels(root):
 
 
 def extracted_path(root, cell):
-    return root / "build" / "extracted" / f"{cell}.spice"
+    """The netlist that signoff simulates for a drawn cell: the configuration's extracted one, else Magic's."""
+    entries = {entry["name"]: entry for entry in _toml(root / CONFIGURATION).get("cell", [])}
+    named = entries.get(cell, {}).get("extracted")
+    return root / named if named else root / "build" / "extracted" / f"{cell}.spice"
 
 
 def netlist_text(root, view="schematic"):

@@ -67,6 +67,20 @@ def test_extracted_view_puts_the_extracted_core_first(tmp_path):
     assert ".subckt leaf" not in text
 
 
+def test_extracted_view_takes_the_configured_netlist(tmp_path):
+    root = project(tmp_path, ["nipdrive_core", "other"], ["nipdrive_core"])
+    configuration = root / "signoff" / "nipdrive.toml"
+    configuration.write_text(configuration.read_text() + 'extracted = "build/extracted/nipdrive_core_merged.spice"\n')
+    (root / "build" / "extracted").mkdir(parents=True)
+    (root / "build" / "extracted" / "nipdrive_core.spice").write_text(".subckt nipdrive_core a b\n* per finger\n.ends\n")
+    (root / "build" / "extracted" / "nipdrive_core_merged.spice").write_text(".subckt nipdrive_core a b\n* merged\n.ends\n")
+
+    text = kit.netlist_text(root, "extracted")
+
+    assert "* merged" in text
+    assert "* per finger" not in text
+
+
 def test_schematic_view_holds_each_file_once(tmp_path):
     root = project(tmp_path, ["nipdrive_core", "other"], ["nipdrive_core"])
 
