@@ -67,7 +67,7 @@ Both configurations ended in SIGNOFF PASS in that run. The drawn core's own, `si
 
 ![nipdrive_core layout](doc/layout.png)
 
-layout/nipdrive_core.tcl draws the core in Magic from the kit's device generators, and `make layout` writes it to build/layout (no layout file is committed). The cell is 6848 um^2, most of it the compensation MIM.
+layout/nipdrive_core.tcl draws the core in Magic from the kit's device generators, and `make layout` writes it to build/layout (no layout file is committed). The cell is 7070 um^2, most of it the compensation MIM.
 
 | Part | Placement |
 |---|---|
@@ -75,12 +75,20 @@ layout/nipdrive_core.tcl draws the core in Magic from the kit's device generator
 | CG pair | one 34-finger diffusion a side above the CS rows (dummy, 32 fingers with the sources outermost, dummy) in one guard ring, with R_CG between the two |
 | Replica | the replica CS as 2 fingers between seven dummy fingers a side, and the replica CG as 4 fingers between two dummies, each one diffusion in one ring |
 | Mirror | replica CG, native follower (its thick-oxide ring at least 1.7 um from the thin rings), tracking sink and copy below the CS rows |
-| Power-down switches | xpd_iref as two 28-finger halves, each in its own n-well, left of the CS rows, with the enable inverter and the bias_node pull-down below it; the cs_bias pull-down above the isolating resistor; the copy load's foot switch above the copy load |
+| Power-down switches | xpd_iref as two halves of 28 fingers of 10 um at L 0.25 um, each in its own n-well, left of the CS rows, with the enable inverter and the bias_node pull-down below it; the cs_bias pull-down above the isolating resistor; the copy load's foot switch above the copy load |
 | Compensation MIM | four 20 um units at the bottom, with the 200 um sink as ten 20 um segments beside them |
 | Source return | a metal4 bar below the CS rows with a vss port at each end of the cell |
 | Substrate ring | around the whole cell, on vss |
 
 The halves are mirror images. A common centroid of ABBA over BAAB would need four equal units a side, which 22 fingers don't divide into, so the array is the 2 by 2 one above. Every port, bias_node and enable included, is labelled on metal in the top cell. signoff/nipdrive_core.toml holds the drawn core to zero DRC errors in KLayout's and Magic's decks, an LVS match with netgen and the gain row on its extracted netlist (capacitance only), and `make layout-plot` draws the picture.
+
+### Strips, bands and taps
+
+Each CS, CG and replica CS row carries six interleaved bands across its fingers, three on the drain net and three on the source net, and every strip drops through via1 into the three bands of its own net. No strip current then runs more than 1.48 um in the strip's 0.23 um of metal1 before it reaches a via, where one band a net left up to 4.25 um. One net of the bands rises to a metal3 plate and the other, through metal3 islands in that plate, to metal4. The replica CG keeps one band a net, because its strips carry only 0.24 mA.
+
+Every guard ring is wired to vss metal at several points: via1 tabs from the CS rings into their vss bands, tabs from the CG rings to the vss bus, metal1 links from the R_CG and replica CS rings to the CS rings, and a metal1 vss line across the mirror that its rings drop onto. The CG copy (xcopy) has no ring of its own and sits 1.2 um from the replica CG's. Every n-diffusion lies within 15 um of a wired tap (rule LU.2).
+
+`make gdscheck`, part of `make test`, reads build/layout/nipdrive_core.gds with KLayout's Python module and checks it against layout/straps.csv, the table below. It fails on a strap narrower or a via count smaller than the table on any listed DC path, on a single cut on such a path, on a path whose current at P1dB exceeds its allowance at 125 C, on a tap with no metal path to a labelled net, on an n-diffusion farther than 15 um from a wired tap, and on a missing GDS or table. `python3 -m nipdrive.gdscheck --markdown` prints the strap table as measured.
 
 ### Rows and dummies
 
@@ -100,30 +108,67 @@ A replica CS with one dummy a side would read about 12.3, because its two finger
 
 ### Source return
 
-Each side's vss bus collects one unit of each half (p1 and n2 on the left, n1 and p2 on the right), so both buses carry one side's current. The buses are metal2 and metal3 in parallel, and metal4 below the lower row, and they drop onto the return bar, whose two ends are the vss ports. The replica CS source has a metal2 strap of its own to the middle of the lower row's vss band, where the currents of n2 and p2 part, so no core current flows past it. The iref switch xpd_iref takes its 500 uA from the iref port on 1.55 um of metal3 and hands it to bias_node on 1 um of metal3 and metal4, about 3 ohm of wiring in series with the device's 25 ohm at ss_cold.
+Each side's vss bus collects one unit of each half (p1 and n2 on the left, n1 and p2 on the right), so both buses carry one side's current. The buses are metal2 and metal3 in parallel, and metal4 below the lower row, and they drop onto the return bar, whose two ends are the vss ports. The replica CS source has a metal2 strap of its own to the middle of the lower row's vss band, where the currents of n2 and p2 part, so no core current flows past it. The iref switch xpd_iref takes its 500 uA from the iref port on 1.55 um of metal3 and hands it to bias_node on 4.4 um of metal2 a half and 1 um of metal3 and metal4. Every DC drop in the mirror has at least 2 by 2 via cuts, and the drops onto bias_node 3 by 2.
 
 ### Electromigration
 
 The kit's standard-cell technology LEF (sky130_fd_sc_hd__nom.tlef) gives the DC average current at a junction temperature of 90 C: 2.8 mA/um for met1 and met2, 6.8 mA/um for met3 and met4, 0.29 mA a via1 cut and 0.48 mA a via2 or via3 cut. The straps must hold at 125 C. By Black's law the median time to failure scales as J^-n exp(Ea/kT), so with n = 2 the current density that keeps the 90 C lifetime at 125 C is exp((Ea/2k)(1/398.15 K - 1/363.15 K)) of the 90 C figure: 0.374 for an activation energy of 0.7 eV and 0.282 for 0.9 eV. The straps are sized to 0.282, so they hold for either: 0.79 mA/um for met1 and met2, 1.92 mA/um for met3 and met4, 0.082 mA a via1 cut and 0.136 mA a via2 or via3 cut.
 
-The currents come from `signoff sim signoff/nipdrive.toml compress --corner ff_cold --samples 0 -j 1 --schematic` on the circuit at f750f58, ff_cold (1.89 V, -40 C) being the corner with the most current. At its operating point each side carries 5.34 mA and the mirror 0.20 mA. At P1dB it gives pdc_mw 30.54, which is 15.67 mA into vdd and 0.48 mA into iref, so each side averages 7.74 mA. A unit carries half of its side. Via counts are those of the built GDS. The margin is the allowance at 125 C over the P1dB current, less one.
+The P1dB currents come from the compress bench on the extracted core at ff, 1.89 V, 125 C (the package's compress.measure on a kit.standalone set-up of that corner with the merged netlist, run once at 76687b7 and not a recorded target, because the case lies outside the five corners), which draws the most current of the 125 C cases run: pdc_mw 31.34, or 16.58 mA into vdd and iref, so each side averages 7.95 mA at P1dB. ss at 1.89 V and 125 C gives 7.88 mA a side and ss_hot 7.36 mA. The cold corners draw more (9.0 mA a side at ss_cold_hv and 8.6 mA at tt in the models configuration's run at 5230c01), but at -40 and 27 C the allowance is tens of times the 125 C one, so the table holds the hot case. Idle currents are those of ff_cold, 5.34 mA a side and 0.20 mA in the mirror, which also bounds each mirror branch. A unit carries half of its side, and a strip the current of its two fingers. The margin is the allowance at 125 C over the P1dB current, less one. The table is printed by `python3 -m nipdrive.gdscheck --markdown` from the built GDS and layout/straps.csv, and the n side's paths are the mirror images of the p side's.
 
-| Strap | Metal | Width | Vias | Idle | P1dB | Allowance at 125 C | Margin |
-|---|---|---|---|---|---|---|---|
-| CG drain to the drain port | met2 band, met3 to the edge | 3.2 um, 16.1 um | 144 via1, 120 via2 | 5.34 mA | 7.74 mA | 11.8 mA (vias) | +52% |
-| CG source band | met2 and met3 | 3.2 um each | 153 via1, 128 via2 | 5.34 mA | 7.74 mA | 8.68 mA | +12% |
-| CG source onto the upper unit's drain band | met3 | 4.2 um | | 2.67 mA | 3.87 mA | 8.01 mA | +107% |
-| CG source to the lower unit: feed, lane and trunk | met4, met4, met3 | 2.6 um each | 42 via3 at the CG row, 36 at the trunk | 2.67 mA | 3.87 mA | 4.88 mA (via3) | +26% |
-| CS unit drain band | met2 and met3 | 3.2 um each | 54 via1, 40 via2 | 2.67 mA | 3.87 mA | 4.43 mA (vias) | +14% |
-| CS unit vss band | met2 and met3 | 3.2 um each | 54 via1, 32 via2 | 2.67 mA | 3.87 mA | 4.34 mA (via2) | +12% |
-| Upper row vss to the bus | met3 | 3.2 um | | 2.67 mA | 3.87 mA | 6.15 mA | +59% |
-| Lower row vss to the bus | met4 | 3.2 um | 77 via3 a unit | 2.67 mA | 3.87 mA | 6.15 mA | +59% |
-| vss bus, each side | met2 and met3 | 2.9 and 3.9 um | via2 along it, 234 via3 to the bar | 5.34 mA | 7.74 mA | 9.78 mA | +26% |
-| Return bar to each vss port | met4 | 4.6 um | | 5.34 mA | 7.74 mA | 8.84 mA | +14% |
-| Replica CS source strap | met2 | 1.0 um | | 0.48 mA | 0.48 mA | 0.79 mA | +65% |
-| iref to xpd_iref's sources | met3 trunk, met2 bands | 1.55 um, 1.9 um a half | 3 via2 and 75 via1 a half | 0.48 mA | 0.48 mA | 0.41 mA a half (via2) | +69% |
-| xpd_iref's drains to bias_node | met3 trunk, met4 bus | 1.0 um each | 3 via2 a half, 4 via3 | 0.48 mA | 0.48 mA | 0.54 mA (via3) | +13% |
-| Mirror vdd bus | met2 | 2.0 um | | 0.20 mA | 0.20 mA | 1.58 mA | +690% |
+| Path | Metal and width | Via cuts | Idle | P1dB | Allowance at 125 C | Margin |
+|---|---|---|---|---|---|---|
+| CG drain to the drain port, p side | met3 15.62 um | 3 x 48 via1, 3 x 72 via2 | 5.34 mA | 7.95 mA | 11.8 mA (via1) | +49% |
+| CG source to its metal4 plate, p side | met4 8.49 um | 3 x 51 via1, 3 x 24 via2, 3 x 24 via3 | 5.34 mA | 7.95 mA | 9.79 mA (via2) | +23% |
+| CG source onto the upper CS unit's drain plate, p side | met4 4.17 um |  | 2.67 mA | 3.98 mA | 8.01 mA (drop) | +101% |
+| Upper CS unit drain, p side |  | 3 x 12 via3, 3 x 12 via2, 3 x 21 via1 | 2.67 mA | 3.98 mA | 4.9 mA (via3) | +23% |
+| Upper CS unit vss, p side | met3 7.30 um | 3 x 18 via1, 3 x 22 via2 | 2.67 mA | 3.98 mA | 4.43 mA (via1) | +11% |
+| CG source to the lower CS unit, p side | 2 x met4 2.60 um, met3 2.60 um, met3 7.30 um | 36 via3 | 2.67 mA | 3.98 mA | 4.9 mA (via3 at the trunk) | +23% |
+| Lower CS unit drain, p side |  | 3 x 22 via2, 3 x 21 via1 | 2.67 mA | 3.98 mA | 5.17 mA (via1) | +30% |
+| Lower CS unit vss, p side | met4 8.57 um | 3 x 18 via1, 3 x 12 via2, 3 x 12 via3 | 2.67 mA | 3.98 mA | 4.43 mA (via1) | +11% |
+| vss bus, p side | met2 2.90 um, met3 3.90 um | 234 via3 | 5.34 mA | 7.95 mA | 9.78 mA (bus) | +23% |
+| Return bar to the vss port, p side | met4 4.60 um |  | 5.34 mA | 7.95 mA | 8.83 mA (met4) | +11% |
+| CS drain strip, two fingers, p side | met1 0.23 um (1.48 um past via1) |  | 0.485 mA | 0.723 mA | 0.921 mA (strip) | +27% |
+| CS vss strip, two fingers, p side | met1 0.23 um (1.48 um past via1) |  | 0.485 mA | 0.723 mA | 0.921 mA (strip) | +27% |
+| CG drain strip, two fingers, p side | met1 0.23 um (1.48 um past via1) |  | 0.334 mA | 0.497 mA | 0.921 mA (strip) | +85% |
+| CG source strip, two fingers, p side | met1 0.23 um (1.48 um past via1) |  | 0.334 mA | 0.497 mA | 0.921 mA (strip) | +85% |
+| CG drain to the drain port, n side | met3 15.62 um | 3 x 48 via1, 3 x 72 via2 | 5.34 mA | 7.95 mA | 11.8 mA (via1) | +49% |
+| CG source to its metal4 plate, n side | met4 8.49 um | 3 x 51 via1, 3 x 24 via2, 3 x 24 via3 | 5.34 mA | 7.95 mA | 9.79 mA (via2) | +23% |
+| CG source onto the upper CS unit's drain plate, n side | met4 4.17 um |  | 2.67 mA | 3.98 mA | 8.01 mA (drop) | +101% |
+| Upper CS unit drain, n side |  | 3 x 12 via3, 3 x 12 via2, 3 x 21 via1 | 2.67 mA | 3.98 mA | 4.9 mA (via3) | +23% |
+| Upper CS unit vss, n side | met3 7.30 um | 3 x 18 via1, 3 x 22 via2 | 2.67 mA | 3.98 mA | 4.43 mA (via1) | +11% |
+| CG source to the lower CS unit, n side | 2 x met4 2.60 um, met3 2.60 um, met3 7.30 um | 36 via3 | 2.67 mA | 3.98 mA | 4.9 mA (via3 at the trunk) | +23% |
+| Lower CS unit drain, n side |  | 3 x 22 via2, 3 x 21 via1 | 2.67 mA | 3.98 mA | 5.17 mA (via1) | +30% |
+| Lower CS unit vss, n side | met4 8.57 um | 3 x 18 via1, 3 x 12 via2, 3 x 12 via3 | 2.67 mA | 3.98 mA | 4.43 mA (via1) | +11% |
+| vss bus, n side | met2 2.90 um, met3 3.90 um | 234 via3 | 5.34 mA | 7.95 mA | 9.78 mA (bus) | +23% |
+| Return bar to the vss port, n side | met4 4.60 um |  | 5.34 mA | 7.95 mA | 8.83 mA (met4) | +11% |
+| CS drain strip, two fingers, n side | met1 0.23 um (1.48 um past via1) |  | 0.485 mA | 0.723 mA | 0.921 mA (strip) | +27% |
+| CS vss strip, two fingers, n side | met1 0.23 um (1.48 um past via1) |  | 0.485 mA | 0.723 mA | 0.921 mA (strip) | +27% |
+| CG drain strip, two fingers, n side | met1 0.23 um (1.48 um past via1) |  | 0.334 mA | 0.497 mA | 0.921 mA (strip) | +85% |
+| CG source strip, two fingers, n side | met1 0.23 um (1.48 um past via1) |  | 0.334 mA | 0.497 mA | 0.921 mA (strip) | +85% |
+| Replica CS drain strip, two fingers | met1 0.23 um (1.48 um past via1) |  | 0.48 mA | 0.48 mA | 0.921 mA (strip) | +92% |
+| Replica CS source strip, one finger | met1 0.23 um (1.48 um past via1) |  | 0.24 mA | 0.24 mA | 0.921 mA (strip) | +284% |
+| Replica CG drain strip, two fingers | met1 0.23 um (4.40 um past via1) |  | 0.24 mA | 0.24 mA | 0.31 mA (strip) | +29% |
+| Replica CG source strip, two fingers | met1 0.23 um (4.39 um past via1) |  | 0.24 mA | 0.24 mA | 0.31 mA (strip) | +29% |
+| Replica CS drain to the rep_source trunk | met3 0.50 um | 9 via1, 3 x 4 via2 | 0.48 mA | 0.48 mA | 0.738 mA (via1) | +54% |
+| Replica CS source to the lower row's vss plate | met2 0.75 um, 3 x met2 1.00 um | 3 x 6 via1 | 0.48 mA | 0.48 mA | 0.593 mA (spine) | +23% |
+| Replica CG source to the rep_source trunk |  | 27 via1, 10 via2 | 0.48 mA | 0.48 mA | 1.36 mA (via2) | +183% |
+| Replica CG drain to bias_node | met2 1.60 um | 18 via1, 6 via2, 6 via3 | 0.48 mA | 0.48 mA | 0.816 mA (via2) | +70% |
+| bias_node bus | met4 1.00 um |  | 0.48 mA | 0.48 mA | 1.92 mA (met4) | +300% |
+| iref to xpd_iref's sources | met3 1.55 um, 2 x met2 4.40 um | 2 x 27 via2, 2 x 195 via1 | 0.48 mA | 0.48 mA | 2.98 mA (trunk) | +520% |
+| xpd_iref's drains to bias_node | 2 x met2 4.40 um, met3 1.00 um | 2 x 182 via1, 2 x 18 via2, 6 via3 | 0.48 mA | 0.48 mA | 0.816 mA (via3) | +70% |
+| Mirror vdd bus | met2 2.00 um |  | 0.2 mA | 0.2 mA | 1.58 mA (met2) | +690% |
+| Follower drain | met2 2.00 um | 33 via1 | 0.2 mA | 0.2 mA | 1.58 mA (strap) | +690% |
+| Follower source to the follow bus | met2 0.60 um | 33 via1, 4 via2, 4 via3 | 0.2 mA | 0.2 mA | 0.474 mA (strap) | +137% |
+| follow bus | met4 1.00 um |  | 0.2 mA | 0.2 mA | 1.92 mA (met4) | +860% |
+| Sink, follow end | met2 0.60 um | 4 via3, 4 via2 | 0.2 mA | 0.2 mA | 0.474 mA (strap) | +137% |
+| Sink, vss end | met3 1.10 um | 4 via2 | 0.2 mA | 0.2 mA | 0.544 mA (via2) | +172% |
+| Tracking sink drain |  | 4 via2, 4 via3, 37 via1 | 0.2 mA | 0.2 mA | 0.544 mA (via2) | +172% |
+| Tracking sink source to the MIM bottom plate | met2 0.60 um | 37 via1, 6 via2 | 0.2 mA | 0.2 mA | 0.474 mA (strap) | +137% |
+| MIM bottom plate to the left vss bus |  | 8 via2 | 0.2 mA | 0.2 mA | 1.09 mA (via2) | +444% |
+| CG copy drain |  | 4 via1 | 0.2 mA | 0.2 mA | 0.328 mA (via1) | +64% |
+| CG copy source to the track line |  | 5 via1, 4 via2 | 0.2 mA | 0.2 mA | 0.41 mA (via1) | +105% |
+| Track line | met3 1.00 um | 2 x 4 via2 | 0.2 mA | 0.2 mA | 0.544 mA (via2 to the tracking gate) | +172% |
 
 ## Blocks
 
