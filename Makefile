@@ -129,6 +129,11 @@ JOBS ?= 3
 loadpull: extract
 	$(PYTHON) -m nipdrive.loadpull --corners ff_cold ss_cold ss_cold_hv -j $(JOBS)
 
+# Record the same loads at the rated input with enable low, on the extracted core
+.PHONY: loadpull-off
+loadpull-off: extract
+	$(PYTHON) -m nipdrive.loadpull --enable-low --corners ff_cold ss_cold ss_cold_hv -j $(JOBS)
+
 # Rate the input again from the load-mismatch record, without simulating
 .PHONY: loadpull-rating
 loadpull-rating:

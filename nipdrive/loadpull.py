@@ -30,6 +30,8 @@ RECORD_S = 25 / CENTRE_HZ
 DATASHEET = "doc/datasheet.md"
 OUTPUT = "doc/data/loadpull.csv"
 RATING_OUTPUT = "doc/data/loadpull_rating.csv"
+OFF_OUTPUT = "doc/data/loadpull_off.csv"
+ENABLE_LINE = re.compile(r"^renable\s+sup\s+enable\s+1k\s*$", re.M | re.I)
 LOAD_LINE = re.compile(r"^rload\s+rf_out\s+0\s+50\s*$", re.M | re.I)
 RATED_LINE = re.compile(r"^\|\s*Available input power at rf_in\s*\|\s*(-?\d+(?:\.\d+)?)\s*dBm\s*\|", re.M)
 COLUMNS = ("corner", "vswr", "phase_deg", "load_real_ohm", "load_imag_ohm", "line_ps", "drive", "available_dbm", "output_dbm",
@@ -106,15 +108,25 @@ def with_load(deck, load):
     return text
 
 
+def with_enable_low(deck):
+    """The tone bench with enable pulled to vss through the register's 1 kohm instead of held high."""
+    text, count = ENABLE_LINE.subn("* Hold enable low, the IP in power-down\nrenable 0 enable 1k", deck)
+    if count != 1:
+        raise MeasurementError(f"the tone bench has {count} lines 'renable sup enable 1k', not one")
+    return text
+
+
 class LoadBench(ToneBench):
     watched = (*ToneBench.watched, "v(load_end)")
 
-    def __init__(self, setup, name, load, saves=()):
+    def __init__(self, setup, name, load, saves=(), enable_low=False):
         self.load = load
+        self.enable_low = enable_low
         super().__init__(setup, name, CENTRE_HZ, CENTRE_HZ, saves)
 
     def deck_text(self, f1, f2):
-        return with_load(super().deck_text(f1, f2), self.load)
+        text = with_load(super().deck_text(f1, f2), self.load)
+        return with_enable_low(text) if self.enable_low else text
 
 
 def rated_input(root):
@@ -223,6 +235,17 @@ def mismatched(setup, load, drives, limit):
         rows += [failed({"corner": setup.corner, **load.columns(), "drive": drive, "available_dbm": level}, error)
                  for drive, level in drives if drive not in done]
     return rows
+
+
+def powered_down(setup, load, rated, limit):
+    """The row of one load at the rated input with enable low."""
+    setup = worker_setup(setup, f"off_vswr{load.vswr:g}_step{load.step}")
+    try:
+        devices, nodes = watched(setup)
+        with LoadBench(setup, "loadpull", load, nodes, enable_low=True) as bench:
+            return [drive_row(setup, bench, devices, rated, "rated, enable low", load, limit)]
+    except records.CASE_ERRORS as error:
+        return [failed({"corner": setup.corner, **load.columns(), "drive": "rated, enable low", "available_dbm": rated}, error)]
 
 
 def bisect(setup, load, known, rated, limit):
@@ -414,6 +437,17 @@ def from_record(path):
     return rows, found[0] if found else "circuit of no known commit"
 
 
+def simulate_off(root, options, limit, rated):
+    """Every load at the rated input with enable low, in a pool of options.jobs workers."""
+    text = kit.netlist_text(root, options.view)
+    setups = {corner: kit.standalone("loadpull", corner, root=root, netlist=text, view=options.view) for corner in options.corners}
+    loads = [Load(CIRCLES[name], step) for name in options.circles for step in options.steps]
+    say(f"loadpull: enable low, {len(options.corners)} corners, {len(loads)} loads, rated input {rated:g} dBm, {options.jobs} runs at once")
+    with ProcessPoolExecutor(max(1, options.jobs)) as pool:
+        jobs = [(powered_down, (setups[corner], load, rated, limit)) for corner in options.corners for load in loads]
+        return [row for found in run_all(pool, jobs) for row in found]
+
+
 def simulate(root, options, limit, rated):
     """Every case of the record, in a pool of options.jobs workers."""
     text = kit.netlist_text(root, options.view)
@@ -478,7 +512,13 @@ def main(argv=None):
     parser.add_argument("--output", default=OUTPUT)
     parser.add_argument("--rating-output", default=RATING_OUTPUT)
     parser.add_argument("--from-record", action="store_true", help="rate from the record at --output without simulating")
+    parser.add_argument("--enable-low", action="store_true",
+                        help=f"run every load at the rated input with enable low instead, into --output (default {OFF_OUTPUT})")
     options = parser.parse_args(argv)
+    if options.enable_low and options.from_record:
+        parser.error("--enable-low simulates, so it can't be given with --from-record")
+    if options.enable_low and options.output == OUTPUT:
+        options.output = OFF_OUTPUT
     options.steps = sorted(set(options.steps))
     circles = [CIRCLES[name] for name in options.circles]
     started = time.monotonic()
@@ -487,6 +527,21 @@ def main(argv=None):
         limit = vds_limit(root)
         rated = rated_input(root)
         view = "extracted core" if options.view == "extracted" else "schematic transistors"
+        if options.enable_low:
+            circuit = records.revision(root)
+            rows = simulate_off(root, options, limit, rated)
+            command = (f"make loadpull-off (python3 -m nipdrive.loadpull --enable-low --corners {' '.join(options.corners)} "
+                       f"--circles {' '.join(options.circles)} --view {options.view} -j {options.jobs})")
+            records.write(root / options.output, command, COLUMNS, rows,
+                          "enable held low through 1 kohm, the rated input at every load, peaks of the amplifier's devices over each "
+                          f"whole run of {1e9 * (ToneBench.settle + RECORD_S):.1f} ns", circuit, view=view)
+            worst = max((row for row in rows if row["status"] == "ok"), key=worst_peak, default=None)
+            if worst is not None:
+                say(f"loadpull: enable low, largest peak {worst_peak(worst):.4f} V, {worst['corner']} "
+                    f"{circle_name(worst['vswr'])} at {worst['phase_deg']:g} degrees on {worst['vds_device']}")
+            if worst is None or any(row["status"] != "ok" for row in rows):
+                fail("loadpull: some cases failed, see the record")
+            return
         if options.from_record:
             rows, circuit = from_record(root / options.output)
             command = f"make loadpull-rating (python3 -m nipdrive.loadpull --from-record), from {options.output}"

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import pytest
 
@@ -46,6 +47,17 @@ def test_the_load_replaces_the_bench_resistor():
     assert "rload load_end 0 1e+09" in loadpull.with_load(deck, loadpull.Load(math.inf, 8))
     with pytest.raises(MeasurementError, match="not one"):
         loadpull.with_load("* bench\nrload rf_out 0 75\n", loadpull.Load(2.0, 1))
+
+
+def test_enable_low_pulls_the_register_line_to_vss():
+    deck = (pathlib.Path(__file__).parents[1] / "benches" / "tone_bench.sp").read_text()
+
+    text = loadpull.with_enable_low(deck)
+
+    assert "renable sup enable 1k" not in text
+    assert "renable 0 enable 1k" in text
+    with pytest.raises(MeasurementError, match="not one"):
+        loadpull.with_enable_low("* bench\nrenable vdd enable 1k\n")
 
 
 def test_rated_input_comes_from_the_datasheet(tmp_path):
