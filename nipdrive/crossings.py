@@ -101,12 +101,19 @@ def deck_text(text, setup):
     return "\n".join([lines[0], setup.includes(), *body]) + "\n"
 
 
-def post_figures(command, raw, setup, timeout):
-    """Run a post command on the deck's raw file and return its figures."""
+def post_figures(command, raws, setup, timeout):
+    """Run a post command on the deck's run and return its figures.
+
+    A deck with one raw file hands its path to the command. One that writes
+    several leaves the command to find them in SIGNOFF_DIR, with the supply in
+    SIGNOFF_VDD, as signoff sets them.
+    """
     words = shlex.split(command)
     if words[0] in ("python3", "python"):
         words[0] = sys.executable
-    done = subprocess.run([*words, str(raw)], cwd=setup.root, env=setup.environment, capture_output=True, text=True, timeout=timeout)
+    arguments = [str(raws[0])] if len(raws) == 1 else []
+    environment = setup.environment | {"SIGNOFF_DIR": str(setup.folder), "SIGNOFF_VDD": f"{setup.vdd:g}"}
+    done = subprocess.run([*words, *arguments], cwd=setup.root, env=environment, capture_output=True, text=True, timeout=timeout)
     (setup.folder / "post.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise MeasurementError(f"{command} exited with {done.returncode}: {done.stderr.strip()[-200:]}")
@@ -122,9 +129,9 @@ def run_bench(setup, bench, deck, post, timeout=1800):
     found = figures(log)
     if post:
         raws = re.findall(r"^write\s+(\S+\.raw)", deck.read_text(), re.M)
-        if len(raws) != 1:
-            raise ValueError(f"{deck.name} has a post command but writes {len(raws)} raw files")
-        found |= post_figures(post, setup.folder / raws[0], setup, timeout)
+        if not raws:
+            raise ValueError(f"{deck.name} has a post command but writes no raw file")
+        found |= post_figures(post, [setup.folder / name for name in raws], setup, timeout)
     if not found:
         raise MeasurementError(f"{bench} printed no figure (see {setup.folder / 'run.log'})")
     say(f"crossings: {setup.corner} {bench}, {len(found)} figures in {time.monotonic() - started:.0f} s")

@@ -154,9 +154,18 @@ def check_power(plot, start, stop, wanted, run):
 
 
 def devices(folder):
-    """Every MOS of the simulated netlist, core, dummies and bench mirror included, from signoff's own deck."""
+    """Every MOS of the simulated netlist, core, dummies and bench mirror included, from the run's own deck.
+
+    The upper levels come from the files that the deck includes beside its
+    cells, because a deck run outside signoff includes them rather than
+    holding them.
+    """
     deck = re.sub(r"(?ims)^\.control\b.*?^\.endc\b", "", (folder / DECK).read_text())
-    found = netlist.transistors([(folder / CELLS).read_text(), deck])
+    included = [Path(name) for name in re.findall(r'^\.include\s+"?([^"\s]+)"?', deck, re.M | re.I)]
+    kit_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
+    upper = [path.read_text() for path in included
+             if path.name not in ("header.spice", CELLS) and path.is_file() and not path.resolve().is_relative_to(kit_root)]
+    found = netlist.transistors([(folder / CELLS).read_text(), *upper, deck])
     if not found:
         raise MeasurementError(f"no transistor found in {folder / CELLS} and {folder / DECK}")
     return found

@@ -130,3 +130,22 @@ def test_cut_record_fails(tmp_path, write_raw):
     with pytest.raises(SystemExit) as stop:
         powerdown.main([str(path.parent), "--vdd", "1.8"])
     assert stop.value.code == 1
+
+
+def test_devices_follow_the_upper_levels_that_the_deck_includes(tmp_path):
+    upper = tmp_path / "top.spice"
+    upper.write_text(".subckt top a b\nxcore a b core\n.ends top\n")
+    (tmp_path / "cells.spice").write_text(".subckt core d s\nxm d d s s sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends core\n")
+    (tmp_path / "run.sp").write_text(f'* bench\n.include "{upper}"\nxdut n1 0 top\n.end\n')
+
+    found = powerdown.devices(tmp_path)
+
+    assert [device.path for device in found] == ["xdut.xcore.xm"]
+
+
+def test_devices_without_the_upper_level_fail(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt core d s\nxm d d s s sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends core\n")
+    (tmp_path / "run.sp").write_text('* bench\n.include "missing.spice"\nxdut n1 0 top\n.end\n')
+
+    with pytest.raises(Exception, match="top"):
+        powerdown.devices(tmp_path)
