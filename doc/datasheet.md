@@ -36,14 +36,27 @@ The pins are those of subcircuit `nipdrive` in circuit/nipdrive.spice, in this o
 | Parameter | Rating |
 |---|---|
 | Available input power at rf_in | -3.43 dBm |
-| Available input power at rf_in, load within 2:1 VSWR | -7.80 dBm |
-| Available input power at rf_in, load within 3:1 VSWR | -9.68 dBm |
+| Available input power at rf_in, load within 2:1 VSWR | -7.71 dBm |
+| Available input power at rf_in, load within 3:1 VSWR | -9.62 dBm |
+| Available input power at rf_in, any load (open and short included) | -13.43 dBm |
+| Available input power at rf_in, enable low, any load on the 2:1, 3:1 and open circles | -3.43 dBm |
 | Supply vdd | 1.71 to 1.89 V |
 | Temperature | -40 to 125 C |
 
-The input rating comes from doc/data/overdrive_limit.csv, made by `make overdrive` on schematic transistors (circuit at 8c309d2, and circuit/ and benches/ have not changed since). That run drives the amplifier from its P1dB input to 10 dB past it in 2 dB steps at ff_cold, ss_cold and ss_cold_hv and records the peak V_DS of every device. -3.43 dBm is the input at which the ss_cold CG reaches the 1.98 V of the vds_peak row, interpolated linearly between the last step within it (-3.71 dBm, 1.951 V) and the next (-1.71 dBm, 2.153 V). The largest step that kept every device within 1.98 V at all three corners was -4.38 dBm (ss_cold_hv). The sweep has not been run on the extracted core, but the load-mismatch run below drives the extracted core at the rated input into 50 ohm at the same three corners, and every V_DS stays within 1.98 V there (1.955 V at most, the ss_cold CG).
+The input rating comes from doc/data/overdrive_limit.csv, made by `make overdrive` on schematic transistors from a clean tree (its first line names the commit). That run drives the amplifier from its P1dB input to 10 dB past it in 2 dB steps at ff_cold, ss_cold and ss_cold_hv and records the peak V_DS of every device. The rating is the input at which the first device reaches the 1.98 V of the vds_peak row, interpolated linearly between the last step within it and the next. The load-mismatch run below drives the extracted core at the rated input into 50 ohm at the same three corners, and every V_DS stays within 1.98 V there (1.921 V at most, ff_cold).
 
-The first input rating holds into 50 ohm only. A mismatched load raises the CG's drain swing, so the input is derated for the load: at most -7.80 dBm of available input into any load within 2:1 VSWR and -9.68 dBm within 3:1, 4.38 and 6.25 dB below the 50 ohm rating. Both figures come from `make loadpull` (doc/data/loadpull.csv and doc/data/loadpull_rating.csv) on the extracted core at ff_cold, ss_cold and ss_cold_hv, circuit at 3dc9741, whose layout is the one signed off. It places eight loads on each circle (a lossless 50 ohm line of swept length ahead of 100 or 150 ohm), drives each corner's P1dB input and the rated input, and halves the drive four times at the worst phase of each circle. Each derated figure is the highest drive that kept every device's V_DS within 1.98 V at all three corners (ss_cold, its CG, sets both), so it is conservative by at most the last halving step of 0.62 dB. The worst phase lies on the high-impedance side of each circle, 0 to 45 degrees. At the rated input the CG reaches 2.299 V into 2:1 and 2.444 V into 3:1. That run held enable at the chip's own vdd, so the copy-load switch, whose gate is on enable, took the supply's 2f0 ripple (1.986 V of V_GD at ff_cold into 50 ohm). The testbenches now drive enable from a register on its own supply, as your SoC will, and the powerdown bench's on state at the rated input then puts at most 1.930 V of V_GD on any device (ff_cold, CI run on 06d9458). The V_DS peaks, which the rating uses, belong to the CG and do not depend on it.
+The first input rating holds into 50 ohm only. A mismatched load raises the drain swing of the CG pair, so you must derate the available input for the worst load that the PA's input can present. The table gives the largest available input that keeps every device's V_DS and V_GD within 1.98 V at ff_cold, ss_cold and ss_cold_hv, and the least output power that the amplifier delivers into 50 ohm at that input over the three corners.
+
+| Load at rf_out | Largest available input | Output into 50 ohm there | Set by |
+|---|---|---|---|
+| 50 ohm | -3.43 dBm | 10.50 dBm | the 50 ohm rating above |
+| Within 2:1 VSWR | -7.71 dBm | 6.75 dBm | ss_cold, 45 degrees |
+| Within 3:1 VSWR | -9.62 dBm | 5.01 dBm | ss_cold, 45 degrees |
+| Any load, open and short included | -13.43 dBm | 1.41 dBm | ss_cold_hv, the open load |
+
+A PA that is switched off first, or whose supply falls, presents an open load to rf_out. At the rated input an open load puts 2.81 V on the CG (ss_cold_hv). Before the PA's input can go reflective, lower the drive at rf_in to the figure for any load, or pull enable low, and restore them only after the PA is on and matched again. With enable low, every load on the 2:1, 3:1 and open circles at the rated input leaves every device at the supply or below (1.890 V at most, ss_cold_hv, which is its vdd).
+
+The figures come from `make loadpull` (doc/data/loadpull.csv and doc/data/loadpull_rating.csv) and `make loadpull-off` (doc/data/loadpull_off.csv), both on the extracted core at ff_cold, ss_cold and ss_cold_hv from a clean tree, with enable driven from the bench source as a register on its own supply would drive it. Each places eight loads on each of the 2:1, 3:1 and open circles (a lossless 50 ohm line of swept length ahead of 100 ohm, 150 ohm or an open end). `make loadpull` drives each corner's P1dB input and the rated input, bisects the drive four times at the worst phase of each circle, and runs 50 ohm at each derated input for the output column. Each derated figure is the highest drive run that kept every device within 1.98 V at all three corners, so it is conservative by at most the bisection's last step. Interpolated between the last drives within and beyond the limit, the limits lie at -7.45, -9.55 and -13.00 dBm.
 
 No rating beyond the operating range has been simulated for the supply or the temperature, so both ratings are the operating range.
 

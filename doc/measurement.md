@@ -81,40 +81,41 @@ Each corner first finds its 50 ohm P1dB drive with the compress bench's secant s
 
 The mismatched runs last 30.3 ns (20 ns of settling and 25 cycles), with the peaks taken over the whole run, to keep the 130 runs to about an hour and a half on three cores. The row `p1db short` repeats each corner's 50 ohm P1dB drive on that record beside the search's own 70.0 ns run, so that the two records can be compared. The line gets `rel=100 abs=100`, which stops it from setting a breakpoint at every slope change of its delayed wave. With the defaults, the 2:1 load at 0 degrees stopped ngspice at 5.3 ns with a timestep too small, and the fixed 1 ps step holds the accuracy without those breakpoints.
 
-The run recorded in doc/data/loadpull.csv was made by `make loadpull` on the extracted core of the circuit at 3dc9741, which has the enable pin, before the open circle was added. It took 14849 s of CPU and 85 minutes of wall time with three runs at once. The table gives the worst peak of each circle over its eight phases, with its device and phase, and the range of power delivered to the resistor. CG means one finger of the CG pair (xdut.xcore.x0 on the n side, x6 on the p side). The enable inverter pfet is xdut.xcore.x23 (xinv_p of circuit/mirror.spice) and the copy-load switch is x126 (xpd_copy).
+The run recorded in doc/data/loadpull.csv was made by `make loadpull` on the extracted core (the merged netlist that signoff simulates) from a clean tree, with enable driven from the bench source. It took 3115 s of CPU and 32 minutes of wall time with three runs at once. The table gives the worst peak of each circle over its eight phases, with its device and phase, and the range of power delivered to the resistor. On the open circle that power is nil, because the resistor is the 1 Gohm that holds the open end. The CG is the CG pair of one side (xdut.xcore.x0 on the n side, x5 on the p side of the merged netlist), and the enable inverter pfet is x22 (xinv_p of circuit/mirror.spice).
 
-| Corner | Load | Drive | Available input | Output power | Peak V_DS | Peak V_GD |
-|---|---|---|---|---|---|---|
-| ff_cold | 50 ohm | P1dB | -7.39 dBm | 8.23 dBm | 1.909 V, enable inverter pfet | 1.934 V, copy-load switch |
-| ff_cold | 50 ohm | rated | -3.43 dBm | 11.28 dBm | 1.925 V, enable inverter pfet | 1.986 V, copy-load switch |
-| ff_cold | 2:1 | P1dB | -7.39 dBm | 6.91 to 8.47 dBm | 1.916 V, enable inverter pfet at 180 degrees | 1.946 V, copy-load switch at 180 degrees |
-| ff_cold | 2:1 | rated | -3.43 dBm | 10.08 to 11.37 dBm | 2.198 V, CG, n side at 0 degrees | 2.003 V, copy-load switch at 180 degrees |
-| ff_cold | 3:1 | P1dB | -7.39 dBm | 5.79 to 8.03 dBm | 2.042 V, CG, n side at 0 degrees | 1.953 V, copy-load switch at 180 degrees |
-| ff_cold | 3:1 | rated | -3.43 dBm | 8.94 to 10.87 dBm | 2.342 V, CG, n side at 0 degrees | 2.013 V, copy-load switch at 180 degrees |
-| ss_cold | 50 ohm | P1dB | -5.71 dBm | 9.25 dBm | 1.760 V, CG, n side | 1.782 V, copy-load switch |
-| ss_cold | 50 ohm | rated | -3.43 dBm | 10.92 dBm | 1.955 V, CG, n side | 1.825 V, copy-load switch |
-| ss_cold | 2:1 | P1dB | -5.71 dBm | 7.98 to 9.08 dBm | 2.132 V, CG, n side at 45 degrees | 1.791 V, copy-load switch at 270 degrees |
-| ss_cold | 2:1 | rated | -3.43 dBm | 9.96 to 10.55 dBm | 2.299 V, CG, n side at 45 degrees | 1.831 V, copy-load switch at 270 degrees |
-| ss_cold | 3:1 | P1dB | -5.71 dBm | 6.85 to 8.30 dBm | 2.286 V, CG, n side at 45 degrees | 1.799 V, copy-load switch at 270 degrees |
-| ss_cold | 3:1 | rated | -3.43 dBm | 8.86 to 9.76 dBm | 2.435 V, CG, n side at 45 degrees | 1.839 V, copy-load switch at 270 degrees |
-| ss_cold_hv | 50 ohm | P1dB | -3.99 dBm | 10.00 dBm | 1.918 V, enable inverter pfet | 1.958 V, copy-load switch |
-| ss_cold_hv | 50 ohm | rated | -3.43 dBm | 10.46 dBm | 1.920 V, enable inverter pfet | 1.967 V, copy-load switch |
-| ss_cold_hv | 2:1 | P1dB | -3.99 dBm | 8.57 to 10.32 dBm | 2.248 V, CG, n side at 0 degrees | 1.971 V, copy-load switch at 180 degrees |
-| ss_cold_hv | 2:1 | rated | -3.43 dBm | 9.06 to 10.73 dBm | 2.290 V, CG, n side at 0 degrees | 1.980 V, copy-load switch at 180 degrees |
-| ss_cold_hv | 3:1 | P1dB | -3.99 dBm | 7.40 to 9.88 dBm | 2.413 V, CG, n side at 0 degrees | 1.978 V, copy-load switch at 180 degrees |
-| ss_cold_hv | 3:1 | rated | -3.43 dBm | 7.90 to 10.26 dBm | 2.444 V, CG, p side at 0 degrees | 1.987 V, copy-load switch at 180 degrees |
-
-Into 50 ohm every V_DS stays within 1.98 V at the rated input, the highest being the ss_cold CG at 1.955 V. On both circles the CG exceeds 1.98 V at the rated input at every corner, by up to 0.46 V at 3:1 (2.444 V at ss_cold_hv), and it does so already at the P1dB drive on every circle except 2:1 at ff_cold. The CG peaks on the high-impedance side of each circle, from 0 to 45 degrees (at 0 degrees the line repeats the bare 100 or 150 ohm), because its drain swing grows with the load while its gate sits at V_CG. The largest V_GD belongs to the devices whose gate sits on enable, which is held at vdd, and whose drain sits at vss, so they see the supply with its ripple. The ripple is largest near 180 degrees, where the 25 or 17 ohm load draws the most current.
-
-The rating comes from doc/data/loadpull_rating.csv, which `make loadpull` writes and `make loadpull-rating` writes again from the record alone. For each circle it takes the phase with the highest peak at the rated input and, at that phase, the highest input whose run kept every device within 1.98 V. The rating for any load is the least of these inputs over the 50 ohm load and the three circles, and the corner `every` takes the least over corners. Each entry gives the output power into 50 ohm at its input (`matched_output_dbm`, the least over corners for `every`), and an entry whose input has no 50 ohm run fails. A case that failed, or a circle with a phase missing, leaves its circle, its corner's `any` entry and the `every` entries unrated. It is given on V_DS alone, as the vds_peak row judges, and on the larger of V_DS and V_GD. On V_DS, the least input over the three corners is this.
-
-| Load | Worst phase at the rated input | Peak V_DS there | Largest input run within 1.98 V | Limit reached, interpolated | Set by |
+| Corner | Load | Drive | Output power | Peak V_DS | Peak V_GD |
 |---|---|---|---|---|---|
-| 50 ohm | | 1.955 V | -3.43 dBm (the rated input) | not reached | ss_cold CG |
-| 2:1 | 45 degrees | 2.299 V | -7.80 dBm | -7.60 dBm | ss_cold CG |
-| 3:1 | 45 degrees | 2.435 V | -9.68 dBm | -9.56 dBm | ss_cold CG |
+| ff_cold | 50 ohm | P1dB | 8.30 dBm | 1.907 V, enable inverter pfet | 1.902 V, enable inverter pfet |
+| ff_cold | 50 ohm | rated | 11.32 dBm | 1.921 V, enable inverter pfet | 1.913 V, enable inverter pfet |
+| ff_cold | 2:1 | rated | 10.12 to 11.36 dBm | 2.173 V, CG n at 0 degrees | 1.928 V, enable inverter pfet at 135 degrees |
+| ff_cold | 3:1 | rated | 8.98 to 10.85 dBm | 2.309 V, CG n at 0 degrees | 1.935 V, enable inverter pfet at 135 degrees |
+| ff_cold | open | rated | | 2.654 V, CG n at 0 degrees | 2.212 V, CG p at 0 degrees |
+| ss_cold | 50 ohm | P1dB | 9.18 dBm | 1.735 V, enable inverter pfet | 1.728 V, enable inverter pfet |
+| ss_cold | 50 ohm | rated | 10.92 dBm | 1.920 V, CG n | 1.744 V, enable inverter pfet |
+| ss_cold | 2:1 | rated | 9.97 to 10.49 dBm | 2.251 V, CG n at 45 degrees | 1.751 V, enable inverter pfet at 270 degrees |
+| ss_cold | 3:1 | rated | 8.85 to 9.69 dBm | 2.386 V, CG n at 45 degrees | 1.792 V, CG p at 0 degrees |
+| ss_cold | open | rated | | 2.765 V, CG p at 315 degrees | 2.194 V, CG n at 0 degrees |
+| ss_cold_hv | 50 ohm | P1dB | 10.10 dBm | 1.916 V, enable inverter pfet | 1.910 V, enable inverter pfet |
+| ss_cold_hv | 50 ohm | rated | 10.50 dBm | 1.918 V, enable inverter pfet | 1.912 V, enable inverter pfet |
+| ss_cold_hv | 2:1 | rated | 9.10 to 10.74 dBm | 2.291 V, CG n at 45 degrees | 1.926 V, enable inverter pfet at 90 degrees |
+| ss_cold_hv | 3:1 | rated | 7.93 to 10.25 dBm | 2.431 V, CG n at 45 degrees | 1.932 V, enable inverter pfet at 90 degrees |
+| ss_cold_hv | open | rated | | 2.810 V, CG n at 0 degrees | 2.181 V, CG n at 0 degrees |
 
-So the rated input of -3.43 dBm holds into 50 ohm only. Into a load of 2:1 the available input must stay at or below -7.80 dBm, and into 3:1 at or below -9.68 dBm (4.38 and 6.25 dB below the rating), both set by the ss_cold CG. The derated inputs are the highest drives that ran within the limit, so they are conservative by at most the last halving step of 0.62 dB (the limit is reached at -7.60 and -9.56 dBm by interpolation). Judged on V_DS and V_GD together, the copy-load switch's V_GD already reaches 1.986 V into 50 ohm at the rated input at ff_cold, which is the supply's own peak, so that rating is set by the supply ripple and not by the load. That run held enable at the chip's vdd through 1 kohm. The testbenches now drive enable from the bench source, as a register on its own supply would, which takes the ripple off enable. The V_DS peaks of the rating belong to the CG and do not depend on it, and the record was not run again.
+Into 50 ohm every device stays within 1.98 V at the rated input, the highest being the enable inverter pfet at 1.921 V (ff_cold), whose source sits on cg_ref with the supply's 2f0 ripple. On every mismatched circle the CG exceeds 1.98 V at the rated input at every corner, by up to 0.83 V into the open load (2.810 V at ss_cold_hv). The CG peaks on the high-impedance side of each circle, from 0 to 45 degrees (at 0 degrees the line repeats the bare 100 ohm, 150 ohm or open end), because its drain swing grows with the load while its gate sits at V_CG. The short, at 180 degrees on the open circle, stays within the limit.
+
+The rating comes from doc/data/loadpull_rating.csv, which `make loadpull` writes and `make loadpull-rating` writes again from the record alone. For each circle it takes the phase with the highest peak at the rated input and, at that phase, the highest input whose run kept every device within 1.98 V. The rating for any load is the least of these inputs over the 50 ohm load and the three circles, and the corner `every` takes the least over corners. Each entry gives the output power into 50 ohm at its input (`matched_output_dbm`, the least over corners for `every`), and an entry whose input has no 50 ohm run fails. A case that failed, or a circle with a phase missing, leaves its circle, its corner's `any` entry and the `every` entries unrated. It is given on V_DS alone, as the vds_peak row judges, and on the larger of V_DS and V_GD, which here agree. Over the three corners the least inputs are these.
+
+| Load | Worst phase at the rated input | Peak there | Largest input run within 1.98 V | Limit reached, interpolated | Output into 50 ohm there | Set by |
+|---|---|---|---|---|---|---|
+| 50 ohm | | 1.921 V | -3.43 dBm (the rated input) | not reached | 10.50 dBm | ff_cold, enable inverter pfet |
+| 2:1 | 45 degrees | 2.291 V | -7.71 dBm | -7.45 dBm | 6.75 dBm | ss_cold CG |
+| 3:1 | 45 degrees | 2.431 V | -9.62 dBm | -9.55 dBm | 5.01 dBm | ss_cold CG |
+| open circle | 0 degrees | 2.810 V | -13.43 dBm | -13.00 dBm | 1.41 dBm | ss_cold_hv CG |
+| any load | | 2.810 V | -13.43 dBm | -13.00 dBm | 1.41 dBm | ss_cold_hv CG, open |
+
+So the rated input of -3.43 dBm holds into 50 ohm only. The available input must stay at or below -7.71 dBm into a load within 2:1, -9.62 dBm within 3:1, and -13.43 dBm for any load. The derated inputs are the highest drives that ran within the limit, so they are conservative by at most the bisection's last step. The output column is the least over the three corners, each corner run into 50 ohm at the derated input.
+
+`make loadpull-off` runs the same 24 mismatched loads at the rated input with enable pulled low through the register's 1 kohm, at the same three corners (doc/data/loadpull_off.csv). The CS pair is then off, so no device rises above its supply: the largest peak is 1.890 V, the follower's V_DS at ss_cold_hv, which is vdd itself. Pulling enable low is therefore as safe as lowering the drive when the load can go reflective.
 
 ## Stability benches
 
@@ -201,6 +202,7 @@ The carrier, idle and kick decks end with `rusage time equations`, so each run p
 | `make merge-compare JOBS=3` | carrier, idle and kick at tt and 20 mismatch samples of idle and twotone at tt, on Magic's per-finger core and on the merged one, each in one `signoff sim` | doc/data/merge_compare.csv with CPU, circuit equations, every figure and the sample spreads of both |
 | `make cpu-compare JOBS=3` | every bench of the models configuration at each row's corners and samples on both netlists | doc/data/cpu_compare.csv with the runs and CPU of each bench and their total |
 | `make compress-compare` | both P1dB searches of the compress bench (secant and stepped) on the extracted core at tt and ss_cold_hv, in one run, two at a time | doc/data/compress_compare.csv with P1dB, the peaks, transients and CPU of each |
+| `make loadpull-off JOBS=3` | the same loads at the rated input with enable low, at ff_cold, ss_cold and ss_cold_hv on the extracted core | doc/data/loadpull_off.csv |
 | `make loadpull JOBS=3` | peak V_DS and V_GD of every device of the amplifier into loads on the 2:1, 3:1 and open circles (eight phases each) at ff_cold, ss_cold and ss_cold_hv on the extracted core, at each corner's P1dB drive and at the rated input, then the drive halved four times at the worst phase of each circle, then 50 ohm at each derated input | doc/data/loadpull.csv, and doc/data/loadpull_rating.csv with the largest input within 1.98 V for each circle and for any load, and the output into 50 ohm there |
 | `make power-sweep` | one 2.42 GHz tone at tt on schematic transistors from -30 dBm available in 2 dB steps, 0.5 dB steps from 0.3 to 1.5 dB of compression, up to 3 dB of compression, with P1dB interpolated | doc/data/power_sweep.csv |
 | `make datasheet` | runs `make touchstone`, then draws the datasheet's curves from the Touchstone files and the records, and writes the electrical characteristics table of doc/datasheet.md from doc/data/signoff_values.csv and doc/data/schematic_rows.csv. It fails, naming the record, when a record is missing or garbled | doc/datasheet/*.png, doc/datasheet.md |
