@@ -54,7 +54,7 @@ The first input rating holds into 50 ohm only. A mismatched load raises the drai
 | Within 3:1 VSWR | -9.62 dBm | 5.01 dBm | ss_cold, 45 degrees |
 | Any load, open and short included | -13.43 dBm | 1.41 dBm | ss_cold_hv, the open load |
 
-A PA that is switched off first, or whose supply falls, presents an open load to rf_out. At the rated input an open load puts 2.81 V on the CG (ss_cold_hv). Before the PA's input can go reflective, lower the drive at rf_in to the figure for any load, or pull enable low, and restore them only after the PA is on and matched again. With enable low, every load on the 2:1, 3:1 and open circles at the rated input leaves every device at the supply or below (1.890 V at most, ss_cold_hv, which is its vdd).
+A PA that is switched off first, or whose supply falls, presents an open load to rf_out. At the rated input an open load puts 2.81 V on the CG (ss_cold_hv). Before the PA's input can go reflective, lower the drive at rf_in to the figure for any load, or pull enable low, and restore them only after the PA is on and matched again. With enable low, every load on the 2:1, 3:1 and open circles at the rated input leaves every device at the supply or below (1.890 V at most, at ff_cold, which is its vdd).
 
 The figures come from `make loadpull` (doc/data/loadpull.csv and doc/data/loadpull_rating.csv) and `make loadpull-off` (doc/data/loadpull_off.csv), both on the extracted core at ff_cold, ss_cold and ss_cold_hv from a clean tree, with enable driven from the bench source as a register on its own supply would drive it. Each places eight loads on each of the 2:1, 3:1 and open circles (a lossless 50 ohm line of swept length ahead of 100 ohm, 150 ohm or an open end). `make loadpull` drives each corner's P1dB input and the rated input, bisects the drive four times at the worst phase of each circle, and runs 50 ohm at each derated input for the output column. Each derated figure is the highest drive run that kept every device within 1.98 V at all three corners, so it is conservative by at most the bisection's last step. Interpolated between the last drives within and beyond the limit, the limits lie at -7.45, -9.55 and -13.00 dBm.
 

@@ -115,7 +115,7 @@ The rating comes from doc/data/loadpull_rating.csv, which `make loadpull` writes
 
 So the rated input of -3.43 dBm holds into 50 ohm only. The available input must stay at or below -7.71 dBm into a load within 2:1, -9.62 dBm within 3:1, and -13.43 dBm for any load. The derated inputs are the highest drives that ran within the limit, so they are conservative by at most the bisection's last step. The output column is the least over the three corners, each corner run into 50 ohm at the derated input.
 
-`make loadpull-off` runs the same 24 mismatched loads at the rated input with enable pulled low through the register's 1 kohm, at the same three corners (doc/data/loadpull_off.csv). The CS pair is then off, so no device rises above its supply: the largest peak is 1.890 V, the follower's V_DS at ss_cold_hv, which is vdd itself. Pulling enable low is therefore as safe as lowering the drive when the load can go reflective.
+`make loadpull-off` runs the same 24 mismatched loads at the rated input with enable pulled low through the register's 1 kohm, at the same three corners (doc/data/loadpull_off.csv). The CS pair is then off, so no device rises above its supply: the largest peak is 1.890 V, the follower's V_DS at ff_cold, which is vdd itself. Pulling enable low is therefore as safe as lowering the drive when the load can go reflective.
 
 ## Stability benches
 
