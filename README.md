@@ -215,22 +215,31 @@ The iref pin sits 0.32 to 0.41 V below vdd at every corner when enabled (row ire
 
 ## Power-down
 
-With enable low, every branch of the IP opens, so an SoC can switch the driver off in receive while vdd and the reference stay on. A local inverter in mirror makes enable_b from enable. In power-down a 280 um pfet (xpd_iref, about 25 ohm at ss_cold) opens the path from the iref pin to bias_node, bias_node and cs_bias are pulled to vss so that the follower and the CS pair turn off, and an nfet at the foot of the tracking copy's load (xpd_copy) opens that load, whose device stays on because its gate is on cg_ref. The CG gates stay at V_CG. The inverter's pfet is 0.5 um wide and sits on cg_ref, the filtered supply, because on vdd it saw the 2f0 ripple of the output balun's centre tap at the rated input, and a stronger pull-up kicked bias_node on the falling edge (doc/failures.rst).
+With enable low, every branch of the IP opens, so an SoC can switch the driver off in receive while vdd and the reference stay on. A local inverter in mirror makes enable_b from enable. In power-down a 560 um pfet at L 0.25 um (xpd_iref) opens the path from the iref pin to bias_node, bias_node and cs_bias are pulled to vss so that the follower and the CS pair turn off, and an nfet at the foot of the tracking copy's load (xpd_copy) opens that load, whose device stays on because its gate is on cg_ref. The CG gates stay at V_CG. The inverter's pfet is 0.5 um wide and sits on cg_ref, the filtered supply, because on vdd it saw the 2f0 ripple of the output balun's centre tap at the rated input, and a stronger pull-up kicked bias_node on the falling edge (doc/failures.rst).
 
-The powerdown bench drives enable from a register through 1 kohm with 200 ps edges and holds these rows of the project's own at every corner. The figures are the worst over the five corners on the extracted core, from the CI run named under Results.
+xpd_iref is long because in power-down its gate (enable_b) sits at cg_ref and its source at the iref pin a few millivolts lower, so it is held off only by V_SG of about zero. At L 0.15 um it leaked 28.2 uA at ff, 1.89 V, 125 C on the schematic. At L 0.25 um and twice the width it keeps the iref headroom of the on state and leaks 1.48 uA there.
+
+The offstate bench holds enable low with the reference on and averages the current into the vdd and iref pins over the last 0.5 us of a 3 us run. Row off_current runs it at -40 and 125 C at every corner, so the fast, hot, high-supply case is in every sign-off. The powerdown bench drives enable from a register through 1 kohm with 200 ps edges and holds the edge and peak rows. The figures are those of the extracted core at every corner, from the CI run named under Results.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | ss_cold_hv |
 |---|---|---|---|---|---|---|
-| Off current, vdd and iref pins | at most 5 uA | 0.072 uA | 1.038 uA | 0.0009 uA | 0.0085 uA | 0.0010 uA |
+| Off current at -40 C, vdd and iref pins | at most 5 uA | 0.0099 uA | 0.0100 uA | 0.0100 uA | 0.0109 uA | 0.0100 uA |
+| Off current at 125 C, vdd and iref pins | at most 5 uA | 0.928 uA | 0.580 uA | 0.580 uA | 1.487 uA | 0.586 uA |
 | Turn-on | at most 1 us | 74.4 ns | 99.2 ns | 95.0 ns | 62.0 ns | 57.9 ns |
-| Turn-off | at most 1 us | 12.4 ns | 16.5 ns | 16.5 ns | 12.4 ns | 12.4 ns |
-| Peak V_DS | at most 1.98 V | 1.844 V | 1.753 V | 1.963 V | 1.940 V | 1.931 V |
-| Peak V_GD | at most 1.98 V | 1.867 V | 1.747 V | 1.755 V | 1.930 V | 1.923 V |
-| Peak V_GS | at most 1.98 V | 1.837 V | 1.747 V | 1.755 V | 1.930 V | 1.923 V |
+| Turn-off | at most 1 us | 20.7 ns | 24.8 ns | 24.8 ns | 16.5 ns | 20.7 ns |
+| Peak V_DS | at most 1.98 V | 1.842 V | 1.754 V | 1.925 V | 1.936 V | 1.931 V |
+| Peak V_GD | at most 1.98 V | 1.874 V | 1.747 V | 1.754 V | 1.929 V | 1.924 V |
+| Peak V_GS | at most 1.98 V | 1.836 V | 1.747 V | 1.754 V | 1.929 V | 1.924 V |
 
-On schematic transistors (`signoff sim signoff/nipdrive.toml powerdown --schematic` at each corner, circuit at 186dd61, with the same bench) the times agree within 4.2 ns and the peaks within 14 mV, and the largest V_DS is 1.977 V, the CG at ss_cold on the falling edge. The off current is highest at ss_hot, where at 125 C the series pfet leaks 0.48 uA into the iref pin and the devices on vdd 0.58 uA (schematic).
+The corners hold the supply and the passives of their names, with the temperature of the column, so ss_hot and ss_cold read alike. `make off-current` (doc/data/off_current.csv, schematic transistors) runs the offstate bench at 125 C in the process corners that the five leave out. sf leaks most, through the devices on vdd.
 
-In power-down the output lies 35.0 to 37.1 dB below its on level. The planted fault tests/faults/follow_gate_on_pin.patch joins follow_gate to the iref pin instead of bias_node, the slip that design review finding G1 warned of, and the off current rises to 797.5 uA at tt.
+| Process, 125 C | 1.71 V | 1.89 V |
+|---|---|---|
+| sf | 2.33 uA | 2.36 uA |
+| fs | 0.36 uA | 0.36 uA |
+| ff | 1.47 uA | 1.48 uA |
+
+In power-down the output lies 34.9 to 37.0 dB below its on level. The planted fault tests/faults/follow_gate_on_pin.patch joins follow_gate to the iref pin instead of bias_node, the slip that design review finding G1 warned of, and the off current rises to 504 to 1003 uA at every corner and temperature (CI run named under Results).
 
 ## Verilog-A model
 
