@@ -224,13 +224,15 @@ def main(argv=None):
         paths = configurations(root, folder, SAMPLE_ROWS)
 
         # Run both netlists, one after the other, each on the same cores
-        benches = [*BENCHES] + (["twotone"] if options.samples else [])
+        # signoff sim gives every bench named with --samples N its samples, so those with no spread run apart.
         results, found = {}, {}
         for netlist in NETLISTS:
             out = folder / netlist
-            stdout = simulate(root, paths[netlist], benches, out, options.samples, options.jobs)
+            stdout = simulate(root, paths[netlist], BENCHES, out, 0, options.jobs)
             results[netlist] = {bench: nominal(out, stdout, bench) for bench in BENCHES}
             if options.samples:
+                out = folder / f"{netlist}-samples"
+                simulate(root, paths[netlist], list(SPREADS), out, options.samples, options.jobs)
                 found[netlist] = {bench: samples(out, bench, names) for bench, names in SPREADS.items()}
         rows, differ = nominal_rows(results)
         if options.samples:
@@ -242,8 +244,9 @@ def main(argv=None):
                 say(f"merge-compare: {row['bench']} {row['case']} {row['quantity']}: per-finger {records.cell(row['per_finger'])}, "
                     f"merged {records.cell(row['merged'])}")
 
+        sampled = f" and {' '.join(SPREADS)} --corner tt --samples {options.samples}" if options.samples else ""
         command = (f"make merge-compare (python3 -m nipdrive.mergecompare --samples {options.samples} -j {options.jobs}, signoff sim "
-                   f"{FOLDER}/NETLIST.toml {' '.join(benches)} --corner tt --samples {options.samples})")
+                   f"{FOLDER}/NETLIST.toml {' '.join(BENCHES)} --corner tt --samples 0{sampled})")
         note = ("per_finger is Magic's netlist and merged the one signed off, each in a copy of the models configuration; "
                 "figures as signoff sim printed them, change in the bench's own print; cpu_s is ngspice's analysis time of a deck")
         records.write(output, command, COLUMNS, rows, note, circuit + (", clean tree" if recorded else ""),
