@@ -217,3 +217,33 @@ Source contact of the CG copy
 -----------------------------
 
 The 2 by 2 via1 pads of the CG copy (xcopy) did not fit inside its gate loop and guard ring. The copy now has no ring of its own (the replica CG's ring is 1.2 um away) and one gate contact, which moves its diffusion 0.155 um off the placed centre, so the pads are drawn from the diffusion's centre.
+
+Mismatch samples on every named bench
+-------------------------------------
+
+``signoff sim --samples N`` gives every bench it names N samples, not only the benches whose rows have samples. The first 20-seed comparison of the two core netlists therefore also ran carrier and kick on every sample, about 7,700 s of CPU on the per-finger netlist, and was stopped. ``make merge-compare`` now runs the nominal benches with ``--samples 0`` and only idle and twotone with samples.
+
+Circular extraction with a configured netlist
+---------------------------------------------
+
+``signoff extract`` copies the netlist that a configuration names as ``extracted`` rather than extracting, so on a clean clone it would look for the merged netlist before Magic's existed. ``make extract`` now extracts through a copy of the core's configuration without that key and merges the result.
+
+Resistance extraction lost to the merged netlist
+------------------------------------------------
+
+With ``extracted`` set, signoff simulates that netlist whatever ``parasitics`` says, so ``make rc-idle`` would have simulated the capacitance-only merged netlist and reported it as the resistive core. Its copy of the configuration now drops the key, and a test checks it.
+
+Package targets on the per-finger netlist
+-----------------------------------------
+
+The package's own extracted view (``make loadpull``, ``make compress-compare``, ``make touchstone``, ``VIEW=extracted``) still read Magic's per-finger netlist after signoff moved to the merged one, so the load-mismatch record started at several times the CPU that it needed, on a netlist that the sign-off no longer simulates. It was stopped, and the view now takes the configuration's ``extracted`` netlist.
+
+Powerdown bench outside signoff
+-------------------------------
+
+``make crossings`` could not run the powerdown bench: its post command reads three raw files, and the crossings runner handed a post command one raw path only. The post command also found its devices in the deck's own text, where signoff puts the upper levels, while a deck run outside signoff includes them from files. The runner now gives such a command the run folder and supply as signoff does, and the post command reads the project's included files too.
+
+Electromigration current at the wrong corner
+--------------------------------------------
+
+The strap table took its P1dB current from ff_cold, on the belief that it draws the most. On the extracted core ss_cold_hv draws 9.0 mA a side at P1dB and tt 8.6 mA, against 7.9 mA at ff_cold. Those corners are cold, where the allowance is far above the 125 C one, so the table now takes the largest P1dB current found at 125 C, 7.95 mA a side at ff, 1.89 V, 125 C, and every strap still holds by 11% or more.
