@@ -43,7 +43,7 @@ The pins are those of subcircuit `nipdrive` in circuit/nipdrive.spice, in this o
 | Supply vdd | 1.71 to 1.89 V |
 | Temperature | -40 to 125 C |
 
-The input rating comes from doc/data/overdrive_limit.csv, made by `make overdrive` on schematic transistors from a clean tree (its first line names the commit). That run drives the amplifier from its P1dB input to 10 dB past it in 2 dB steps at ff_cold, ss_cold and ss_cold_hv and records the peak V_DS of every device. The rating is the input at which the first device reaches the 1.98 V of the vds_peak row, interpolated linearly between the last step within it and the next. The load-mismatch run below drives the extracted core at the rated input into 50 ohm at the same three corners, and every V_DS stays within 1.98 V there (1.921 V at most, ff_cold).
+The input rating comes from doc/data/overdrive_limit.csv, made by `make overdrive` on schematic transistors from a clean tree (its first line names the commit). That run drives the amplifier from its P1dB input to 10 dB past it in 2 dB steps at ff_cold, ss_cold and ss_cold_hv and records the peak V_DS of every device. The first device to reach the 1.98 V of the vds_peak row is the ss_cold CG, at -3.35 dBm by linear interpolation between the last step within it (-3.75 dBm) and the next (-1.75 dBm). The rating stays at -3.43 dBm, the input at which the earlier circuit's sweep reached the limit, which keeps 0.08 dB in hand and is the rated input of every bench that drives it (powerdown, loadpull). The load-mismatch run below drives the extracted core at the rated input into 50 ohm at the same three corners, and every V_DS stays within 1.98 V there (1.921 V at most, ff_cold).
 
 The first input rating holds into 50 ohm only. A mismatched load raises the drain swing of the CG pair, so you must derate the available input for the worst load that the PA's input can present. The table gives the largest available input that keeps every device's V_DS and V_GD within 1.98 V at ff_cold, ss_cold and ss_cold_hv, and the least output power that the amplifier delivers into 50 ohm at that input over the three corners.
 
