@@ -3,7 +3,7 @@
 import argparse
 import csv
 
-from . import kit, rcg, twotone, zenv
+from . import kit, rcg, records, twotone, zenv
 from .bench import MeasurementError, fail, say
 from .ngspice import SimulationError
 
@@ -27,11 +27,11 @@ def sweep(values, corner):
     return rows
 
 
-def write(rows, path, corner):
+def write(rows, path, corner, circuit):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as stream:
         stream.write(f"# made by: make rcg-sweep (python3 -m nipdrive.rcgsweep --corner {corner}), schematic transistors, "
-                     f"-6 dBm output per tone at 2.41 and 2.43 GHz\n")
+                     f"{circuit}, -6 dBm output per tone at 2.41 and 2.43 GHz\n")
         table = csv.writer(stream)
         table.writerow(COLUMNS)
         for row in rows:
@@ -45,8 +45,9 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         root = kit.project_root()
+        circuit = records.revision(root)
         rows = sweep(VALUES_OHM, options.corner)
-        write(rows, root / options.output, options.corner)
+        write(rows, root / options.output, options.corner, circuit)
     except (kit.SetupError, rcg.RcgError, SimulationError, MeasurementError, ValueError, KeyError) as error:
         fail(str(error))
     say(f"rcg-sweep: wrote {options.output}")
