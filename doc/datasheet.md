@@ -136,17 +136,19 @@ Hold enable high for normal operation. Pull it low and the IP opens every branch
 | Mode | enable | Supply current | Output |
 |---|---|---|---|
 | On | high | 10.75 mA from vdd and 0.48 mA into iref at tt (idle bench, row dc_power, 20.22 mW) | gain as in the table above |
-| Power-down | low | at most 1.04 uA into vdd and iref together (ss_hot), 0.072 uA at tt | 35.0 to 37.1 dB below the on level |
+| Power-down | low | at most 1.49 uA into vdd and iref together (ff_cold's 1.89 V at 125 C), 0.93 uA at tt and 125 C, 0.01 uA at -40 C | 34.9 to 37.0 dB below the on level |
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Off current, vdd and iref pins | enable low, reference source on, 5 corners | 0.0009 | 0.072 | 1.04 | uA |
+| Off current, vdd and iref pins | enable low, reference source on, 5 corners at -40 C | 0.0099 | 0.0099 | 0.0109 | uA |
+| Off current, vdd and iref pins | the same at 125 C | 0.580 | 0.928 | 1.487 | uA |
+| Off current, vdd and iref pins | 125 C, sf, fs and ff at 1.71 and 1.89 V, schematic | 0.36 | | 2.36 | uA |
 | Turn-on time | enable rising to the output of a -14 dBm available tone within 0.5 dB of its final level | 57.9 | 74.4 | 99.2 | ns |
-| Turn-off time | enable falling to the output 30 dB down | 12.4 | 12.4 | 16.5 | ns |
-| Largest V_DS of any device | in power-down, on both edges and on, with a tone at -3.43 dBm available | 1.753 | 1.844 | 1.963 | V |
-| Largest V_GD of any device | the same | 1.747 | 1.867 | 1.930 | V |
+| Turn-off time | enable falling to the output 30 dB down | 16.5 | 20.7 | 24.8 | ns |
+| Largest V_DS of any device | in power-down, on both edges and on, with a tone at -3.43 dBm available | 1.754 | 1.842 | 1.936 | V |
+| Largest V_GD of any device | the same | 1.747 | 1.874 | 1.929 | V |
 
-The figures come from the powerdown bench on the extracted core in the CI run on 06d9458 (doc/data/signoff_values.csv, rows off_current, turn_on, turn_off, powerdown_vds, powerdown_vgd and powerdown_vgs). Min and Max are over the five corners and Typ is tt. The turn-on and turn-off times are upper bounds, read to the end of the first 10-cycle window (4.1 ns) inside the band. The on-state supply current at tt is the idle bench's.
+The figures come from the offstate and powerdown benches on the extracted core in the CI run named above (doc/data/signoff_values.csv, rows off_current, turn_on, turn_off, powerdown_vds, powerdown_vgd and powerdown_vgs), except the third off-current row, which comes from `make off-current` (doc/data/off_current.csv) on schematic transistors. Min and Max are over the five corners and Typ is tt. The offstate bench runs every corner at -40 and at 125 C with the corner's supply and passives. The turn-on and turn-off times are upper bounds, read to the end of the first 10-cycle window (4.1 ns) inside the band. The on-state supply current at tt is the idle bench's.
 
 ## Curves
 
