@@ -389,19 +389,20 @@ These runs are too long for CI. Each is a make target that runs ngspice through 
 | Target | Corners | Result |
 |---|---|---|
 | `make vcg-sweep` | ff_cold | V_CG at vdd is best: the CG's peak V_DS at P1dB is 1.508 V there against 2.035 V at 0.75 vdd, for 0.4 dB less P1dB (8.16 against 8.54 dBm) |
-| `make overdrive` | ff_cold, ss_cold, ss_cold_hv | every V_DS stays within 1.98 V up to -3.43 dBm of available input (ss_cold sets it), and reaches 2.52 to 2.75 V at P1dB + 10 dB; cs_bias and cg_gate move by 3.1 mV at most |
+| `make overdrive` | ff_cold, ss_cold, ss_cold_hv | every V_DS stays within 1.98 V up to -3.35 dBm of available input (ss_cold's CG reaches the limit there, interpolated), and reaches 2.54 to 2.77 V at P1dB + 10 dB; cs_bias and cg_gate move by 2.6 mV at most |
 | `make mismatch` | tt, 20 samples | P1dB 9.75 dBm with a sigma of 0.04 dB; each side's current 5.33 mA with a sigma of 3.0%, so 3 samples of 20 fall outside 11 times iref within 5% |
 | `make iref-sweep` | tt, ff_cold | with iref 10% low or high, the current ratio stays within 11.01 to 11.08 and the replica V_DS error within -16.2 to +0.8 mV |
 | `make passives` | tt, ss_hot | high passives move IMD3 by 0.25 and 0.32 dB, most of it from R_f and the output balun's tuning MIM |
 | `make crossings` | ff at 1.71 and 1.89 V, 125 C; ss at 1.89 V, -40 C, high passives; tt with high and low passives; sf; fs | all 392 figures of the plain benches recorded, and every one that has a row meets it |
-| `make off-current` | sf, fs and ff at 125 C, each at 1.71 and 1.89 V | the off current with enable low and the reference on, where leakage is worst |
+| `make off-current` | sf, fs and ff at 125 C, each at 1.71 and 1.89 V | the off current with enable low and the reference on: 2.36 uA at most (sf, 1.89 V), against 5 uA |
 | `make rcg-sweep` | tt | see the envelope termination above |
 | `make cg-width` | tt | see the envelope termination above; two CG widths (32x) and one case at the g_m3 zero (16x, 2 kohm) have no model figure, because the model's orbit leaves its fitted grid, and the target ends in an error for them |
 | `make power-sweep` | tt | output power and gain against input for one tone, P1dB 9.74 dBm, the datasheet's curve |
 | `make twotone-record` at -15 to 0 dBm per tone | tt | both IMD3 sidebands against output power, -66.9 to -38.3 dBc, the datasheet's curve |
 | `make model-sweep` | tt | the model's IMD3 from -15 to 0 dBm per tone, 1.2 to 1.8 dB below the transistors up to -3 dBm |
 | `make compress-compare` | tt, ss_cold_hv, extracted core | the secant search of the compress bench finds P1dB within 0.04 dB and the peak V_DS within 4.0 mV of the stepped search, in 0.34 of its CPU at the longest corner (363 against 1067 s) |
-| `make loadpull` | ff_cold, ss_cold, ss_cold_hv, extracted core | loads on the 2:1 and 3:1 VSWR circles at eight phases: the CG's V_DS reaches 2.299 V at 2:1 and 2.444 V at 3:1 at the rated input, so every device stays within 1.98 V only up to -7.80 dBm of available input at 2:1 and -9.68 dBm at 3:1 (ss_cold sets both), against -3.43 dBm into 50 ohm (doc/measurement.md) |
+| `make loadpull` | ff_cold, ss_cold, ss_cold_hv, extracted core | loads on the 2:1, 3:1 and open circles at eight phases: at the rated input the CG's V_DS reaches 2.29 V at 2:1, 2.43 V at 3:1 and 2.81 V into the open load, so every device stays within 1.98 V only up to -7.71 dBm of available input at 2:1, -9.62 dBm at 3:1 and -13.43 dBm for any load, against -3.43 dBm into 50 ohm (doc/measurement.md) |
+| `make loadpull-off` | ff_cold, ss_cold, ss_cold_hv, extracted core | the same 24 loads at the rated input with enable low: no device rises above 1.890 V, the supply |
 | `make rc-idle` | every corner, core extracted with resistance and capacitance | the idle bench's DC figures with the wiring's IR drop (its deck copy steps at 1 ns): each side 10.73 to 10.83 times iref, replica V_DS error -18.3 to +9.3 mV (ff_cold and ss_hot), iref headroom 0.310 V at least (ss_cold), all within their rows (doc/data/rc_idle.csv, circuit at 0e9df9b) |
 | `make sa-sb` | tt | the replica ratio with the drawn sa, sb and sd on the edge fingers, 11.033 against 11.006 with none (doc/data/sa_sb.csv, see Layout) |
 
