@@ -92,7 +92,7 @@ vcg-sweep:
 	$(PYTHON) -m nipdrive.vcgsweep --corner ff_cold
 
 overdrive:
-	$(PYTHON) -m nipdrive.overdrive --corners ff_cold ss_cold ss_cold_hv
+	$(PYTHON) -m nipdrive.overdrive --corners ff_cold ss_cold ss_cold_hv ss_cold_hv_high
 
 mismatch:
 	$(PYTHON) -m nipdrive.mismatch --corner tt --seeds 20

@@ -5,11 +5,11 @@ import time
 
 import numpy as np
 
-from . import compress, kit, records, tones
+from . import compress, crossings, kit, records, tones
 from .bench import CENTRE_HZ, MeasurementError, ToneBench, fail, say
 from .vcgsweep import PEAK_COLUMNS, device_peaks, peaks, watched
 
-CORNERS = ("ff_cold", "ss_cold", "ss_cold_hv")
+CORNERS = ("ff_cold", "ss_cold", "ss_cold_hv", "ss_cold_hv_high")
 STEPS_DB = (0, 2, 4, 6, 8, 10)
 BIAS_NODES = {"cs_bias": "v(xdut.cs_bias)", "cg_gate": "v(xdut.cg_gate)"}
 OUTPUT = "doc/data/overdrive.csv"
@@ -119,7 +119,8 @@ def overall(limits):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nipdrive.overdrive", description="Peak voltages and bias shift from P1dB to 10 dB past it.")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS),
+                        help="sign-off corners, or crossings of nipdrive.crossings such as ss_cold_hv_high")
     options = parser.parse_args(argv)
     try:
         root = kit.project_root()
@@ -127,7 +128,7 @@ def main(argv=None):
         text, circuit = records.snapshot(root)
         rows, device_rows, limits = [], [], []
         for corner in options.corners:
-            setup = kit.standalone("overdrive", corner, root=root, netlist=text)
+            setup = kit.standalone("overdrive", corner, root=root, netlist=text, corner=crossings.CROSSINGS.get(corner))
             found = records.attempt(f"overdrive {corner}", {"corner": corner}, lambda: {"rows": sweep(setup, limit)})
             if found["status"] == "ok":
                 rows += found["rows"][0]
