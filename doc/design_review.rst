@@ -127,7 +127,7 @@ Review of the first circuit
      - The passive variant alone moved IMD3 by 1.6 dB at tt and 2.2 dB at ss, 125 C.
      - minor
      - None needed on the present circuit, whose lighter output load and re-centred input tuning took most of the effect away.
-     - ``make passives`` (doc/data/passives.csv, schematic): high passives move the worse sideband by 0.25 dB at tt and 0.32 dB at ss_hot. No single element is behind it: R_f gives 0.12 dB and the output balun's tuning MIM 0.10 dB, every other group 0.03 dB or less. Recorded.
+     - ``make passives`` (doc/data/passives.csv, schematic): high passives move the worse sideband by 0.29 dB at tt and 0.36 dB at ss_hot (record from a clean tree on the repaired circuit). No single element is behind it: R_f gives 0.12 dB and the output balun's tuning MIM 0.13 dB at tt, every other group 0.03 dB or less. Recorded.
 
 Review of the plan for the drawn core and the model
 ---------------------------------------------------

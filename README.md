@@ -392,7 +392,7 @@ These runs are too long for CI. Each is a make target that runs ngspice through 
 | `make overdrive` | ff_cold, ss_cold, ss_cold_hv | every V_DS stays within 1.98 V up to -3.35 dBm of available input (ss_cold's CG reaches the limit there, interpolated), and reaches 2.54 to 2.77 V at P1dB + 10 dB; cs_bias and cg_gate move by 2.6 mV at most |
 | `make mismatch` | tt, 20 samples | P1dB 9.75 dBm with a sigma of 0.04 dB; each side's current 5.33 mA with a sigma of 3.0%, so 3 samples of 20 fall outside 11 times iref within 5% |
 | `make iref-sweep` | tt, ff_cold | with iref 10% low or high, the current ratio stays within 11.01 to 11.08 and the replica V_DS error within -16.2 to +0.8 mV |
-| `make passives` | tt, ss_hot | high passives move IMD3 by 0.25 and 0.32 dB, most of it from R_f and the output balun's tuning MIM |
+| `make passives` | tt, ss_hot | high passives worsen IMD3 by 0.29 and 0.36 dB on the worse sideband, most of it from R_f and the output balun's tuning MIM |
 | `make crossings` | ff at 1.71 and 1.89 V, 125 C; ss at 1.89 V, -40 C, high passives; tt with high and low passives; sf; fs | all 392 figures of the plain benches recorded, and every one that has a row meets it |
 | `make off-current` | sf, fs and ff at 125 C, each at 1.71 and 1.89 V | the off current with enable low and the reference on: 2.36 uA at most (sf, 1.89 V), against 5 uA |
 | `make rcg-sweep` | tt | see the envelope termination above |
