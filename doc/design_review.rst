@@ -198,7 +198,7 @@ Review of the drawn core, the model and the datasheet
      - The vss return was one-sided and the replica source sat on the strap of the right-hand CS units. On a resistance-and-capacitance extraction the loop set ratios of about 11.9 and 12.3.
      - serious
      - Each side's CS units return on a vss bus of their own to a metal4 bar with a vss port at each end of the cell. The replica CS source has its own metal2 strap to the middle of the lower row's vss band, where the currents of n2 and p2 part.
-     - ``make rc-idle`` (doc/data/rc_idle.csv): the idle bench on the core extracted with resistance and capacitance at every corner gives ratios of 10.73 to 10.83, a replica V_DS error of -18.3 to +9.3 mV and at least 0.310 V of iref headroom, all within their rows. Fixed.
+     - ``make rc-idle`` (doc/data/rc_idle.csv): the idle bench on the core extracted with resistance and capacitance at every corner gives ratios of 10.75 to 10.86, a replica V_DS error of -17.5 to +10.0 mV and at least 0.312 V of iref headroom, all within their rows (record on the repaired core). Fixed.
    * - F2
      - The left vss bus was 2 um of metal2 and carried both sides, about 19 mA at P1dB.
      - serious
