@@ -278,6 +278,99 @@ Review of the plan for the modes
      - Comes with the gain step: balun_in is retuned with the extracted pad in place.
      - Open until the gain step is built, listed in signoff/pending.
 
+Review of the repairs, the power-down and the load-mismatch rating
+------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - H1
+     - Magic's netlist has one transistor a finger and each kit MOS five inner nodes, so the extracted benches took 1.6 to 2.9 times their former CPU and the models configuration about 3 hours.
+     - serious for every later mode
+     - ``make extract`` merges the exactly parallel, identical fingers of Magic's netlist into one instance with m = mult = N (nipdrive/merge.py), and both configurations sign off on that netlist through the core's ``extracted`` key, which signoff accepted (match and capacitance checked). The switches keep their fingers, because the merged netlist makes their count free.
+     - @H1@
+   * - H2
+     - With enable low and the reference on, xpd_iref (L 0.15 um) leaked 28.2 uA at ff, 1.89 V, 125 C, and no sign-off corner is fast and hot.
+     - serious
+     - xpd_iref is 560 um at L 0.25 um, drawn as two 28-finger halves of 10 um.
+     - Bench offstate with row off_current at -40 and 125 C at every corner (its ``at``): 1.49 uA at most, at ff_cold's 1.89 V and 125 C, extracted. ``make off-current`` (doc/data/off_current.csv, schematic, 125 C): sf 2.33 and 2.36 uA at 1.71 and 1.89 V, fs 0.36 uA, ff 1.47 and 1.48 uA. iref_headroom 0.319 V at ss_cold, turn-on 99.2 ns and turn-off 24.8 ns at most. The planted fault follow_gate_on_pin is aimed at this row. Fixed.
+   * - H3
+     - The mirror's DC drops used single via2 and via3 cuts (all of iref through one of each), and the replica CG drain, replica source and follower drain straps were narrower than the table.
+     - serious
+     - At least 2 by 2 cuts at every drop and 3 by 2 onto bias_node. The replica CG drain strap is 1.6 um, the replica source strap 1.0 um throughout and the follower drain strap 2.0 um.
+     - ``make gdscheck`` in ``make test`` checks every listed DC path of layout/straps.csv in the built GDS and fails on a single cut, a narrow strap or a path over its 125 C allowance. Every path of the mirror holds by 23% or more (README strap table). Fixed.
+   * - H4
+     - Via1 covered only part of each 7.5 um strip, so up to 0.394 mA ran in 0.23 um of metal1 at P1dB, ff_cold (allowance 0.182 mA).
+     - serious
+     - Six interleaved drain and vss bands a row, three a net, so every strip has via1 in three places and no current runs more than 1.48 um in strip metal1.
+     - The strip rows of the GDS check and the strap table: CS strips +27%, CG strips +85%, replica strips +29% or more at the P1dB current of ff, 1.89 V, 125 C. Fixed.
+   * - H5
+     - 13 of 21 tap rings had no metal path to vss, and n-diffusion lay up to 23.3 um from a wired tap.
+     - serious
+     - Every ring is tied to vss metal at several points, and every n-diffusion lies within 15 um of a wired tap.
+     - The GDS check fails on a tap with no metal path to a labelled net and on n-diffusion farther than 15 um from a wired tap (20 of 20 taps wired). On the layout before the fix it finds the 13 floating rings and 23.3 um. Fixed.
+   * - H6
+     - At the rated input the CG reached 2.35 V into 2:1, 2.52 V into 3:1 and 2.91 V into an open load, and the record ran with enable on the rippling vdd.
+     - serious
+     - The datasheet rates the input for 2:1, 3:1 and any load, gives the output at each derated input, and tells you to lower the drive, or the enable, before the PA's input goes reflective. The per-side split of the CG gates is not adopted, because it ends the shared CG gate node of the envelope termination.
+     - ``make loadpull`` (doc/data/loadpull.csv, doc/data/loadpull_rating.csv, extracted core, clean tree) at ff_cold, ss_cold and ss_cold_hv, eight phases on the 2:1, 3:1 and open circles, enable from the bench source: at the rated input the CG reaches 2.29 V into 2:1, 2.43 V into 3:1 and 2.81 V into the open load, so the input is rated -7.71 dBm for 2:1, -9.62 dBm for 3:1 and -13.43 dBm for any load (6.75, 5.01 and 1.41 dBm into 50 ohm there). ``make loadpull-off`` (doc/data/loadpull_off.csv): with enable low every load at the rated input leaves every device at 1.890 V or below, the supply itself. Fixed by the rating.
+   * - H7
+     - The input rating said that the circuit had not changed since the overdrive run, and several records predated the circuit or were made with local changes.
+     - serious for the ratings
+     - Every record that a rating or a datasheet figure rests on was run again from a clean tree on the final circuit, and a record now names local changes in any folder that can move a figure.
+     - @H7@
+   * - H8
+     - The datasheet lacks absolute maximum ratings beyond the operating range, the supply network, iref tolerance, enable thresholds, sequencing, mismatch spreads and the footprint, and the README has grown into a history.
+     - moderate
+     - Comes with the documents of the next work.
+     - Open, listed in signoff/pending.
+
+Review of the plan for the second supply
+----------------------------------------
+
+These findings belong to the variant nipdrive_hv, which is not built yet. Each stays open, and nipdrive_hv is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 30
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - J1
+     - At ss, -40 C, vdd 1.71 V under vdd_hv 3.465 V the two CGs carry 2.51 V of DC, and a divider returned to vss puts the step on the lower CG.
+     - serious
+     - Paired corners in nipdrive_hv.limits.toml, the upper-gate divider from vdd_hv to vdd, and balun_out retuned so that the CG peaks sum under 3.96 V.
+     - vds_peak at every corner of the variant. Open.
+   * - J2
+     - With vdd_hv up and vdd absent the lower CG holds 2.4 to 3.0 V.
+     - serious
+     - The upper-gate bias collapses, or a clamp holds the lower CG's drain, without vdd.
+     - The powerdown bench with both supplies ramped in both orders. Open.
+   * - J3
+     - A 20 uA upper-gate divider adds up to 22.4 uA to the off current.
+     - serious
+     - At most 2.5 uA of high-resistance poly, and the off-current row counts the vdd_hv pin.
+     - off_current at -40 and 125 C at every corner of the variant. Open.
+   * - J4
+     - 11 times iref gives 5.33 mA a side and 36 mW on the 3.3 V stage.
+     - serious
+     - About 3.4 mA a side by the variant's own replica ratio.
+     - dc_power, the replica and loop rows in the variant. Open.
+   * - J5
+     - The lower CG's drain sits about 0.7 V above the replica CG's, which costs 12 to 45 mV of replica V_DS error.
+     - moderate
+     - The variant's replica CG sized again over the five supply pairs.
+     - replica_vds in the variant. Open.
+
 Envelope impedance attempts
 ---------------------------
 

@@ -22,46 +22,46 @@ The IP uses envelope-signal termination. Both CG gates share one node, which is 
 
 ## Results
 
-The table gives the worst figure of each row over the five corners. The extracted figures come from the `signoff run signoff/nipdrive.toml` that `.ci/run` made on a clean clone of commit 06d9458 (2026-12-21), in which the core is the netlist extracted from its layout (capacitance only) and the baluns, feedback and cg_bias are schematic. The old figures come from the same run on 15c5ea0, before the power-down, the layout repairs and the secant P1dB search. The schematic figures come from `make schematic-rows` (doc/data/schematic_rows.csv) on the circuit of 06d9458. The specification holds gain and S11 to extracted transistors and P1dB, IMD3, the asymmetry and K to schematic transistors, and signoff judges every row on the extracted core, so both are given where both were run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V, -40 C, low) and ss_cold_hv (ss, 1.89 V, -40 C, low).
+The table gives the worst figure of each row over the five corners. The extracted figures come from the `signoff run signoff/nipdrive.toml` that `.ci/run` made on a clean clone of commit @CI@ (2026-12-21), in which the core is the merged netlist extracted from its layout (capacitance only) and the baluns, feedback and cg_bias are schematic. The old figures come from the CI run on 06d9458, before the layout repairs of the straps, strips and taps, the longer iref switch and the merged netlist. The schematic figures come from `make schematic-rows` (doc/data/schematic_rows.csv) on the circuit of bd45054. The specification holds gain and S11 to extracted transistors and P1dB, IMD3, the asymmetry and K to schematic transistors, and signoff judges every row on the extracted core, so both are given where both were run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V, -40 C, low) and ss_cold_hv (ss, 1.89 V, -40 C, low).
 
 | Row | Limit | Extracted core | Margin | Old, extracted | Schematic |
 |---|---|---|---|---|---|
-| Power gain at 2.42 GHz | at least 8 dB | 14.53 dB, ss_hot | 6.53 dB | 14.45 dB, ss_hot | 14.55 dB, ss_hot |
-| S11, 2.4 to 2.484 GHz | at most -7 dB | -12.85 dB, ss_cold_hv | 5.85 dB | -12.75 dB, ss_hot | -11.66 dB, ss_cold_hv |
-| Rollett K, 10 MHz to 10 GHz | above 1 | 1.250, ff_cold | 0.250 | 1.253, ff_cold | 1.250, ff_cold |
-| mu, 10 MHz to 10 GHz | above 1 | 1.071, ss_hot | 0.071 | 1.071, ss_hot | 1.072, ss_hot |
-| Large-signal gain, -14 dBm available, tt | at least 8 dB | 15.01 dB | 7.01 dB | 14.96 dB | not run |
-| Large-signal gain, -14 dBm available | at least 8 dB | 14.35 dB, ss_hot | 6.35 dB | 14.27 dB, ss_hot | not run |
-| Output P1dB | at least +3 dBm | 7.94 dBm, ss_hot | 4.94 dB | 7.87 dBm, ss_hot | 7.91 dBm, ff_cold |
-| Peak V_DS of any device at P1dB | at most 1.98 V | 1.917 V, ss_cold_hv | 63 mV | 1.868 V, ss_cold_hv | 1.911 V, ss_cold_hv |
-| IMD3 at -6 dBm per tone, 20 MHz apart | at most -30 dBc | -45.46 dBc, ff_cold | 15.46 dB | -45.46 dBc, ff_cold | -44.95 dBc, ff_cold |
-| IMD3 asymmetry, tt with 20 mismatch samples | at most 1.5 dB | 0.053 dB, sample 19 | 1.45 dB | 0.069 dB, sample 20 | 0.007 dB, sample 12 |
-| DC power, tt | at most 25 mW | 20.22 mW | 4.78 mW | 20.24 mW | not run |
-| R_CG with 20 mismatch samples | at least 140 ohm | 153.4 ohm, ff_cold sample 14 | 13.4 ohm | 154.5 ohm, ff_cold sample 20 | not run |
+| Power gain at 2.42 GHz | at least 8 dB | 14.55 dB, ss_hot | 6.55 dB | 14.53 dB, ss_hot | 14.55 dB, ss_hot |
+| S11, 2.4 to 2.484 GHz | at most -7 dB | -12.86 dB, ss_cold_hv | 5.86 dB | -12.85 dB, ss_cold_hv | -11.66 dB, ss_cold_hv |
+| Rollett K, 10 MHz to 10 GHz | above 1 | 1.248, ff_cold | 0.248 | 1.250, ff_cold | 1.250, ff_cold |
+| mu, 10 MHz to 10 GHz | above 1 | 1.070, ss_hot | 0.070 | 1.071, ss_hot | 1.072, ss_hot |
+| Large-signal gain, -14 dBm available, tt | at least 8 dB | 15.03 dB | 7.03 dB | 15.01 dB | not run |
+| Large-signal gain, -14 dBm available | at least 8 dB | 14.38 dB, ss_hot | 6.38 dB | 14.35 dB, ss_hot | not run |
+| Output P1dB | at least +3 dBm | 7.88 dBm, ss_hot | 4.88 dB | 7.94 dBm, ss_hot | 7.91 dBm, ff_cold |
+| Peak V_DS of any device at P1dB | at most 1.98 V | 1.916 V, ss_cold_hv | 64 mV | 1.917 V, ss_cold_hv | 1.907 V, ss_cold_hv |
+| IMD3 at -6 dBm per tone, 20 MHz apart | at most -30 dBc | -45.54 dBc, ff_cold | 15.54 dB | -45.46 dBc, ff_cold | -44.94 dBc, ff_cold |
+| IMD3 asymmetry, tt with 20 mismatch samples | at most 1.5 dB | 0.070 dB, sample 13 | 1.43 dB | 0.053 dB, sample 19 | 0.007 dB, sample 12 |
+| DC power, tt | at most 25 mW | 20.22 mW | 4.78 mW | 20.22 mW | not run |
+| R_CG with 20 mismatch samples | at least 140 ohm | 154.9 ohm, ff_cold sample 6 | 14.9 ohm | 153.4 ohm, ff_cold sample 14 | not run |
 | Replica loop overshoot, 10% iref step | at most 10% | 0%, every corner | 10% | 0%, every corner | not run |
-| Ring after power-up, no RF | at most 1 mV | 1.3e-9 mV, ff_cold | 1 mV | 1.2e-9 mV, ff_cold | not run |
-| PAE at P1dB, tt (stretch) | at least 15% | 29.2% | 14.2% | 29.1% | 28.2% |
-| IMD3 of the Verilog-A model against the transistors, tt | at most 2 dB | 1.28 dB | 0.72 dB | 1.46 dB | 1.28 dB |
-| IMD3 of the model at -3 dBm per tone, tt (stretch) | at most -30 dBc | -44.20 dBc | 14.20 dB | -44.21 dBc | -43.99 dBc |
+| Ring after power-up, no RF | at most 1 mV | 2.6e-10 mV, ff_cold | 1 mV | 1.3e-9 mV, ff_cold | not run |
+| PAE at P1dB, tt (stretch) | at least 15% | 29.4% | 14.4% | 29.2% | 28.1% |
+| IMD3 of the Verilog-A model against the transistors, tt | at most 2 dB | 1.27 dB | 0.73 dB | 1.28 dB | 1.28 dB |
+| IMD3 of the model at -3 dBm per tone, tt (stretch) | at most -30 dBc | -44.22 dBc | 14.22 dB | -44.20 dBc | -43.98 dBc |
 
-The peak V_DS at P1dB now belongs to the power-down inverter's pfet (xinv_p), whose source sits on cg_ref and whose drain is at vss while the IP is on, so it sees cg_ref with the 2f0 ripple that the output balun's centre tap puts on vdd. The CG itself peaks at about 1.87 V there, as before. The design review added rows of the project's own, all met on the extracted core at every corner in the same run.
+The peak V_DS at P1dB belongs to the power-down inverter's pfet (xinv_p), whose source sits on cg_ref and whose drain is at vss while the IP is on, so it sees cg_ref with the 2f0 ripple that the output balun's centre tap puts on vdd. The CG itself peaks at about 1.87 V there. The asymmetry's 20 samples are new draws, because the merged netlist draws one mismatch sample a merged device where Magic's drew one a finger (doc/data/merge_compare.csv compares the two). The design review added rows of the project's own, all met on the extracted core at every corner in the same run.
 
 | Row | Limit | Worst | Corner | Old |
 |---|---|---|---|---|
-| iref headroom to vdd, at the pin | at least 0.3 V | 0.319 V | ss_cold | 0.331 V, before the series switch |
+| iref headroom to vdd, at the pin | at least 0.3 V | 0.319 V | ss_cold | 0.319 V |
 | Current of each side over iref | 10.45 to 11.55 | 11.12 | ff_cold | 11.12 |
 | Replica CS V_DS less the core's | -20 to +20 mV | -14.6 mV | ff_cold | -14.6 mV |
-| Replica loop phase margin | at least 60 degrees | 83.7 degrees | ss_cold_hv | 84.5 degrees |
-| Replica loop unity gain | at most 250 MHz | 106 MHz | ff_cold | 126 MHz |
-| Common-mode kick, late ring against early | at most 1% | 0.11% | ss_cold | 0.085% |
-| Off current, vdd and iref pins, enable low | at most 5 uA | 1.04 uA | ss_hot | new |
-| Turn-on, enable rising to the output within 0.5 dB | at most 1 us | 99 ns | ss_hot | new |
-| Turn-off, enable falling to the output 30 dB down | at most 1 us | 16.5 ns | ss_hot | new |
-| Peak V_DS over power-down and both edges, rated input | at most 1.98 V | 1.963 V | ss_cold | new |
-| Peak V_GD over the same | at most 1.98 V | 1.930 V | ff_cold | new |
-| Peak V_GS over the same | at most 1.98 V | 1.930 V | ff_cold | new |
+| Replica loop phase margin | at least 60 degrees | 83.8 degrees | ss_cold_hv | 83.7 degrees |
+| Replica loop unity gain | at most 250 MHz | 83 MHz | ff_cold | 106 MHz |
+| Common-mode kick, late ring against early | at most 1% | 0.11% | ss_cold | 0.11% |
+| Off current, vdd and iref pins, enable low, at -40 and 125 C | at most 5 uA | 1.49 uA | ff_cold, 125 C | 1.04 uA, ss_hot, 27 to 125 C by corner only |
+| Turn-on, enable rising to the output within 0.5 dB | at most 1 us | 99 ns | ss_hot | 99 ns |
+| Turn-off, enable falling to the output 30 dB down | at most 1 us | 24.8 ns | ss_hot | 16.5 ns |
+| Peak V_DS over power-down and both edges, rated input | at most 1.98 V | 1.936 V | ff_cold | 1.963 V |
+| Peak V_GD over the same | at most 1.98 V | 1.929 V | ff_cold | 1.930 V |
+| Peak V_GS over the same | at most 1.98 V | 1.929 V | ff_cold | 1.930 V |
 
-Both configurations ended in SIGNOFF PASS in that run. The drawn core's own, `signoff run signoff/nipdrive_core.toml`, holds zero DRC errors in both decks, an LVS match, and gain from 14.53 dB (ss_hot) to 16.62 dB on the extracted core. The four planted faults were caught: the crossed feedback pair fails rollett_k (K -0.89 at ff_cold), a dropped digit in the output balun's n-side coupling fails model_agreement (6.09 dB at tt, the model holding both halves alike), follow_gate joined to the iref pin instead of bias_node fails off_current (539 to 1118 uA), and a missing CG source via fails LVS. A run leaves every figure of every corner in build/signoff/NAME/spec/values.csv, whose netlist column reads "schematic" for the models configuration even though its core is extracted (its gain at tt, 15.14889 dB, is exactly that of the drawn core's configuration). signoff/pending lists what is not met or not built: design review finding R6's 6% change of |Z_env|, a row of the project's own, and the gain step, the drawing of feedback and cg_bias and the second supply, which come next.
+Both configurations ended in SIGNOFF PASS in that run. The drawn core's own, `signoff run signoff/nipdrive_core.toml`, holds zero DRC errors in both decks, an LVS match, and gain from 14.55 dB (ss_hot) to 16.64 dB on the extracted core. The four planted faults were caught: the crossed feedback pair fails rollett_k (K -0.89 at ff_cold), a dropped digit in the output balun's n-side coupling fails model_agreement (6.37 dB at tt, the model holding both halves alike), follow_gate joined to the iref pin instead of bias_node fails off_current (504 to 1003 uA at every corner and temperature), and a missing via2 under the CG source islands fails LVS. A run leaves every figure of every corner in build/signoff/NAME/spec/values.csv, whose netlist column reads "schematic" for the models configuration even though its core is extracted. signoff/pending lists what is not met or not built. Unmet are design review finding R6's 6% change of |Z_env|, a row of the project's own, and the powerdown bench's V_DS at the crossing of ss, 1.89 V, -40 C with high passives, which lies outside the five corners. Not built yet are H8's integration datasheet, the gain step, the drawing of feedback and cg_bias, and the second-supply variant nipdrive_hv.
 
 ## Layout
 
