@@ -238,7 +238,7 @@ Review of the drawn core, the model and the datasheet
      - compress took 45% of CI's CPU, 627 s at its longest corner.
      - minor
      - A secant search on the compression curve, which lands within 0.01 dB of 1 dB of compression in four transients. The stepped search stays behind ``--search stepped``.
-     - ``make compress-compare`` (doc/data/compress_compare.csv, extracted core, both searches in one run): P1dB within 0.04 dB and vds_peak within 4.0 mV of the stepped search at tt and ss_cold_hv, in 0.34 of its CPU at the longest corner (363 against 1067 s). Fixed.
+     - ``make compress-compare`` (doc/data/compress_compare.csv, extracted core, both searches in one run, record on the repaired core): P1dB within 0.039 dB and vds_peak within 0.2 mV of the stepped search at tt and ss_cold_hv, in 0.37 of its CPU at the longest corner (102 against 277 s on the merged netlist). Fixed.
 
 Review of the plan for the modes
 --------------------------------
