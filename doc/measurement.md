@@ -44,16 +44,16 @@ The tolerance is tight because compression grows slowly near P1dB, by about 0.2 
 
 `--search stepped` runs the earlier search, which is kept for comparison: 2 dB steps from the level that gives +4 dBm of linear output until 1 dB of compression is bracketed, three halvings of the bracket, and a final run at the drive that linear interpolation puts at 1 dB, all with every node saved. Expect about ten transients. Outside signoff it runs in build/nipdrive/compress-stepped/CORNER.
 
-`make compress-compare` runs both searches on the extracted core at tt and ss_cold_hv in one run, two at a time, and writes doc/data/compress_compare.csv. The run below was made on the extraction of the layout at 8ad59dd. The CPU is the bench's own `cpu_s` (ngspice and Python).
+`make compress-compare` runs both searches on the extracted core at tt and ss_cold_hv in one run, two at a time, and writes doc/data/compress_compare.csv. The run below was made from a clean tree on the merged netlist of the repaired core, while other record runs shared the machine. The CPU is the bench's own `cpu_s` (ngspice and Python).
 
 | Corner | Search | Transients | P1dB | Peak V_DS | CPU |
 |---|---|---|---|---|---|
-| tt | stepped | 10 | 9.903 dBm | 1.7521 V | 917 s |
-| tt | secant | 4 | 9.920 dBm | 1.7539 V | 341 s |
-| ss_cold_hv | stepped | 11 | 9.994 dBm | 1.8679 V | 1067 s |
-| ss_cold_hv | secant | 4 | 10.032 dBm | 1.8719 V | 363 s |
+| tt | stepped | 10 | 9.925 dBm | 1.8254 V | 243 s |
+| tt | secant | 4 | 9.932 dBm | 1.8254 V | 102 s |
+| ss_cold_hv | stepped | 11 | 10.058 dBm | 1.9158 V | 277 s |
+| ss_cold_hv | secant | 4 | 10.097 dBm | 1.9160 V | 99 s |
 
-The secant search lands within 0.04 dB of the stepped P1dB and 4.0 mV of its peak V_DS, and its longest corner takes 0.34 of the stepped search's CPU. Its final runs were at 1.004 and 1.007 dB of compression, against 1.000 dB for the stepped search, which is where the difference comes from.
+The secant search lands within 0.039 dB of the stepped P1dB and 0.2 mV of its peak V_DS, and its longest corner takes 0.37 of the stepped search's CPU. It stops within 0.01 dB of 1 dB of compression, against the stepped search's final interpolated run, which is where the difference comes from.
 
 The last run is saved from time 0, not only over its record, and gives the peak voltages and the DC power.
 
