@@ -129,6 +129,11 @@ JOBS ?= 3
 loadpull: extract
 	$(PYTHON) -m nipdrive.loadpull --corners ff_cold ss_cold ss_cold_hv -j $(JOBS)
 
+# Record the same loads at the crossing of ss, 1.89 V, -40 C and high passives, which sets the rated input
+.PHONY: loadpull-crossing
+loadpull-crossing: extract
+	$(PYTHON) -m nipdrive.loadpull --corners ss_cold_hv_high -j $(JOBS) --output doc/data/loadpull_crossing.csv --rating-output doc/data/loadpull_crossing_rating.csv
+
 # Record the same loads at the rated input with enable low, on the extracted core
 .PHONY: loadpull-off
 loadpull-off: extract

@@ -10,7 +10,7 @@ import shutil
 import time
 from concurrent.futures import ProcessPoolExecutor
 
-from . import compress, kit, records, tones
+from . import compress, crossings, kit, records, tones
 from .bench import CENTRE_HZ, MeasurementError, ToneBench, fail, say
 from .overdrive import vds_limit
 from .vcgsweep import PEAK_COLUMNS, peaks, watched
@@ -440,7 +440,8 @@ def from_record(path):
 def simulate_off(root, options, limit, rated):
     """Every load at the rated input with enable low, in a pool of options.jobs workers."""
     text = kit.netlist_text(root, options.view)
-    setups = {corner: kit.standalone("loadpull", corner, root=root, netlist=text, view=options.view) for corner in options.corners}
+    setups = {corner: kit.standalone("loadpull", corner, root=root, netlist=text, view=options.view,
+                                     corner=crossings.CROSSINGS.get(corner)) for corner in options.corners}
     loads = [Load(CIRCLES[name], step) for name in options.circles for step in options.steps]
     say(f"loadpull: enable low, {len(options.corners)} corners, {len(loads)} loads, rated input {rated:g} dBm, {options.jobs} runs at once")
     with ProcessPoolExecutor(max(1, options.jobs)) as pool:
@@ -451,7 +452,8 @@ def simulate_off(root, options, limit, rated):
 def simulate(root, options, limit, rated):
     """Every case of the record, in a pool of options.jobs workers."""
     text = kit.netlist_text(root, options.view)
-    setups = {corner: kit.standalone("loadpull", corner, root=root, netlist=text, view=options.view) for corner in options.corners}
+    setups = {corner: kit.standalone("loadpull", corner, root=root, netlist=text, view=options.view,
+                                     corner=crossings.CROSSINGS.get(corner)) for corner in options.corners}
     circles = [CIRCLES[name] for name in options.circles]
     loads = [Load(vswr, step) for vswr in circles for step in options.steps]
     say(f"loadpull: {len(options.corners)} corners, {len(loads)} loads, rated input {rated:g} dBm, limit {limit:g} V, "
@@ -503,7 +505,8 @@ def simulate(root, options, limit, rated):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nipdrive.loadpull",
                                      description="Peak V_DS and V_GD of every device into loads on the 2:1, 3:1 and open VSWR circles.")
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS),
+                        help="sign-off corners, or crossings of nipdrive.crossings such as ss_cold_hv_high")
     parser.add_argument("--view", choices=kit.VIEWS, default="extracted")
     parser.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--circles", nargs="+", choices=list(CIRCLES), default=list(CIRCLES), help="VSWR circles, open for reflection 1")

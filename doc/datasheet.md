@@ -35,7 +35,7 @@ The pins are those of subcircuit `nipdrive` in circuit/nipdrive.spice, in this o
 
 | Parameter | Rating |
 |---|---|
-| Available input power at rf_in | -3.43 dBm |
+| Available input power at rf_in | -4.01 dBm |
 | Available input power at rf_in, load within 2:1 VSWR | -7.71 dBm |
 | Available input power at rf_in, load within 3:1 VSWR | -9.62 dBm |
 | Available input power at rf_in, any load (open and short included) | -13.43 dBm |
