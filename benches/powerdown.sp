@@ -22,7 +22,7 @@ vmeas_iref iref_out iref_pin dc 0
 venable register 0 pwl(0 {start_high * vdd} {rise_at} {start_high * vdd} {rise_at + edge} {vdd} {fall_at} {vdd} {fall_at + edge} 0)
 renable register enable 1k
 
-* One tone at -14 dBm available, or at the rated -3.43 dBm
+* One tone at -14 dBm available, or at -3.43 dBm, above the rated input
 .param pav_dbm=-14
 vtone src 0 dc 0 sin(0 {sqrt(8 * 50 * 1e-3 * pow(10, pav_dbm / 10))} 2.42e9 {tone_at})
 

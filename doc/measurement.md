@@ -30,7 +30,7 @@ IMD3 is defined as follows. The lower sideband is the power at 2 f1 - f2 and the
 | powerdown | deck `benches/powerdown.sp`, then `python3 -m nipdrive.powerdown` | `turn_on_ns`, `turn_off_ns`, `vds_peak_v`, `vgd_peak_v`, `vgs_peak_v` (also the device of each peak) |
 | offstate | deck `benches/offstate.sp` | `off_current_ua` (also `off_vdd_ua`, `off_iref_ua`) |
 
-The powerdown deck runs three transients in one ngspice session and writes a raw file of each. The first starts in power-down with a -14 dBm tone from 10 ns, raises enable at 30 ns and drops it at 230 ns (20 ps step). The output level is read by the package's coherent DFT over back-to-back 10-cycle windows (4.13 ns), and turn-on runs from enable crossing vdd/2 at the pin to the end of the first window of the last stretch within 0.5 dB of the level of the last 40 ns of the on segment, which must itself hold within 0.05 dB. Turn-off is read the same way against the on level less 30 dB. The other two runs drive the rated -3.43 dBm, one through the rising edge from power-down (10 ps step) and one through the falling edge from the on state (5 ps step), and save every node. The post script takes the peak V_DS, V_GD and V_GS of every MOS of the netlist over power-down, both edges and the on state, each phase resampled on a 1 ps grid. A missing or cut record, an operating point that fell back to a transient, a wrong edge, or an output that never settles or never turns on fails the bench with no figure printed.
+The powerdown deck runs three transients in one ngspice session and writes a raw file of each. The first starts in power-down with a -14 dBm tone from 10 ns, raises enable at 30 ns and drops it at 230 ns (20 ps step). The output level is read by the package's coherent DFT over back-to-back 10-cycle windows (4.13 ns), and turn-on runs from enable crossing vdd/2 at the pin to the end of the first window of the last stretch within 0.5 dB of the level of the last 40 ns of the on segment, which must itself hold within 0.05 dB. Turn-off is read the same way against the on level less 30 dB. The other two runs drive -3.43 dBm, 0.58 dB above the rated input, one through the rising edge from power-down (10 ps step) and one through the falling edge from the on state (5 ps step), and save every node. The post script takes the peak V_DS, V_GD and V_GS of every MOS of the netlist over power-down, both edges and the on state, each phase resampled on a 1 ps grid. A missing or cut record, an operating point that fell back to a transient, a wrong edge, or an output that never settles or never turns on fails the bench with no figure printed.
 
 The offstate deck holds enable low through 1 kohm and ramps the supply from 0 to vdd over 1 us, with the bench reference ramping to 500 uA through `iref_mirror` from 0.5 to 1.5 us, as in the idle bench. Every source starts at zero, so the operating point can't fail and fall back to a transient one. The off current is the sum of the magnitudes of the vdd and iref pin currents, each averaged from 2.5 to 3 us. The row off_current runs it at -40 and 125 C at every corner, because leakage is worst in fast silicon at 125 C, which none of the five corners holds. At ff_cold's supply and 125 C the two averages of 2 to 2.5 us and 2.5 to 3 us differ by 0.12%. At ss_cold the vdd current is still falling at 3 us from a few tens of nA, so the figure there is an upper bound.
 
