@@ -43,7 +43,7 @@ The pins are those of subcircuit `nipdrive` in circuit/nipdrive.spice, in this o
 | Supply vdd | 1.71 to 1.89 V |
 | Temperature | -40 to 125 C |
 
-The input rating comes from doc/data/overdrive_limit.csv, made by `make overdrive` on schematic transistors from a clean tree (its first line names the commit). That run drives the amplifier from its P1dB input to 10 dB past it in 2 dB steps at ff_cold, ss_cold and ss_cold_hv and records the peak V_DS of every device. The first device to reach the 1.98 V of the vds_peak row is the ss_cold CG, at -3.35 dBm by linear interpolation between the last step within it (-3.75 dBm) and the next (-1.75 dBm). The rating stays at -3.43 dBm, the input at which the earlier circuit's sweep reached the limit, which keeps 0.08 dB in hand and is the rated input of every bench that drives it (powerdown, loadpull). The load-mismatch run below drives the extracted core at the rated input into 50 ohm at the same three corners, and every V_DS stays within 1.98 V there (1.921 V at most, ff_cold).
+The input rating comes from doc/data/overdrive_limit.csv, made by `make overdrive` on schematic transistors from a clean tree (its first line names the commit). That run drives the amplifier from its P1dB input to 10 dB past it in 2 dB steps at ff_cold, ss_cold, ss_cold_hv and the crossing of ss, 1.89 V, -40 C with high passives, and records the peak V_DS of every device. The first device to reach the 1.98 V of the vds_peak row is the n-side CG at that crossing, at -4.01 dBm by linear interpolation between its P1dB input (-5.34 dBm, 1.908 V) and the next step (-3.34 dBm, 2.017 V). At the five sign-off corners alone the limit lies at -3.35 dBm (ss_cold), and the crossing's P1dB itself keeps every device within 1.98 V. The powerdown bench still drives -3.43 dBm, 0.58 dB above the rating.
 
 The first input rating holds into 50 ohm only. A mismatched load raises the drain swing of the CG pair, so you must derate the available input for the worst load that the PA's input can present. The table gives the largest available input that keeps every device's V_DS and V_GD within 1.98 V at ff_cold, ss_cold and ss_cold_hv, and the least output power that the amplifier delivers into 50 ohm at that input over the three corners.
 
@@ -54,7 +54,7 @@ The first input rating holds into 50 ohm only. A mismatched load raises the drai
 | Within 3:1 VSWR | -9.62 dBm | 5.01 dBm | ss_cold, 45 degrees |
 | Any load, open and short included | -13.43 dBm | 1.41 dBm | ss_cold_hv, the open load |
 
-A PA that is switched off first, or whose supply falls, presents an open load to rf_out. At the rated input an open load puts 2.81 V on the CG (ss_cold_hv). Before the PA's input can go reflective, lower the drive at rf_in to the figure for any load, or pull enable low, and restore them only after the PA is on and matched again. With enable low, every load on the 2:1, 3:1 and open circles at the rated input leaves every device at the supply or below (1.890 V at most, at ff_cold, which is its vdd).
+A PA that is switched off first, or whose supply falls, presents an open load to rf_out. At -3.43 dBm an open load puts 2.81 V on the CG (ss_cold_hv). Before the PA's input can go reflective, lower the drive at rf_in to the figure for any load, or pull enable low, and restore them only after the PA is on and matched again. With enable low, every load on the 2:1, 3:1 and open circles at the rated input leaves every device at the supply or below (1.890 V at most, at ff_cold, which is its vdd).
 
 The figures come from `make loadpull` (doc/data/loadpull.csv and doc/data/loadpull_rating.csv) and `make loadpull-off` (doc/data/loadpull_off.csv), both on the extracted core at ff_cold, ss_cold and ss_cold_hv from a clean tree, with enable driven from the bench source as a register on its own supply would drive it. Each places eight loads on each of the 2:1, 3:1 and open circles (a lossless 50 ohm line of swept length ahead of 100 ohm, 150 ohm or an open end). `make loadpull` drives each corner's P1dB input and the rated input, bisects the drive four times at the worst phase of each circle, and runs 50 ohm at each derated input for the output column. Each derated figure is the highest drive run that kept every device within 1.98 V at all three corners, so it is conservative by at most the bisection's last step. Interpolated between the last drives within and beyond the limit, the limits lie at -7.45, -9.55 and -13.00 dBm.
 
