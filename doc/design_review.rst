@@ -29,7 +29,7 @@ Review of the plan
      - 10 dB of overdrive past P1dB at ff_cold puts about 2.4 V across the CG, and no row looks past P1dB.
      - serious
      - An absolute maximum input for the datasheet, from a recorded sweep.
-     - ``make overdrive`` (doc/data/overdrive.csv, schematic) at ff_cold, ss_cold and ss_cold_hv: every V_DS stays within 1.98 V up to -3.43 dBm available, set by the ss_cold CG, and reaches 2.52 to 2.75 V at P1dB + 10 dB. doc/datasheet.md gives -3.43 dBm as the absolute maximum input and says that the sweep has not been run on the extracted core. Fixed.
+     - ``make overdrive`` (doc/data/overdrive.csv, schematic, record on the repaired circuit) at ff_cold, ss_cold, ss_cold_hv and the crossing of ss, 1.89 V, -40 C with high passives: every V_DS stays within 1.98 V up to -4.01 dBm available, set by that crossing's CG (-3.35 dBm at the five corners), and reaches 2.54 to 2.82 V at P1dB + 10 dB. doc/datasheet.md gives -4.01 dBm as the absolute maximum input. ``make loadpull`` and ``make loadpull-crossing`` drive the extracted core at the rated input into 50 ohm. Fixed.
    * - R4
      - A 1:50 diode replica mismatches the core by -15% to +20% across corners.
      - serious
