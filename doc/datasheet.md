@@ -36,27 +36,29 @@ The pins are those of subcircuit `nipdrive` in circuit/nipdrive.spice, in this o
 | Parameter | Rating |
 |---|---|
 | Available input power at rf_in | -4.01 dBm |
-| Available input power at rf_in, load within 2:1 VSWR | -7.71 dBm |
-| Available input power at rf_in, load within 3:1 VSWR | -9.62 dBm |
+| Available input power at rf_in, load within 2:1 VSWR | -8.08 dBm |
+| Available input power at rf_in, load within 3:1 VSWR | -10.24 dBm |
 | Available input power at rf_in, any load (open and short included) | -13.43 dBm |
-| Available input power at rf_in, enable low, any load on the 2:1, 3:1 and open circles | -3.43 dBm |
+| Available input power at rf_in, enable low, any load on the 2:1, 3:1 and open circles | -4.01 dBm (run at -3.43 dBm) |
 | Supply vdd | 1.71 to 1.89 V |
 | Temperature | -40 to 125 C |
 
 The input rating comes from doc/data/overdrive_limit.csv, made by `make overdrive` on schematic transistors from a clean tree (its first line names the commit). That run drives the amplifier from its P1dB input to 10 dB past it in 2 dB steps at ff_cold, ss_cold, ss_cold_hv and the crossing of ss, 1.89 V, -40 C with high passives, and records the peak V_DS of every device. The first device to reach the 1.98 V of the vds_peak row is the n-side CG at that crossing, at -4.01 dBm by linear interpolation between its P1dB input (-5.34 dBm, 1.908 V) and the next step (-3.34 dBm, 2.017 V). At the five sign-off corners alone the limit lies at -3.35 dBm (ss_cold), and the crossing's P1dB itself keeps every device within 1.98 V. The powerdown bench still drives -3.43 dBm, 0.58 dB above the rating.
 
-The first input rating holds into 50 ohm only. A mismatched load raises the drain swing of the CG pair, so you must derate the available input for the worst load that the PA's input can present. The table gives the largest available input that keeps every device's V_DS and V_GD within 1.98 V at ff_cold, ss_cold and ss_cold_hv, and the least output power that the amplifier delivers into 50 ohm at that input over the three corners.
+The first input rating holds into 50 ohm only. A mismatched load raises the drain swing of the CG pair, so you must derate the available input for the worst load that the PA's input can present. The table gives the largest available input that keeps every device's V_DS and V_GD within 1.98 V at ff_cold, ss_cold, ss_cold_hv and the crossing of ss, 1.89 V, -40 C with high passives, the corner that sets it, and the output power that the amplifier delivers into 50 ohm at that input and corner.
 
-| Load at rf_out | Largest available input | Output into 50 ohm there | Set by |
+| Load at rf_out | Largest available input | Set by | Output into 50 ohm there |
 |---|---|---|---|
-| 50 ohm | -3.43 dBm | 10.50 dBm | the 50 ohm rating above |
-| Within 2:1 VSWR | -7.71 dBm | 6.75 dBm | ss_cold, 45 degrees |
-| Within 3:1 VSWR | -9.62 dBm | 5.01 dBm | ss_cold, 45 degrees |
-| Any load, open and short included | -13.43 dBm | 1.41 dBm | ss_cold_hv, the open load |
+| 50 ohm | -4.01 dBm | the crossing, by the overdrive sweep | 10.78 dBm |
+| Within 2:1 VSWR | -8.08 dBm | the crossing, 45 degrees | 7.37 dBm |
+| Within 3:1 VSWR | -10.24 dBm | the crossing, 45 degrees | 5.43 dBm |
+| Any load, open and short included | -13.43 dBm | ss_cold_hv, the open load | 1.41 dBm |
 
-A PA that is switched off first, or whose supply falls, presents an open load to rf_out. At -3.43 dBm an open load puts 2.81 V on the CG (ss_cold_hv). Before the PA's input can go reflective, lower the drive at rf_in to the figure for any load, or pull enable low, and restore them only after the PA is on and matched again. With enable low, every load on the 2:1, 3:1 and open circles at the rated input leaves every device at the supply or below (1.890 V at most, at ff_cold, which is its vdd).
+At the three sign-off corners alone the limits are -7.71, -9.62 and -13.43 dBm, with at least 6.75, 5.01 and 1.41 dBm into 50 ohm there, and the rated -3.43 dBm of the earlier circuit put at most 1.921 V on any device into 50 ohm. At the crossing -4.01 dBm into 50 ohm puts 1.929 V on the enable inverter's pfet, the largest peak there.
 
-The figures come from `make loadpull` (doc/data/loadpull.csv and doc/data/loadpull_rating.csv) and `make loadpull-off` (doc/data/loadpull_off.csv), both on the extracted core at ff_cold, ss_cold and ss_cold_hv from a clean tree, with enable driven from the bench source as a register on its own supply would drive it. Each places eight loads on each of the 2:1, 3:1 and open circles (a lossless 50 ohm line of swept length ahead of 100 ohm, 150 ohm or an open end). `make loadpull` drives each corner's P1dB input and the rated input, bisects the drive four times at the worst phase of each circle, and runs 50 ohm at each derated input for the output column. Each derated figure is the highest drive run that kept every device within 1.98 V at all three corners, so it is conservative by at most the bisection's last step. Interpolated between the last drives within and beyond the limit, the limits lie at -7.45, -9.55 and -13.00 dBm.
+A PA that is switched off first, or whose supply falls, presents an open load to rf_out. At -3.43 dBm an open load puts 2.81 V on the CG (ss_cold_hv). Before the PA's input can go reflective, lower the drive at rf_in to the figure for any load, or pull enable low, and restore them only after the PA is on and matched again. With enable low, every load on the 2:1, 3:1 and open circles at -3.43 dBm leaves every device at the supply or below (1.890 V at most, at ff_cold, which is its vdd).
+
+The figures come from `make loadpull` (doc/data/loadpull.csv and doc/data/loadpull_rating.csv, at ff_cold, ss_cold and ss_cold_hv, driven at -3.43 dBm, the rated input before the overdrive sweep took in the crossing), `make loadpull-crossing` (doc/data/loadpull_crossing.csv and doc/data/loadpull_crossing_rating.csv, at the crossing, driven at -4.01 dBm) and `make loadpull-off` (doc/data/loadpull_off.csv), all on the extracted core from clean trees, with enable driven from the bench source as a register on its own supply would drive it. Each places eight loads on each of the 2:1, 3:1 and open circles (a lossless 50 ohm line of swept length ahead of 100 ohm, 150 ohm or an open end). `make loadpull` drives each corner's P1dB input and the rated input, bisects the drive four times at the worst phase of each circle, and runs 50 ohm at each derated input for the output column. Each derated figure is the highest drive run that kept every device within 1.98 V, so it is conservative by at most the bisection's last step. Interpolated between the last drives within and beyond the limit, the limits lie at -7.84, -9.85 and -13.00 dBm.
 
 No rating beyond the operating range has been simulated for the supply or the temperature, so both ratings are the operating range.
 
