@@ -54,7 +54,7 @@ The first input rating holds into 50 ohm only. A mismatched load raises the drai
 | Within 3:1 VSWR | -10.24 dBm | the crossing, 45 degrees | 5.43 dBm |
 | Any load, open and short included | -13.43 dBm | ss_cold_hv, the open load | 1.41 dBm |
 
-At the three sign-off corners alone the limits are -7.71, -9.62 and -13.43 dBm, with at least 6.75, 5.01 and 1.41 dBm into 50 ohm there, and the rated -3.43 dBm of the earlier circuit put at most 1.921 V on any device into 50 ohm. At the crossing -4.01 dBm into 50 ohm puts 1.929 V on the enable inverter's pfet, the largest peak there.
+At the three sign-off corners alone the limits are -7.71, -9.62 and -13.43 dBm, with at least 6.75, 5.01 and 1.41 dBm into 50 ohm there, and -3.43 dBm, the rating before the overdrive sweep took in the crossing, put at most 1.921 V on any device into 50 ohm. At the crossing -4.01 dBm into 50 ohm puts 1.929 V on the enable inverter's pfet, the largest peak there.
 
 A PA that is switched off first, or whose supply falls, presents an open load to rf_out. At -3.43 dBm an open load puts 2.81 V on the CG (ss_cold_hv). Before the PA's input can go reflective, lower the drive at rf_in to the figure for any load, or pull enable low, and restore them only after the PA is on and matched again. With enable low, every load on the 2:1, 3:1 and open circles at -3.43 dBm leaves every device at the supply or below (1.890 V at most, at ff_cold, which is its vdd).
 

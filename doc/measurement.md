@@ -77,7 +77,7 @@ You can run either bench outside signoff with `--corner`, in build/nipdrive/BENC
 
 Each load is a lossless 50 ohm line (an ngspice T element) ahead of a resistor of 100 ohm for a VSWR of 2:1 or 150 ohm for 3:1, in place of the tone bench's 50 ohm load. The third circle, of reflection 1, leaves the line's end open (1 Gohm, which gives the node a DC path), so it holds the open load at 0 degrees and the short at 180 degrees. An open load is what a PA that is switched off first presents. Eight line lengths from 1/16 to 1/2 of a wavelength at 2.42 GHz (25.8 to 206.6 ps) place the reflection 45 degrees apart around each circle. The fixture is ideal because it is not part of the IP. A half-wavelength line repeats the resistor at every harmonic of the carrier as well, so the 0 degree load is the bare resistor. The output power is the power in the resistor, and on the open circle it is nil.
 
-Each corner first finds its 50 ohm P1dB drive with the compress bench's secant search. Every load then runs at that drive and at the rated input (-3.43 dBm available, the absolute maximum input of doc/datasheet.md). At the phase of each circle where the rated input gives the highest peak, the drive is then halved four times between the highest drive known to keep every device within 1.98 V and the lowest known to exceed it. Where no drive below the rated input is known to stay within the limit, 10 dB and then 20 dB below it are tried first. Each corner is then run into 50 ohm at every derated input that the rating gives, so that the rating can state the output power there. A device is within the limit when both its V_DS and its V_GD stay at or below 1.98 V. Every MOS of the amplifier counts, dummies and power-down switches included, but not the bench's reference mirror.
+Each corner first finds its 50 ohm P1dB drive with the compress bench's secant search. Every load then runs at that drive and at the rated input (the absolute maximum input of doc/datasheet.md, read when the run starts). At the phase of each circle where the rated input gives the highest peak, the drive is then halved four times between the highest drive known to keep every device within 1.98 V and the lowest known to exceed it. Where no drive below the rated input is known to stay within the limit, 10 dB and then 20 dB below it are tried first. Each corner is then run into 50 ohm at every derated input that the rating gives, so that the rating can state the output power there. A device is within the limit when both its V_DS and its V_GD stay at or below 1.98 V. Every MOS of the amplifier counts, dummies and power-down switches included, but not the bench's reference mirror.
 
 The mismatched runs last 30.3 ns (20 ns of settling and 25 cycles), with the peaks taken over the whole run, to keep the 130 runs to about an hour and a half on three cores. The row `p1db short` repeats each corner's 50 ohm P1dB drive on that record beside the search's own 70.0 ns run, so that the two records can be compared. The line gets `rel=100 abs=100`, which stops it from setting a breakpoint at every slope change of its delayed wave. With the defaults, the 2:1 load at 0 degrees stopped ngspice at 5.3 ns with a timestep too small, and the fixed 1 ps step holds the accuracy without those breakpoints.
 
@@ -113,7 +113,7 @@ The rating comes from doc/data/loadpull_rating.csv, which `make loadpull` writes
 | open circle | 0 degrees | 2.810 V | -13.43 dBm | -13.00 dBm | 1.41 dBm | ss_cold_hv CG |
 | any load | | 2.810 V | -13.43 dBm | -13.00 dBm | 1.41 dBm | ss_cold_hv CG, open |
 
-So the rated input of -3.43 dBm holds into 50 ohm only. The available input must stay at or below -7.71 dBm into a load within 2:1, -9.62 dBm within 3:1, and -13.43 dBm for any load. The derated inputs are the highest drives that ran within the limit, so they are conservative by at most the bisection's last step. The output column is the least over the three corners, each corner run into 50 ohm at the derated input.
+This run drove -3.43 dBm, the rating before `make overdrive` took in the crossing of ss, 1.89 V, -40 C with high passives. `make loadpull-crossing` runs the same loads at that crossing at the present rating of -4.01 dBm (doc/data/loadpull_crossing.csv and doc/data/loadpull_crossing_rating.csv). There the limits fall to -8.08 dBm at 2:1 and -10.24 dBm at 3:1 (7.37 and 5.43 dBm into 50 ohm), both set by the p-side CG at 45 degrees, and rise to -11.85 dBm for the open circle, while -4.01 dBm into 50 ohm puts 1.929 V on the enable inverter pfet. The datasheet takes the least over the four corners. So the rated input holds into 50 ohm only. The available input must stay at or below -7.71 dBm into a load within 2:1, -9.62 dBm within 3:1, and -13.43 dBm for any load. The derated inputs are the highest drives that ran within the limit, so they are conservative by at most the bisection's last step. The output column is the least over the three corners, each corner run into 50 ohm at the derated input.
 
 `make loadpull-off` runs the same 24 mismatched loads at the rated input with enable pulled low through the register's 1 kohm, at the same three corners (doc/data/loadpull_off.csv). The CS pair is then off, so no device rises above its supply: the largest peak is 1.890 V, the follower's V_DS at ff_cold, which is vdd itself. Pulling enable low is therefore as safe as lowering the drive when the load can go reflective.
 
