@@ -319,7 +319,7 @@ Review of the repairs, the power-down and the load-mismatch rating
      - At the rated input the CG reached 2.35 V into 2:1, 2.52 V into 3:1 and 2.91 V into an open load, and the record ran with enable on the rippling vdd.
      - serious
      - The datasheet rates the input for 2:1, 3:1 and any load, gives the output at each derated input, and tells you to lower the drive, or the enable, before the PA's input goes reflective. The per-side split of the CG gates is not adopted, because it ends the shared CG gate node of the envelope termination.
-     - ``make loadpull`` (doc/data/loadpull.csv, doc/data/loadpull_rating.csv, extracted core, clean tree) at ff_cold, ss_cold and ss_cold_hv, eight phases on the 2:1, 3:1 and open circles, enable from the bench source: at the rated input the CG reaches 2.29 V into 2:1, 2.43 V into 3:1 and 2.81 V into the open load, so the input is rated -7.71 dBm for 2:1, -9.62 dBm for 3:1 and -13.43 dBm for any load (6.75, 5.01 and 1.41 dBm into 50 ohm there). ``make loadpull-off`` (doc/data/loadpull_off.csv): with enable low every load at the rated input leaves every device at 1.890 V or below, the supply itself. Fixed by the rating.
+     - ``make loadpull`` (doc/data/loadpull.csv, doc/data/loadpull_rating.csv, extracted core, clean tree) at ff_cold, ss_cold and ss_cold_hv, and ``make loadpull-crossing`` at ss, 1.89 V, -40 C with high passives, eight phases on the 2:1, 3:1 and open circles, enable from the bench source: at -3.43 dBm the CG reaches 2.29 V into 2:1, 2.43 V into 3:1 and 2.81 V into the open load. The datasheet rates the input -4.01 dBm into 50 ohm, -8.08 dBm for 2:1, -10.24 dBm for 3:1 and -13.43 dBm for any load (10.78, 7.37, 5.43 and 1.41 dBm into 50 ohm there). ``make loadpull-off`` (doc/data/loadpull_off.csv): with enable low every load at -3.43 dBm leaves every device at 1.890 V or below, the supply itself. Fixed by the rating.
    * - H7
      - The input rating said that the circuit had not changed since the overdrive run, and several records predated the circuit or were made with local changes.
      - serious for the ratings
