@@ -324,7 +324,7 @@ Review of the repairs, the power-down and the load-mismatch rating
      - The input rating said that the circuit had not changed since the overdrive run, and several records predated the circuit or were made with local changes.
      - serious for the ratings
      - Every record that a rating or a datasheet figure rests on was run again from a clean tree on the final circuit, and a record now names local changes in any folder that can move a figure.
-     - @H7@
+     - Run again from clean trees after the last change to the drawing or the circuit, each first line naming its commit: crossings with the offstate and powerdown benches (bc34f6c), overdrive with the crossing of ss, 1.89 V, -40 C and high passives (201c5dd), iref-sweep at ss_cold, tt and ff_cold (5230c01), loadpull (76687b7), loadpull-crossing (fd8d9a6), loadpull-off, rc-idle and compress-compare (b730033), off-current and sa-sb (dadf381), passives (5230c01), rcg-sweep, which now names its commit, and schematic-rows (bd45054), merge-compare (34f8255) and cpu-compare (5230c01). The only later change under layout/ is the current column of layout/straps.csv, which no simulation reads. Not run again: cg-width, vcg-sweep, power-sweep, model-sweep, the twotone record and mismatch, which simulate schematic transistors that the drawing does not enter and that the longer switch, in series with the reference current, does not move. The datasheet no longer says that nothing changed since the overdrive run. Fixed.
    * - H8
      - The datasheet lacks absolute maximum ratings beyond the operating range, the supply network, iref tolerance, enable thresholds, sequencing, mismatch spreads and the footprint, and the README has grown into a history.
      - moderate
