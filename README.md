@@ -315,7 +315,7 @@ python3 -m pip install -r requirements.txt -e . && make twotone CORNER=tt POUT=-
 
 It prints the figures and writes only under build/ (the run folder and the run's row in build/nipdrive/twotone.csv), so your clone stays as it was checked out. `make twotone-record` runs the same bench and puts the row into the committed record doc/data/twotone.csv.
 
-Run the tests (pytest, `make layout`, `make model`, `make junctions`, then `signoff run` on signoff/nipdrive.toml and signoff/nipdrive_core.toml):
+Run the tests (pytest, `make layout`, `make gdscheck`, `make model`, `make junctions`, then `signoff run` on signoff/nipdrive.toml and signoff/nipdrive_core.toml):
 
 ```
 make test
@@ -370,6 +370,7 @@ Each bench prints its CPU time. Magic's netlist of the core has one device per f
 |---|---|
 | `make layout` | draws nipdrive_core into build/layout |
 | `make extract` | extracts it with capacitance only and merges its parallel identical fingers into the netlist that signoff simulates, into build/extracted |
+| `make gdscheck` | checks the built GDS for strap widths, via cuts, tap wiring and latch-up distance against layout/straps.csv (part of `make test`) |
 | `make junctions` | compares the junction area and perimeter of every net of the extracted core with the schematic's, within 10% (part of `make test`) |
 | `make twotone CORNER=.. POUT=.. SPACING=20e6 VIEW=..` | both IMD3 sidebands at one corner, on the schematic or (VIEW=extracted) the extracted core, printed, with the row in build/nipdrive/twotone.csv |
 | `make twotone-record CORNER=.. POUT=.. SPACING=20e6 VIEW=..` | the same run, with its row recorded in doc/data/twotone.csv |

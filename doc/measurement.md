@@ -174,7 +174,7 @@ The carrier, idle and kick decks end with `rusage time equations`, so each run p
 
 | Target | What it does | Output |
 |---|---|---|
-| `make test` | pytest, `make layout`, `make model`, `make junctions`, then `signoff run` on every configuration in signoff/ except the limits files | the verdicts |
+| `make test` | pytest, `make layout`, `make gdscheck`, `make model`, `make junctions`, then `signoff run` on every configuration in signoff/ except the limits files | the verdicts |
 | `make layout` | draws nipdrive_core from the kit's generators with layout/nipdrive_core.tcl | build/layout/nipdrive_core.mag and .gds |
 | `make extract` | extracts the drawn core with capacitance only, then merges its parallel identical fingers into the netlist that signoff simulates | build/extracted/nipdrive_core.spice (Magic's) and nipdrive_core_merged.spice |
 | `make layout-plot` | the layout picture, with KLayout's Python module | doc/layout.png |
