@@ -74,7 +74,7 @@ No rating beyond the operating range has been simulated for the supply or the te
 | Compliance of the iref source below vdd | 0.3 | | | V |
 | Source and load impedance | | 50 | | ohm |
 
-The testbenches drive enable to 0 V and to vdd only, so other levels have not been simulated. The reference must come from a source on vdd, such as a pfet mirror, because the iref node sits near vdd. Every testbench feeds it through `iref_mirror` in benches/fixture.spice, a kit pfet pair that delivers 481 to 485 uA. With iref 10% low or high, `make iref-sweep` (doc/data/iref_sweep.csv) shows the core current holding at 11.01 to 11.08 times iref.
+The testbenches drive enable to 0 V and to vdd only, so other levels have not been simulated. The reference must come from a source on vdd, such as a pfet mirror, because the iref node sits near vdd. Every testbench feeds it through `iref_mirror` in benches/fixture.spice, a kit pfet pair that delivers 481 to 485 uA. With iref 10% low or high, `make iref-sweep` (doc/data/iref_sweep.csv, ss_cold, tt and ff_cold) shows the core current holding at 11.01 to 11.08 times iref.
 
 ## Electrical characteristics
 
