@@ -294,7 +294,7 @@ Review of the repairs, the power-down and the load-mismatch rating
      - Magic's netlist has one transistor a finger and each kit MOS five inner nodes, so the extracted benches took 1.6 to 2.9 times their former CPU and the models configuration about 3 hours.
      - serious for every later mode
      - ``make extract`` merges the exactly parallel, identical fingers of Magic's netlist into one instance with m = mult = N (nipdrive/merge.py), and both configurations sign off on that netlist through the core's ``extracted`` key, which signoff accepted (match and capacitance checked). The switches keep their fingers, because the merged netlist makes their count free.
-     - @H1@
+     - ``make merge-compare`` (doc/data/merge_compare.csv, one run at tt on both netlists, clean tree): carrier 1114 against 209 circuit equations and 246.8 against 21.2 s of CPU, idle 1116 against 211 and 426.6 against 36.1 s, kick 1112 against 207 and 365.6 against 29.3 s, and every figure of the three benches equal to the printed digit except the idle rings, which lie under ngspice's 1 uV vntol on both (1e-13 V). Over 20 mismatch seeds at tt the side ratio has a sigma of 0.39 and 0.37 per finger against 0.30 and 0.33 merged, and the asymmetry 0.062 dB mean with 0.0056 dB sigma against 0.063 and 0.0044 dB. The draws differ, because the merged netlist draws once a merged device, and at 20 samples the sigmas agree within their spread (a trial of 20 seeds on the earlier layout gave the opposite order, 0.21 to 0.23 per finger against 0.31 to 0.33 merged). ``make cpu-compare`` (doc/data/cpu_compare.csv, every bench, corner and sample of the models configuration on both netlists in one run): 2031 s merged against 20571 s per finger, 0.099 of it, and 0.19 of the 10,900 s of the per-finger core in CI on 15fc9d0. Fixed.
    * - H2
      - With enable low and the reference on, xpd_iref (L 0.15 um) leaked 28.2 uA at ff, 1.89 V, 125 C, and no sign-off corner is fast and hot.
      - serious
