@@ -352,19 +352,23 @@ The raw-file reader is the package's own, because it must refuse a file that is 
 | powerdown | deck benches/powerdown.sp, post `python3 -m nipdrive.powerdown`: enable edges through 1 kohm with a tone at -14 dBm and at the rated input | turn_on_ns, turn_off_ns, vds_peak_v, vgd_peak_v, vgs_peak_v (every MOS over power-down, both edges and the on state) |
 | model | command `python3 -m nipdrive.model`: network and block runs, the fit, the Verilog-A model at -6 and -3 dBm per tone and the whole amplifier's two-tone at -6 dBm | imd3_error_db, imd3_m3_dbc, the model's and the transistors' IMD3, the Volterra split, the fit's condition number and residual |
 
-Each bench prints its CPU time. Magic's netlist of the core has one device per finger (206 transistors, 224 devices in all, and 126 wiring capacitors), and each kit MOS adds five inner nodes, so a transient on it takes five to seven times as long as on the schematic. The table gives the CPU of the benches in `.ci/run` on a clean clone of ab1d739 (2026-12-21), which had the machine's 8 cores alone and took 48.5 minutes of wall time, against the run on 15c5ea0, which took 15.9 minutes. Most of the growth comes from the 56 fingers of the power-down switch xpd_iref and the dummies, which took the carrier deck to 1114 circuit equations. signoff now simulates a netlist in which the parallel identical fingers are merged (doc/measurement.md, Merged core netlist), which has 209 equations there (carrier bench at tt, trial run of `make merge-compare` on f89f3d5), and `make cpu-compare` compares every bench's CPU on both netlists.
+Each bench prints its CPU time. Magic's netlist of the core has one device per finger (206 transistors), and each kit MOS adds five inner nodes, so a transient on it took five to seven times as long as on the schematic and CI's models configuration about 10,900 s of CPU on 15fc9d0. signoff now simulates the merged netlist of `make extract`, in which the parallel identical fingers are 25 instances (doc/measurement.md, Merged core netlist), and the carrier deck has 209 circuit equations against 1114. `make cpu-compare` (doc/data/cpu_compare.csv) ran every bench of the models configuration at every corner and sample on both netlists in one run on this machine, the per-finger netlist first, while other record runs shared its 8 cores. The CPU of a deck is ngspice's analysis time summed over its runs, and that of a command bench its own `cpu_s`.
 
-| Bench | Runs | CPU, CI run on ab1d739 | CPU, CI run on 15c5ea0 |
-|---|---|---|---|
-| compress | 5 | 3832 s, 790 s the longest (secant search) | 2920 s, 627 s the longest (stepped search) |
-| twotone | 25 (20 of them mismatch samples at tt) | 7683 s, 515 s the longest | 2184 s, 167 s the longest |
-| idle | 5 | 1968 s | 406 s |
-| kick | 5 | 1631 s | 382 s |
-| carrier | 5 | 1144 s | 227 s |
-| biasstep | 5 | 770 s | 170 s |
-| powerdown | 5 | 783 s, 169 s the longest | not built |
-| model | 1 (tt) | 281 s | 81 s |
-| sparam, loop, rcg | 5, 5, 100 | a few seconds each | a second or less each |
+| Bench | Runs | Per-finger netlist | Merged netlist | Share |
+|---|---|---|---|---|
+| twotone | 25 (20 of them mismatch samples at tt) | 7268 s | 939 s | 0.13 |
+| compress | 5 | 3937 s | 485 s | 0.12 |
+| idle | 5 | 3805 s | 174 s | 0.05 |
+| carrier | 5 | 1802 s | 98 s | 0.05 |
+| kick | 5 | 1324 s | 137 s | 0.10 |
+| biasstep | 5 | 1314 s | 81 s | 0.06 |
+| powerdown | 5 | 748 s | 78 s | 0.10 |
+| model | 1 (tt) | 260 s | 30 s | 0.12 |
+| offstate | 10 (-40 and 125 C) | 99 s | 9 s | 0.09 |
+| sparam, rcg, loop | 5, 100, 5 | 14 s | 1 s | |
+| all | 176 | 20571 s | 2031 s | 0.099 |
+
+The merged netlist takes 0.099 of the per-finger CPU in the same run, and 0.19 of the 10,900 s that the per-finger core took in CI on 15fc9d0. The per-finger run here took more than that CI run because the machine was loaded.
 
 | Target | What it does |
 |---|---|
@@ -407,6 +411,8 @@ These runs are too long for CI. Each is a make target that runs ngspice through 
 | `make loadpull-off` | ff_cold, ss_cold, ss_cold_hv, extracted core | the same 24 loads at the rated input with enable low: no device rises above 1.890 V, the supply |
 | `make rc-idle` | every corner, core extracted with resistance and capacitance | the idle bench's DC figures with the wiring's IR drop (its deck copy steps at 1 ns): each side 10.75 to 10.86 times iref, replica V_DS error -17.5 to +10.0 mV (ff_cold and ss_hot), iref headroom 0.312 V at least (ss_cold), all within their rows (doc/data/rc_idle.csv) |
 | `make sa-sb` | tt | the replica ratio with the drawn sa, sb and sd on the edge fingers, 11.033 against 11.006 with none (doc/data/sa_sb.csv, see Layout) |
+| `make merge-compare` | tt, 20 samples, extracted core | carrier, idle and kick on Magic's per-finger netlist and the merged one: 1112 to 1116 against 207 to 211 circuit equations, 8 to 12 times less CPU, every figure equal to the printed digit but the idle rings under 1 uV; side-ratio sigma 0.39 and 0.37 against 0.30 and 0.33 over 20 seeds, asymmetry 0.062 against 0.063 dB mean |
+| `make cpu-compare` | every corner and sample, extracted core | every bench of the models configuration on both netlists: 2031 s merged against 20571 s per finger (see the CPU table above) |
 
 ## Documents
 
