@@ -247,3 +247,8 @@ Electromigration current at the wrong corner
 --------------------------------------------
 
 The strap table took its P1dB current from ff_cold, on the belief that it draws the most. On the extracted core ss_cold_hv draws 9.0 mA a side at P1dB and tt 8.6 mA, against 7.9 mA at ff_cold. Those corners are cold, where the allowance is far above the 125 C one, so the table now takes the largest P1dB current found at 125 C, 7.95 mA a side at ff, 1.89 V, 125 C, and every strap still holds by 11% or more.
+
+Rated input too high at a crossing
+----------------------------------
+
+``make crossings`` with the powerdown bench found the n-side CG at 2.013 V at ss, 1.89 V, -40 C with high passives, in the on state with the bench's -3.43 dBm tone, the absolute maximum input of the datasheet. The overdrive sweep that set that rating ran at ff_cold, ss_cold and ss_cold_hv only, and the high passives raise the gain at the slow, cold, high-supply corner. The sweep now runs at that crossing too, which puts the limit at -4.01 dBm, and the datasheet's ratings for 50 ohm, 2:1 and 3:1 come from it. The powerdown bench keeps its -3.43 dBm tone, and its miss at the crossing is listed in signoff/pending.

@@ -385,7 +385,7 @@ The merged netlist takes 0.099 of the per-finger CPU in the same run, and 0.19 o
 | `make coeffs CORNER=.. TEMP=..` | fits the model's coefficients and loads at one corner and prints them with their standard errors, into build/coeffs |
 | `make touchstone` | S-parameters of every corner as Touchstone files under build/touchstone, on the extracted core unless VIEW=schematic |
 | `make datasheet` | the datasheet's curves and its characteristics table, from the records and the Touchstone files |
-| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings`, `off-current`, `cg-width`, `power-sweep`, `model-sweep`, `compress-compare`, `loadpull`, `rc-idle`, `sa-sb`, `merge-compare`, `cpu-compare` | the recorded runs below, each into doc/data |
+| `make rcg-sweep`, `vcg-sweep`, `overdrive`, `mismatch`, `iref-sweep`, `passives`, `crossings`, `off-current`, `loadpull-off`, `loadpull-crossing`, `cg-width`, `power-sweep`, `model-sweep`, `compress-compare`, `loadpull`, `rc-idle`, `sa-sb`, `merge-compare`, `cpu-compare` | the recorded runs below, each into doc/data |
 
 ## Recorded runs
 
@@ -398,7 +398,7 @@ These runs are too long for CI. Each is a make target that runs ngspice through 
 | `make mismatch` | tt, 20 samples | P1dB 9.75 dBm with a sigma of 0.04 dB; each side's current 5.33 mA with a sigma of 3.0%, so 3 samples of 20 fall outside 11 times iref within 5% |
 | `make iref-sweep` | ss_cold, tt, ff_cold | with iref 10% low or high, the current ratio stays within 11.01 to 11.08 and the replica V_DS error within -16.2 to +8.7 mV |
 | `make passives` | tt, ss_hot | high passives worsen IMD3 by 0.29 and 0.36 dB on the worse sideband, most of it from R_f and the output balun's tuning MIM |
-| `make crossings` | ff at 1.71 and 1.89 V, 125 C; ss at 1.89 V, -40 C, high passives; tt with high and low passives; sf; fs | all 392 figures of the plain benches recorded, and every one that has a row meets it |
+| `make crossings` | ff at 1.71 and 1.89 V, 125 C; ss at 1.89 V, -40 C, high passives; tt with high and low passives; sf; fs | all 483 figures of the plain benches recorded, the offstate and powerdown benches included, and every one of the 161 that have a row meets it except the powerdown bench's V_DS at ss, 1.89 V, -40 C with high passives (2.013 V on the n-side CG with the bench's -3.43 dBm tone), which set the derated input of -4.01 dBm and is listed in signoff/pending |
 | `make off-current` | sf, fs and ff at 125 C, each at 1.71 and 1.89 V | the off current with enable low and the reference on: 2.36 uA at most (sf, 1.89 V), against 5 uA |
 | `make rcg-sweep` | tt | see the envelope termination above |
 | `make cg-width` | tt | see the envelope termination above; two CG widths (32x) and one case at the g_m3 zero (16x, 2 kohm) have no model figure, because the model's orbit leaves its fitted grid, and the target ends in an error for them |
