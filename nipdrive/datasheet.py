@@ -166,11 +166,28 @@ def table(rows, corners, sources):
                 if index == 0:
                     raise RecordError(f"the {view} record has no row {name}")
                 continue
-            low, typical, high, conditions = summary(spec, found[name], corners, run)
             shown = f"model, loads and transistors {view}" if name in MODEL_ROWS else view
-            lines.append(f"| {name} | {about} | {conditions} | {figure(low)} | {figure(typical)} | {figure(high)} | "
-                         f"{spec.get('unit', '')} | {limit(spec)} | {shown} | {run} |")
+            for suffix, values in at_temperatures(spec, found[name]):
+                low, typical, high, conditions = summary(spec, values, corners, run)
+                lines.append(f"| {name} | {about} | {conditions}{suffix} | {figure(low)} | {figure(typical)} | {figure(high)} | "
+                             f"{spec.get('unit', '')} | {limit(spec)} | {shown} | {run} |")
     return lines
+
+
+def at_temperatures(spec, values):
+    """(conditions suffix, values by plain place) for each temperature of a row's at key, or the row's values once.
+
+    A row run at several temperatures gives each place as 'CORNER temp=T', so
+    each temperature becomes a table line of its own.
+    """
+    temperatures = spec.get("at", {}).get("temp")
+    if not temperatures:
+        return [("", values)]
+    found = []
+    for temperature in temperatures:
+        tag = f" temp={temperature:g}"
+        found.append((f", at {temperature:g} C", {place.removesuffix(tag): value for place, value in values.items() if place.endswith(tag)}))
+    return found
 
 
 def replace_block(text, lines):

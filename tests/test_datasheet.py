@@ -149,3 +149,18 @@ def test_record_of_another_view_is_refused(tmp_path):
     (folder / "schematic_rows.csv").write_text(text)
     with pytest.raises(datasheet.RecordError, match="extracted core"):
         datasheet.characteristics(tmp_path, CORNERS)
+
+
+def test_a_row_at_two_temperatures_gives_a_line_each():
+    spec = {"name": "off_current", "figure": "offstate.off_current_ua", "max": 5, "unit": "uA", "about": "Off current",
+            "at": {"temp": [-40, 125]}}
+    found = {"off_current": {"tt temp=-40": 0.01, "ss_hot temp=-40": 0.02, "ff_cold temp=-40": 0.03,
+                             "tt temp=125": 0.9, "ss_hot temp=125": 0.5, "ff_cold temp=125": 1.5}}
+
+    lines = datasheet.table([spec], CORNERS, [("extracted", "test run", found)])
+
+    assert [cells(line)[2:6] for line in lines[2:]] == [["3 corners, at -40 C", "0.01000", "0.01000", "0.03000"],
+                                                        ["3 corners, at 125 C", "0.5000", "0.9000", "1.500"]]
+    del found["off_current"]["ss_hot temp=125"]
+    with pytest.raises(datasheet.RecordError, match="ss_hot"):
+        datasheet.table([spec], CORNERS, [("extracted", "test run", found)])

@@ -83,52 +83,53 @@ Each row gives the least, typical (tt) and largest figure over the five corners 
 <!-- electrical characteristics: begin, written by make datasheet (python3 -m nipdrive.datasheet) -->
 | Row | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.53 | 15.15 | 16.62 | dB | at least 8 dB | extracted | .ci/run on a clean clone of 06d9458 |
-| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.55 | 15.10 | 16.55 | dB | at least 8 dB | schematic | make schematic-rows, circuit at 192394f |
-| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -16.52 | -15.27 | -12.85 | dB | at most -7 dB | extracted | .ci/run on a clean clone of 06d9458 |
-| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -17.64 | -13.80 | -11.66 | dB | at most -7 dB | schematic | make schematic-rows, circuit at 192394f |
-| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.250 | 1.337 | 1.420 |  | at least 1 | extracted | .ci/run on a clean clone of 06d9458 |
-| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.250 | 1.340 | 1.427 |  | at least 1 | schematic | make schematic-rows, circuit at 192394f |
-| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.071 | 1.072 | 1.074 |  | at least 1 | extracted | .ci/run on a clean clone of 06d9458 |
-| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.072 | 1.074 | 1.076 |  | at least 1 | schematic | make schematic-rows, circuit at 192394f |
-| bias_loop | Overshoot of the core current after a 10% step of iref, the replica loop's stability | 5 corners | 0.000 | 0.000 | 0.000 | % | at most 10 % | extracted | .ci/run on a clean clone of 06d9458 |
-| no_oscillation | Largest peak-to-peak at the output and the drain common mode, no RF input, after power-up | 5 corners | 2.784e-10 | 4.583e-10 | 1.311e-09 | mV | at most 1 mV | extracted | .ci/run on a clean clone of 06d9458 |
-| function_tt | Large-signal gain of a 2.42 GHz tone at -14 dBm available input, typical corner | tt only |  | 15.01 |  | dB | at least 8 dB | extracted | .ci/run on a clean clone of 06d9458 |
-| function | Large-signal gain of a 2.42 GHz tone at -14 dBm available input | 5 corners | 14.35 | 15.01 | 16.32 | dB | at least 8 dB | extracted | .ci/run on a clean clone of 06d9458 |
-| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.944 | 9.916 | 10.00 | dBm | at least 3 dBm | extracted | .ci/run on a clean clone of 06d9458 |
-| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.913 | 9.729 | 9.729 | dBm | at least 3 dBm | schematic | make schematic-rows, circuit at 192394f |
-| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.728 | 1.827 | 1.917 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 06d9458 |
-| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.724 | 1.821 | 1.911 | V | at most 1.98 V | schematic | make schematic-rows, circuit at 192394f |
-| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.47 | -49.47 | -45.46 | dBc | at most -30 dBc | extracted | .ci/run on a clean clone of 06d9458 |
-| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.26 | -49.26 | -44.95 | dBc | at most -30 dBc | schematic | make schematic-rows, circuit at 192394f |
-| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.03680 | 0.04800 | 0.05270 | dB | at most 1.5 dB | extracted | .ci/run on a clean clone of 06d9458 |
-| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.0002000 | 0.003010 | 0.006900 | dB | at most 1.5 dB | schematic | make schematic-rows, circuit at 192394f |
-| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 29.24 |  | % | at least 15 % | extracted | .ci/run on a clean clone of 06d9458 |
-| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 28.18 |  | % | at least 15 % | schematic | make schematic-rows, circuit at 192394f |
-| dc_power | DC power from vdd, bench reference current included | tt only |  | 20.22 |  | mW | at most 25 mW | extracted | .ci/run on a clean clone of 06d9458 |
-| rcg_cdm | Resistance of R_CG with its own mismatch, the CDM floor of the common-gate bias | statistic over 20 mismatch samples at each of 5 corners, Typ is their mean at tt | 153.4 | 200.5 | 274.5 | ohm | at least 140 ohm | extracted | .ci/run on a clean clone of 06d9458 |
-| model_agreement | IMD3 of the Verilog-A model against schematic transistors at -6 dBm per tone | tt only |  | 1.279 |  | dB | at most 2 dB | model, loads and transistors extracted | .ci/run on a clean clone of 06d9458 |
-| model_agreement | IMD3 of the Verilog-A model against schematic transistors at -6 dBm per tone | tt only |  | 1.278 |  | dB | at most 2 dB | model, loads and transistors schematic | make schematic-rows, circuit at 192394f |
-| model_imd3_m3 | IMD3 of the Verilog-A model at -3 dBm output per tone (stretch) | tt only |  | -44.20 |  | dBc | at most -30 dBc | model, loads and transistors extracted | .ci/run on a clean clone of 06d9458 |
-| model_imd3_m3 | IMD3 of the Verilog-A model at -3 dBm output per tone (stretch) | tt only |  | -43.99 |  | dBc | at most -30 dBc | model, loads and transistors schematic | make schematic-rows, circuit at 192394f |
-| iref_headroom | Headroom from the iref node to vdd, which a pfet source on vdd needs | 5 corners | 0.3191 | 0.3860 | 0.4093 | V | at least 0.3 V | extracted | .ci/run on a clean clone of 06d9458 |
-| replica_ratio_p | Current of the p side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of 06d9458 |
-| replica_ratio_n | Current of the n side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of 06d9458 |
-| replica_vds | Replica CS drain-source voltage less the core's | 5 corners | -14.59 | -1.049 | 10.45 | mV | -20 to 20 mV | extracted | .ci/run on a clean clone of 06d9458 |
-| loop_phase_margin | Phase margin of the replica bias loop, by double injection between bias_node and follow_gate with the whole amplifier around it | 5 corners | 83.74 | 85.79 | 86.77 | deg | at least 60 deg | extracted | .ci/run on a clean clone of 06d9458 |
-| cm_kick_decay | Worst peak-to-peak of the drain common mode and cg_gate from 20 to 40 ns after a 1 mA, 1 ns common-mode kick (CS drains, then cg_gate), against that in the first 10 ns | 5 corners | 0.06011 | 0.08187 | 0.1105 | % | at most 1 % | extracted | .ci/run on a clean clone of 06d9458 |
-| loop_unity_gain | Unity-gain frequency of the replica bias loop, a decade below the carrier | 5 corners | 40.65 | 59.06 | 105.9 | MHz | at most 250 MHz | extracted | .ci/run on a clean clone of 06d9458 |
-| off_current | Current into the vdd and iref pins together, magnitudes added, with enable low and the bench reference source on through iref_mirror, averaged before any tone | 5 corners | 0.0009000 | 0.07190 | 1.038 | uA | at most 5 uA | extracted | .ci/run on a clean clone of 06d9458 |
-| turn_on | From enable rising through 1 kohm (a 200 ps register edge, timed at vdd/2 on the pin) until the output of a 2.42 GHz tone at -14 dBm available stays within 0.5 dB of its final level, read by 10-cycle coherent windows | 5 corners | 57.85 | 74.38 | 99.17 | ns | at most 1000 ns | extracted | .ci/run on a clean clone of 06d9458 |
-| turn_off | From enable falling until the output of the same tone stays 30 dB under its on level | 5 corners | 12.40 | 12.40 | 16.53 | ns | at most 1000 ns | extracted | .ci/run on a clean clone of 06d9458 |
-| powerdown_vds | Largest V_DS of any MOS (core, dummies, power-down switches and the bench mirror) with a tone at the rated -3.43 dBm available: in power-down from its operating point, through the rising edge and the 120 ns after it, and from the on state through the falling edge and 25 ns of power-down | 5 corners | 1.753 | 1.844 | 1.963 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 06d9458 |
-| powerdown_vgd | Largest V_GD of any MOS over the same phases as powerdown_vds, the drain taken as the higher diffusion of an n-type device | 5 corners | 1.747 | 1.867 | 1.930 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 06d9458 |
-| powerdown_vgs | Largest V_GS of any MOS over the same phases as powerdown_vds, the source taken as the lower diffusion of an n-type device | 5 corners | 1.747 | 1.837 | 1.930 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 06d9458 |
+| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.55 | 15.17 | 16.64 | dB | at least 8 dB | extracted | .ci/run on a clean clone of 3ef53a7 |
+| gain | Power gain (S21) at 2.42 GHz | 5 corners | 14.55 | 15.10 | 16.55 | dB | at least 8 dB | schematic | make schematic-rows, circuit at bd45054 |
+| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -16.43 | -15.27 | -12.86 | dB | at most -7 dB | extracted | .ci/run on a clean clone of 3ef53a7 |
+| s11 | Worst S11 from 2.4 to 2.484 GHz | 5 corners | -17.64 | -13.80 | -11.66 | dB | at most -7 dB | schematic | make schematic-rows, circuit at bd45054 |
+| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.248 | 1.335 | 1.416 |  | at least 1 | extracted | .ci/run on a clean clone of 3ef53a7 |
+| rollett_k | Least Rollett K from 10 MHz to 10 GHz | 5 corners | 1.250 | 1.340 | 1.427 |  | at least 1 | schematic | make schematic-rows, circuit at bd45054 |
+| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.070 | 1.072 | 1.074 |  | at least 1 | extracted | .ci/run on a clean clone of 3ef53a7 |
+| stability_mu | Least stability factor mu from 10 MHz to 10 GHz | 5 corners | 1.072 | 1.074 | 1.076 |  | at least 1 | schematic | make schematic-rows, circuit at bd45054 |
+| bias_loop | Overshoot of the core current after a 10% step of iref, the replica loop's stability | 5 corners | 0.000 | 0.000 | 0.000 | % | at most 10 % | extracted | .ci/run on a clean clone of 3ef53a7 |
+| no_oscillation | Largest peak-to-peak at the output and the drain common mode, no RF input, after power-up | 5 corners | 1.044e-10 | 1.044e-10 | 2.633e-10 | mV | at most 1 mV | extracted | .ci/run on a clean clone of 3ef53a7 |
+| function_tt | Large-signal gain of a 2.42 GHz tone at -14 dBm available input, typical corner | tt only |  | 15.03 |  | dB | at least 8 dB | extracted | .ci/run on a clean clone of 3ef53a7 |
+| function | Large-signal gain of a 2.42 GHz tone at -14 dBm available input | 5 corners | 14.38 | 15.03 | 16.34 | dB | at least 8 dB | extracted | .ci/run on a clean clone of 3ef53a7 |
+| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.879 | 9.932 | 10.10 | dBm | at least 3 dBm | extracted | .ci/run on a clean clone of 3ef53a7 |
+| p1db | Output 1 dB compression point at 2.42 GHz | 5 corners | 7.910 | 9.722 | 9.722 | dBm | at least 3 dBm | schematic | make schematic-rows, circuit at bd45054 |
+| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.729 | 1.825 | 1.916 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 3ef53a7 |
+| vds_peak | Largest drain-source voltage of any device at P1dB | 5 corners | 1.722 | 1.817 | 1.907 | V | at most 1.98 V | schematic | make schematic-rows, circuit at bd45054 |
+| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.49 | -49.49 | -45.54 | dBc | at most -30 dBc | extracted | .ci/run on a clean clone of 3ef53a7 |
+| imd3 | Worse IMD3 sideband at -6 dBm output per tone, tones 20 MHz apart | 5 corners | -49.25 | -49.25 | -44.94 | dBc | at most -30 dBc | schematic | make schematic-rows, circuit at bd45054 |
+| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.05560 | 0.06303 | 0.07040 | dB | at most 1.5 dB | extracted | .ci/run on a clean clone of 3ef53a7 |
+| imd3_asym | Lower/upper IMD3 asymmetry at -6 dBm output per tone, typical with mismatch | statistic over 20 mismatch samples at tt, Typ is their mean at tt | 0.0001000 | 0.002930 | 0.006800 | dB | at most 1.5 dB | schematic | make schematic-rows, circuit at bd45054 |
+| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 29.36 |  | % | at least 15 % | extracted | .ci/run on a clean clone of 3ef53a7 |
+| pae | Power-added efficiency at P1dB (stretch) | tt only |  | 28.14 |  | % | at least 15 % | schematic | make schematic-rows, circuit at bd45054 |
+| dc_power | DC power from vdd, bench reference current included | tt only |  | 20.22 |  | mW | at most 25 mW | extracted | .ci/run on a clean clone of 3ef53a7 |
+| rcg_cdm | Resistance of R_CG with its own mismatch, the CDM floor of the common-gate bias | statistic over 20 mismatch samples at each of 5 corners, Typ is their mean at tt | 154.9 | 200.9 | 271.2 | ohm | at least 140 ohm | extracted | .ci/run on a clean clone of 3ef53a7 |
+| model_agreement | IMD3 of the Verilog-A model against schematic transistors at -6 dBm per tone | tt only |  | 1.272 |  | dB | at most 2 dB | model, loads and transistors extracted | .ci/run on a clean clone of 3ef53a7 |
+| model_agreement | IMD3 of the Verilog-A model against schematic transistors at -6 dBm per tone | tt only |  | 1.282 |  | dB | at most 2 dB | model, loads and transistors schematic | make schematic-rows, circuit at bd45054 |
+| model_imd3_m3 | IMD3 of the Verilog-A model at -3 dBm output per tone (stretch) | tt only |  | -44.22 |  | dBc | at most -30 dBc | model, loads and transistors extracted | .ci/run on a clean clone of 3ef53a7 |
+| model_imd3_m3 | IMD3 of the Verilog-A model at -3 dBm output per tone (stretch) | tt only |  | -43.98 |  | dBc | at most -30 dBc | model, loads and transistors schematic | make schematic-rows, circuit at bd45054 |
+| iref_headroom | Headroom from the iref node to vdd, which a pfet source on vdd needs | 5 corners | 0.3193 | 0.3864 | 0.4101 | V | at least 0.3 V | extracted | .ci/run on a clean clone of 3ef53a7 |
+| replica_ratio_p | Current of the p side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of 3ef53a7 |
+| replica_ratio_n | Current of the n side over iref, 11 within 5% | 5 corners | 10.96 | 11.01 | 11.12 |  | 10.45 to 11.55 | extracted | .ci/run on a clean clone of 3ef53a7 |
+| replica_vds | Replica CS drain-source voltage less the core's | 5 corners | -14.59 | -1.048 | 10.46 | mV | -20 to 20 mV | extracted | .ci/run on a clean clone of 3ef53a7 |
+| loop_phase_margin | Phase margin of the replica bias loop, by double injection between bias_node and follow_gate with the whole amplifier around it | 5 corners | 83.81 | 86.09 | 87.40 | deg | at least 60 deg | extracted | .ci/run on a clean clone of 3ef53a7 |
+| cm_kick_decay | Worst peak-to-peak of the drain common mode and cg_gate from 20 to 40 ns after a 1 mA, 1 ns common-mode kick (CS drains, then cg_gate), against that in the first 10 ns | 5 corners | 0.05084 | 0.07144 | 0.1118 | % | at most 1 % | extracted | .ci/run on a clean clone of 3ef53a7 |
+| loop_unity_gain | Unity-gain frequency of the replica bias loop, a decade below the carrier | 5 corners | 33.16 | 47.24 | 82.90 | MHz | at most 250 MHz | extracted | .ci/run on a clean clone of 3ef53a7 |
+| off_current | Current into the vdd and iref pins together, magnitudes added, with enable low and the bench reference source on through iref_mirror, averaged over the last 0.5 us of a 3 us run after the supply ramp | 5 corners, at -40 C | 0.009893 | 0.009893 | 0.01092 | uA | at most 5 uA | extracted | .ci/run on a clean clone of 3ef53a7 |
+| off_current | Current into the vdd and iref pins together, magnitudes added, with enable low and the bench reference source on through iref_mirror, averaged over the last 0.5 us of a 3 us run after the supply ramp | 5 corners, at 125 C | 0.5799 | 0.9280 | 1.487 | uA | at most 5 uA | extracted | .ci/run on a clean clone of 3ef53a7 |
+| turn_on | From enable rising through 1 kohm (a 200 ps register edge, timed at vdd/2 on the pin) until the output of a 2.42 GHz tone at -14 dBm available stays within 0.5 dB of its final level, read by 10-cycle coherent windows | 5 corners | 57.85 | 74.38 | 99.17 | ns | at most 1000 ns | extracted | .ci/run on a clean clone of 3ef53a7 |
+| turn_off | From enable falling until the output of the same tone stays 30 dB under its on level | 5 corners | 16.53 | 20.66 | 24.79 | ns | at most 1000 ns | extracted | .ci/run on a clean clone of 3ef53a7 |
+| powerdown_vds | Largest V_DS of any MOS (core, dummies, power-down switches and the bench mirror) with a tone at -3.43 dBm available, above the rated input: in power-down from its operating point, through the rising edge and the 120 ns after it, and from the on state through the falling edge and 25 ns of power-down | 5 corners | 1.754 | 1.842 | 1.936 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 3ef53a7 |
+| powerdown_vgd | Largest V_GD of any MOS over the same phases as powerdown_vds, the drain taken as the higher diffusion of an n-type device | 5 corners | 1.747 | 1.874 | 1.929 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 3ef53a7 |
+| powerdown_vgs | Largest V_GS of any MOS over the same phases as powerdown_vds, the source taken as the lower diffusion of an n-type device | 5 corners | 1.747 | 1.836 | 1.929 | V | at most 1.98 V | extracted | .ci/run on a clean clone of 3ef53a7 |
 
 The records and the runs that made them:
 
-- doc/data/signoff_values.csv: .ci/run on a clean clone of 06d9458 (signoff run signoff/nipdrive.toml), extracted core, copied from build/signoff/nipdrive/spec/values.csv
-- doc/data/schematic_rows.csv: make schematic-rows (signoff sim signoff/nipdrive.toml sparam compress twotone model --schematic -j 4), schematic transistors at every corner, imd3_asym over 20 mismatch samples at tt, the model rows against the schematic amplifier at tt, circuit at 192394f
+- doc/data/signoff_values.csv: .ci/run on a clean clone of 3ef53a7 (signoff run signoff/nipdrive.toml), extracted core (the merged netlist of make extract), copied from build/signoff/nipdrive/spec/values.csv
+- doc/data/schematic_rows.csv: make schematic-rows (signoff sim signoff/nipdrive.toml sparam compress twotone model --schematic -j 4), schematic transistors at every corner, imd3_asym over 20 mismatch samples at tt, the model rows against the schematic amplifier at tt, circuit at bd45054
 <!-- electrical characteristics: end -->
 
 ## Power-down
