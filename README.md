@@ -22,7 +22,7 @@ The IP uses envelope-signal termination. Both CG gates share one node, which is 
 
 ## Results
 
-The table gives the worst figure of each row over the five corners. The extracted figures come from the `signoff run signoff/nipdrive.toml` that `.ci/run` made on a clean clone of commit @CI@ (2026-12-21), in which the core is the merged netlist extracted from its layout (capacitance only) and the baluns, feedback and cg_bias are schematic. The old figures come from the CI run on 06d9458, before the layout repairs of the straps, strips and taps, the longer iref switch and the merged netlist. The schematic figures come from `make schematic-rows` (doc/data/schematic_rows.csv) on the circuit of bd45054. The specification holds gain and S11 to extracted transistors and P1dB, IMD3, the asymmetry and K to schematic transistors, and signoff judges every row on the extracted core, so both are given where both were run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V, -40 C, low) and ss_cold_hv (ss, 1.89 V, -40 C, low).
+The table gives the worst figure of each row over the five corners. The extracted figures come from the `signoff run signoff/nipdrive.toml` that `.ci/run` made on a clean clone of commit 3ef53a7 (2026-12-21), in which the core is the merged netlist extracted from its layout (capacitance only) and the baluns, feedback and cg_bias are schematic. The old figures come from the CI run on 06d9458, before the layout repairs of the straps, strips and taps, the longer iref switch and the merged netlist. The schematic figures come from `make schematic-rows` (doc/data/schematic_rows.csv) on the circuit of bd45054. The specification holds gain and S11 to extracted transistors and P1dB, IMD3, the asymmetry and K to schematic transistors, and signoff judges every row on the extracted core, so both are given where both were run. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 125 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high), ff_cold (1.89 V, -40 C, low) and ss_cold_hv (ss, 1.89 V, -40 C, low).
 
 | Row | Limit | Extracted core | Margin | Old, extracted | Schematic |
 |---|---|---|---|---|---|
@@ -321,7 +321,7 @@ Run the tests (pytest, `make layout`, `make gdscheck`, `make model`, `make junct
 make test
 ```
 
-CI runs `.ci/run`, which installs the packages, checks for the tools, calls `make test` and prints signoff/pending. On clean clones of 06d9458 and ab1d739 with an empty HOME, .ci/run exited 0 with 185 tests passed and both configurations in SIGNOFF PASS (2026-12-21). On ab1d739, with the machine's 8 cores alone, it took 48.5 minutes of wall time, against 15.9 minutes on 15c5ea0 (see the CPU table below).
+CI runs `.ci/run`, which installs the packages, checks for the tools, calls `make test` and prints signoff/pending. On a clean clone of 3ef53a7 with an empty HOME and a copy of shared/ beside it, .ci/run exited 0 with 253 tests passed and both configurations in SIGNOFF PASS (2026-12-21). It took 6 minutes 35 seconds of wall time and 2267 s of CPU (user and system, every child process counted) on the machine's 8 cores, which the last minutes of one record run (three ngspice runs at most) shared at its start.
 
 ## Measurement package
 
