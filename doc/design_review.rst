@@ -255,13 +255,13 @@ Review of the plan for the modes
    * - G1
      - A switch inside mirror behind the iref pin left the follower gate on the pin, which the reference source lifts to vdd in power-down.
      - serious
-     - mirror has a pin side (iref) and a switched side (bias_node). A 280 um pfet (about 25 ohm at ss_cold) joins them, bias_node is pulled to vss in power-down, and follow_gate joins bias_node in nipdrive.spice. iref_headroom is measured at the pin.
+     - mirror has a pin side (iref) and a switched side (bias_node). A pfet joins them (280 um at first, now 560 um at L 0.25 um, H2), bias_node is pulled to vss in power-down, and follow_gate joins bias_node in nipdrive.spice. iref_headroom is measured at the pin.
      - Rows off_current and iref_headroom at every corner on the extracted core (0.319 V of headroom at the pin at ss_cold in CI on 06d9458). The loop bench breaks the loop between bias_node and follow_gate (83.7 degrees of phase margin at least). Fixed.
    * - G2
      - With iref open and cs_bias grounded, xcopy stays on through its 37 to 39 kohm load.
      - serious
      - An nfet (xpd_copy, about 150 ohm) at the foot of the copy load, opened in power-down.
-     - Row off_current at every corner (1.04 uA at most, ss_hot), and the replica rows with the switch in (ratios 10.96 to 11.12). Fixed.
+     - Row off_current at every corner, now at -40 and 125 C (1.49 uA at most in CI on 3ef53a7), and the replica rows with the switch in (ratios 10.96 to 11.12). Fixed.
    * - G3
      - The dc_power row names no mode, and a 3.3 V output stage at 5.3 mA a side takes 35 mW.
      - serious for the second supply
