@@ -95,7 +95,7 @@ overdrive:
 	$(PYTHON) -m nipdrive.overdrive --corners ff_cold ss_cold ss_cold_hv ss_cold_hv_high
 
 mismatch:
-	$(PYTHON) -m nipdrive.mismatch --corner tt --seeds 20
+	$(PYTHON) -m nipdrive.mismatch --corner tt --seeds 20 -j $(JOBS)
 
 iref-sweep:
 	$(PYTHON) -m nipdrive.irefsweep --corners ss_cold tt ff_cold --iref 450 500 550

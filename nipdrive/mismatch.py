@@ -2,6 +2,7 @@
 
 import argparse
 import time
+from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
@@ -77,6 +78,13 @@ def bias_and_compression(setup):
     return figures
 
 
+def sample(case):
+    """The row of one mismatch sample, each in a run folder of its own."""
+    root, corner, seed, text = case
+    setup = kit.standalone("mismatch", corner, root=root, seed=seed, netlist=text)
+    return records.attempt(f"mismatch seed {seed}", {"seed": seed}, lambda: bias_and_compression(setup))
+
+
 def spread(rows, name):
     """Mean, sample sigma, least and largest of one column over the rows that ran."""
     values = np.array([row[name] for row in rows if row.get("status") == "ok"], float)
@@ -90,15 +98,15 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="samples 1 to N")
     parser.add_argument("--output", default=OUTPUT)
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="samples at once, one ngspice each")
     options = parser.parse_args(argv)
     try:
         root = kit.project_root()
         text, circuit = records.snapshot(root)
-        rows = []
-        for seed in range(1, options.seeds + 1):
-            setup = kit.standalone("mismatch", options.corner, root=root, seed=seed, netlist=text)
-            rows.append(records.attempt(f"mismatch seed {seed}", {"seed": seed}, lambda: bias_and_compression(setup)))
-        command = f"make mismatch (python3 -m nipdrive.mismatch --corner {options.corner} --seeds {options.seeds})"
+        cases = [(root, options.corner, seed, text) for seed in range(1, options.seeds + 1)]
+        with ProcessPoolExecutor(max(1, options.jobs)) as pool:
+            rows = list(pool.map(sample, cases))
+        command = f"make mismatch (python3 -m nipdrive.mismatch --corner {options.corner} --seeds {options.seeds} -j {options.jobs})"
         records.write(root / options.output, command, COLUMNS, rows, f"{options.corner}_mm with .option seed=N", circuit)
         for name in ("op1db_dbm", "idle_p_ma", "idle_n_ma", "ratio_p", "ratio_n", "pdc_idle_mw"):
             mean, sigma, least, most = spread(rows, name)
