@@ -79,7 +79,7 @@ Each load is a lossless 50 ohm line (an ngspice T element) ahead of a resistor o
 
 Each corner first finds its 50 ohm P1dB drive with the compress bench's secant search. Every load then runs at that drive and at the rated input (the absolute maximum input of doc/datasheet.md, read when the run starts). At the phase of each circle where the rated input gives the highest peak, the drive is then halved four times between the highest drive known to keep every device within 1.98 V and the lowest known to exceed it. Where no drive below the rated input is known to stay within the limit, 10 dB and then 20 dB below it are tried first. Each corner is then run into 50 ohm at every derated input that the rating gives, so that the rating can state the output power there. A device is within the limit when both its V_DS and its V_GD stay at or below 1.98 V. Every MOS of the amplifier counts, dummies and power-down switches included, but not the bench's reference mirror.
 
-The mismatched runs last 30.3 ns (20 ns of settling and 25 cycles), with the peaks taken over the whole run, to keep the 130 runs to about an hour and a half on three cores. The row `p1db short` repeats each corner's 50 ohm P1dB drive on that record beside the search's own 70.0 ns run, so that the two records can be compared. The line gets `rel=100 abs=100`, which stops it from setting a breakpoint at every slope change of its delayed wave. With the defaults, the 2:1 load at 0 degrees stopped ngspice at 5.3 ns with a timestep too small, and the fixed 1 ps step holds the accuracy without those breakpoints.
+The mismatched runs last 30.3 ns (20 ns of settling and 25 cycles), with the peaks taken over the whole run, so that the three corners of about 200 runs take about half an hour on three cores with the merged netlist. The row `p1db short` repeats each corner's 50 ohm P1dB drive on that record beside the search's own 70.0 ns run, so that the two records can be compared. The line gets `rel=100 abs=100`, which stops it from setting a breakpoint at every slope change of its delayed wave. With the defaults, the 2:1 load at 0 degrees stopped ngspice at 5.3 ns with a timestep too small, and the fixed 1 ps step holds the accuracy without those breakpoints.
 
 The run recorded in doc/data/loadpull.csv was made by `make loadpull` on the extracted core (the merged netlist that signoff simulates) from a clean tree, with enable driven from the bench source. It took 3115 s of CPU and 32 minutes of wall time with three runs at once. The table gives the worst peak of each circle over its eight phases, with its device and phase, and the range of power delivered to the resistor. On the open circle that power is nil, because the resistor is the 1 Gohm that holds the open end. The CG is the CG pair of one side (xdut.xcore.x0 on the n side, x5 on the p side of the merged netlist), and the enable inverter pfet is x22 (xinv_p of circuit/mirror.spice).
 
