@@ -402,7 +402,7 @@ These runs are too long for CI. Each is a make target that runs ngspice through 
 | `make off-current` | sf, fs and ff at 125 C, each at 1.71 and 1.89 V | the off current with enable low and the reference on: 2.36 uA at most (sf, 1.89 V), against 5 uA |
 | `make rcg-sweep` | tt | see the envelope termination above |
 | `make cg-width` | tt | see the envelope termination above; two CG widths (32x) and one case at the g_m3 zero (16x, 2 kohm) have no model figure, because the model's orbit leaves its fitted grid, and the target ends in an error for them |
-| `make power-sweep` | tt | output power and gain against input for one tone, P1dB 9.74 dBm, the datasheet's curve |
+| `make power-sweep` | tt | output power and gain against input for one tone, P1dB 9.71 dBm, the datasheet's curve |
 | `make twotone-record` at -15 to 0 dBm per tone | tt | both IMD3 sidebands against output power, -66.9 to -38.3 dBc, the datasheet's curve |
 | `make model-sweep` | tt | the model's IMD3 from -15 to 0 dBm per tone, 1.2 to 1.8 dB below the transistors up to -3 dBm |
 | `make compress-compare` | tt, ss_cold_hv, extracted core | the secant search of the compress bench finds P1dB within 0.039 dB and the peak V_DS within 0.2 mV of the stepped search, in 0.37 of its CPU at the longest corner (102 against 277 s, merged netlist) |
