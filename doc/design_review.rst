@@ -34,7 +34,7 @@ Review of the plan
      - A 1:50 diode replica mismatches the core by -15% to +20% across corners.
      - serious
      - A 1:11 cascode replica with the core's finger width, its CG gate on cg_ref, and a native follower from its drain to cs_bias. The replica CG has four fingers against 32 in the core, which offsets the drain-induced barrier lowering of its lower drain voltage.
-     - Rows dc_power, bias_loop, replica_ratio_p, replica_ratio_n and replica_vds at every corner on the extracted core (ratio 10.96 to 11.12, V_DS error -14.6 to +10.5 mV in `signoff sim` of idle). ``make mismatch`` (doc/data/mismatch.csv, 20 samples at tt, schematic): P1dB 9.75 dBm with 0.04 dB sigma, each side 5.33 mA with 3.0% sigma, so the ratio of 3 samples in 20 falls outside 10.45 to 11.55 (10.34 to 11.77). The rows hold the nominal ratio at each corner, and no binding row moves with it. ``make iref-sweep`` at ss_cold, tt and ff_cold: at 450 and 550 uA the ratio stays 11.01 to 11.08 and the V_DS error -16.2 to +8.7 mV.
+     - Rows dc_power, bias_loop, replica_ratio_p, replica_ratio_n and replica_vds at every corner on the extracted core (ratio 10.96 to 11.12, V_DS error -14.6 to +10.5 mV in `signoff sim` of idle). ``make mismatch`` (doc/data/mismatch.csv, 20 samples at tt, schematic, record on the repaired circuit): P1dB 9.73 dBm with 0.03 dB sigma, each side 5.30 mA with 2.8% sigma, so the ratio of 1 sample in 20 falls outside 10.45 to 11.55 (10.50 to 11.59). The rows hold the nominal ratio at each corner, and no binding row moves with it. ``make iref-sweep`` at ss_cold, tt and ff_cold: at 450 and 550 uA the ratio stays 11.01 to 11.08 and the V_DS error -16.2 to +8.7 mV.
    * - R5
      - At the g_m3 zero a derivative fit of the cubic term vanishes, and a six-coefficient model misses by 6 to 8 dB.
      - serious

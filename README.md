@@ -395,7 +395,7 @@ These runs are too long for CI. Each is a make target that runs ngspice through 
 |---|---|---|
 | `make vcg-sweep` | ff_cold | V_CG at vdd is best: the CG's peak V_DS at P1dB is 1.508 V there against 2.035 V at 0.75 vdd, for 0.4 dB less P1dB (8.16 against 8.54 dBm) |
 | `make overdrive` | ff_cold, ss_cold, ss_cold_hv, and ss at 1.89 V, -40 C with high passives | every V_DS stays within 1.98 V up to -4.01 dBm of available input, where that crossing's CG reaches the limit (interpolated), or -3.35 dBm at the five corners (ss_cold), which sets the absolute maximum input of -4.01 dBm; every V_DS reaches 2.54 to 2.82 V at P1dB + 10 dB, and cs_bias and cg_gate move by 2.6 mV at most |
-| `make mismatch` | tt, 20 samples | P1dB 9.75 dBm with a sigma of 0.04 dB; each side's current 5.33 mA with a sigma of 3.0%, so 3 samples of 20 fall outside 11 times iref within 5% |
+| `make mismatch` | tt, 20 samples | P1dB 9.73 dBm with a sigma of 0.03 dB; each side's current 5.30 mA with a sigma of 2.8%, so 1 sample of 20 falls outside 11 times iref within 5% (ratios 10.50 to 11.59); DC power 19.3 to 21.1 mW |
 | `make iref-sweep` | ss_cold, tt, ff_cold | with iref 10% low or high, the current ratio stays within 11.01 to 11.08 and the replica V_DS error within -16.2 to +8.7 mV |
 | `make passives` | tt, ss_hot | high passives worsen IMD3 by 0.29 and 0.36 dB on the worse sideband, most of it from R_f and the output balun's tuning MIM |
 | `make crossings` | ff at 1.71 and 1.89 V, 125 C; ss at 1.89 V, -40 C, high passives; tt with high and low passives; sf; fs | all 483 figures of the plain benches recorded, the offstate and powerdown benches included, and every one of the 161 that have a row meets it except the powerdown bench's V_DS at ss, 1.89 V, -40 C with high passives (2.013 V on the n-side CG with the bench's -3.43 dBm tone), which set the derated input of -4.01 dBm and is listed in signoff/pending |
