@@ -19,7 +19,7 @@ Review of the plan
      - With V_CG at 0.75 vdd, the drain swing at ff_cold P1dB puts 2.2 to 2.3 V on the CG.
      - serious
      - V_CG is vdd itself, fed through a 10 ohm poly filter (cg_bias), and the drain load is about 190 ohm differential, so compression comes before the swing grows.
-     - Row vds_peak at every corner on the extracted core. ``make vcg-sweep`` at ff_cold (doc/data/vcg_sweep.csv, schematic) gives 2.035 V on the CG at 0.75 vdd, 1.943 V at 0.8 vdd and 1.508 V at vdd, for 8.54 to 8.16 dBm of P1dB. Fixed.
+     - Row vds_peak at every corner on the extracted core. ``make vcg-sweep`` at ff_cold (doc/data/vcg_sweep.csv, schematic, record on the repaired circuit) gives 2.004 V on the CG at 0.75 vdd, 1.914 V at 0.8 vdd and 1.463 V at vdd, for 8.54 to 8.00 dBm of P1dB. Fixed.
    * - R2
      - A dummy or decoupling MOS on a drain node sees 2.6 V at ff_cold P1dB.
      - serious

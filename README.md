@@ -393,7 +393,7 @@ These runs are too long for CI. Each is a make target that runs ngspice through 
 
 | Target | Corners | Result |
 |---|---|---|
-| `make vcg-sweep` | ff_cold | V_CG at vdd is best: the CG's peak V_DS at P1dB is 1.508 V there against 2.035 V at 0.75 vdd, for 0.4 dB less P1dB (8.16 against 8.54 dBm) |
+| `make vcg-sweep` | ff_cold | V_CG at vdd is best for the CG: its peak V_DS at P1dB is 1.463 V there against 2.004 V at 0.75 vdd, for 0.54 dB less P1dB (8.00 against 8.54 dBm); at vdd the largest peak of any device is the enable inverter pfet's 1.931 V on cg_ref |
 | `make overdrive` | ff_cold, ss_cold, ss_cold_hv, and ss at 1.89 V, -40 C with high passives | every V_DS stays within 1.98 V up to -4.01 dBm of available input, where that crossing's CG reaches the limit (interpolated), or -3.35 dBm at the five corners (ss_cold), which sets the absolute maximum input of -4.01 dBm; every V_DS reaches 2.54 to 2.82 V at P1dB + 10 dB, and cs_bias and cg_gate move by 2.6 mV at most |
 | `make mismatch` | tt, 20 samples | P1dB 9.73 dBm with a sigma of 0.03 dB; each side's current 5.30 mA with a sigma of 2.8%, so 1 sample of 20 falls outside 11 times iref within 5% (ratios 10.50 to 11.59); DC power 19.3 to 21.1 mW |
 | `make iref-sweep` | ss_cold, tt, ff_cold | with iref 10% low or high, the current ratio stays within 11.01 to 11.08 and the replica V_DS error within -16.2 to +8.7 mV |
