@@ -6,7 +6,7 @@ import tomllib
 
 from . import kit, records
 from .bench import MeasurementError, fail, say
-from .mergecompare import NETLISTS, clean, configurations, cpu_seconds, logs
+from .mergecompare import NETLISTS, clean, configurations, cpu_seconds, logs, write
 
 FOLDER = "build/cpu-compare"
 OUTPUT = "doc/data/cpu_compare.csv"
@@ -109,8 +109,7 @@ def main(argv=None):
                    f"{' '.join(names)} -j {options.jobs})")
         note = ("per_finger is Magic's netlist and merged the one signed off, each in a copy of the models configuration, every row's "
                 "corners and samples; cpu_s adds ngspice's analysis time of each deck run and each command's own cpu_s")
-        records.write(output, command, COLUMNS, rows, note, circuit + (", clean tree" if recorded else ""),
-                      view="nipdrive_core extracted with capacitance")
+        write(output, command, COLUMNS, rows, note, circuit, recorded)
     except (kit.SetupError, MeasurementError, OSError, ValueError) as error:
         fail(f"cpu-compare: {error}")
 

@@ -200,6 +200,12 @@ def spread_rows(found, count):
     return rows
 
 
+def write(output, command, columns, rows, note, circuit, recorded):
+    """A comparison record of the two core netlists, marked clean when it goes under doc/data."""
+    records.write(output, command, columns, rows, note, circuit + (", clean tree" if recorded else ""),
+                  view="nipdrive_core extracted with capacitance")
+
+
 def clean(root):
     done = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True)
     return done.returncode == 0 and not done.stdout.strip()
@@ -249,8 +255,7 @@ def main(argv=None):
                    f"{FOLDER}/NETLIST.toml {' '.join(BENCHES)} --corner tt --samples 0{sampled})")
         note = ("per_finger is Magic's netlist and merged the one signed off, each in a copy of the models configuration; "
                 "figures as signoff sim printed them, change in the bench's own print; cpu_s is ngspice's analysis time of a deck")
-        records.write(output, command, COLUMNS, rows, note, circuit + (", clean tree" if recorded else ""),
-                      view="nipdrive_core extracted with capacitance")
+        write(output, command, COLUMNS, rows, note, circuit, recorded)
     except (kit.SetupError, MeasurementError, OSError, ValueError) as error:
         fail(f"merge-compare: {error}")
     if differ:
