@@ -321,7 +321,7 @@ Run the tests (pytest, `make layout`, `make gdscheck`, `make model`, `make junct
 make test
 ```
 
-CI runs `.ci/run`, which installs the packages, checks for the tools, calls `make test` and prints signoff/pending. On a clean clone of 3ef53a7 with an empty HOME and a copy of shared/ beside it, .ci/run exited 0 with 253 tests passed and both configurations in SIGNOFF PASS (2026-12-21). It took 6 minutes 35 seconds of wall time and 2267 s of CPU (user and system, every child process counted) on the machine's 8 cores, which the last minutes of one record run (three ngspice runs at most) shared at its start.
+CI runs `.ci/run`, which installs the packages, checks for the tools, calls `make test` and prints signoff/pending. On a clean clone of 3ef53a7 with an empty HOME and a copy of shared/ beside it, .ci/run exited 0 with 253 tests passed and both configurations in SIGNOFF PASS (2026-12-21), in 6 minutes 35 seconds of wall time and 2267 s of CPU (user and system, every child process counted) on the machine's 8 cores. On a clean clone of 89d1f79 it exited 0 again with 254 tests passed and both configurations in SIGNOFF PASS, in 7 minutes 18 seconds and 1919 s of CPU, while a load-mismatch record ran on four of the cores.
 
 ## Measurement package
 
