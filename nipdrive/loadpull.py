@@ -18,11 +18,14 @@ from .vcgsweep import PEAK_COLUMNS, peaks, watched
 CORNERS = ("ff_cold", "ss_cold", "ss_cold_hv")
 VSWRS = (2.0, 3.0, math.inf)
 CIRCLES = {"2": 2.0, "3": 3.0, "open": math.inf}
-PHASES = 8
+# Sixteen phases: at low drive the open circle's worst load lies between two of eight
+PHASES = 16
 LINE_OHM = 50.0
 OPEN_OHM = 1e9
 FLOORS_DB = (10.0, 20.0)
+CONFIRM_FLOORS_DB = (2.0, 10.0)
 BISECTIONS = 4
+ROUNDS = 4
 LEVEL_TOLERANCE_DB = 0.01
 
 # The mismatched runs keep 25 cycles after the 20 ns settling, against compress's 121
@@ -37,7 +40,7 @@ RATED_LINE = re.compile(r"^\|\s*Available input power at rf_in\s*\|\s*(-?\d+(?:\
 COLUMNS = ("corner", "vswr", "phase_deg", "load_real_ohm", "load_imag_ohm", "line_ps", "drive", "available_dbm", "output_dbm",
            "gain_db", *PEAK_COLUMNS, "within_limit", "cpu_s", "status")
 RATING_COLUMNS = ("criterion", "corner", "load", "vswr", "worst_phase_deg", "rated_dbm", "peak_at_rated_v", "peak_device",
-                  "largest_within_dbm", "reaches_limit_dbm", "smallest_over_dbm", "derating_db", "matched_output_dbm", "status")
+                  "setting_phase_deg", "largest_within_dbm", "reaches_limit_dbm", "smallest_over_dbm", "derating_db", "matched_output_dbm", "status")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -248,27 +251,27 @@ def powered_down(setup, load, rated, limit):
         return [failed({"corner": setup.corner, **load.columns(), "drive": "rated, enable low", "available_dbm": rated}, error)]
 
 
-def bisect(setup, load, known, rated, limit):
-    """Rows of a fixed number of halvings of the drive between a level within the limit and the rated input."""
-    setup = worker_setup(setup, f"vswr{load.vswr:g}_step{load.step}_bisection")
+def bisect(setup, load, known, top, limit, floors=FLOORS_DB):
+    """Rows of a fixed number of halvings of the drive between a level within the limit and top, an input over it."""
+    setup = worker_setup(setup, f"vswr{load.vswr:g}_step{load.step}_bisection_{top:.4f}")
     rows = []
     try:
         devices, nodes = watched(setup)
         with LoadBench(setup, "loadpull", load, nodes) as bench:
-            below = [row["available_dbm"] for row in known if row["within_limit"] == "yes" and row["available_dbm"] < rated]
+            below = [row["available_dbm"] for row in known if row["within_limit"] == "yes" and row["available_dbm"] < top]
             low = max(below) if below else None
 
-            # Step down from the rated input until every device is within the limit
-            for floor in FLOORS_DB if low is None else ():
-                row = drive_row(setup, bench, devices, rated - floor, f"floor {floor:g} dB", load, limit)
+            # Step down from top until every device is within the limit
+            for floor in floors if low is None else ():
+                row = drive_row(setup, bench, devices, top - floor, f"floor {floor:g} dB", load, limit)
                 rows.append(row)
                 if row["within_limit"] == "yes":
                     low = row["available_dbm"]
                     break
             if low is None:
-                raise MeasurementError(f"every device is not within {limit:g} V even at {rated - FLOORS_DB[-1]:.2f} dBm")
-            over = [row["available_dbm"] for row in [*known, *rows] if row["within_limit"] == "no" and low < row["available_dbm"] <= rated]
-            high = min(over, default=rated)
+                raise MeasurementError(f"every device is not within {limit:g} V even at {top - floors[-1]:.2f} dBm")
+            over = [row["available_dbm"] for row in [*known, *rows] if row["within_limit"] == "no" and low < row["available_dbm"] <= top]
+            high = min(over, default=top)
             for count in range(1, BISECTIONS + 1):
                 row = drive_row(setup, bench, devices, (low + high) / 2, f"bisection {count}", load, limit)
                 rows.append(row)
@@ -279,6 +282,64 @@ def bisect(setup, load, known, rated, limit):
     except records.CASE_ERRORS as error:
         rows.append(failed({"corner": setup.corner, **load.columns(), "drive": f"bisection {len(rows) + 1}"}, error))
     return rows
+
+
+def settle(run, setups, loads, rows, rated, limit, corners, phases):
+    """Rows that bring each circle over the limit at the rated input to an input within it at every phase.
+
+    Each round bisects the phase over the limit at the least input, below
+    that input, and then runs every other phase of the circle at the largest
+    input the bisection found within the limit. A phase over the limit there
+    starts the next round. run takes (function, arguments) jobs and gives
+    their rows; a circle not settled after ROUNDS rounds gets a failed row.
+    """
+    added = []
+
+    def known(corner, load):
+        return [row for row in [*rows, *added] if row["corner"] == corner and row.get("vswr") == load.vswr
+                and row.get("phase_deg") == load.phase_deg and row["status"] == "ok"]
+
+    # Start from the worst phase at the rated input
+    pending = {}
+    for corner in corners:
+        for vswr in dict.fromkeys(load.vswr for load in loads):
+            worst = worst_at_rated(rows, corner, vswr, phases=phases)
+            if worst is not None and worst_peak(worst) > limit:
+                load = next(load for load in loads if load.vswr == vswr and load.phase_deg == worst["phase_deg"])
+                pending[corner, vswr] = (load, rated)
+
+    for count in range(ROUNDS):
+        if not pending:
+            break
+        floors = FLOORS_DB if count == 0 else CONFIRM_FLOORS_DB
+        jobs = [(bisect, (setups[corner], load, known(corner, load), top, limit, floors)) for (corner, vswr), (load, top) in pending.items()]
+        added += [row for found in run(jobs) for row in found]
+
+        # Run every other phase at the largest input the bisection found within the limit
+        levels, jobs = {}, []
+        for (corner, vswr), (load, top) in pending.items():
+            within = [row["available_dbm"] for row in known(corner, load) if row["within_limit"] == "yes" and row["available_dbm"] < top]
+            if not within:
+                continue
+            levels[corner, vswr] = level = max(within)
+            for other in loads:
+                if other.vswr == vswr and not any(same_level(row["available_dbm"], level) for row in known(corner, other)):
+                    jobs.append((mismatched, (setups[corner], other, [("confirm", level)], limit)))
+        added += [row for found in run(jobs) for row in found]
+
+        # Carry on from the worst phase still over the limit
+        pending = {}
+        for (corner, vswr), level in levels.items():
+            group = [row for row in [*rows, *added] if row["corner"] == corner and row.get("vswr") == vswr and row["status"] == "ok"
+                     and same_level(row["available_dbm"], level)]
+            over = [row for row in group if worst_peak(row) > limit]
+            if over:
+                worst = max(over, key=worst_peak)
+                pending[corner, vswr] = (next(load for load in loads if load.vswr == vswr and load.phase_deg == worst["phase_deg"]), level)
+    for (corner, vswr), (load, top) in pending.items():
+        added.append(failed({"corner": corner, **load.columns(), "drive": "confirm", "available_dbm": top},
+                            MeasurementError(f"a phase is still over the limit after round {ROUNDS}, the last")))
+    return added
 
 
 def run_all(pool, jobs):
@@ -317,8 +378,18 @@ def worst_at_rated(rows, corner, vswr, peak=worst_peak, phases=PHASES):
     return max(at_rated, key=peak)
 
 
+def same_level(first, second):
+    return abs(first - second) <= LEVEL_TOLERANCE_DB
+
+
 def rate_circle(rows, corner, vswr, rated, limit, criterion, phases):
-    """The worst phase of one circle at the rated input and the largest input there within the limit."""
+    """The worst phase of one circle at the rated input, and the largest input run at every phase of it within the limit.
+
+    An input counts only when every phase was run there and no phase was
+    over the limit at it or at any lower input. The phase that sets the
+    rating is the one over the limit at the least input above it, and the
+    limit is interpolated between its two runs.
+    """
     peak = CRITERIA[criterion]
     case = [row for row in rows if row["corner"] == corner and row.get("vswr") == vswr]
     entry = {"criterion": criterion, "corner": corner, "load": circle_name(vswr), "vswr": vswr, "rated_dbm": rated}
@@ -327,18 +398,28 @@ def rate_circle(rows, corner, vswr, rated, limit, criterion, phases):
         return entry | {"status": "failed: not every case of this circle ran"}
     device = worst["vds_device"] if criterion == "vds" or worst["vds_peak_v"] >= worst["vgd_peak_v"] else worst["vgd_device"]
     entry |= {"worst_phase_deg": worst["phase_deg"], "peak_at_rated_v": peak(worst), "peak_device": device}
-    levels = sorted((row["available_dbm"], peak(row)) for row in case if row["phase_deg"] == worst["phase_deg"] and row["status"] == "ok")
-    within = [level for level, value in levels if value <= limit]
-    over = [level for level, value in levels if value > limit]
-    entry["largest_within_dbm"] = max(within) if within else None
-    entry["smallest_over_dbm"] = min(over) if over else None
     if peak(worst) <= limit:
         return entry | {"largest_within_dbm": rated, "derating_db": 0.0, "status": "ok"}
-    if not within or (over and max(within) > min(over)):
-        return entry | {"status": "failed: the drives at the worst phase do not bracket the limit"}
-    low, high = max(within), min(over)
-    values = dict(levels)
-    entry["reaches_limit_dbm"] = low + (limit - values[low]) / (values[high] - values[low]) * (high - low)
+
+    # Take the least input over the limit at any phase
+    over = min((row for row in case if peak(row) > limit), key=lambda row: (row["available_dbm"], -peak(row)))
+    every = {row["phase_deg"] for row in case if row.get("drive") == "rated"}
+    complete = []
+    for row in case:
+        level = row["available_dbm"]
+        if level < over["available_dbm"] - LEVEL_TOLERANCE_DB and not any(same_level(level, known) for known in complete):
+            if {other["phase_deg"] for other in case if same_level(other["available_dbm"], level)} >= every:
+                complete.append(level)
+    entry["smallest_over_dbm"] = over["available_dbm"]
+    entry["setting_phase_deg"] = over["phase_deg"]
+    if not complete:
+        return entry | {"status": "failed: no input below the least over the limit was run at every phase"}
+
+    # Interpolate the limit at the setting phase between its runs either side
+    low = max(complete)
+    below = next(row for row in case if row["phase_deg"] == over["phase_deg"] and same_level(row["available_dbm"], low))
+    entry["largest_within_dbm"] = low
+    entry["reaches_limit_dbm"] = low + (limit - peak(below)) / (peak(over) - peak(below)) * (over["available_dbm"] - low)
     return entry | {"derating_db": rated - low, "status": "ok"}
 
 
@@ -352,6 +433,7 @@ def least_input(entries, template, rated):
     least = max(entries, key=lambda entry: entry["derating_db"])
     highest = max(entries, key=lambda entry: entry["peak_at_rated_v"])
     return template | {"vswr": least["vswr"], "worst_phase_deg": least.get("worst_phase_deg"), "peak_at_rated_v": highest["peak_at_rated_v"],
+                       "setting_phase_deg": least.get("setting_phase_deg"),
                        "peak_device": highest["peak_device"], "largest_within_dbm": rated - least["derating_db"],
                        "reaches_limit_dbm": least.get("reaches_limit_dbm"), "derating_db": least["derating_db"], "status": "ok"}
 
@@ -476,18 +558,8 @@ def simulate(root, options, limit, rated):
                          for load in loads]
         rows += [row for found in run_all(pool, jobs) for row in found]
 
-        # Bisect the drive at the worst phase of each circle
-        jobs = []
-        for corner in options.corners:
-            for vswr in circles:
-                worst = worst_at_rated(rows, corner, vswr, phases=len(options.steps))
-                if worst is None or worst_peak(worst) <= limit:
-                    continue
-                load = next(load for load in loads if load.vswr == vswr and load.phase_deg == worst["phase_deg"])
-                known = [row for row in rows if row["corner"] == corner and row.get("vswr") == vswr
-                         and row.get("phase_deg") == load.phase_deg and row["status"] == "ok"]
-                jobs.append((bisect, (setups[corner], load, known, rated, limit)))
-        rows += [row for found in run_all(pool, jobs) for row in found]
+        # Bisect and confirm each circle until one input is within the limit at every phase
+        rows += settle(lambda jobs: run_all(pool, jobs), setups, loads, rows, rated, limit, options.corners, len(options.steps))
 
         # Run 50 ohm at every derated input, for the output that the rating gives with it
         levels = derated_levels(ratings_of_circles(rows, rated, limit, circles, len(options.steps)), rated)
@@ -511,7 +583,7 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=3, help="ngspice runs at once")
     parser.add_argument("--circles", nargs="+", choices=list(CIRCLES), default=list(CIRCLES), help="VSWR circles, open for reflection 1")
     parser.add_argument("--steps", nargs="+", type=int, choices=range(1, PHASES + 1), default=list(range(1, PHASES + 1)),
-                        help=f"line lengths in 1/{2 * PHASES} of a wavelength, 8 for the bare resistor")
+                        help=f"line lengths in 1/{2 * PHASES} of a wavelength, {PHASES} for the bare resistor")
     parser.add_argument("--output", default=OUTPUT)
     parser.add_argument("--rating-output", default=RATING_OUTPUT)
     parser.add_argument("--from-record", action="store_true", help="rate from the record at --output without simulating")
@@ -573,8 +645,8 @@ def main(argv=None):
             records.write(root / options.output, command, COLUMNS, rows, note, circuit, view=view)
         found = ratings(rows, rated, limit, circles, len(options.steps))
         records.write(root / options.rating_output, command, RATING_COLUMNS, found,
-                      f"available input against the {limit:g} V limit at the worst phase of each circle, "
-                      f"on V_DS alone and on the larger of V_DS and V_GD", circuit, view=view)
+                      f"the largest available input run at every phase of each circle with every device within the {limit:g} V "
+                      f"limit, on V_DS alone and on the larger of V_DS and V_GD", circuit, view=view)
     except (OSError, kit.SetupError, MeasurementError, ValueError, KeyError) as error:
         fail(str(error))
 
@@ -583,7 +655,9 @@ def main(argv=None):
         if entry["status"] != "ok":
             say(f"loadpull: {entry['criterion']}, {entry['corner']} {entry['load']}, {entry['status']}")
             continue
-        where = "" if entry["vswr"] == 1.0 else f", worst phase {entry['worst_phase_deg']:g} degrees of {circle_name(entry['vswr'])}"
+        where = ""
+        if entry.get("setting_phase_deg") is not None:
+            where = f", set by {circle_name(entry['vswr'])} at {entry['setting_phase_deg']:g} degrees"
         say(f"loadpull: {entry['criterion']}, {entry['corner']} {entry['load']}{where}, "
             f"{entry['peak_at_rated_v']:.4f} V at the rated input, within {limit:g} V up to "
             f"{entry['largest_within_dbm']:.2f} dBm, {entry['matched_output_dbm']:.2f} dBm into 50 ohm there")
