@@ -218,7 +218,7 @@ Review of the drawn core, the model and the datasheet
      - Into 100 ohm at ss_cold_hv the P1dB drive put 2.197 V on the CG, and the rated input held into 50 ohm only.
      - serious
      - The datasheet rates the IP against load mismatch: the input is derated for 2:1 and 3:1 VSWR. No design change was found that gains headroom without easing a row.
-     - ``make loadpull`` (doc/data/loadpull.csv, doc/data/loadpull_rating.csv, extracted core) at ff_cold, ss_cold and ss_cold_hv, eight phases on the 2:1 and 3:1 circles, at each corner's P1dB drive and at the rated input. Fixed by the rating.
+     - ``make loadpull`` (doc/data/loadpull.csv, doc/data/loadpull_rating.csv, extracted core) at ff_cold, ss_cold and ss_cold_hv, sixteen phases on the 2:1, 3:1 and open circles, at each corner's P1dB drive and at the rated input. Fixed by the rating.
    * - F6
      - The IP had no power-down.
      - serious
@@ -319,17 +319,22 @@ Review of the repairs, the power-down and the load-mismatch rating
      - At the rated input the CG reached 2.35 V into 2:1, 2.52 V into 3:1 and 2.91 V into an open load, and the record ran with enable on the rippling vdd.
      - serious
      - The datasheet rates the input for 2:1, 3:1 and any load, gives the output at each derated input, and tells you to lower the drive, or the enable, before the PA's input goes reflective. The per-side split of the CG gates is not adopted, because it ends the shared CG gate node of the envelope termination.
-     - ``make loadpull`` (doc/data/loadpull.csv, doc/data/loadpull_rating.csv, extracted core, clean tree) at ff_cold, ss_cold and ss_cold_hv, and ``make loadpull-crossing`` at ss, 1.89 V, -40 C with high passives, eight phases on the 2:1, 3:1 and open circles, enable from the bench source: at -3.43 dBm the CG reaches 2.29 V into 2:1, 2.43 V into 3:1 and 2.81 V into the open load. The datasheet rates the input -4.01 dBm into 50 ohm, -8.08 dBm for 2:1, -10.24 dBm for 3:1 and -13.43 dBm for any load (10.78, 7.37, 5.43 and 1.41 dBm into 50 ohm there). ``make loadpull-off`` (doc/data/loadpull_off.csv): with enable low every load at -3.43 dBm leaves every device at 1.890 V or below, the supply itself. Fixed by the rating.
+     - ``make loadpull`` (doc/data/loadpull.csv, doc/data/loadpull_rating.csv, extracted core, clean tree) at ff_cold, ss_cold and ss_cold_hv, and ``make loadpull-crossing`` at ss, 1.89 V, -40 C with high passives, sixteen phases on the 2:1, 3:1 and open circles, enable from the bench source, every derated input run at every phase: at -4.01 dBm the CG reaches 2.27 V into 2:1, 2.43 V into 3:1 and 2.82 V on the open circle. The datasheet rates the input -4.01 dBm into 50 ohm, -8.08 dBm for 2:1, -10.24 dBm for 3:1 and -14.60 dBm for any load (10.78, 7.37, 5.43 and 1.32 dBm into 50 ohm there), each set by the crossing. ``make loadpull-off`` (doc/data/loadpull_off.csv, eight phases): with enable low every load at -3.43 dBm leaves every device at 1.890 V or below, the supply itself. Fixed by the rating.
    * - H7
      - The input rating said that the circuit had not changed since the overdrive run, and several records predated the circuit or were made with local changes.
      - serious for the ratings
      - Every record that a rating or a datasheet figure rests on was run again from a clean tree on the final circuit, and a record now names local changes in any folder that can move a figure.
-     - Run again from clean trees after the last change to the drawing or the circuit, each first line naming its commit: crossings with the offstate and powerdown benches (bc34f6c), overdrive with the crossing of ss, 1.89 V, -40 C and high passives (201c5dd), iref-sweep at ss_cold, tt and ff_cold (5230c01), loadpull (76687b7), loadpull-crossing (fd8d9a6), loadpull-off, rc-idle and compress-compare (b730033), off-current and sa-sb (dadf381), passives (5230c01), rcg-sweep, which now names its commit, and schematic-rows (bd45054), merge-compare (34f8255) and cpu-compare (5230c01). The only later change under layout/ is the current column of layout/straps.csv, which no simulation reads. Not run again: cg-width, vcg-sweep, power-sweep, model-sweep, the twotone record and mismatch, which simulate schematic transistors that the drawing does not enter and that the longer switch, in series with the reference current, does not move. The datasheet no longer says that nothing changed since the overdrive run. Fixed.
+     - Run again from clean trees after the last change to the drawing or the circuit, each first line naming its commit: crossings with the offstate and powerdown benches (bc34f6c), overdrive with the crossing of ss, 1.89 V, -40 C and high passives (201c5dd), iref-sweep at ss_cold, tt and ff_cold (5230c01), loadpull and loadpull-crossing (e1eb491), loadpull-off, rc-idle and compress-compare (b730033), off-current and sa-sb (dadf381), passives (5230c01), rcg-sweep, which now names its commit, and schematic-rows (bd45054), merge-compare (34f8255) and cpu-compare (5230c01). The only later change under layout/ is the current column of layout/straps.csv, which no simulation reads. Not run again: cg-width, vcg-sweep, power-sweep, model-sweep, the twotone record and mismatch, which simulate schematic transistors that the drawing does not enter and that the longer switch, in series with the reference current, does not move. The datasheet no longer says that nothing changed since the overdrive run. Fixed.
    * - H8
      - The datasheet lacks absolute maximum ratings beyond the operating range, the supply network, iref tolerance, enable thresholds, sequencing, mismatch spreads and the footprint, and the README has grown into a history.
      - moderate
      - Comes with the documents of the next work.
      - Open, listed in signoff/pending.
+   * - H9
+     - At -13.45 dBm, near the any-load rating, an open circle load put 2.062 V on the CG (ss_cold).
+     - serious
+     - Each derated input runs at sixteen phases, bisected again where needed.
+     - ``make loadpull`` and ``make loadpull-crossing``: -14.60 dBm. Fixed.
 
 Review of the plan for the second supply
 ----------------------------------------

@@ -252,3 +252,8 @@ Rated input too high at a crossing
 ----------------------------------
 
 ``make crossings`` with the powerdown bench found the n-side CG at 2.013 V at ss, 1.89 V, -40 C with high passives, in the on state with the bench's -3.43 dBm tone, the absolute maximum input of the datasheet. The overdrive sweep that set that rating ran at ff_cold, ss_cold and ss_cold_hv only, and the high passives raise the gain at the slow, cold, high-supply corner. The sweep now runs at that crossing too, which puts the limit at -4.01 dBm, and the datasheet's ratings for 50 ohm, 2:1 and 3:1 come from it. The powerdown bench keeps its -3.43 dBm tone, and its miss at the crossing is listed in signoff/pending.
+
+Any-load rating checked at one phase
+------------------------------------
+
+The any-load input of -13.43 dBm did not hold: near it, the open circle's load at 22.5 degrees put 2.06 V on the CG at ss_cold, and more at the crossing of ss, 1.89 V, -40 C with high passives. ``make loadpull`` bisected the drive only at the phase that was worst at the rated input, and the worst phase moves with the drive. At low drive the open circle's worst load lies between two of the eight phases that the record ran. The record now runs sixteen phases, runs every phase at each bisected drive, and bisects again at any phase still over 1.98 V, and a test with a phase worst only at the derated input guards it. The any-load rating is -14.60 dBm, set by the crossing at 22.5 degrees.

@@ -406,9 +406,9 @@ These runs are too long for CI. Each is a make target that runs ngspice through 
 | `make twotone-record` at -15 to 0 dBm per tone | tt | both IMD3 sidebands against output power, -66.9 to -38.3 dBc, the datasheet's curve |
 | `make model-sweep` | tt | the model's IMD3 from -15 to 0 dBm per tone, 1.2 to 1.8 dB below the transistors up to -3 dBm |
 | `make compress-compare` | tt, ss_cold_hv, extracted core | the secant search of the compress bench finds P1dB within 0.039 dB and the peak V_DS within 0.2 mV of the stepped search, in 0.37 of its CPU at the longest corner (102 against 277 s, merged netlist) |
-| `make loadpull` | ff_cold, ss_cold, ss_cold_hv, extracted core | loads on the 2:1, 3:1 and open circles at eight phases: at -3.43 dBm the CG's V_DS reaches 2.29 V at 2:1, 2.43 V at 3:1 and 2.81 V into the open load, so every device stays within 1.98 V only up to -7.71 dBm of available input at 2:1, -9.62 dBm at 3:1 and -13.43 dBm for any load (doc/measurement.md) |
-| `make loadpull-crossing` | ss at 1.89 V, -40 C with high passives, extracted core | the same loads at the rated -4.01 dBm: within 1.98 V up to -8.08 dBm at 2:1, -10.24 dBm at 3:1 and -11.85 dBm on the open circle, so the datasheet's 2:1 and 3:1 ratings come from this crossing |
-| `make loadpull-off` | ff_cold, ss_cold, ss_cold_hv, extracted core | the same 24 loads at the rated input with enable low: no device rises above 1.890 V, the supply |
+| `make loadpull` | ff_cold, ss_cold, ss_cold_hv, extracted core | loads on the 2:1, 3:1 and open circles at sixteen phases: at -4.01 dBm the CG's V_DS reaches 2.27 V at 2:1, 2.43 V at 3:1 and 2.79 V on the open circle, so every device stays within 1.98 V at every phase only up to -7.86 dBm of available input at 2:1, -9.91 dBm at 3:1 (both ss_cold, 45 degrees) and -14.45 dBm for any load (ss_cold, open circle at 22.5 degrees) (doc/measurement.md) |
+| `make loadpull-crossing` | ss at 1.89 V, -40 C with high passives, extracted core | the same loads at the rated -4.01 dBm: within 1.98 V at every phase up to -8.08 dBm at 2:1, -10.24 dBm at 3:1 (both 45 degrees) and -14.60 dBm for any load (open circle at 22.5 degrees), so every mismatched rating of the datasheet comes from this crossing |
+| `make loadpull-off` | ff_cold, ss_cold, ss_cold_hv, extracted core | 24 loads, eight phases a circle, at -3.43 dBm with enable low: no device rises above 1.890 V, the supply |
 | `make rc-idle` | every corner, core extracted with resistance and capacitance | the idle bench's DC figures with the wiring's IR drop (its deck copy steps at 1 ns): each side 10.75 to 10.86 times iref, replica V_DS error -17.5 to +10.0 mV (ff_cold and ss_hot), iref headroom 0.312 V at least (ss_cold), all within their rows (doc/data/rc_idle.csv) |
 | `make sa-sb` | tt | the replica ratio with the drawn sa, sb and sd on the edge fingers, 11.033 against 11.006 with none (doc/data/sa_sb.csv, see Layout) |
 | `make merge-compare` | tt, 20 samples, extracted core | carrier, idle and kick on Magic's per-finger netlist and the merged one: 1112 to 1116 against 207 to 211 circuit equations, 8 to 12 times less CPU, every figure equal to the printed digit but the idle rings under 1 uV; side-ratio sigma 0.39 and 0.37 against 0.30 and 0.33 over 20 seeds, asymmetry 0.062 against 0.063 dB mean |

@@ -38,27 +38,27 @@ The pins are those of subcircuit `nipdrive` in circuit/nipdrive.spice, in this o
 | Available input power at rf_in | -4.01 dBm |
 | Available input power at rf_in, load within 2:1 VSWR | -8.08 dBm |
 | Available input power at rf_in, load within 3:1 VSWR | -10.24 dBm |
-| Available input power at rf_in, any load (open and short included) | -13.43 dBm |
+| Available input power at rf_in, any load (open and short included) | -14.60 dBm |
 | Available input power at rf_in, enable low, any load on the 2:1, 3:1 and open circles | -4.01 dBm (run at -3.43 dBm) |
 | Supply vdd | 1.71 to 1.89 V |
 | Temperature | -40 to 125 C |
 
 The input rating comes from doc/data/overdrive_limit.csv, made by `make overdrive` on schematic transistors from a clean tree (its first line names the commit). That run drives the amplifier from its P1dB input to 10 dB past it in 2 dB steps at ff_cold, ss_cold, ss_cold_hv and the crossing of ss, 1.89 V, -40 C with high passives, and records the peak V_DS of every device. The first device to reach the 1.98 V of the vds_peak row is the n-side CG at that crossing, at -4.01 dBm by linear interpolation between its P1dB input (-5.34 dBm, 1.908 V) and the next step (-3.34 dBm, 2.017 V). At the five sign-off corners alone the limit lies at -3.35 dBm (ss_cold), and the crossing's P1dB itself keeps every device within 1.98 V. The powerdown bench still drives -3.43 dBm, 0.58 dB above the rating.
 
-The first input rating holds into 50 ohm only. A mismatched load raises the drain swing of the CG pair, so you must derate the available input for the worst load that the PA's input can present. The table gives the largest available input that keeps every device's V_DS and V_GD within 1.98 V at ff_cold, ss_cold, ss_cold_hv and the crossing of ss, 1.89 V, -40 C with high passives, the corner that sets it, and the output power that the amplifier delivers into 50 ohm at that input and corner.
+The first input rating holds into 50 ohm only. A mismatched load raises the drain swing of the CG pair, so you must derate the available input for the worst load that the PA's input can present. The table gives the largest available input that keeps every device's V_DS and V_GD within 1.98 V at all sixteen phases of each circle at ff_cold, ss_cold, ss_cold_hv and the crossing of ss, 1.89 V, -40 C with high passives, the corner and phase that set it, and the output power that the amplifier delivers into 50 ohm at that input and corner.
 
 | Load at rf_out | Largest available input | Set by | Output into 50 ohm there |
 |---|---|---|---|
 | 50 ohm | -4.01 dBm | the crossing, by the overdrive sweep | 10.78 dBm |
 | Within 2:1 VSWR | -8.08 dBm | the crossing, 45 degrees | 7.37 dBm |
 | Within 3:1 VSWR | -10.24 dBm | the crossing, 45 degrees | 5.43 dBm |
-| Any load, open and short included | -13.43 dBm | ss_cold_hv, the open load | 1.41 dBm |
+| Any load, open and short included | -14.60 dBm | the crossing, open circle at 22.5 degrees | 1.32 dBm |
 
-At the three sign-off corners alone the limits are -7.71, -9.62 and -13.43 dBm, with at least 6.75, 5.01 and 1.41 dBm into 50 ohm there, and -3.43 dBm, the rating before the overdrive sweep took in the crossing, put at most 1.921 V on any device into 50 ohm. At the crossing -4.01 dBm into 50 ohm puts 1.929 V on the enable inverter's pfet, the largest peak there.
+The phase is that of the load's reflection; 22.5 degrees on the open circle is an open end 15/32 of a wavelength down a 50 ohm line. At the three sign-off corners alone the limits are -7.86, -9.91 and -14.45 dBm, all set by ss_cold (45, 45 and 22.5 degrees), with at least 6.61, 4.74 and 0.43 dBm into 50 ohm there, and -4.01 dBm into 50 ohm puts at most 1.918 V on any device. At the crossing -4.01 dBm into 50 ohm puts 1.929 V on the enable inverter's pfet, the largest peak there.
 
-A PA that is switched off first, or whose supply falls, presents an open load to rf_out. At -3.43 dBm an open load puts 2.81 V on the CG (ss_cold_hv). Before the PA's input can go reflective, lower the drive at rf_in to the figure for any load, or pull enable low, and restore them only after the PA is on and matched again. With enable low, every load on the 2:1, 3:1 and open circles at -3.43 dBm leaves every device at the supply or below (1.890 V at most, at ff_cold, which is its vdd).
+A PA that is switched off first, or whose supply falls, presents an open load to rf_out. At -4.01 dBm an open load puts up to 2.82 V on the CG (the crossing). Before the PA's input can go reflective, lower the drive at rf_in to the figure for any load, or pull enable low, and restore them only after the PA is on and matched again. With enable low, every load on the 2:1, 3:1 and open circles at -3.43 dBm leaves every device at the supply or below (1.890 V at most, at ff_cold, which is its vdd).
 
-The figures come from `make loadpull` (doc/data/loadpull.csv and doc/data/loadpull_rating.csv, at ff_cold, ss_cold and ss_cold_hv, driven at -3.43 dBm, the rated input before the overdrive sweep took in the crossing), `make loadpull-crossing` (doc/data/loadpull_crossing.csv and doc/data/loadpull_crossing_rating.csv, at the crossing, driven at -4.01 dBm) and `make loadpull-off` (doc/data/loadpull_off.csv), all on the extracted core from clean trees, with enable driven from the bench source as a register on its own supply would drive it. Each places eight loads on each of the 2:1, 3:1 and open circles (a lossless 50 ohm line of swept length ahead of 100 ohm, 150 ohm or an open end). `make loadpull` drives each corner's P1dB input and the rated input, bisects the drive four times at the worst phase of each circle, and runs 50 ohm at each derated input for the output column. Each derated figure is the highest drive run that kept every device within 1.98 V, so it is conservative by at most the bisection's last step. Interpolated between the last drives within and beyond the limit, the limits lie at -7.84, -9.85 and -13.00 dBm.
+The figures come from `make loadpull` (doc/data/loadpull.csv and doc/data/loadpull_rating.csv, at ff_cold, ss_cold and ss_cold_hv) and `make loadpull-crossing` (doc/data/loadpull_crossing.csv and doc/data/loadpull_crossing_rating.csv, at the crossing), both made at e1eb491 and driven at -4.01 dBm, and from `make loadpull-off` (doc/data/loadpull_off.csv, driven at -3.43 dBm), all on the extracted core from clean trees, with enable driven from the bench source as a register on its own supply would drive it. `make loadpull` and `make loadpull-crossing` place sixteen loads on each of the 2:1, 3:1 and open circles (a lossless 50 ohm line of swept length ahead of 100 ohm, 150 ohm or an open end); `make loadpull-off` placed eight. The first two drive each corner's P1dB input and the rated input at every load, bisects the drive four times at the phase over 1.98 V at the least input, runs every other phase at the largest input found within, and bisects again at any phase still over it, until one input holds at all sixteen phases. It then runs 50 ohm at each derated input for the output column. Each derated figure is the highest drive run at every phase that kept every device within 1.98 V, so it is conservative by at most the last bisection step at its setting phase. Interpolated between that phase's last drives within and beyond the limit, the limits lie at -7.84, -9.85 and -14.55 dBm. Loads between the sixteen phases were not run.
 
 No rating beyond the operating range has been simulated for the supply or the temperature, so both ratings are the operating range.
 

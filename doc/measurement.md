@@ -73,49 +73,57 @@ You can run either bench outside signoff with `--corner`, in build/nipdrive/BENC
 
 ## Load mismatch
 
-`make loadpull` drives the amplifier into loads away from 50 ohm and records the peak voltages of every device, which gives the rated input its limits when the output is mismatched. It runs on the extracted core at ff_cold, ss_cold and ss_cold_hv, the corners with the highest peaks in `make overdrive`.
+`make loadpull` drives the amplifier into loads away from 50 ohm and records the peak voltages of every device, which gives the rated input its limits when the output is mismatched. It runs on the extracted core at ff_cold, ss_cold and ss_cold_hv, the corners with the highest peaks in `make overdrive`. `make loadpull-crossing` runs the same record at the crossing of ss, 1.89 V, -40 C with high passives, which sets the rated input.
 
-Each load is a lossless 50 ohm line (an ngspice T element) ahead of a resistor of 100 ohm for a VSWR of 2:1 or 150 ohm for 3:1, in place of the tone bench's 50 ohm load. The third circle, of reflection 1, leaves the line's end open (1 Gohm, which gives the node a DC path), so it holds the open load at 0 degrees and the short at 180 degrees. An open load is what a PA that is switched off first presents. Eight line lengths from 1/16 to 1/2 of a wavelength at 2.42 GHz (25.8 to 206.6 ps) place the reflection 45 degrees apart around each circle. The fixture is ideal because it is not part of the IP. A half-wavelength line repeats the resistor at every harmonic of the carrier as well, so the 0 degree load is the bare resistor. The output power is the power in the resistor, and on the open circle it is nil.
+Each load is a lossless 50 ohm line (an ngspice T element) ahead of a resistor of 100 ohm for a VSWR of 2:1 or 150 ohm for 3:1, in place of the tone bench's 50 ohm load. The third circle, of reflection 1, leaves the line's end open (1 Gohm, which gives the node a DC path), so it holds the open load at 0 degrees and the short at 180 degrees. An open load is what a PA that is switched off first presents. Sixteen line lengths from 1/32 to 1/2 of a wavelength at 2.42 GHz (12.9 to 206.6 ps) place the reflection 22.5 degrees apart around each circle. Eight were too few: at low drive the open circle's worst load lies at 22.5 degrees, between two of them. The fixture is ideal because it is not part of the IP. A half-wavelength line repeats the resistor at every harmonic of the carrier as well, so the 0 degree load is the bare resistor. The output power is the power in the resistor, and on the open circle it is nil.
 
-Each corner first finds its 50 ohm P1dB drive with the compress bench's secant search. Every load then runs at that drive and at the rated input (the absolute maximum input of doc/datasheet.md, read when the run starts). At the phase of each circle where the rated input gives the highest peak, the drive is then halved four times between the highest drive known to keep every device within 1.98 V and the lowest known to exceed it. Where no drive below the rated input is known to stay within the limit, 10 dB and then 20 dB below it are tried first. Each corner is then run into 50 ohm at every derated input that the rating gives, so that the rating can state the output power there. A device is within the limit when both its V_DS and its V_GD stay at or below 1.98 V. Every MOS of the amplifier counts, dummies and power-down switches included, but not the bench's reference mirror.
+Each corner first finds its 50 ohm P1dB drive with the compress bench's secant search. Every load then runs at that drive and at the rated input (the absolute maximum input of doc/datasheet.md, read when the run starts). For each circle over the limit at the rated input, rounds follow. A round halves the drive four times at the phase that is over 1.98 V at the least input, between the highest drive known to keep every device of that phase within the limit and that input. Where no such drive is known, it tries 10 dB and then 20 dB down in the first round, and 2 dB and then 10 dB down later. The round then runs every other phase of the circle at the highest drive that the halving found within the limit. A phase still over the limit there starts the next round. After four rounds a circle not settled fails. Each corner is then run into 50 ohm at every derated input that the rating gives, so that the rating can state the output power there. A device is within the limit when both its V_DS and its V_GD stay at or below 1.98 V. Every MOS of the amplifier counts, dummies and power-down switches included, but not the bench's reference mirror.
 
-The mismatched runs last 30.3 ns (20 ns of settling and 25 cycles), with the peaks taken over the whole run, so that the three corners of about 200 runs take about half an hour on three cores with the merged netlist. The row `p1db short` repeats each corner's 50 ohm P1dB drive on that record beside the search's own 70.0 ns run, so that the two records can be compared. The line gets `rel=100 abs=100`, which stops it from setting a breakpoint at every slope change of its delayed wave. With the defaults, the 2:1 load at 0 degrees stopped ngspice at 5.3 ns with a timestep too small, and the fixed 1 ps step holds the accuracy without those breakpoints.
+The mismatched runs last 30.3 ns (20 ns of settling and 25 cycles), with the peaks taken over the whole run. The row `p1db short` repeats each corner's 50 ohm P1dB drive on that record beside the search's own 70.0 ns run, so that the two records can be compared. The rows `confirm` are the other phases run at a bisected drive. The line gets `rel=100 abs=100`, which stops it from setting a breakpoint at every slope change of its delayed wave. With the defaults, the 2:1 load at 0 degrees stopped ngspice at 5.3 ns with a timestep too small, and the fixed 1 ps step holds the accuracy without those breakpoints.
 
-The run recorded in doc/data/loadpull.csv was made by `make loadpull` on the extracted core (the merged netlist that signoff simulates) from a clean tree, with enable driven from the bench source. It took 3115 s of CPU and 32 minutes of wall time with three runs at once. The table gives the worst peak of each circle over its eight phases, with its device and phase, and the range of power delivered to the resistor. On the open circle that power is nil, because the resistor is the 1 Gohm that holds the open end. The CG is the CG pair of one side (xdut.xcore.x0 on the n side, x5 on the p side of the merged netlist), and the enable inverter pfet is x22 (xinv_p of circuit/mirror.spice).
+The runs recorded in doc/data/loadpull.csv and doc/data/loadpull_crossing.csv were made by `make loadpull` and `make loadpull-crossing` on the extracted core (the merged netlist that signoff simulates) from clean clones of e1eb491, driven at -4.01 dBm, with enable driven from the bench source. The three corners took 524 runs, 2744 s of CPU and 621 s of wall time with five runs at once; the crossing took 182 runs, 938 s of CPU and 376 s with three. The table gives the worst peak of each circle over its sixteen phases at the rated input, with its device and phase, and the range of power delivered to the resistor. On the open circle that power is nil, because the resistor is the 1 Gohm that holds the open end. The CG is the CG pair of one side (xdut.xcore.x0 on the n side, x5 on the p side of the merged netlist), and the enable inverter pfet is x22 (xinv_p of circuit/mirror.spice). The crossing is ss, 1.89 V, -40 C with high passives.
 
 | Corner | Load | Drive | Output power | Peak V_DS | Peak V_GD |
 |---|---|---|---|---|---|
 | ff_cold | 50 ohm | P1dB | 8.30 dBm | 1.907 V, enable inverter pfet | 1.902 V, enable inverter pfet |
-| ff_cold | 50 ohm | rated | 11.32 dBm | 1.921 V, enable inverter pfet | 1.913 V, enable inverter pfet |
-| ff_cold | 2:1 | rated | 10.12 to 11.36 dBm | 2.173 V, CG n at 0 degrees | 1.928 V, enable inverter pfet at 135 degrees |
-| ff_cold | 3:1 | rated | 8.98 to 10.85 dBm | 2.309 V, CG n at 0 degrees | 1.935 V, enable inverter pfet at 135 degrees |
-| ff_cold | open | rated | | 2.654 V, CG n at 0 degrees | 2.212 V, CG p at 0 degrees |
+| ff_cold | 50 ohm | rated | 10.89 dBm | 1.918 V, enable inverter pfet | 1.912 V, enable inverter pfet |
+| ff_cold | 2:1 | rated | 9.69 to 10.99 dBm | 2.157 V, CG n at 22.5 degrees | 1.927 V, enable inverter pfet at 112.5 degrees |
+| ff_cold | 3:1 | rated | 8.60 to 10.48 dBm | 2.280 V, CG n at 22.5 degrees | 1.933 V, enable inverter pfet at 112.5 degrees |
+| ff_cold | open | rated | | 2.627 V, CG p at 337.5 degrees | 2.213 V, CG p at 337.5 degrees |
 | ss_cold | 50 ohm | P1dB | 9.18 dBm | 1.735 V, enable inverter pfet | 1.728 V, enable inverter pfet |
-| ss_cold | 50 ohm | rated | 10.92 dBm | 1.920 V, CG n | 1.744 V, enable inverter pfet |
-| ss_cold | 2:1 | rated | 9.97 to 10.49 dBm | 2.251 V, CG n at 45 degrees | 1.751 V, enable inverter pfet at 270 degrees |
-| ss_cold | 3:1 | rated | 8.85 to 9.69 dBm | 2.386 V, CG n at 45 degrees | 1.792 V, CG p at 0 degrees |
-| ss_cold | open | rated | | 2.765 V, CG p at 315 degrees | 2.194 V, CG n at 0 degrees |
+| ss_cold | 50 ohm | rated | 10.54 dBm | 1.875 V, CG n | 1.739 V, enable inverter pfet |
+| ss_cold | 2:1 | rated | 9.44 to 10.11 dBm | 2.212 V, CG p at 45 degrees | 1.748 V, enable inverter pfet at 292.5 degrees |
+| ss_cold | 3:1 | rated | 8.30 to 9.31 dBm | 2.348 V, CG n at 45 degrees | 1.753 V, enable inverter pfet at 292.5 degrees |
+| ss_cold | open | rated | | 2.713 V, CG n at 315 degrees | 2.149 V, CG n at 0 degrees |
 | ss_cold_hv | 50 ohm | P1dB | 10.10 dBm | 1.916 V, enable inverter pfet | 1.910 V, enable inverter pfet |
-| ss_cold_hv | 50 ohm | rated | 10.50 dBm | 1.918 V, enable inverter pfet | 1.912 V, enable inverter pfet |
-| ss_cold_hv | 2:1 | rated | 9.10 to 10.74 dBm | 2.291 V, CG n at 45 degrees | 1.926 V, enable inverter pfet at 90 degrees |
-| ss_cold_hv | 3:1 | rated | 7.93 to 10.25 dBm | 2.431 V, CG n at 45 degrees | 1.932 V, enable inverter pfet at 90 degrees |
-| ss_cold_hv | open | rated | | 2.810 V, CG n at 0 degrees | 2.181 V, CG n at 0 degrees |
+| ss_cold_hv | 50 ohm | rated | 10.02 dBm | 1.916 V, enable inverter pfet | 1.910 V, enable inverter pfet |
+| ss_cold_hv | 2:1 | rated | 8.55 to 10.32 dBm | 2.270 V, CG n at 22.5 degrees | 1.924 V, enable inverter pfet at 90 degrees |
+| ss_cold_hv | 3:1 | rated | 7.35 to 9.86 dBm | 2.426 V, CG n at 22.5 degrees | 1.929 V, enable inverter pfet at 90 degrees |
+| ss_cold_hv | open | rated | | 2.790 V, CG n at 0 degrees | 2.182 V, CG p at 337.5 degrees |
+| crossing | 50 ohm | P1dB | 9.70 dBm | 1.916 V, enable inverter pfet | 1.908 V, enable inverter pfet |
+| crossing | 50 ohm | rated | 10.78 dBm | 1.929 V, enable inverter pfet | 1.915 V, enable inverter pfet |
+| crossing | 2:1 | rated | 9.64 to 10.37 dBm | 2.269 V, CG p at 45 degrees | 1.924 V, enable inverter pfet at 292.5 degrees |
+| crossing | 3:1 | rated | 8.51 to 9.53 dBm | 2.414 V, CG p at 45 degrees | 1.929 V, enable inverter pfet at 292.5 degrees |
+| crossing | open | rated | | 2.821 V, CG p at 337.5 degrees | 2.263 V, CG n at 22.5 degrees |
 
-Into 50 ohm every device stays within 1.98 V at the rated input, the highest being the enable inverter pfet at 1.921 V (ff_cold), whose source sits on cg_ref with the supply's 2f0 ripple. On every mismatched circle the CG exceeds 1.98 V at the rated input at every corner, by up to 0.83 V into the open load (2.810 V at ss_cold_hv). The CG peaks on the high-impedance side of each circle, from 0 to 45 degrees (at 0 degrees the line repeats the bare 100 ohm, 150 ohm or open end), because its drain swing grows with the load while its gate sits at V_CG. The short, at 180 degrees on the open circle, stays within the limit.
+Into 50 ohm every device stays within 1.98 V at the rated input, the highest being the enable inverter pfet at 1.929 V (the crossing), whose source sits on cg_ref with the supply's 2f0 ripple. On every mismatched circle the CG exceeds 1.98 V at the rated input at every corner, by up to 0.84 V into the open circle (2.821 V at the crossing). The CG peaks on the high-impedance side of each circle, from 315 to 45 degrees (at 0 degrees the line repeats the bare 100 ohm, 150 ohm or open end), because its drain swing grows with the load while its gate sits at V_CG. The short, at 180 degrees on the open circle, stays within the limit.
 
-The rating comes from doc/data/loadpull_rating.csv, which `make loadpull` writes and `make loadpull-rating` writes again from the record alone. For each circle it takes the phase with the highest peak at the rated input and, at that phase, the highest input whose run kept every device within 1.98 V. The rating for any load is the least of these inputs over the 50 ohm load and the three circles, and the corner `every` takes the least over corners. Each entry gives the output power into 50 ohm at its input (`matched_output_dbm`, the least over corners for `every`), and an entry whose input has no 50 ohm run fails. A case that failed, or a circle with a phase missing, leaves its circle, its corner's `any` entry and the `every` entries unrated. It is given on V_DS alone, as the vds_peak row judges, and on the larger of V_DS and V_GD, which here agree. Over the three corners the least inputs are these.
+The rating comes from doc/data/loadpull_rating.csv and doc/data/loadpull_crossing_rating.csv, which the two targets write and `make loadpull-rating` writes again from doc/data/loadpull.csv alone. For each circle it takes the highest input that was run at every phase with every device within 1.98 V, with no phase over the limit at any lower input. The phase that sets it is the one over the limit at the least input above it, and the limit is interpolated between that phase's two runs. The rating for any load is the least of these inputs over the 50 ohm load and the three circles, and the corner `every` takes the least over corners. Each entry gives the output power into 50 ohm at its input (`matched_output_dbm`, the least over corners for `every`), and an entry whose input has no 50 ohm run fails. A case that failed, or a circle with a phase missing, leaves its circle, its corner's `any` entry and the `every` entries unrated. It is given on V_DS alone, as the vds_peak row judges, and on the larger of V_DS and V_GD, which here agree. The worst phase at the rated input is given beside the phase that sets the rating, because they differ on the open circle.
 
-| Load | Worst phase at the rated input | Peak there | Largest input run within 1.98 V | Limit reached, interpolated | Output into 50 ohm there | Set by |
-|---|---|---|---|---|---|---|
-| 50 ohm | | 1.921 V | -3.43 dBm (the rated input) | not reached | 10.50 dBm | ff_cold, enable inverter pfet |
-| 2:1 | 45 degrees | 2.291 V | -7.71 dBm | -7.45 dBm | 6.75 dBm | ss_cold CG |
-| 3:1 | 45 degrees | 2.431 V | -9.62 dBm | -9.55 dBm | 5.01 dBm | ss_cold CG |
-| open circle | 0 degrees | 2.810 V | -13.43 dBm | -13.00 dBm | 1.41 dBm | ss_cold_hv CG |
-| any load | | 2.810 V | -13.43 dBm | -13.00 dBm | 1.41 dBm | ss_cold_hv CG, open |
+| Load | Corner | Worst phase at the rated input | Peak there | Phase that sets the rating | Largest input run within 1.98 V | Limit reached, interpolated | Output into 50 ohm there |
+|---|---|---|---|---|---|---|---|
+| 50 ohm | ff_cold | | 1.918 V | | -4.01 dBm (the rated input) | not reached | 10.89 dBm |
+| 50 ohm | the crossing | | 1.929 V | | -4.01 dBm (the rated input) | not reached | 10.78 dBm |
+| 2:1 | ss_cold | 45 degrees | 2.212 V | 45 degrees | -7.86 dBm | -7.45 dBm | 7.43 dBm |
+| 2:1 | the crossing | 45 degrees | 2.269 V | 45 degrees | -8.08 dBm | -7.84 dBm | 7.37 dBm |
+| 3:1 | ss_cold | 45 degrees | 2.348 V | 45 degrees | -9.91 dBm | -9.55 dBm | 5.60 dBm |
+| 3:1 | the crossing | 45 degrees | 2.414 V | 45 degrees | -10.24 dBm | -9.85 dBm | 5.43 dBm |
+| open circle | ss_cold | 315 degrees | 2.713 V | 22.5 degrees | -14.45 dBm | -14.32 dBm | 1.36 dBm |
+| open circle | the crossing | 337.5 degrees | 2.821 V | 22.5 degrees | -14.60 dBm | -14.55 dBm | 1.32 dBm |
 
-This run drove -3.43 dBm, the rating before `make overdrive` took in the crossing of ss, 1.89 V, -40 C with high passives. `make loadpull-crossing` runs the same loads at that crossing at the present rating of -4.01 dBm (doc/data/loadpull_crossing.csv and doc/data/loadpull_crossing_rating.csv). There the limits fall to -8.08 dBm at 2:1 and -10.24 dBm at 3:1 (7.37 and 5.43 dBm into 50 ohm), both set by the p-side CG at 45 degrees, and rise to -11.85 dBm for the open circle, while -4.01 dBm into 50 ohm puts 1.929 V on the enable inverter pfet. The datasheet takes the least over the four corners. So the rated input holds into 50 ohm only. The available input must stay at or below -7.71 dBm into a load within 2:1, -9.62 dBm within 3:1, and -13.43 dBm for any load. The derated inputs are the highest drives that ran within the limit, so they are conservative by at most the bisection's last step. The output column is the least over the three corners, each corner run into 50 ohm at the derated input.
+The rows give, for each load, the sign-off corner with the least input and the crossing. The crossing sets every mismatched rating. Over the three sign-off corners alone the least inputs are -7.86, -9.91 and -14.45 dBm, with 6.61, 4.74 and 0.43 dBm into 50 ohm there, the least over the corners at each input. The other corners' limits, from doc/data/loadpull_rating.csv, are -6.50 and -7.14 dBm at 2:1 (ff_cold and ss_cold_hv, both at 22.5 degrees), -8.58 and -9.01 dBm at 3:1, and -12.76 dBm (ff_cold, 337.5 degrees) and -13.39 dBm (ss_cold_hv, 0 degrees) on the open circle. So the rated input holds into 50 ohm only. The available input must stay at or below -8.08 dBm into a load within 2:1, -10.24 dBm within 3:1, and -14.60 dBm for any load. The derated inputs are the highest drives that ran within the limit at every phase, so they are conservative by at most the last bisection step at the setting phase. Loads between the sixteen phases were not run.
 
-`make loadpull-off` runs the same 24 mismatched loads at the rated input with enable pulled low through the register's 1 kohm, at the same three corners (doc/data/loadpull_off.csv). The CS pair is then off, so no device rises above its supply: the largest peak is 1.890 V, the follower's V_DS at ff_cold, which is vdd itself. Pulling enable low is therefore as safe as lowering the drive when the load can go reflective.
+`make loadpull-off` runs the mismatched loads with enable pulled low through the register's 1 kohm, at the same three corners. Its record (doc/data/loadpull_off.csv, made at b730033) holds eight phases a circle, 24 loads, at -3.43 dBm, the rated input when it was made. The CS pair is then off, so no device rises above its supply: the largest peak is 1.890 V, the follower's V_DS at ff_cold, which is vdd itself. Pulling enable low is therefore as safe as lowering the drive when the load can go reflective.
 
 ## Stability benches
 
@@ -202,8 +210,8 @@ The carrier, idle and kick decks end with `rusage time equations`, so each run p
 | `make merge-compare JOBS=3` | carrier, idle and kick at tt and 20 mismatch samples of idle and twotone at tt, on Magic's per-finger core and on the merged one, each in one `signoff sim` | doc/data/merge_compare.csv with CPU, circuit equations, every figure and the sample spreads of both |
 | `make cpu-compare JOBS=3` | every bench of the models configuration at each row's corners and samples on both netlists | doc/data/cpu_compare.csv with the runs and CPU of each bench and their total |
 | `make compress-compare` | both P1dB searches of the compress bench (secant and stepped) on the extracted core at tt and ss_cold_hv, in one run, two at a time | doc/data/compress_compare.csv with P1dB, the peaks, transients and CPU of each |
-| `make loadpull-off JOBS=3` | the same loads at the rated input with enable low, at ff_cold, ss_cold and ss_cold_hv on the extracted core | doc/data/loadpull_off.csv |
-| `make loadpull JOBS=3` | peak V_DS and V_GD of every device of the amplifier into loads on the 2:1, 3:1 and open circles (eight phases each) at ff_cold, ss_cold and ss_cold_hv on the extracted core, at each corner's P1dB drive and at the rated input, then the drive halved four times at the worst phase of each circle, then 50 ohm at each derated input | doc/data/loadpull.csv, and doc/data/loadpull_rating.csv with the largest input within 1.98 V for each circle and for any load, and the output into 50 ohm there |
+| `make loadpull-off JOBS=3` | every load on the 2:1, 3:1 and open circles at the rated input with enable low, at ff_cold, ss_cold and ss_cold_hv on the extracted core | doc/data/loadpull_off.csv |
+| `make loadpull JOBS=3` | peak V_DS and V_GD of every device of the amplifier into loads on the 2:1, 3:1 and open circles (sixteen phases each) at ff_cold, ss_cold and ss_cold_hv on the extracted core, at each corner's P1dB drive and at the rated input, then rounds that halve the drive four times at the phase over the limit at the least input and run every other phase at the drive found, until one drive holds at every phase, then 50 ohm at each derated input | doc/data/loadpull.csv, and doc/data/loadpull_rating.csv with the largest input within 1.98 V at every phase for each circle and for any load, the phase that sets it, and the output into 50 ohm there |
 | `make power-sweep` | one 2.42 GHz tone at tt on schematic transistors from -30 dBm available in 2 dB steps, 0.5 dB steps from 0.3 to 1.5 dB of compression, up to 3 dB of compression, with P1dB interpolated | doc/data/power_sweep.csv |
 | `make datasheet` | runs `make touchstone`, then draws the datasheet's curves from the Touchstone files and the records, and writes the electrical characteristics table of doc/datasheet.md from doc/data/signoff_values.csv and doc/data/schematic_rows.csv. It fails, naming the record, when a record is missing or garbled | doc/datasheet/*.png, doc/datasheet.md |
 
