@@ -206,12 +206,12 @@ The kit has centre-tapped inductors but no transformer, so the balun windings ar
 |---|---|---|
 | rf_in | input | 50 ohm single-ended RF input, DC-isolated by balun_in |
 | rf_out | output | 50 ohm single-ended RF output, DC-isolated by balun_out |
-| iref | input | bias reference, 500 uA sunk into the IP from a source at vdd with 0.3 V of compliance |
+| iref | input | bias reference, 500 uA sunk into the IP from a current source at vdd (compliance below) |
 | enable | input | 1.8 V CMOS, high for on. Low puts the IP in power-down |
 | vdd | supply | 1.8 V nominal, 1.71 to 1.89 V |
-| vss | ground | substrate and return |
+| vss | ground | substrate and return. Return the source at rf_in and the load at rf_out at this pin. The stability rows hold with both on one node with vss, and an inductance well under a nanohenry between vss and those returns brings K below 1 |
 
-The iref pin sits 0.32 to 0.41 V below vdd at every corner when enabled (row iref_headroom, measured at the pin, outside the series switch), so a pfet mirror on vdd that needs 0.3 V stays saturated. Every testbench feeds iref through such a mirror of kit pfets (`iref_mirror` in benches/fixture.spice), which delivers 481 to 485 uA.
+When enabled, the iref pin sits 0.32 to 0.41 V below vdd at the five corners without mismatch (row iref_headroom, measured at the pin, outside the series switch), so there a pfet mirror on vdd that needs 0.3 V stays saturated. With mismatch the pin can come closer than 0.3 V to vdd at ss_cold, so a source with only 0.3 V of compliance leaves saturation there and delivers slightly less current. Every testbench feeds iref through such a mirror of kit pfets (`iref_mirror` in benches/fixture.spice), which delivers 481 to 485 uA.
 
 ## Power-down
 

@@ -26,10 +26,10 @@ The pins are those of subcircuit `nipdrive` in circuit/nipdrive.spice, in this o
 |---|---|---|---|
 | rf_in | input | 0 V, tied to vss through the balun_in primary (2.1 ohm) | a 50 ohm source with no DC on it, or a blocking capacitor |
 | rf_out | output | 0 V, tied to vss through the balun_out secondary (3.4 ohm) | a 50 ohm load with no DC on it, or a blocking capacitor |
-| iref | input | 0.32 to 0.41 V below vdd when enabled (the iref_headroom row), pulled to vdd by the source in power-down | 500 uA into the pin from a current source on vdd with at least 0.3 V of compliance |
+| iref | input | when enabled, 0.32 to 0.41 V below vdd at the five corners without mismatch (the iref_headroom row); with mismatch the pin can come closer than 0.3 V to vdd at ss_cold. Pulled to vdd by the source in power-down | 500 uA into the pin from a current source on vdd with at least 0.3 V of compliance at the five corners without mismatch. With mismatch at ss_cold, a source with only 0.3 V of compliance leaves saturation and delivers slightly less current |
 | enable | input | 0 V or vdd | a 1.8 V CMOS level, high for on and low for power-down, from a register (the testbenches drive it through 1 kohm) |
 | vdd | supply | 1.8 V | 1.71 to 1.89 V, decoupled at the IP, drawing the DC power of the dc_power row |
-| vss | ground | 0 V | substrate and the return of both RF ports |
+| vss | ground | 0 V | substrate and the return of both RF ports. Return the source at rf_in and the load at rf_out at this pin. The stability rows hold with both on one node with vss, and an inductance well under a nanohenry between vss and those returns brings K below 1 |
 
 ## Absolute maximum ratings
 
@@ -228,7 +228,7 @@ print db(S_2_1) db(S_1_1)
 .end
 ```
 
-The ideal current source `iref` stands in for the reference here. In your chip the reference must be a current source on vdd with at least 0.3 V of compliance, such as the `iref_mirror` pfet pair of benches/fixture.spice. Its gain differs slightly from that of the testbenches, which feed iref through that mirror and vdd through a bench supply network.
+The ideal current source `iref` stands in for the reference here. In your chip the reference must be a current source on vdd with the compliance that the iref pin row gives, such as the `iref_mirror` pfet pair of benches/fixture.spice. Its gain differs slightly from that of the testbenches, which feed iref through that mirror and vdd through a bench supply network.
 
 For a system simulation you can use the amplifier's S-parameters instead. `make touchstone` writes build/touchstone/nipdrive_VIEW_CORNER.s2p for each of the five corners, on the extracted core by default or on schematic transistors with `VIEW=schematic`. Port 1 is rf_in and port 2 is rf_out, both 50 ohm. Each file runs from 10 MHz to 10 GHz, with points 10 MHz apart (the sign-off sweep), 50 a decade, and 2 MHz apart from 2 to 3 GHz. Its comment lines name the run, the view, the corner and the circuit's commit. The amplifier is biased through the bench supply and iref mirror of the tone bench, so the files show it as the sign-off benches do.
 
