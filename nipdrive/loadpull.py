@@ -311,6 +311,8 @@ def settle(run, setups, loads, rows, rated, limit, corners, phases):
     for count in range(ROUNDS):
         if not pending:
             break
+
+        # Bisect each pending phase below the input it was over the limit at
         floors = FLOORS_DB if count == 0 else CONFIRM_FLOORS_DB
         jobs = [(bisect, (setups[corner], load, known(corner, load), top, limit, floors)) for (corner, vswr), (load, top) in pending.items()]
         added += [row for found in run(jobs) for row in found]
