@@ -23,7 +23,7 @@ PHASES = 16
 LINE_OHM = 50.0
 OPEN_OHM = 1e9
 FLOORS_DB = (10.0, 20.0)
-CONFIRM_FLOORS_DB = (2.0, 10.0)
+LATER_FLOORS_DB = (2.0, 10.0)
 BISECTIONS = 4
 ROUNDS = 4
 LEVEL_TOLERANCE_DB = 0.01
@@ -180,6 +180,10 @@ def worst_peak(row):
     return max(row["vds_peak_v"], row["vgd_peak_v"])
 
 
+def same_level(first, second):
+    return abs(first - second) <= LEVEL_TOLERANCE_DB
+
+
 def failed(case, error):
     reason = " ".join(str(error).split())[:300] or type(error).__name__
     say(f"loadpull: {case.get('corner')} {case.get('vswr', '')} {case.get('drive', '')}: failed, {reason}")
@@ -313,7 +317,7 @@ def settle(run, setups, loads, rows, rated, limit, corners, phases):
             break
 
         # Bisect each pending phase below the input it was over the limit at
-        floors = FLOORS_DB if count == 0 else CONFIRM_FLOORS_DB
+        floors = FLOORS_DB if count == 0 else LATER_FLOORS_DB
         jobs = [(bisect, (setups[corner], load, known(corner, load), top, limit, floors)) for (corner, vswr), (load, top) in pending.items()]
         added += [row for found in run(jobs) for row in found]
 
@@ -378,10 +382,6 @@ def worst_at_rated(rows, corner, vswr, peak=worst_peak, phases=PHASES):
     if any(row["status"] != "ok" for row in case) or len(at_rated) < (phases if vswr > 1 else 1):
         return None
     return max(at_rated, key=peak)
-
-
-def same_level(first, second):
-    return abs(first - second) <= LEVEL_TOLERANCE_DB
 
 
 def rate_circle(rows, corner, vswr, rated, limit, criterion, phases):
@@ -469,7 +469,7 @@ def derated_levels(found, rated):
     for entry in found:
         level = entry.get("largest_within_dbm")
         if entry["status"] == "ok" and level is not None and level < rated - LEVEL_TOLERANCE_DB:
-            if all(abs(level - known) > LEVEL_TOLERANCE_DB for known in levels):
+            if not any(same_level(level, known) for known in levels):
                 levels.append(level)
     return sorted(levels)
 
@@ -490,7 +490,7 @@ def with_matched_output(found, rows):
         outputs = []
         for corner in corners if entry["corner"] == "every" else [entry["corner"]]:
             matched = [row for row in rows if row["corner"] == corner and row.get("vswr") == 1.0 and row["status"] == "ok"
-                       and row.get("drive") in ("rated", "derated") and abs(row["available_dbm"] - level) <= LEVEL_TOLERANCE_DB]
+                       and row.get("drive") in ("rated", "derated") and same_level(row["available_dbm"], level)]
             if not matched:
                 outputs = None
                 break

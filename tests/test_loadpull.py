@@ -271,6 +271,14 @@ def test_a_derated_input_without_its_50_ohm_run_fails():
     assert found[("every", "3:1")]["matched_output_dbm"] == pytest.approx(RATED + 14.0)
 
 
+def use_fake_rows(monkeypatch, fake_row):
+    """Run loadpull's cases in the calling process with fake_row in place of each transient."""
+    monkeypatch.setattr(loadpull, "worker_setup", lambda setup, case: setup)
+    monkeypatch.setattr(loadpull, "watched", lambda setup: ([], []))
+    monkeypatch.setattr(loadpull, "LoadBench", FakeBench)
+    monkeypatch.setattr(loadpull, "drive_row", fake_row)
+
+
 class FakeBench:
     def __init__(self, *arguments):
         pass
@@ -294,10 +302,7 @@ def test_bisection_steps_down_past_the_first_floor(monkeypatch):
         return {"corner": "ss_cold", **load.columns(), "drive": drive, "available_dbm": level, "vds_peak_v": peak,
                 "vgd_peak_v": 1.0, "within_limit": "yes" if peak <= limit else "no", "status": "ok"}
 
-    monkeypatch.setattr(loadpull, "worker_setup", lambda setup, case: setup)
-    monkeypatch.setattr(loadpull, "watched", lambda setup: ([], []))
-    monkeypatch.setattr(loadpull, "LoadBench", FakeBench)
-    monkeypatch.setattr(loadpull, "drive_row", fake_row)
+    use_fake_rows(monkeypatch, fake_row)
     known = [fake_row(None, None, None, RATED, "rated", load, LIMIT)]
 
     rows = loadpull.bisect(None, load, known, RATED, LIMIT)
@@ -346,10 +351,7 @@ def settled_rows(monkeypatch, rounds):
                 "vds_device": f"xdut.step{load.step}", "vgd_peak_v": 1.0, "vgd_device": "",
                 "within_limit": "yes" if peak <= limit else "no", "status": "ok"}
 
-    monkeypatch.setattr(loadpull, "worker_setup", lambda setup, case: setup)
-    monkeypatch.setattr(loadpull, "watched", lambda setup: ([], []))
-    monkeypatch.setattr(loadpull, "LoadBench", FakeBench)
-    monkeypatch.setattr(loadpull, "drive_row", fake_row)
+    use_fake_rows(monkeypatch, fake_row)
     monkeypatch.setattr(loadpull, "ROUNDS", rounds)
     loads = [loadpull.Load(2.0, step) for step in range(1, PHASES + 1)]
     rows = [fake_row(None, None, None, RATED, "rated", load, LIMIT) for load in loads]
