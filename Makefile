@@ -168,7 +168,7 @@ datasheet: touchstone
 
 # Record IMD3 and Z_env against CG width and R_CG, and IMD3 at the CS g_m3 zero
 .PHONY: cg-width
-cg-width:
+cg-width: model
 	$(PYTHON) -m nipdrive.cgwidth --corner tt
 
 # Record the idle bench at every corner on the core extracted with resistance and capacitance
