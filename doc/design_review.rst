@@ -39,7 +39,7 @@ Review of the plan
      - At the g_m3 zero a derivative fit of the cubic term vanishes, and a six-coefficient model misses by 6 to 8 dB.
      - serious
      - Fit by least squares over a 2-D grid, and bias on the side of the zero where the cubic term dominates. The CS pair runs at 32 uA/um, 5.3 mA a side against the zero's 2.8 mA (64 mV of V_GS past it).
-     - Row model_agreement at tt: 1.46 dB on the extracted core in CI's run on 15c5ea0, 1.25 dB on schematic transistors (``make schematic-rows``). ``make cg-width`` (doc/data/gm3_zero.csv) biases the CS at its zero (iset 259.7 uA): there the model misses by 9.2 dB (-63.15 against -53.93 dBc), as foreseen. Fixed for the product's bias.
+     - Row model_agreement at tt: 1.27 dB on the extracted core in CI's run on 68021fa, 1.28 dB on schematic transistors (``make schematic-rows``). ``make cg-width`` (doc/data/gm3_zero.csv, schematic, circuit at aa12a3f) biases the CS at its zero (iset 259.8 uA): there the model misses by 10.0 dB (-63.48 against -53.49 dBc), as foreseen. Fixed for the product's bias.
    * - R6
      - With a 3.4 kohm divider as the V_CG source, R_CG from 2 kohm to 200 ohm moves IMD3 by 0.08 dB.
      - serious
@@ -117,7 +117,7 @@ Review of the first circuit
      - From 140 ohm to 20 kohm, R_CG moves IMD3 by 0.02 dB, because Z_env at 20 MHz is the CG's own 1/g_m.
      - serious for the design's claim, no row
      - R_CG stays at the CDM floor, and the README states the measured effect and its cause.
-     - ``make rcg-sweep`` (doc/data/rcg_sweep.csv). The model on schematic transistors at tt (the product row of doc/data/cg_width.csv) splits IMD3 at -6 dBm per tone into a direct cubic term of -52.30 dBc, an envelope term of -68.10 dBc and a 2f0 term of -80.31 dBc, so R_CG acts on a term 16 dB below the one that sets IMD3. ``make cg-width`` (doc/data/cg_width.csv, schematic): with the CG 1 to 32 times wider (C_gs,CG 0.19 to 4.39 pF) R_CG moves IMD3 by 0.10 dB at most on the transistors and 0.16 dB in the model, so no width reaches 0.5 dB. At the CS g_m3 zero (doc/data/gm3_zero.csv) the envelope term comes within 3 dB of the cubic one, and R_CG moves IMD3 by 0.03 to 0.22 dB on the transistors. README explains why and where the technique pays off. Recorded.
+     - ``make rcg-sweep`` (doc/data/rcg_sweep.csv). The model on schematic transistors at tt (the product row of doc/data/cg_width.csv) splits IMD3 at -6 dBm per tone into a direct cubic term of -52.30 dBc, an envelope term of -68.01 dBc and a 2f0 term of -80.20 dBc, so R_CG acts on a term 16 dB below the one that sets IMD3. ``make cg-width`` (doc/data/cg_width.csv, schematic, circuit at aa12a3f): with the CG 1 to 32 times wider (C_gs,CG 0.19 to 4.39 pF) R_CG moves IMD3 by 0.10 dB at most on the transistors and 0.18 dB in the model, so no width reaches 0.5 dB. At the CS g_m3 zero (doc/data/gm3_zero.csv) the envelope term comes within 3 dB of the cubic one, and R_CG moves IMD3 by 0.03 to 0.21 dB on the transistors. README explains why and where the technique pays off. Recorded.
    * - D7
      - At ss_cold the follower carries 9.5 uA, so cs_bias may slew under RF rectification near P1dB.
      - minor
@@ -160,7 +160,7 @@ Review of the plan for the drawn core and the model
      - A model bench that fits its coefficients on the run's own orbit and compares at the same point measures only its fit residual, so no slip in the circuit can move it.
      - serious
      - The coefficients come from one CS half simulated alone at the amplifier's bias (the block run), the loads from the network run, and the model bench compares the model's two-tone with the whole amplifier's own two-tone at -6 dBm per tone. The planted fault sits outside the CS block.
-     - Row model_agreement at tt (see R5). The fault tests/faults/balun_out_coupling.patch, a dropped digit in the output balun's n-side coupling, moves it to 6.63 dB at tt, and signoff's faults check in CI's run on 15c5ea0 reports it caught by spec:model_agreement. Fixed.
+     - Row model_agreement at tt (see R5). The fault tests/faults/balun_out_coupling.patch, a dropped digit in the output balun's n-side coupling, moves it to 6.37 dB at tt, and signoff's faults check in CI's run on 68021fa reports it caught by spec:model_agreement. Fixed.
    * - E5
      - The -6 dBm orbit at the CS is a thin ellipse, whose six regressors have a condition number of about 730, so the envelope split is noise, and the -3 dBm figure lies beyond the fitted range.
      - serious for the model's purpose
@@ -324,7 +324,7 @@ Review of the repairs, the power-down and the load-mismatch rating
      - The input rating said that the circuit had not changed since the overdrive run, and several records predated the circuit or were made with local changes.
      - serious for the ratings
      - Every record that a rating or a datasheet figure rests on was run again from a clean tree on the final circuit, and a record now names local changes in any folder that can move a figure.
-     - Run again from clean trees after the last change to the drawing or the circuit, each first line naming its commit: crossings with the offstate and powerdown benches (bc34f6c), overdrive with the crossing of ss, 1.89 V, -40 C and high passives (201c5dd), iref-sweep at ss_cold, tt and ff_cold (5230c01), loadpull and loadpull-crossing (e1eb491), loadpull-off, rc-idle and compress-compare (b730033), off-current and sa-sb (dadf381), passives (5230c01), rcg-sweep, which now names its commit, and schematic-rows (bd45054), merge-compare (34f8255) and cpu-compare (5230c01). The only later change under layout/ is the current column of layout/straps.csv, which no simulation reads. Not run again: cg-width, vcg-sweep, power-sweep, model-sweep, the twotone record and mismatch, which simulate schematic transistors that the drawing does not enter and that the longer switch, in series with the reference current, does not move. The datasheet no longer says that nothing changed since the overdrive run. Fixed.
+     - Run again from clean trees after the last change to the drawing or the circuit, each first line naming its commit: crossings with the offstate and powerdown benches (bc34f6c), overdrive with the crossing of ss, 1.89 V, -40 C and high passives (201c5dd), iref-sweep at ss_cold, tt and ff_cold (5230c01), loadpull and loadpull-crossing (e1eb491), loadpull-off, rc-idle and compress-compare (b730033), off-current and sa-sb (dadf381), passives (5230c01), rcg-sweep, which now names its commit, and schematic-rows (bd45054), merge-compare (34f8255), cpu-compare (5230c01), vcg-sweep, power-sweep and mismatch (78e1731), cg-width (aa12a3f), and the twotone record and model-sweep (e4719b3). The only change under layout/ after 5230c01 is the current column of layout/straps.csv, which no simulation reads. The datasheet no longer says that nothing changed since the overdrive run. Fixed.
    * - H8
      - The datasheet lacks absolute maximum ratings beyond the operating range, the supply network, iref tolerance, enable thresholds, sequencing, mismatch spreads and the footprint, and the README has grown into a history.
      - moderate

@@ -257,3 +257,8 @@ Any-load rating checked at one phase
 ------------------------------------
 
 The any-load input of -13.43 dBm did not hold: near it, the open circle's load at 22.5 degrees put 2.06 V on the CG at ss_cold, and more at the crossing of ss, 1.89 V, -40 C with high passives. ``make loadpull`` bisected the drive only at the phase that was worst at the rated input, and the worst phase moves with the drive. At low drive the open circle's worst load lies between two of the eight phases that the record ran. The record now runs sixteen phases, runs every phase at each bisected drive, and bisects again at any phase still over 1.98 V, and a test with a phase worst only at the derated input guards it. The any-load rating is -14.60 dBm, set by the crossing at 22.5 degrees.
+
+CG-width record without the model
+---------------------------------
+
+``make cg-width`` loads the Verilog-A model beside each width, but the target did not build it, so on a clean clone every one of its 18 cases failed for want of build/model.osdi. The cases failed loudly rather than dropping their model columns. The target now depends on ``model``.

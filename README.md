@@ -254,39 +254,39 @@ models/nipdrive.va holds the amplifier as the power series of each CS half, i_ds
 
 The coefficients come from one CS half simulated alone at the amplifier's operating point, fitted by least squares over a 25 by 25 grid of (v_gs, v_ds) that reaches 1.3 times the -3 dBm orbit. The loads come from AC runs of the whole amplifier, with the CS pair's own g_m and g_ds taken out of the loop. At tt the fit's condition number is 4.8 and its residual 21 uA rms against 5.33 mA. doc/measurement.md gives the bench in full. To use the model in your own deck, load build/model.osdi (`pre_osdi` as the first line of `.control`, or `osdi` in .spiceinit), include the card, and place `nmodel src out gp gn dp dn nipdrive_tt`.
 
-The model bench compares the model with the whole amplifier at -6 dBm per tone. In CI's run at tt, with the loads and the transistors from the extracted core, the model gives -50.75 dBc against -49.29 dBc, 1.46 dB apart (row model_agreement, at most 2 dB), and -44.21 dBc at -3 dBm per tone (stretch row model_imd3_m3, at most -30 dBc). On schematic transistors (`make schematic-rows`) it gives -50.56 against -49.31 dBc, 1.25 dB, and -44.01 dBc. The model holds the CS nonlinearity alone, so it reads 1.2 to 1.8 dB optimistic from -15 to -3 dBm per tone (`make model-sweep`), and it departs further where the CG's own distortion matters (a CG eight times wider) or at the CS g_m3 zero.
+The model bench compares the model with the whole amplifier at -6 dBm per tone. In CI's run at tt on 68021fa, with the loads and the transistors from the extracted core, the model gives -50.76 dBc against -49.49 dBc, 1.27 dB apart (row model_agreement, at most 2 dB), and -44.22 dBc at -3 dBm per tone (stretch row model_imd3_m3, at most -30 dBc). On schematic transistors (`make schematic-rows`, doc/data/schematic_rows.csv at bd45054) it gives -50.53 against -49.25 dBc, 1.28 dB, and -43.98 dBc. The model holds the CS nonlinearity alone, so it reads 0.5 to 1.9 dB optimistic from -15 to -3 dBm per tone (`make model-sweep`, schematic, e4719b3), and it departs further where the CG's own distortion matters (a CG eight times wider) or at the CS g_m3 zero.
 
 ## The envelope termination on this process
 
-The Verilog-A model (models/nipdrive.va) splits the IMD3 into the terms of Eq. (2) of "Suppression of IMD3 in CMOS Power Amplifier Using Bias Circuit of Common-Gate Transistor with Cascode Structure", Section 2: the direct cubic term of g_m3, the envelope term in which g_m2, g_d2 and g_md mix the carrier with the voltage at f2 - f1 that Z_env sets, and the same with the voltage at 2f0. R_CG acts on the envelope term alone. At tt and -6 dBm per tone, with the model fitted and loaded on schematic transistors (the product row of doc/data/cg_width.csv, `make cg-width`), the terms are these. CI's model bench, loaded from the extracted core, gives the same terms within 0.9 dB (-52.47, -68.15 and -81.20 dBc).
+The Verilog-A model (models/nipdrive.va) splits the IMD3 into the terms of Eq. (2) of "Suppression of IMD3 in CMOS Power Amplifier Using Bias Circuit of Common-Gate Transistor with Cascode Structure", Section 2: the direct cubic term of g_m3, the envelope term in which g_m2, g_d2 and g_md mix the carrier with the voltage at f2 - f1 that Z_env sets, and the same with the voltage at 2f0. R_CG acts on the envelope term alone. At tt and -6 dBm per tone, with the model fitted and loaded on schematic transistors (the product row of doc/data/cg_width.csv, `make cg-width`), the terms are these. CI's model bench on 68021fa, loaded from the extracted core, gives the same terms within 0.7 dB (-52.50, -68.15 and -80.85 dBc).
 
 | Term of the lower IMD3 product | Model, tt, -6 dBm per tone |
 |---|---|
 | Direct cubic, g_m3 | -52.30 dBc |
-| Envelope, f2 - f1 | -68.10 dBc |
-| Second harmonic, 2f0 | -80.31 dBc |
-| Phasor sum, third-order Volterra | -50.79 dBc |
-| Model transient | -50.56 dBc |
-| Whole amplifier, schematic transistors | -49.31 dBc |
+| Envelope, f2 - f1 | -68.01 dBc |
+| Second harmonic, 2f0 | -80.20 dBc |
+| Phasor sum, third-order Volterra | -50.76 dBc |
+| Model transient | -50.53 dBc |
+| Whole amplifier, schematic transistors | -49.25 dBc |
 
 The envelope term lies 16 dB below the cubic one, because the CS pair runs past its g_m3 zero, where g_m3 is large, and Z_env is the CG's own 1/g_m of 15 ohm. In amplitude the envelope term is 0.14 of the sum, so a 0.5 dB (6%) change of the sum needs the envelope term, and with it Z_env, to change by more than 40%. It changes |Z_env| by 3.5% (15.02 to 15.55 ohm from 200 ohm to 2 kohm), because it reaches the CS drains only through the CG's gate-source capacitance, 0.19 pF here against the published 3.69 pF device. Design review finding R6 asks for 6%, which four attempts did not reach, so it stays open in signoff/pending (doc/design_review.rst).
 
-`make cg-width` (doc/data/cg_width.csv, tt, schematic transistors, circuit at e8dd10b) widens the CG pair and the replica CG together and runs each width with R_CG of 200 ohm and 2 kohm, with the model fitted and loaded on the same copy beside it. C_gs,CG is the intrinsic plus overlap gate-source capacitance of one CG device at its operating point.
+`make cg-width` (doc/data/cg_width.csv, tt, schematic transistors, circuit at aa12a3f) widens the CG pair and the replica CG together and runs each width with R_CG of 200 ohm and 2 kohm, with the model fitted and loaded on the same copy beside it. C_gs,CG is the intrinsic plus overlap gate-source capacitance of one CG device at its operating point.
 
 | CG width | C_gs,CG | \|Z_env\| at 20 MHz, 200 ohm to 2 kohm | Gain | IMD3 at 200 ohm | IMD3 change, 2 kohm less 200 ohm, transistors | Same, model |
 |---|---|---|---|---|---|---|
-| 1x (product) | 0.19 pF | 15.02 to 15.55 ohm | 15.10 dB | -49.31 dBc | +0.00 dB | +0.03 dB |
-| 2x | 0.37 pF | 12.08 to 12.99 ohm | 15.10 dB | -49.58 dBc | -0.06 dB | +0.04 dB |
-| 4x | 0.69 pF | 10.40 to 12.05 ohm | 14.48 dB | -47.19 dBc | -0.10 dB | +0.08 dB |
-| 8x | 1.28 pF | 9.32 to 12.18 ohm | 12.27 dB | -40.27 dBc | -0.02 dB | +0.15 dB |
-| 16x | 2.38 pF | 8.57 to 12.82 ohm | 8.02 dB | -31.87 dBc | +0.06 dB | +0.16 dB |
-| 32x | 4.39 pF | 8.19 to 13.12 ohm | 2.74 dB | -26.54 dBc | +0.04 dB | not run, orbit outside the fitted grid |
+| 1x (product) | 0.19 pF | 15.02 to 15.55 ohm | 15.10 dB | -49.25 dBc | 0.00 dB | +0.03 dB |
+| 2x | 0.37 pF | 12.08 to 12.99 ohm | 15.07 dB | -49.46 dBc | -0.08 dB | +0.04 dB |
+| 4x | 0.69 pF | 10.40 to 12.05 ohm | 14.40 dB | -46.82 dBc | -0.10 dB | +0.08 dB |
+| 8x | 1.28 pF | 9.32 to 12.19 ohm | 12.07 dB | -39.73 dBc | -0.01 dB | +0.15 dB |
+| 16x | 2.38 pF | 8.57 to 12.82 ohm | 7.76 dB | -31.60 dBc | +0.06 dB | +0.18 dB |
+| 32x | 4.39 pF | 8.19 to 13.12 ohm | 2.56 dB | -26.55 dBc | +0.04 dB | not run, orbit outside the fitted grid |
 
 ![IMD3 change against C_gs,CG](doc/datasheet/cg_width.png)
 
 No width makes R_CG move IMD3 by 0.5 dB, on the transistors or in the model, up to 4.39 pF, more than the published 3.69 pF. A wider CG moves |Z_env| more (by 60% at 32x), but its capacitance loads the CS drains at the carrier, so the gain falls and the CG's own distortion takes over, which the model does not hold (it keeps the CS nonlinearity alone, and departs by 5 dB at 8x). The product keeps its 32-finger CG.
 
-At the CS g_m3 zero, which `make cg-width` finds from a DC sweep of one CS half at 0.7827 V and 2.81 mA (doc/data/gm3_zero.csv, iset 259.7 uA), the bias-point paper ("On the Bias Point Selection for Improved Performance in Low Intermodulation Distortion Amplifiers", Section III) expects the other terms of the drain current, with their phases, to set what IMD3 is left. The model agrees: its cubic term falls to -56.07 dBc and its envelope term rises to -58.82 dBc, within 3 dB, and the two partly cancel, so its sum (-66.38 dBc) lies 9.2 dB below the transistors' -53.93 dBc, the miss that design review finding R5 foresaw at the zero. R_CG from 200 ohm to 2 kohm then moves IMD3 by 0.03 dB on the transistors and 0.20 dB in the model with the product's CG, and by 0.22 and 0.32 dB with the CG four times wider, where it matters most here but still below 0.5 dB.
+At the CS g_m3 zero, which `make cg-width` finds from a DC sweep of one CS half at 0.7827 V and 2.81 mA (doc/data/gm3_zero.csv, iset 259.8 uA), the bias-point paper ("On the Bias Point Selection for Improved Performance in Low Intermodulation Distortion Amplifiers", Section III) expects the other terms of the drain current, with their phases, to set what IMD3 is left. The model agrees: its cubic term falls to -56.06 dBc and its envelope term rises to -58.68 dBc, within 3 dB, and the two partly cancel, so its sum of terms (-67.02 dBc) and its transient (-63.48 dBc) lie 13.5 and 10.0 dB below the transistors' -53.49 dBc, the miss that design review finding R5 foresaw at the zero. R_CG from 200 ohm to 2 kohm then moves IMD3 by 0.03 dB on the transistors and 0.23 dB in the model with the product's CG, and by 0.21 and 0.33 dB with the CG four times wider, where it matters most here but still below 0.5 dB.
 
 So the technique pays off only where the envelope term is as large as the cubic one and the CG's gate capacitance makes 2 pi (f2 - f1) C_gs,CG R_CG approach one, which at 20 MHz and 2 kohm is about 4 pF. That is a CS stage at its g_m3 zero with a CG of several picofarads that the carrier can afford, as in the published 3.3 V amplifier at its higher power, not a 5 mA driver on nfet_01v8 at 2.42 GHz. R_CG stays at 200 ohm here, where it costs nothing and meets the CDM floor of 140 ohm.
 
@@ -404,7 +404,7 @@ These runs are too long for CI. Each is a make target that runs ngspice through 
 | `make cg-width` | tt | see the envelope termination above; two CG widths (32x) and one case at the g_m3 zero (16x, 2 kohm) have no model figure, because the model's orbit leaves its fitted grid, and the target ends in an error for them |
 | `make power-sweep` | tt | output power and gain against input for one tone, P1dB 9.71 dBm, the datasheet's curve |
 | `make twotone-record` at -15 to 0 dBm per tone | tt | both IMD3 sidebands against output power, -66.9 to -38.3 dBc, the datasheet's curve |
-| `make model-sweep` | tt | the model's IMD3 from -15 to 0 dBm per tone, 1.2 to 1.8 dB below the transistors up to -3 dBm |
+| `make model-sweep` | tt | the model's IMD3 from -15 to 0 dBm per tone, 0.5 to 1.9 dB below the transistors up to -3 dBm |
 | `make compress-compare` | tt, ss_cold_hv, extracted core | the secant search of the compress bench finds P1dB within 0.039 dB and the peak V_DS within 0.2 mV of the stepped search, in 0.37 of its CPU at the longest corner (102 against 277 s, merged netlist) |
 | `make loadpull` | ff_cold, ss_cold, ss_cold_hv, extracted core | loads on the 2:1, 3:1 and open circles at sixteen phases: at -4.01 dBm the CG's V_DS reaches 2.27 V at 2:1, 2.43 V at 3:1 and 2.79 V on the open circle, so every device stays within 1.98 V at every phase only up to -7.86 dBm of available input at 2:1, -9.91 dBm at 3:1 (both ss_cold, 45 degrees) and -14.45 dBm for any load (ss_cold, open circle at 22.5 degrees) (doc/measurement.md) |
 | `make loadpull-crossing` | ss at 1.89 V, -40 C with high passives, extracted core | the same loads at the rated -4.01 dBm: within 1.98 V at every phase up to -8.08 dBm at 2:1, -10.24 dBm at 3:1 (both 45 degrees) and -14.60 dBm for any load (open circle at 22.5 degrees), so every mismatched rating of the datasheet comes from this crossing |

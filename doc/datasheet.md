@@ -171,7 +171,7 @@ Output power and gain against available input power for one tone at 2.42 GHz at 
 
 ![IMD3 against output power](datasheet/imd3.png)
 
-Both IMD3 sidebands against output power per tone at tt, with tones 20 MHz apart, from the `make twotone ... VIEW=schematic` rows of doc/data/twotone.csv on schematic transistors, beside the Verilog-A model's rows of doc/data/model_twotone.csv (`make model-sweep`, the model fitted and loaded on the schematic amplifier). The model lies 1.2 to 1.8 dB below the transistors from -15 to -3 dBm per tone. Its point at 0 dBm is outside the grid that its coefficients were fitted on, as the record's inside_grid column says, so read it as an extrapolation.
+Both IMD3 sidebands against output power per tone at tt, with tones 20 MHz apart, from the `make twotone ... VIEW=schematic` rows of doc/data/twotone.csv on schematic transistors, beside the Verilog-A model's rows of doc/data/model_twotone.csv (`make model-sweep`, the model fitted and loaded on the schematic amplifier). The model lies 0.5 to 1.9 dB below the transistors from -15 to -3 dBm per tone, the gap narrowing as the drive rises. Both records were made at e4719b3. Its point at 0 dBm is outside the grid that its coefficients were fitted on, as the record's inside_grid column says, so read it as an extrapolation.
 
 ![R_CG against CG size](datasheet/cg_width.png)
 
